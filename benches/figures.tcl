@@ -1,0 +1,365 @@
+# ============================================================================
+# figures.tcl    Bench figures from the decks' waveform tables
+# ============================================================================
+
+source [file join [file dirname [info script]] measure.tcl]
+
+namespace eval figures {
+    variable here [file dirname [file normalize [info script]]]
+
+    # Supply range of the specification
+    variable supply_low    1.6
+    variable supply_high   1.98
+
+    # Settling band and sample offsets
+    variable band          0.01
+    variable margin        50e-9
+    variable ring_start    2e-6
+    variable ring_stop     5e-6
+
+    # Compliance windows, distance of the pin from its rail
+    variable swing_low     0.4
+    variable swing_high    1.4
+
+    variable sinks   {snk0 snk1 snk2 snk3}
+    variable sources {src0 src1 src2 src3}
+}
+
+proc figures::say {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+proc figures::output_current {table name} {
+    return [measure::column $table "i(v.xloads.vm$name)"]
+}
+
+# ----------------------------------------------------------------------------
+# Gate nets held in power-down
+# ----------------------------------------------------------------------------
+
+proc figures::read_pd_nets {path} {
+    if {![file readable $path]} {
+        error "no gate-net list at $path"
+    }
+    set channel [open $path r]
+    set nets {}
+    foreach line [split [read $channel] "\n"] {
+        set line [string trim [regsub {#.*} $line ""]]
+        if {$line eq ""} {
+            continue
+        }
+        if {[llength $line] != 2 || [lindex $line 1] ni {VDD VSS}} {
+            close $channel
+            error "$path: unparsed line: $line"
+        }
+        lappend nets [lindex $line 0] [lindex $line 1]
+    }
+    close $channel
+    if {[llength $nets] == 0} {
+        error "$path: no nets"
+    }
+    return $nets
+}
+
+# ----------------------------------------------------------------------------
+# top: wake-up, ratio, power-down and supply current
+# ----------------------------------------------------------------------------
+
+proc figures::top {table pd_nets} {
+    variable band
+    variable margin
+    variable sinks
+    variable sources
+
+    set time   [measure::column $table time]
+    set vdd    [measure::column $table v(vdd)]
+    set pd     [measure::column $table v(pd)]
+    set ready  [measure::column $table v(ready)]
+    set idd    [measure::column $table idd]
+    set master [measure::column $table imaster]
+    set half   [expr {[lindex $vdd end] / 2.0}]
+    set end    [lindex $time end]
+
+    set releases [measure::crossings $time $pd $half fall]
+    set asserts  [measure::crossings $time $pd $half rise]
+    if {[llength $releases] != 2} {
+        error "expected two PD releases, found [llength $releases]"
+    }
+    set first_release [lindex $releases 0]
+    set reassert {}
+    foreach t $asserts {
+        if {$t > $first_release} {
+            lappend reassert $t
+        }
+    }
+    if {[llength $reassert] != 1} {
+        error "expected one PD assertion between the releases, found [llength $reassert]"
+    }
+    set reassert [lindex $reassert 0]
+    set windows [list \
+        [list $first_release $reassert] \
+        [list [lindex $releases 1] $end]]
+    set pd_phases [list $first_release [lindex $releases 1]]
+
+    set wake {}
+    set ready_errors {}
+    set ratio_errors {}
+    set supply {}
+    set sink_pins {}
+    set source_room {}
+    foreach window $windows {
+        lassign $window release stop
+        set settled [expr {$stop - $margin}]
+        set master_final [measure::value_at $time $master $settled]
+        set ready_time [measure::first_crossing_after $time $ready $half rise $release]
+        if {$ready_time > $settled} {
+            error "READY rose after the settling sample ($ready_time)"
+        }
+        set latest $ready_time
+        set delivered 0.0
+        foreach name [concat $sinks $sources] {
+            set current [output_current $table $name]
+            set final [measure::value_at $time $current $settled]
+            set at_ready [measure::value_at $time $current $ready_time]
+            lappend ready_errors [expr {100.0 * ($at_ready / $final - 1.0)}]
+            lappend ratio_errors [expr {100.0 * ($at_ready / $master_final - 1.0)}]
+            lappend ratio_errors [expr {100.0 * ($final / $master_final - 1.0)}]
+            if {[catch {measure::last_exit $time $current $release $settled $final $band} exit]} {
+                error "$name after the release at $release: $exit"
+            }
+            if {$exit > $latest} {
+                set latest $exit
+            }
+        }
+        foreach name $sources {
+            set delivered [expr {$delivered + [measure::value_at $time [output_current $table $name] $settled]}]
+        }
+        lappend supply [expr {[measure::value_at $time $idd $settled] - $delivered}]
+        lappend wake [expr {$latest - $release}]
+
+        set supply_now [measure::value_at $time $vdd $settled]
+        foreach name $sinks {
+            lappend sink_pins [measure::value_at $time [measure::column $table v(i$name)] $settled]
+        }
+        foreach name $sources {
+            lappend source_room [expr {$supply_now - [measure::value_at $time [measure::column $table v(i$name)] $settled]}]
+        }
+    }
+
+    # Power-down phases end at each release
+    set line_distance {}
+    set pd_current {}
+    foreach release $pd_phases {
+        set sample [expr {$release - $margin}]
+        set supply_now [measure::value_at $time $vdd $sample]
+        foreach {net rail} $pd_nets {
+            set v [measure::value_at $time [measure::column $table "v($net)"] $sample]
+            if {$rail eq "VSS"} {
+                lappend line_distance $v
+            } else {
+                lappend line_distance [expr {$supply_now - $v}]
+            }
+        }
+        lappend pd_current [measure::average $time $idd [expr {$release - 1e-6}] $sample]
+    }
+
+    set fall [measure::first_crossing_after $time $ready $half fall $reassert]
+
+    say t_wake_us      [expr {1e6 * [measure::largest $wake]}]
+    say ready_err_pct  [measure::worst_abs $ready_errors]
+    say ratio_err_pct  [measure::worst_abs $ratio_errors]
+    say ipd_ua         [expr {1e6 * [measure::largest $pd_current]}]
+    say pd_line_mv     [expr {1e3 * [measure::worst_abs $line_distance]}]
+    say idd_ua         [expr {1e6 * [measure::largest $supply]}]
+    say ready_fall_ns  [expr {1e9 * ($fall - $reassert)}]
+    say sink_pin_v     [measure::smallest $sink_pins]
+    say source_room_v  [measure::smallest $source_room]
+}
+
+# ----------------------------------------------------------------------------
+# master: current at both supply ends
+# ----------------------------------------------------------------------------
+
+proc figures::master {table} {
+    variable supply_low
+    variable supply_high
+
+    set time   [measure::column $table time]
+    set vdd    [measure::column $table v(vdd)]
+    set master [measure::column $table imaster]
+
+    if {abs([lindex $vdd 0] - $supply_low) > 2e-3} {
+        error "table does not start at $supply_low V"
+    }
+    if {abs([lindex $vdd end] - $supply_high) > 2e-3} {
+        error "table does not end at $supply_high V"
+    }
+    set low  [lindex $master 0]
+    set high [lindex $master end]
+    if {$low <= 0} {
+        error "master current at $supply_low V is not positive"
+    }
+    say imaster_ua [expr {1e6 * $low}]
+    say imaster_ua [expr {1e6 * $high}]
+    say line_pct   [expr {100.0 * abs($high / $low - 1.0)}]
+}
+
+# ----------------------------------------------------------------------------
+# loop: master ringing after a supply step
+# ----------------------------------------------------------------------------
+
+proc figures::loop {table} {
+    variable supply_low
+    variable supply_high
+    variable ring_start
+    variable ring_stop
+
+    set time   [measure::column $table time]
+    set vdd    [measure::column $table v(vdd)]
+    set master [measure::column $table imaster]
+
+    set middle [expr {($supply_low + $supply_high) / 2.0}]
+    set step [measure::first_crossing_after $time $vdd $middle rise [lindex $time 0]]
+    set start [expr {$step + $ring_start}]
+    set stop  [expr {$step + $ring_stop}]
+    lassign [measure::extremes $time $master $start $stop] low high
+    set mean [measure::average $time $master $start $stop]
+    if {$mean <= 0} {
+        error "master current after the step is not positive"
+    }
+    say ring_pct [expr {100.0 * ($high - $low) / $mean}]
+}
+
+# ----------------------------------------------------------------------------
+# compliance: output current over the output swing
+# ----------------------------------------------------------------------------
+
+proc figures::compliance {table} {
+    variable swing_low
+    variable swing_high
+    variable sinks
+    variable sources
+
+    set vdd [measure::column $table v(vdd)]
+    foreach group {sink source} names [list $sinks $sources] {
+        set changes {}
+        foreach name $names {
+            set current [output_current $table $name]
+            set pin [measure::column $table v(i$name)]
+            set inside {}
+            set lowest_pin Inf
+            set highest_pin -Inf
+            foreach i $current v $pin supply $vdd {
+                set room [expr {$group eq "sink" ? $v : $supply - $v}]
+                if {$room >= $swing_low && $room <= $swing_high} {
+                    lappend inside $i
+                    set lowest_pin [expr {min($lowest_pin, $room)}]
+                    set highest_pin [expr {max($highest_pin, $room)}]
+                }
+            }
+            if {$lowest_pin > $swing_low + 0.02 || $highest_pin < $swing_high - 0.02} {
+                error "$name was not swept from $swing_low V to $swing_high V"
+            }
+            set low [measure::smallest $inside]
+            set high [measure::largest $inside]
+            if {$low <= 0} {
+                error "$name carries no current in the swing"
+            }
+            lappend changes [expr {100.0 * ($high - $low) / $low}]
+        }
+        say ${group}_change_pct [measure::largest $changes]
+    }
+}
+
+# ----------------------------------------------------------------------------
+# mismatch: each output against the master
+# ----------------------------------------------------------------------------
+
+proc figures::mismatch {table} {
+    variable sinks
+    variable sources
+
+    set master [lindex [measure::column $table imaster] end]
+    if {$master <= 0} {
+        error "master current is not positive"
+    }
+    foreach name [concat $sinks $sources] {
+        set current [lindex [output_current $table $name] end]
+        say err_${name}_pct [expr {100.0 * ($current / $master - 1.0)}]
+    }
+}
+
+# ----------------------------------------------------------------------------
+# startup: master, injector and READY after a supply ramp
+# ----------------------------------------------------------------------------
+
+proc figures::startup {table} {
+    variable sinks
+    variable sources
+
+    set time     [measure::column $table time]
+    set vdd      [measure::column $table v(vdd)]
+    set ready    [measure::column $table v(ready)]
+    set master   [measure::column $table imaster]
+    set injector [measure::column $table iinject]
+    set end      [lindex $time end]
+    set final_master [lindex $master end]
+    if {$final_master <= 0} {
+        error "master current at the end is not positive"
+    }
+
+    say imaster_ua [expr {1e6 * $final_master}]
+    say inject_pct [expr {100.0 * abs([lindex $injector end]) / $final_master}]
+
+    set half [expr {[lindex $vdd end] / 2.0}]
+    set ready_time [measure::first_crossing_after $time $ready $half rise [lindex $time 0]]
+    set errors {}
+    foreach name [concat $sinks $sources] {
+        set current [output_current $table $name]
+        set final [lindex $current end]
+        lappend errors [expr {100.0 * ([measure::value_at $time $current $ready_time] / $final - 1.0)}]
+    }
+    say t_ready_us        [expr {1e6 * $ready_time}]
+    say startup_ready_pct [measure::worst_abs $errors]
+}
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+proc figures::main {arguments} {
+    variable here
+    global env
+
+    if {[llength $arguments] < 1} {
+        error "usage: figures.tcl BENCH \[FOLDER\]"
+    }
+    set bench [lindex $arguments 0]
+    if {[llength $arguments] > 1} {
+        set folder [lindex $arguments 1]
+    } elseif {[info exists env(SIGNOFF_DIR)]} {
+        set folder $env(SIGNOFF_DIR)
+    } else {
+        error "no run folder given and SIGNOFF_DIR is not set"
+    }
+    if {$bench ni {top master loop compliance mismatch startup}} {
+        error "no figures for bench $bench"
+    }
+    set table [measure::read_table [file join $folder $bench.dat]]
+
+    switch -- $bench {
+        top {
+            top $table [read_pd_nets [file join $here pd_nets.txt]]
+        }
+        default {
+            $bench $table
+        }
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {figures::main $argv} message]} {
+        puts stderr "figures: $message"
+        exit 1
+    }
+}

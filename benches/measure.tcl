@@ -1,0 +1,260 @@
+# ============================================================================
+# measure.tcl    Waveform table reading and measurements
+# ============================================================================
+
+namespace eval measure {}
+
+# ----------------------------------------------------------------------------
+# Table reading
+# ----------------------------------------------------------------------------
+
+# An ngspice wrdata table written with wr_singlescale and wr_vecnames: one
+# header line of names, then rows of numbers with time first.
+proc measure::read_table {path} {
+    if {![file readable $path]} {
+        error "no table at $path"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[llength $names] < 2 || [lindex $names 0] ne "time"} {
+        error "$path: header does not start with time"
+    }
+    set width [llength $names]
+    foreach name $names {
+        if {[info exists columns($name)]} {
+            error "$path: column $name appears twice"
+        }
+        set columns($name) {}
+    }
+
+    set row 1
+    set previous -Inf
+    foreach line [lrange $lines 1 end] {
+        incr row
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $width} {
+            error "$path: row $row has [llength $fields] fields, header has $width"
+        }
+        foreach name $names field $fields {
+            if {![string is double -strict $field]} {
+                error "$path: row $row, $name is not a number: $field"
+            }
+            lappend columns($name) [expr {double($field)}]
+        }
+        set now [lindex $fields 0]
+        if {$now < $previous} {
+            error "$path: time runs backwards at row $row"
+        }
+        set previous $now
+    }
+    if {[llength $columns(time)] < 2} {
+        error "$path: fewer than two rows"
+    }
+    return [array get columns]
+}
+
+proc measure::column {table name} {
+    if {![dict exists $table $name]} {
+        error "table has no column $name"
+    }
+    return [dict get $table $name]
+}
+
+# ----------------------------------------------------------------------------
+# Point values
+# ----------------------------------------------------------------------------
+
+proc measure::value_at {times values t} {
+    set first [lindex $times 0]
+    set last  [lindex $times end]
+    if {$t < $first || $t > $last} {
+        error "time $t outside the table ($first to $last)"
+    }
+    set count [llength $times]
+    for {set i 1} {$i < $count} {incr i} {
+        set t1 [lindex $times $i]
+        if {$t1 >= $t} {
+            set t0 [lindex $times [expr {$i - 1}]]
+            set v0 [lindex $values [expr {$i - 1}]]
+            set v1 [lindex $values $i]
+            if {$t1 == $t0} {
+                return $v1
+            }
+            return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+        }
+    }
+    return [lindex $values end]
+}
+
+# Trapezoidal mean over a window
+proc measure::average {times values start stop} {
+    if {$stop <= $start} {
+        error "empty averaging window $start to $stop"
+    }
+    set area 0.0
+    set previous_t $start
+    set previous_v [value_at $times $values $start]
+    foreach t $times v $values {
+        if {$t <= $start} {
+            continue
+        }
+        if {$t >= $stop} {
+            break
+        }
+        set area [expr {$area + 0.5 * ($v + $previous_v) * ($t - $previous_t)}]
+        set previous_t $t
+        set previous_v $v
+    }
+    set end_v [value_at $times $values $stop]
+    set area [expr {$area + 0.5 * ($end_v + $previous_v) * ($stop - $previous_t)}]
+    return [expr {$area / ($stop - $start)}]
+}
+
+proc measure::extremes {times values start stop} {
+    set low  [value_at $times $values $start]
+    set high $low
+    foreach t $times v $values {
+        if {$t > $start && $t < $stop} {
+            if {$v < $low}  { set low $v }
+            if {$v > $high} { set high $v }
+        }
+    }
+    set end_v [value_at $times $values $stop]
+    if {$end_v < $low}  { set low $end_v }
+    if {$end_v > $high} { set high $end_v }
+    return [list $low $high]
+}
+
+# ----------------------------------------------------------------------------
+# Crossings
+# ----------------------------------------------------------------------------
+
+# Interpolated times where values cross level; direction rise or fall
+proc measure::crossings {times values level direction} {
+    if {$direction ni {rise fall}} {
+        error "direction must be rise or fall, not $direction"
+    }
+    set found {}
+    set previous_t [lindex $times 0]
+    set previous_v [lindex $values 0]
+    foreach t [lrange $times 1 end] v [lrange $values 1 end] {
+        if {$direction eq "rise"} {
+            set crossed [expr {$previous_v < $level && $v >= $level}]
+        } else {
+            set crossed [expr {$previous_v > $level && $v <= $level}]
+        }
+        if {$crossed} {
+            set share [expr {($level - $previous_v) / double($v - $previous_v)}]
+            lappend found [expr {$previous_t + $share * ($t - $previous_t)}]
+        }
+        set previous_t $t
+        set previous_v $v
+    }
+    return $found
+}
+
+proc measure::first_crossing_after {times values level direction after} {
+    foreach t [crossings $times $values $level $direction] {
+        if {$t > $after} {
+            return $t
+        }
+    }
+    error "no $direction crossing of $level after $after"
+}
+
+# ----------------------------------------------------------------------------
+# Settling
+# ----------------------------------------------------------------------------
+
+# Last time in the window at which the signal lies outside a relative band
+# about final, or start when it never leaves. A signal still outside at the
+# end of the window has not settled, which is an error.
+proc measure::last_exit {times values start stop final band} {
+    if {$final == 0} {
+        error "settling band about a final value of zero"
+    }
+    set outside_at {}
+    set previous_t $start
+    set previous_v [value_at $times $values $start]
+    set previous_out [expr {abs($previous_v / $final - 1.0) > $band}]
+    if {$previous_out} {
+        set outside_at $start
+    }
+    foreach t $times v $values {
+        if {$t <= $start} {
+            continue
+        }
+        if {$t > $stop} {
+            break
+        }
+        set out [expr {abs($v / $final - 1.0) > $band}]
+        if {$previous_out && !$out} {
+            # Band entry, interpolated on the edge that was crossed
+            if {$v > $previous_v} {
+                set edge [expr {$final * (1.0 - $band * ($final > 0 ? 1 : -1))}]
+            } else {
+                set edge [expr {$final * (1.0 + $band * ($final > 0 ? 1 : -1))}]
+            }
+            set share [expr {($edge - $previous_v) / double($v - $previous_v)}]
+            set outside_at [expr {$previous_t + $share * ($t - $previous_t)}]
+        } elseif {$out} {
+            set outside_at $t
+        }
+        set previous_t $t
+        set previous_v $v
+        set previous_out $out
+    }
+    if {$previous_out} {
+        error "signal outside its band at the end of the window ($stop)"
+    }
+    if {$outside_at eq ""} {
+        return $start
+    }
+    return $outside_at
+}
+
+# ----------------------------------------------------------------------------
+# Worst cases
+# ----------------------------------------------------------------------------
+
+proc measure::worst_abs {values} {
+    if {[llength $values] == 0} {
+        error "no values to pick a worst from"
+    }
+    set worst [lindex $values 0]
+    foreach v $values {
+        if {abs($v) > abs($worst)} {
+            set worst $v
+        }
+    }
+    return [expr {abs($worst)}]
+}
+
+proc measure::largest {values} {
+    if {[llength $values] == 0} {
+        error "no values to pick a largest from"
+    }
+    set top [lindex $values 0]
+    foreach v $values {
+        if {$v > $top} {
+            set top $v
+        }
+    }
+    return $top
+}
+
+proc measure::smallest {values} {
+    if {[llength $values] == 0} {
+        error "no values to pick a smallest from"
+    }
+    set bottom [lindex $values 0]
+    foreach v $values {
+        if {$v < $bottom} {
+            set bottom $v
+        }
+    }
+    return $bottom
+}

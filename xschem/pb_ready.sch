@@ -1,0 +1,473 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {====================================================================
+pb_ready.sch    Bias-ready timer with RS-copy trip level
+====================================================================} -240 -900 0 0 0.4 0.4 {}
+T {Monitor loads} -40 -720 0 0 0.3 0.3 {}
+T {Copies of MONN} 660 -720 0 0 0.3 0.3 {}
+T {Stack replica and 90% compare} 1360 -720 0 0 0.3 0.3 {}
+T {Timer} 2060 -720 0 0 0.3 0.3 {}
+T {Trip comparator} 2760 -720 0 0 0.3 0.3 {}
+T {Reset inverter and Schmitt trigger} 3460 -720 0 0 0.3 0.3 {}
+T {READY driver} 4160 -720 0 0 0.3 0.3 {}
+C {iopin.sym} -220 -640 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -220 -620 0 0 {name=p2 lab=VSS}
+C {iopin.sym} -220 -600 0 0 {name=p3 lab=MONN}
+C {iopin.sym} -220 -580 0 0 {name=p4 lab=MONP}
+C {iopin.sym} -220 -560 0 0 {name=p5 lab=PDI}
+C {iopin.sym} -220 -540 0 0 {name=p6 lab=PDB}
+C {iopin.sym} -220 -520 0 0 {name=p7 lab=READY}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -600 0 0 {name=MMONN1 L=1 W=4 nf=1 mult=1
+ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 -630 0 1 {name=p10 lab=VDD}
+C {lab_pin.sym} -20 -600 0 0 {name=p11 lab=MONN}
+C {lab_pin.sym} 20 -570 0 1 {name=p12 lab=MONN}
+C {lab_pin.sym} 20 -600 0 1 {name=p13 lab=VDD}
+T {MONN diode half, pin 0.8 V at slow -40 C} 90 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -440 0 0 {name=MMONN2 L=1 W=4 nf=1 mult=1
+ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 -470 0 1 {name=p14 lab=VDD}
+C {lab_pin.sym} -20 -440 0 0 {name=p15 lab=MONN}
+C {lab_pin.sym} 20 -410 0 1 {name=p16 lab=MONN}
+C {lab_pin.sym} 20 -440 0 1 {name=p17 lab=VDD}
+T {MONN diode half} 90 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -280 0 0 {name=MMONP1 L=2 W=1 nf=1 mult=1
+ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -310 0 1 {name=p18 lab=MONP}
+C {lab_pin.sym} -20 -280 0 0 {name=p19 lab=MONP}
+C {lab_pin.sym} 20 -250 0 1 {name=p20 lab=VSS}
+C {lab_pin.sym} 20 -280 0 1 {name=p21 lab=VSS}
+T {MONP diode half, 10 uA per square as a core NMOS, pin 0.83 V to 0.98 V} 90 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -120 0 0 {name=MMONP2 L=2 W=1 nf=1 mult=1
+ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -150 0 1 {name=p22 lab=MONP}
+C {lab_pin.sym} -20 -120 0 0 {name=p23 lab=MONP}
+C {lab_pin.sym} 20 -90 0 1 {name=p24 lab=VSS}
+C {lab_pin.sym} 20 -120 0 1 {name=p25 lab=VSS}
+T {MONP diode half} 90 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 40 0 0 {name=MKMONN L=1 W=0.42 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 10 0 1 {name=p26 lab=VDD}
+C {lab_pin.sym} -20 40 0 0 {name=p27 lab=PDB}
+C {lab_pin.sym} 20 70 0 1 {name=p28 lab=MONN}
+C {lab_pin.sym} 20 40 0 1 {name=p29 lab=VDD}
+T {clamp, MONN to VDD in PD} 90 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MKMONP L=1 W=0.42 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 170 0 1 {name=p30 lab=MONP}
+C {lab_pin.sym} -20 200 0 0 {name=p31 lab=PDI}
+C {lab_pin.sym} 20 230 0 1 {name=p32 lab=VSS}
+C {lab_pin.sym} 20 200 0 1 {name=p33 lab=VSS}
+T {clamp, MONP to VSS in PD} 90 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -600 0 0 {name=MCHG L=8 W=2 nf=1 mult=1
+ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 720 -630 0 1 {name=p40 lab=VDD}
+C {lab_pin.sym} 680 -600 0 0 {name=p41 lab=MONN}
+C {lab_pin.sym} 720 -570 0 1 {name=p42 lab=CS}
+C {lab_pin.sym} 720 -600 0 1 {name=p43 lab=VDD}
+T {charge unit, MONN / 40, 0.25 uA at tt} 790 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -440 0 0 {name=MTRIP1 L=8 W=2 nf=1 mult=1
+ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 720 -470 0 1 {name=p44 lab=VDD}
+C {lab_pin.sym} 680 -440 0 0 {name=p45 lab=MONN}
+C {lab_pin.sym} 720 -410 0 1 {name=p46 lab=TRIP}
+C {lab_pin.sym} 720 -440 0 1 {name=p47 lab=VDD}
+T {trip unit 1 of 4, the delay is 4 RTRIP CT} 790 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -280 0 0 {name=MTRIP2 L=8 W=2 nf=1 mult=1
+ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 720 -310 0 1 {name=p48 lab=VDD}
+C {lab_pin.sym} 680 -280 0 0 {name=p49 lab=MONN}
+C {lab_pin.sym} 720 -250 0 1 {name=p50 lab=TRIP}
+C {lab_pin.sym} 720 -280 0 1 {name=p51 lab=VDD}
+T {trip unit 2 of 4} 790 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -120 0 0 {name=MTRIP3 L=8 W=2 nf=1 mult=1
+ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 720 -150 0 1 {name=p52 lab=VDD}
+C {lab_pin.sym} 680 -120 0 0 {name=p53 lab=MONN}
+C {lab_pin.sym} 720 -90 0 1 {name=p54 lab=TRIP}
+C {lab_pin.sym} 720 -120 0 1 {name=p55 lab=VDD}
+T {trip unit 3 of 4} 790 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 40 0 0 {name=MTRIP4 L=8 W=2 nf=1 mult=1
+ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 720 10 0 1 {name=p56 lab=VDD}
+C {lab_pin.sym} 680 40 0 0 {name=p57 lab=MONN}
+C {lab_pin.sym} 720 70 0 1 {name=p58 lab=TRIP}
+C {lab_pin.sym} 720 40 0 1 {name=p59 lab=VDD}
+T {trip unit 4 of 4} 790 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 200 0 0 {name=MTAIL1 L=8 W=2 nf=1 mult=1
+ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 720 170 0 1 {name=p60 lab=VDD}
+C {lab_pin.sym} 680 200 0 0 {name=p61 lab=MONN}
+C {lab_pin.sym} 720 230 0 1 {name=p62 lab=TAIL}
+C {lab_pin.sym} 720 200 0 1 {name=p63 lab=VDD}
+T {comparator tail half} 790 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 360 0 0 {name=MTAIL2 L=8 W=2 nf=1 mult=1
+ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 720 330 0 1 {name=p64 lab=VDD}
+C {lab_pin.sym} 680 360 0 0 {name=p65 lab=MONN}
+C {lab_pin.sym} 720 390 0 1 {name=p66 lab=TAIL}
+C {lab_pin.sym} 720 360 0 1 {name=p67 lab=VDD}
+T {comparator tail half} 790 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 520 0 0 {name=MLOAD L=8 W=2 nf=1 mult=1
+ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 720 490 0 1 {name=p68 lab=VDD}
+C {lab_pin.sym} 680 520 0 0 {name=p69 lab=MONN}
+C {lab_pin.sym} 720 550 0 1 {name=p70 lab=OUT2}
+C {lab_pin.sym} 720 520 0 1 {name=p71 lab=VDD}
+T {second stage load} 790 500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -600 0 0 {name=MREP L=8 W=0.84 nf=1 mult=1
+ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 -630 0 1 {name=p80 lab=R}
+C {lab_pin.sym} 1380 -600 0 0 {name=p81 lab=MONP}
+C {lab_pin.sym} 1420 -570 0 1 {name=p82 lab=VSS}
+C {lab_pin.sym} 1420 -600 0 1 {name=p83 lab=VSS}
+T {replica sink, 1.1 uA at tt, at the overdrive of the MONP diode} 1490 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -440 0 0 {name=MREF L=9 W=0.84 nf=1 mult=1
+ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 -470 0 1 {name=p84 lab=Q}
+C {lab_pin.sym} 1380 -440 0 0 {name=p85 lab=MONP}
+C {lab_pin.sym} 1420 -410 0 1 {name=p86 lab=VSS}
+C {lab_pin.sym} 1420 -440 0 1 {name=p87 lab=VSS}
+T {90% of MREP by length, Q rises once the stack keeps up} 1490 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -280 0 0 {name=MRB L=8 W=2 nf=1 mult=1
+ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1420 -310 0 1 {name=p88 lab=VDD}
+C {lab_pin.sym} 1380 -280 0 0 {name=p89 lab=R}
+C {lab_pin.sym} 1420 -250 0 1 {name=p90 lab=RM}
+C {lab_pin.sym} 1420 -280 0 1 {name=p91 lab=VDD}
+T {replica bottom, long as in the PBIAS input unit, stack VSG 0.9 V at tt} 1490 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -120 0 0 {name=MRC L=1 W=2 nf=1 mult=1
+ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1420 -150 0 1 {name=p92 lab=RM}
+C {lab_pin.sym} 1380 -120 0 0 {name=p93 lab=R}
+C {lab_pin.sym} 1420 -90 0 1 {name=p94 lab=R}
+C {lab_pin.sym} 1420 -120 0 1 {name=p95 lab=VDD}
+T {replica cascode} 1490 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 40 0 0 {name=MQB L=8 W=2 nf=1 mult=1
+ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1420 10 0 1 {name=p96 lab=VDD}
+C {lab_pin.sym} 1380 40 0 0 {name=p97 lab=R}
+C {lab_pin.sym} 1420 70 0 1 {name=p98 lab=QM}
+C {lab_pin.sym} 1420 40 0 1 {name=p99 lab=VDD}
+T {stack copy into Q, as MRB} 1490 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 200 0 0 {name=MQC L=1 W=2 nf=1 mult=1
+ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1420 170 0 1 {name=p100 lab=QM}
+C {lab_pin.sym} 1380 200 0 0 {name=p101 lab=R}
+C {lab_pin.sym} 1420 230 0 1 {name=p102 lab=Q}
+C {lab_pin.sym} 1420 200 0 1 {name=p103 lab=VDD}
+T {stack copy cascode, as MRC} 1490 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 360 0 0 {name=MKR L=1 W=0.42 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1420 330 0 1 {name=p104 lab=VDD}
+C {lab_pin.sym} 1380 360 0 0 {name=p105 lab=PDB}
+C {lab_pin.sym} 1420 390 0 1 {name=p106 lab=R}
+C {lab_pin.sym} 1420 360 0 1 {name=p107 lab=VDD}
+T {clamp, R to VDD in PD} 1490 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 680 0 0 {name=MKEEPS1 L=8 W=2 nf=1 mult=1
+ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1420 650 0 1 {name=p112 lab=VDD}
+C {lab_pin.sym} 1380 680 0 0 {name=p113 lab=MONN}
+C {lab_pin.sym} 1420 710 0 1 {name=p114 lab=KM}
+C {lab_pin.sym} 1420 680 0 1 {name=p115 lab=VDD}
+T {keeper source half, the two give about half of MREF} 1490 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1000 0 0 {name=MKEEPS2 L=8 W=2 nf=1 mult=1
+ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1420 970 0 1 {name=p300 lab=VDD}
+C {lab_pin.sym} 1380 1000 0 0 {name=p301 lab=MONN}
+C {lab_pin.sym} 1420 1030 0 1 {name=p302 lab=KM}
+C {lab_pin.sym} 1420 1000 0 1 {name=p303 lab=VDD}
+T {keeper source half} 1490 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 840 0 0 {name=MKEEP L=1 W=0.42 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1420 810 0 1 {name=p116 lab=KM}
+C {lab_pin.sym} 1380 840 0 0 {name=p117 lab=QB}
+C {lab_pin.sym} 1420 870 0 1 {name=p118 lab=Q}
+C {lab_pin.sym} 1420 840 0 1 {name=p119 lab=VDD}
+T {Keeper switch. The stack copy alone leaves Q up to 0.3 V below VDD, so the keeper
+adds half of MREF once released. A later dip must then starve the replica below half to reset.} 1490 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 520 0 0 {name=MKQ L=1 W=0.42 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 490 0 1 {name=p108 lab=Q}
+C {lab_pin.sym} 1380 520 0 0 {name=p109 lab=PDI}
+C {lab_pin.sym} 1420 550 0 1 {name=p110 lab=VSS}
+C {lab_pin.sym} 1420 520 0 1 {name=p111 lab=VSS}
+T {clamp, Q low in PD holds the reset} 1490 500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 -600 0 0 {name=MCASB L=16 W=0.42 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 -630 0 1 {name=p120 lab=VCAS}
+C {lab_pin.sym} 2080 -600 0 0 {name=p121 lab=MONP}
+C {lab_pin.sym} 2120 -570 0 1 {name=p122 lab=VSS}
+C {lab_pin.sym} 2120 -600 0 1 {name=p123 lab=VSS}
+T {MONP share of the charge path, sets VCAS} 2190 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 -440 0 0 {name=MCASD L=8 W=0.42 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2120 -470 0 1 {name=p124 lab=VDD}
+C {lab_pin.sym} 2080 -440 0 0 {name=p125 lab=VCAS}
+C {lab_pin.sym} 2120 -410 0 1 {name=p126 lab=VCAS}
+C {lab_pin.sym} 2120 -440 0 1 {name=p127 lab=VDD}
+T {narrow diode, VSG well above MCAS so MCHG stays saturated} 2190 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 -280 0 0 {name=MCAS L=1 W=2 nf=1 mult=1
+ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2120 -310 0 1 {name=p128 lab=CS}
+C {lab_pin.sym} 2080 -280 0 0 {name=p129 lab=VCAS}
+C {lab_pin.sym} 2120 -250 0 1 {name=p130 lab=CAP}
+C {lab_pin.sym} 2120 -280 0 1 {name=p131 lab=VDD}
+T {charge cascode, conducts only while MONP flows} 2190 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 -120 0 0 {name=MKVCAS L=1 W=0.42 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2120 -150 0 1 {name=p132 lab=VDD}
+C {lab_pin.sym} 2080 -120 0 0 {name=p133 lab=PDB}
+C {lab_pin.sym} 2120 -90 0 1 {name=p134 lab=VCAS}
+C {lab_pin.sym} 2120 -120 0 1 {name=p135 lab=VDD}
+T {clamp, VCAS to VDD in PD} 2190 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 40 0 0 {name=MKCS L=1 W=0.42 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2120 10 0 1 {name=p136 lab=VDD}
+C {lab_pin.sym} 2080 40 0 0 {name=p137 lab=PDB}
+C {lab_pin.sym} 2120 70 0 1 {name=p138 lab=CS}
+C {lab_pin.sym} 2120 40 0 1 {name=p139 lab=VDD}
+T {clamp, CS would float between two off devices in PD} 2190 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 200 0 0 {name=MKCAP1 L=0.5 W=1 nf=1 mult=1
+ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 170 0 1 {name=p140 lab=CAP}
+C {lab_pin.sym} 2080 200 0 0 {name=p141 lab=PDI}
+C {lab_pin.sym} 2120 230 0 1 {name=p142 lab=VSS}
+C {lab_pin.sym} 2120 200 0 1 {name=p143 lab=VSS}
+T {timer reset in PD} 2190 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 360 0 0 {name=MKCAP2 L=0.5 W=1 nf=1 mult=1
+ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 330 0 1 {name=p144 lab=CAP}
+C {lab_pin.sym} 2080 360 0 0 {name=p145 lab=QB}
+C {lab_pin.sym} 2120 390 0 1 {name=p146 lab=VSS}
+C {lab_pin.sym} 2120 360 0 1 {name=p147 lab=VSS}
+T {timer reset while the replica starves} 2190 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 520 0 0 {name=CT model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2100 490 0 1 {name=p148 lab=CAP}
+C {lab_pin.sym} 2100 550 0 1 {name=p149 lab=VSS}
+T {timer cap, 0.6 pF, bottom plate on VSS} 2190 500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2100 680 0 0 {name=RTRIP W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2100 650 0 1 {name=p150 lab=TRIP}
+C {lab_pin.sym} 2100 710 0 1 {name=p151 lab=VSS}
+C {lab_pin.sym} 2080 680 0 0 {name=p152 lab=VSS}
+T {trip resistor, 250 kohm, 0.25 V at tt} 2190 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 -600 0 0 {name=MINC L=2 W=2 nf=1 mult=1
+ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2820 -630 0 1 {name=p160 lab=TAIL}
+C {lab_pin.sym} 2780 -600 0 0 {name=p161 lab=CAP}
+C {lab_pin.sym} 2820 -570 0 1 {name=p162 lab=LD}
+C {lab_pin.sym} 2820 -600 0 1 {name=p163 lab=VDD}
+T {input, PMOS pair takes inputs down to VSS} 2890 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 -440 0 0 {name=MINT L=2 W=2 nf=1 mult=1
+ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2820 -470 0 1 {name=p164 lab=TAIL}
+C {lab_pin.sym} 2780 -440 0 0 {name=p165 lab=TRIP}
+C {lab_pin.sym} 2820 -410 0 1 {name=p166 lab=OUT1}
+C {lab_pin.sym} 2820 -440 0 1 {name=p167 lab=VDD}
+T {input, trip side} 2890 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -280 0 0 {name=MLD L=2 W=1 nf=1 mult=1
+ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 -310 0 1 {name=p168 lab=LD}
+C {lab_pin.sym} 2780 -280 0 0 {name=p169 lab=LD}
+C {lab_pin.sym} 2820 -250 0 1 {name=p170 lab=VSS}
+C {lab_pin.sym} 2820 -280 0 1 {name=p171 lab=VSS}
+T {load diode} 2890 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -120 0 0 {name=MLO L=2 W=1 nf=1 mult=1
+ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 -150 0 1 {name=p172 lab=OUT1}
+C {lab_pin.sym} 2780 -120 0 0 {name=p173 lab=LD}
+C {lab_pin.sym} 2820 -90 0 1 {name=p174 lab=VSS}
+C {lab_pin.sym} 2820 -120 0 1 {name=p175 lab=VSS}
+T {load mirror} 2890 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 40 0 0 {name=MS2 L=1 W=0.42 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 10 0 1 {name=p176 lab=OUT2}
+C {lab_pin.sym} 2780 40 0 0 {name=p177 lab=OUT1}
+C {lab_pin.sym} 2820 70 0 1 {name=p178 lab=VSS}
+C {lab_pin.sym} 2820 40 0 1 {name=p179 lab=VSS}
+T {second stage, rail to rail for the Schmitt trigger} 2890 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 200 0 0 {name=MKLD L=1 W=0.42 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 170 0 1 {name=p180 lab=LD}
+C {lab_pin.sym} 2780 200 0 0 {name=p181 lab=PDI}
+C {lab_pin.sym} 2820 230 0 1 {name=p182 lab=VSS}
+C {lab_pin.sym} 2820 200 0 1 {name=p183 lab=VSS}
+T {clamp, LD in PD} 2890 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 360 0 0 {name=MKTAIL L=1 W=0.42 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 330 0 1 {name=p184 lab=TAIL}
+C {lab_pin.sym} 2780 360 0 0 {name=p185 lab=PDI}
+C {lab_pin.sym} 2820 390 0 1 {name=p186 lab=VSS}
+C {lab_pin.sym} 2820 360 0 1 {name=p187 lab=VSS}
+T {clamp, TAIL to VSS so the pair is off in PD} 2890 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 520 0 0 {name=MKOUT1 L=1 W=0.42 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 490 0 1 {name=p188 lab=OUT1}
+C {lab_pin.sym} 2780 520 0 0 {name=p189 lab=QB}
+C {lab_pin.sym} 2820 550 0 1 {name=p190 lab=VSS}
+C {lab_pin.sym} 2820 520 0 1 {name=p191 lab=VSS}
+T {clamp, OUT1 low during reset and PD} 2890 500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 680 0 0 {name=MKOUT2 L=2 W=0.42 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2820 650 0 1 {name=p192 lab=VDD}
+C {lab_pin.sym} 2780 680 0 0 {name=p193 lab=Q}
+C {lab_pin.sym} 2820 710 0 1 {name=p194 lab=OUT2}
+C {lab_pin.sym} 2820 680 0 1 {name=p195 lab=VDD}
+T {clamp, OUT2 high during reset and PD, L=2 as MQIP} 2890 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3500 -600 0 0 {name=MQIP L=2 W=0.42 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3520 -630 0 1 {name=p200 lab=VDD}
+C {lab_pin.sym} 3480 -600 0 0 {name=p201 lab=Q}
+C {lab_pin.sym} 3520 -570 0 1 {name=p202 lab=QB}
+C {lab_pin.sym} 3520 -600 0 1 {name=p203 lab=VDD}
+T {reset inverter, L=2 because Q sits up to 0.2 V below VDD in operation} 3590 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 -440 0 0 {name=MQIN L=0.5 W=1 nf=1 mult=1
+ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 -470 0 1 {name=p204 lab=QB}
+C {lab_pin.sym} 3480 -440 0 0 {name=p205 lab=Q}
+C {lab_pin.sym} 3520 -410 0 1 {name=p206 lab=VSS}
+C {lab_pin.sym} 3520 -440 0 1 {name=p207 lab=VSS}
+T {reset inverter, strong pull-down for a low threshold} 3590 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3500 -280 0 0 {name=MSP1 L=1 W=0.42 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3520 -310 0 1 {name=p208 lab=VDD}
+C {lab_pin.sym} 3480 -280 0 0 {name=p209 lab=OUT2}
+C {lab_pin.sym} 3520 -250 0 1 {name=p210 lab=SY}
+C {lab_pin.sym} 3520 -280 0 1 {name=p211 lab=VDD}
+T {Schmitt pull-up} 3590 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3500 -120 0 0 {name=MSP2 L=1 W=0.42 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3520 -150 0 1 {name=p212 lab=SY}
+C {lab_pin.sym} 3480 -120 0 0 {name=p213 lab=OUT2}
+C {lab_pin.sym} 3520 -90 0 1 {name=p214 lab=SCH}
+C {lab_pin.sym} 3520 -120 0 1 {name=p215 lab=VDD}
+T {Schmitt pull-up} 3590 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3500 40 0 0 {name=MSP3 L=1 W=0.42 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3520 10 0 1 {name=p216 lab=SY}
+C {lab_pin.sym} 3480 40 0 0 {name=p217 lab=SCH}
+C {lab_pin.sym} 3520 70 0 1 {name=p218 lab=VSS}
+C {lab_pin.sym} 3520 40 0 1 {name=p219 lab=VDD}
+T {Schmitt feedback} 3590 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 200 0 0 {name=MSN1 L=0.5 W=0.42 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 170 0 1 {name=p220 lab=SX}
+C {lab_pin.sym} 3480 200 0 0 {name=p221 lab=OUT2}
+C {lab_pin.sym} 3520 230 0 1 {name=p222 lab=VSS}
+C {lab_pin.sym} 3520 200 0 1 {name=p223 lab=VSS}
+T {Schmitt pull-down} 3590 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 360 0 0 {name=MSN2 L=0.5 W=0.42 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 330 0 1 {name=p224 lab=SCH}
+C {lab_pin.sym} 3480 360 0 0 {name=p225 lab=OUT2}
+C {lab_pin.sym} 3520 390 0 1 {name=p226 lab=SX}
+C {lab_pin.sym} 3520 360 0 1 {name=p227 lab=VSS}
+T {Schmitt pull-down} 3590 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 520 0 0 {name=MSN3 L=0.5 W=0.42 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 490 0 1 {name=p228 lab=VDD}
+C {lab_pin.sym} 3480 520 0 0 {name=p229 lab=SCH}
+C {lab_pin.sym} 3520 550 0 1 {name=p230 lab=SX}
+C {lab_pin.sym} 3520 520 0 1 {name=p231 lab=VSS}
+T {Schmitt feedback} 3590 500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4200 -600 0 0 {name=MNDP1 L=1 W=0.42 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4220 -630 0 1 {name=p240 lab=VDD}
+C {lab_pin.sym} 4180 -600 0 0 {name=p241 lab=SCH}
+C {lab_pin.sym} 4220 -570 0 1 {name=p242 lab=NB}
+C {lab_pin.sym} 4220 -600 0 1 {name=p243 lab=VDD}
+T {NAND of SCH and PDB} 4290 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4200 -440 0 0 {name=MNDP2 L=1 W=0.42 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4220 -470 0 1 {name=p244 lab=VDD}
+C {lab_pin.sym} 4180 -440 0 0 {name=p245 lab=PDB}
+C {lab_pin.sym} 4220 -410 0 1 {name=p246 lab=NB}
+C {lab_pin.sym} 4220 -440 0 1 {name=p247 lab=VDD}
+T {PDB low forces READY low within a few ns} 4290 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 -280 0 0 {name=MNDN1 L=0.5 W=1 nf=1 mult=1
+ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4220 -310 0 1 {name=p248 lab=NB}
+C {lab_pin.sym} 4180 -280 0 0 {name=p249 lab=SCH}
+C {lab_pin.sym} 4220 -250 0 1 {name=p250 lab=NX}
+C {lab_pin.sym} 4220 -280 0 1 {name=p251 lab=VSS}
+T {NAND pull-down} 4290 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 -120 0 0 {name=MNDN2 L=0.5 W=1 nf=1 mult=1
+ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4220 -150 0 1 {name=p252 lab=NX}
+C {lab_pin.sym} 4180 -120 0 0 {name=p253 lab=PDB}
+C {lab_pin.sym} 4220 -90 0 1 {name=p254 lab=VSS}
+C {lab_pin.sym} 4220 -120 0 1 {name=p255 lab=VSS}
+T {NAND pull-down} 4290 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4200 40 0 0 {name=MOUTP L=2 W=1 nf=1 mult=1
+ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4220 10 0 1 {name=p256 lab=VDD}
+C {lab_pin.sym} 4180 40 0 0 {name=p257 lab=NB}
+C {lab_pin.sym} 4220 70 0 1 {name=p258 lab=READY}
+C {lab_pin.sym} 4220 40 0 1 {name=p259 lab=VDD}
+T {READY pull-up, off in PD, L=2 for leakage} 4290 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 200 0 0 {name=MOUTN L=0.5 W=1 nf=1 mult=1
+ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4220 170 0 1 {name=p260 lab=READY}
+C {lab_pin.sym} 4180 200 0 0 {name=p261 lab=NB}
+C {lab_pin.sym} 4220 230 0 1 {name=p262 lab=VSS}
+C {lab_pin.sym} 4220 200 0 1 {name=p263 lab=VSS}
+T {READY pull-down} 4290 180 0 0 0.2 0.2 {}
