@@ -72,7 +72,7 @@ temp: netlist
 # ----------------------------------------------------------------------------
 
 sweep: netlist
-	tclsh benches/core_sweep.tcl
+	$(SIM) master --corner slow,fast,slow_lowr,fast_highr
 
 readme:
 	tclsh doc/results.tcl build/signoff/pintail_bias/spec/table.md README.md

@@ -32,7 +32,13 @@ save v(vdd) v(pd) v(ready) i(vsupply) @m.xdut.xcore.xmn1.msky130_fd_pr__nfet_01v
 save i(v.xloads.vmsnk0) i(v.xloads.vmsnk1) i(v.xloads.vmsnk2) i(v.xloads.vmsnk3)
 save i(v.xloads.vmsrc0) i(v.xloads.vmsrc1) i(v.xloads.vmsrc2) i(v.xloads.vmsrc3)
 save v(isnk0) v(isnk1) v(isnk2) v(isnk3) v(isrc0) v(isrc1) v(isrc2) v(isrc3)
-save v(xdut.pdi) v(xdut.pdb) v(xdut.ng) v(xdut.pg) v(xdut.xstart.kick) v(xdut.nbias) v(xdut.pbias) v(xdut.monn) v(xdut.monp) v(xdut.xready.r) v(xdut.xready.vcas) v(xdut.xready.cap) v(xdut.xready.trip) v(xdut.xready.ld) v(xdut.xready.nb) v(xdut.xready.out1) v(xdut.xready.out2) v(xdut.xready.q) v(xdut.xready.qb) v(xdut.xready.sch)
+* power-down gate nets, as listed in pd_nets.txt
+save
++ v(xdut.pdi) v(xdut.pdb) v(xdut.ng)
++ v(xdut.pg) v(xdut.xstart.kick) v(xdut.nbias)
++ v(xdut.pbias) v(xdut.monn) v(xdut.monp) v(xdut.xready.r)
++ v(xdut.xready.vcas) v(xdut.xready.cap) v(xdut.xready.trip) v(xdut.xready.ld) v(xdut.xready.nb)
++ v(xdut.xready.out1) v(xdut.xready.out2) v(xdut.xready.q) v(xdut.xready.qb) v(xdut.xready.sch) v(xdut.xready.por)
 tran 1n 30u 0 10n
 
 let idd = -i(vsupply)
@@ -44,7 +50,11 @@ wrdata top.dat v(vdd) v(pd) v(ready) idd imaster
 + i(v.xloads.vmsnk0) i(v.xloads.vmsnk1) i(v.xloads.vmsnk2) i(v.xloads.vmsnk3)
 + i(v.xloads.vmsrc0) i(v.xloads.vmsrc1) i(v.xloads.vmsrc2) i(v.xloads.vmsrc3)
 + v(isnk0) v(isnk1) v(isnk2) v(isnk3) v(isrc0) v(isrc1) v(isrc2) v(isrc3)
-+ v(xdut.pdi) v(xdut.pdb) v(xdut.ng) v(xdut.pg) v(xdut.xstart.kick) v(xdut.nbias) v(xdut.pbias) v(xdut.monn) v(xdut.monp) v(xdut.xready.r) v(xdut.xready.vcas) v(xdut.xready.cap) v(xdut.xready.trip) v(xdut.xready.ld) v(xdut.xready.nb) v(xdut.xready.out1) v(xdut.xready.out2) v(xdut.xready.q) v(xdut.xready.qb) v(xdut.xready.sch)
++ v(xdut.pdi) v(xdut.pdb) v(xdut.ng)
++ v(xdut.pg) v(xdut.xstart.kick) v(xdut.nbias)
++ v(xdut.pbias) v(xdut.monn) v(xdut.monp) v(xdut.xready.r)
++ v(xdut.xready.vcas) v(xdut.xready.cap) v(xdut.xready.trip) v(xdut.xready.ld) v(xdut.xready.nb)
++ v(xdut.xready.out1) v(xdut.xready.out2) v(xdut.xready.q) v(xdut.xready.qb) v(xdut.xready.sch) v(xdut.xready.por)
 .endc
 
 .end

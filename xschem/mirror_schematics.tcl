@@ -37,12 +37,12 @@ set pmirror {
     ports         {VDD PBIAS ISRC0 ISRC1 ISRC2 ISRC3 MONP}
     units         {IN PBIAS OUT0 ISRC0 OUT1 ISRC1 OUT2 ISRC2 OUT3 ISRC3 MON MONP}
     bottom        {pfet_01v8_lvt 5.8 7.3}
-    cascode       {pfet_01v8_lvt 36 1.8}
+    cascode       {pfet_01v8_lvt 40 2}
     wire          4
     bottom_label  "MB half, 42 um2\nsets the pair sigma"
     cascode_label "MC half, W/L 20\nsets VSD,B"
     bottom_text   "MB half 5.8/7.3, 85 um2 a unit.\nArea holds PBIAS near 4.2 pF, W/L 0.8 holds\nPBIAS at 0.57 V for MN3 at slow 125 C."
-    cascode_text  "MC half 36/1.8, body at VDD.\nW/L 20 over MB 0.8 sets VSD,B 0.95 VSDsat,B cold.\nL 1.8 keeps the source change under 0.9%."
+    cascode_text  "MC half 40/2, body at VDD.\nW/L 20 over MB 0.8 sets VSD,B 0.95 VSDsat,B cold.\nL 2 keeps the source change near 0.8%."
     wire_text     "Wire load of PBIAS, about 35 fF\nfor 250 um of gate line."
 }
 

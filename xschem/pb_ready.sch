@@ -471,3 +471,33 @@ C {lab_pin.sym} 4180 200 0 0 {name=p261 lab=NB}
 C {lab_pin.sym} 4220 230 0 1 {name=p262 lab=VSS}
 C {lab_pin.sym} 4220 200 0 1 {name=p263 lab=VSS}
 T {READY pull-down} 4290 180 0 0 0.2 0.2 {}
+T {Power-on hold} 4860 -720 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4900 -600 0 0 {name=CPOR model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4900 -630 0 1 {name=p270 lab=POR}
+C {lab_pin.sym} 4900 -570 0 1 {name=p271 lab=VDD}
+T {Ramp coupling cap, 0.2 pF, bottom plate on VDD. A 1 us supply ramp drives about 0.36 uA into MPORD.} 4990 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4900 -440 0 0 {name=MPORD L=1 W=1 nf=1 mult=1
+ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4920 -470 0 1 {name=p272 lab=POR}
+C {lab_pin.sym} 4880 -440 0 0 {name=p273 lab=POR}
+C {lab_pin.sym} 4920 -410 0 1 {name=p274 lab=VSS}
+C {lab_pin.sym} 4920 -440 0 1 {name=p275 lab=VSS}
+T {POR diode, takes the ramp current and drains POR once VDD stops} 4990 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4900 -280 0 0 {name=MPORQ L=1 W=1 nf=1 mult=1
+ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4920 -310 0 1 {name=p276 lab=Q}
+C {lab_pin.sym} 4880 -280 0 0 {name=p277 lab=POR}
+C {lab_pin.sym} 4920 -250 0 1 {name=p278 lab=VSS}
+C {lab_pin.sym} 4920 -280 0 1 {name=p279 lab=VSS}
+T {Holds Q low while VDD ramps. Well junctions couple Q and OUT1 up by several nA on a
+fast ramp, more than the subthreshold monitor copies, which released the reset and fired READY.} 4990 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4900 -120 0 0 {name=MKPOR L=1 W=0.42 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4920 -150 0 1 {name=p280 lab=POR}
+C {lab_pin.sym} 4880 -120 0 0 {name=p281 lab=PDI}
+C {lab_pin.sym} 4920 -90 0 1 {name=p282 lab=VSS}
+C {lab_pin.sym} 4920 -120 0 1 {name=p283 lab=VSS}
+T {clamp, POR to VSS in PD, where MPORD alone leaves it near 0.4 V} 4990 -140 0 0 0.2 0.2 {}
