@@ -13,51 +13,51 @@ C {iopin.sym} -380 -510 0 0 {name=p3 lab=NG}
 C {iopin.sym} -380 -485 0 0 {name=p4 lab=PG}
 C {iopin.sym} -380 -460 0 0 {name=p5 lab=NBIAS}
 C {iopin.sym} -380 -435 0 0 {name=p6 lab=PBIAS}
-T {PMOS units, pfet_01v8_lvt 7.5/7 in the bin of pdiblc2 7.5e-5} 0 -680 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -560 0 0 {name=MP1A L=7 W=7.5 nf=1 mult=1
-ad=2.175 pd=15.58 as=2.175 ps=15.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+T {PMOS units, pfet_01v8_lvt 15/7, W/L 2.1 for MP3 headroom when hot} 0 -680 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -560 0 0 {name=MP1A L=7 W=15 nf=1 mult=1
+ad=4.35 pd=30.58 as=4.35 ps=30.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -590 0 1 {name=p7 lab=VDD}
 C {lab_pin.sym} -20 -560 0 0 {name=p8 lab=PG}
 C {lab_pin.sym} 20 -530 0 1 {name=p9 lab=PG}
 C {lab_pin.sym} 20 -560 0 1 {name=p10 lab=VDD}
 T {RS branch diode,
-7.5/7 unit for a VA near 120 V} -20 -500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 -560 0 0 {name=MP1B L=7 W=7.5 nf=1 mult=1
-ad=2.175 pd=15.58 as=2.175 ps=15.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+L 7 for a high VA} -20 -500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 -560 0 0 {name=MP1B L=7 W=15 nf=1 mult=1
+ad=4.35 pd=30.58 as=4.35 ps=30.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 280 -590 0 1 {name=p11 lab=VDD}
 C {lab_pin.sym} 240 -560 0 0 {name=p12 lab=PG}
 C {lab_pin.sym} 280 -530 0 1 {name=p13 lab=PG}
 C {lab_pin.sym} 280 -560 0 1 {name=p14 lab=VDD}
 T {second MP1 unit} 240 -500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 -560 0 0 {name=MP2A L=7 W=7.5 nf=1 mult=1
-ad=2.175 pd=15.58 as=2.175 ps=15.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 -560 0 0 {name=MP2A L=7 W=15 nf=1 mult=1
+ad=4.35 pd=30.58 as=4.35 ps=30.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 540 -590 0 1 {name=p15 lab=VDD}
 C {lab_pin.sym} 500 -560 0 0 {name=p16 lab=PG}
 C {lab_pin.sym} 540 -530 0 1 {name=p17 lab=NG}
 C {lab_pin.sym} 540 -560 0 1 {name=p18 lab=VDD}
-T {feeds MN1, 105 um2 with MP2B
+T {feeds MN1, 210 um2 with MP2B
 for the MP2 to MP3 pair} 500 -500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 -560 0 0 {name=MP2B L=7 W=7.5 nf=1 mult=1
-ad=2.175 pd=15.58 as=2.175 ps=15.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 -560 0 0 {name=MP2B L=7 W=15 nf=1 mult=1
+ad=4.35 pd=30.58 as=4.35 ps=30.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 800 -590 0 1 {name=p19 lab=VDD}
 C {lab_pin.sym} 760 -560 0 0 {name=p20 lab=PG}
 C {lab_pin.sym} 800 -530 0 1 {name=p21 lab=NG}
 C {lab_pin.sym} 800 -560 0 1 {name=p22 lab=VDD}
 T {second MP2 unit} 760 -500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 -560 0 0 {name=MP3A L=7 W=7.5 nf=1 mult=1
-ad=2.175 pd=15.58 as=2.175 ps=15.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 -560 0 0 {name=MP3A L=7 W=15 nf=1 mult=1
+ad=4.35 pd=30.58 as=4.35 ps=30.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1060 -590 0 1 {name=p23 lab=VDD}
 C {lab_pin.sym} 1020 -560 0 0 {name=p24 lab=PG}
 C {lab_pin.sym} 1060 -530 0 1 {name=p25 lab=NBIAS}
 C {lab_pin.sym} 1060 -560 0 1 {name=p26 lab=VDD}
 T {master copy into NBIAS} 1020 -500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -560 0 0 {name=MP3B L=7 W=7.5 nf=1 mult=1
-ad=2.175 pd=15.58 as=2.175 ps=15.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -560 0 0 {name=MP3B L=7 W=15 nf=1 mult=1
+ad=4.35 pd=30.58 as=4.35 ps=30.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1320 -590 0 1 {name=p27 lab=VDD}
 C {lab_pin.sym} 1280 -560 0 0 {name=p28 lab=PG}
@@ -115,9 +115,9 @@ C {lab_pin.sym} 1320 -70 0 1 {name=p53 lab=VSS}
 C {lab_pin.sym} 1320 -100 0 1 {name=p54 lab=VSS}
 T {master copy out of PBIAS,
 one unit like MN1} 1280 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 260 120 0 0 {name=RS W=1 L=23.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 260 120 0 0 {name=RS W=1 L=23.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 260 90 0 0 {name=p63 lab=SRC}
 C {lab_pin.sym} 260 150 0 0 {name=p64 lab=VSS}
 C {lab_pin.sym} 240 120 0 0 {name=p65 lab=VSS}
-T {7.9 kohm at tt, length set
+T {8.1 kohm at tt, length set
 for 10 uA at 27 C} 300 160 0 0 0.2 0.2 {}
