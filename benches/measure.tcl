@@ -220,41 +220,27 @@ proc measure::last_exit {times values start stop final band} {
 # Worst cases
 # ----------------------------------------------------------------------------
 
-proc measure::worst_abs {values} {
+proc measure::require_values {values} {
     if {[llength $values] == 0} {
         error "no values to pick a worst from"
     }
-    set worst [lindex $values 0]
+}
+
+proc measure::worst_abs {values} {
+    require_values $values
+    set magnitudes {}
     foreach v $values {
-        if {abs($v) > abs($worst)} {
-            set worst $v
-        }
+        lappend magnitudes [expr {abs($v)}]
     }
-    return [expr {abs($worst)}]
+    return [tcl::mathfunc::max {*}$magnitudes]
 }
 
 proc measure::largest {values} {
-    if {[llength $values] == 0} {
-        error "no values to pick a largest from"
-    }
-    set top [lindex $values 0]
-    foreach v $values {
-        if {$v > $top} {
-            set top $v
-        }
-    }
-    return $top
+    require_values $values
+    return [tcl::mathfunc::max {*}$values]
 }
 
 proc measure::smallest {values} {
-    if {[llength $values] == 0} {
-        error "no values to pick a smallest from"
-    }
-    set bottom [lindex $values 0]
-    foreach v $values {
-        if {$v < $bottom} {
-            set bottom $v
-        }
-    }
-    return $bottom
+    require_values $values
+    return [tcl::mathfunc::min {*}$values]
 }

@@ -61,7 +61,7 @@ names fewer.
      - A plain K = 4 core moves 3.4% to 7.6% from 1.6 V to 1.98 V at the planned sizes.
      - serious
      - Low-pdiblc2 bins, long devices, DC sweep before mirror sizing.
-     - Row master_line at every corner and temperature; the sweep note in doc/notes.
+     - Row master_line at every corner and temperature; the note Master current across the supply, plain core.
    * - F7
      - A READY delay of C V / I spreads four times over the corners, against C / gm settling.
      - serious

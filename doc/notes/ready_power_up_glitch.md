@@ -6,5 +6,5 @@ pulled the reset node Q and the comparator output OUT1 up by a few nA while VDD 
 than the subthreshold monitor copies when cold, so the reset never held. A weak pull-down on Q
 and an offset in the comparator both failed. pb_ready now holds Q low through a 0.2 pF MIM cap
 from VDD into a diode and its copy, whose current scales with the ramp rate like the coupling
-it beats, with a clamp of that node in power-down. The 1 us ramps then printed 0.003% to
-0.047% at tt, slow and fast.
+it beats, with a clamp of that node in power-down. In the whole sign-off run the 1 us ramps
+then printed 0.005% to 0.21% over every corner at -40 C and 125 C.

@@ -1,8 +1,8 @@
 # READY on a slow supply ramp
 
 On a 1 ms ramp with PD low READY rises at a supply of 0.8 V to 1.12 V, and the startup bench
-prints 19% to 81% for the worst output against its settled value, against 1% in the
-startup_ready row. The replica check compares a copy of the replica stack with a copy of the
+of the whole sign-off run prints 16% to 84% for the worst output against its settled value,
+against 1% in the startup_ready row. The replica check compares a copy of the replica stack with a copy of the
 monitor current, which shrinks with the starved branches, so a starved macro still looks
 settled. Two taller replicas were tried. MRB and MQB at 0.42/8 released at 1.48 V with 1.85%
 at slow, -40 C, never released at slow, 125 C, and still fired at 0.90 V at tt, 125 C. An
