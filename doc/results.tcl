@@ -27,7 +27,7 @@ proc main {table_path readme_path} {
     }
 
     set stamp [clock format [file mtime $table_path] -format "%Y-%m-%d" -gmt 1]
-    set block "$begin\nThe table below is the results table of the whole `signoff run\
+    set block "$begin\nThe table below, copied here by `make readme`, is the results table of the whole `signoff run\
 signoff/pintail_bias.toml` of $stamp, on the schematic netlists of every cell.\n\n$table\n"
     set updated "[string range $readme 0 [expr {$first - 1}]]$block[string range $readme $last end]"
 

@@ -51,7 +51,7 @@ The six leaf cells are xschem schematics in `xschem/`, joined by the hand-writte
 ## 3 Results
 
 <!-- results begin -->
-The table below is the results table of the whole `signoff run signoff/pintail_bias.toml` of 2026-12-25, on the schematic netlists of every cell.
+The table below, copied here by `make readme`, is the results table of the whole `signoff run signoff/pintail_bias.toml` of 2026-12-25, on the schematic netlists of every cell.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

@@ -30,3 +30,5 @@ units (144 devices of 0.56 um). The adopted core is the first one with PMOS unit
 15/7, which prints 3.78% at slow, -40 C. The row stays unmet, with 2.26% as its best figure.
 A cascode on MN2 met it (1.09% at tt, 1.33% at slow, -40 C, 1.44% worst) but the core is
 specified plain, so it was not adopted either.
+
+Every figure here comes from the schematic netlists in ngspice. The attempts ran in DC sweep decks of pb_core and pb_startup outside the sign-off, which are not kept in the project.

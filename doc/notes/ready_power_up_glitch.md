@@ -8,3 +8,5 @@ and an offset in the comparator both failed. pb_ready now holds Q low through a 
 from VDD into a diode and its copy, whose current scales with the ramp rate like the coupling
 it beats, with a clamp of that node in power-down. In the whole sign-off run the 1 us ramps
 then printed 0.005% to 0.21% over every corner at -40 C and 125 C.
+
+The figures come from the startup bench on the schematic netlists, first by `signoff sim` and then in the whole sign-off run.

@@ -11,3 +11,5 @@ keep moving with the supply once every branch has headroom, by the master's line
 come within 1% of their settled value only above 1.53 V (slow), 1.69 V (tt) and 1.85 V
 (fast). The row stays unmet until the core's line change falls and a guard that releases at
 an absolute supply level is added.
+
+The figures come from the startup bench on the schematic netlists. The replica trials and the supply levels were read from `signoff sim` runs of that bench on copies of the project, which are not kept.
