@@ -19,7 +19,9 @@ show it. Every finding was accepted and no limit was eased.
 Each finding is listed below with its failing case, its severity, the fix and the run or test
 that shows it. A row name refers to a row of the sign-off configuration, which runs at every
 corner (tt, slow, fast and the two crossings) and at -40 C, 27 C and 125 C unless its row
-names fewer.
+names fewer. The figures in the failing cases are the reviews' own, worked by hand from the
+kit's model files and from operating points of single kit devices, not from runs of this
+design.
 
 .. list-table::
    :header-rows: 1

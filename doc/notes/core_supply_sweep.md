@@ -4,7 +4,8 @@ The core's supply sweep was run before the mirrors were sized, on pb_core and pb
 in DC at slow and fast, at -40 C and 125 C, and at the crossings (slow transistors with low RS
 at 125 C, fast transistors with high RS at -40 C). The plain K = 4 core moved 2.67% at tt,
 27 C and 3.49% at slow, -40 C from 1.6 V to 1.98 V with MN2 0.47 V to 0.52 V above its knee,
-against the 2% of the master_line row.
+against the 2% of the master_line row. Those figures come from DC sweep decks of the two
+cells on their schematic netlists, run outside the project and not kept.
 
 The table below is the master bench on the whole macro, run by `make sweep` and
 `signoff sim signoff/pintail_bias.toml master --corner tt` on the schematic netlists of the
