@@ -22,7 +22,7 @@ netlist: $(NETLISTS) build/generated/pb_nmirror.sch
 
 # The mirror schematics are written by a script; sign-off compares the
 # committed sheets with a fresh copy in build/generated.
-build/generated/pb_nmirror.sch: xschem/mirror_schematics.tcl
+build/generated/pb_nmirror.sch: xschem/mirror_schematics.tcl xschem/mirror_sizes.tcl
 	tclsh xschem/mirror_schematics.tcl build/generated
 
 # xschem exits 1 without a netlist where HOME has no .xschem, so create it.

@@ -243,8 +243,3 @@ Sink sigma 0.5% to 0.7% at slow -40 C.} 3560 170 0 0 0.25 0.25 {}
 T {MC half 6/1.5, lvt.
 W/L 4 sets VDS,B 1.18 VDSsat,B cold.
 L 1.5 for 31 Mohm a unit at 0.4 V.} 3560 -30 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 420 0 0 {name=C_WIRE model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {lab_pin.sym} 200 390 0 0 {name=l_C_WIRE_c0 lab=NBIAS}
-C {lab_pin.sym} 200 450 0 0 {name=l_C_WIRE_c1 lab=VSS}
-T {Wire load of NBIAS, about 20 fF
-for 150 um of gate line.} 240 400 0 0 0.25 0.25 {}

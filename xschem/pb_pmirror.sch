@@ -243,8 +243,3 @@ PBIAS at 0.57 V for MN3 at slow 125 C.} 3560 -30 0 0 0.25 0.25 {}
 T {MC half 40/2, body at VDD.
 W/L 20 over MB 0.8 sets VSD,B 0.95 VSDsat,B cold.
 L 2 keeps the source change near 0.8%.} 3560 170 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 420 0 0 {name=C_WIRE model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 200 390 0 0 {name=l_C_WIRE_c0 lab=PBIAS}
-C {lab_pin.sym} 200 450 0 0 {name=l_C_WIRE_c1 lab=VDD}
-T {Wire load of PBIAS, about 35 fF
-for 250 um of gate line.} 240 400 0 0 0.25 0.25 {}
