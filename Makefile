@@ -4,15 +4,20 @@
 
 CELLS    := pb_core pb_startup pb_nmirror pb_pmirror pb_clamp pb_ready
 CONFIG   := signoff/pintail_bias.toml
+CONFIGS  := $(CONFIG) signoff/pb_nmirror.toml signoff/pb_pmirror.toml
+MIRRORS  := pb_nmirror pb_pmirror
+LAYOUTS  := $(foreach cell,$(MIRRORS),build/layout/$(cell)/$(cell).mag)
+MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON   := $(or $(PYTHON_EXE),python3)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SIM      := signoff sim $(CONFIG)
 BENCHES  := top master compliance startup loop
 
-.PHONY: all netlist test measure signoff typical slow fast crossings mc temp \
-        sweep readme clean
+.PHONY: all netlist layout pictures test measure signoff typical slow fast \
+        crossings mc temp sweep readme clean
 
-all: netlist typical
+all: netlist layout typical
 
 # ----------------------------------------------------------------------------
 # Netlists
@@ -34,6 +39,23 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
 # ----------------------------------------------------------------------------
+# Layouts
+# ----------------------------------------------------------------------------
+
+layout: $(LAYOUTS)
+
+# Magic exits 0 after a script error, so the drawn cell is checked instead.
+build/layout/%.mag: layout/mirror_rows.tcl layout/pb_nmirror.tcl layout/pb_pmirror.tcl \
+                    xschem/mirror_sizes.tcl
+	@mkdir -p build/layout
+	$(MAGIC) layout/$(notdir $*).tcl < /dev/null > build/layout/$(notdir $*).log 2>&1
+	@grep -q "^Error" build/layout/$(notdir $*).log && { cat build/layout/$(notdir $*).log; exit 1; } || true
+	@test -s $@ || { echo "magic drew no $(notdir $*)"; exit 1; }
+
+pictures: layout
+	$(PYTHON) doc/layout/pictures.py $(MIRRORS)
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
@@ -42,36 +64,39 @@ test: measure signoff
 measure: netlist
 	tclsh tests/run.tcl
 
-signoff: netlist
-	signoff run $(CONFIG)
+# Every configuration runs, and the target fails if any of them failed.
+signoff: netlist layout
+	@status=0; for config in $(CONFIGS); do \
+	    signoff run $$config || status=1; \
+	done; exit $$status
 
 # ----------------------------------------------------------------------------
 # Corner sets
 # ----------------------------------------------------------------------------
 
-typical: netlist
+typical: netlist layout
 	$(SIM) top --corner tt --at temp=27
 
-slow: netlist
+slow: netlist layout
 	$(SIM) $(BENCHES) --corner slow --samples 0
 
-fast: netlist
+fast: netlist layout
 	$(SIM) $(BENCHES) --corner fast --samples 0
 
-crossings: netlist
+crossings: netlist layout
 	$(SIM) $(BENCHES) --corner slow_lowr,fast_highr --samples 0
 
-mc: netlist
+mc: netlist layout
 	$(SIM) mismatch --corner tt,slow --samples 30
 
-temp: netlist
+temp: netlist layout
 	$(SIM) top master --corner tt --samples 0
 
 # ----------------------------------------------------------------------------
 # Outside the sign-off
 # ----------------------------------------------------------------------------
 
-sweep: netlist
+sweep: netlist layout
 	$(SIM) master --corner slow,fast,slow_lowr,fast_highr
 
 readme:

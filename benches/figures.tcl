@@ -324,6 +324,23 @@ proc figures::startup {table} {
 }
 
 # ----------------------------------------------------------------------------
+# nmirror, pmirror: one drawn mirror against its input
+# ----------------------------------------------------------------------------
+
+proc figures::mirror {table} {
+    set input [lindex [measure::column $table iin] end]
+    if {$input <= 0} {
+        error "input current is not positive"
+    }
+    set errors {}
+    foreach name {iout0 iout1 iout2 iout3 imon} {
+        set current [lindex [measure::column $table $name] end]
+        lappend errors [expr {100.0 * ($current / $input - 1.0)}]
+    }
+    say ratio_err_pct [measure::worst_abs $errors]
+}
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 
@@ -342,7 +359,7 @@ proc figures::main {arguments} {
     } else {
         error "no run folder given and SIGNOFF_DIR is not set"
     }
-    if {$bench ni {top master loop compliance mismatch startup}} {
+    if {$bench ni {top master loop compliance mismatch startup mirror}} {
         error "no figures for bench $bench"
     }
     set table [measure::read_table [file join $folder $bench.dat]]

@@ -1,0 +1,61 @@
+* ============================================================================
+* nmirror.spice    Drawn NMOS mirror fed by a core-like copy
+* ============================================================================
+
+.include benches/loads.spice
+
+* ----------------------------------------------------------------------------
+* Supply
+* ----------------------------------------------------------------------------
+vsupply  supply_source  0  pwl(0 0  1u {vdd})
+rsupply  supply_source  vdd  1
+
+* ----------------------------------------------------------------------------
+* Input: 10 uA through a copy of the core's MP3 pair
+* ----------------------------------------------------------------------------
+* The bench reference is ideal, so the mirror sees the output impedance of
+* MP3 as it does in the macro.
+ireference  gate  0  10u
+xdiode_a    gate  gate  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt W=15 L=7 nf=1
++ ad=4.35 as=4.35 pd=30.58 ps=30.58
+xdiode_b    gate  gate  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt W=15 L=7 nf=1
++ ad=4.35 as=4.35 pd=30.58 ps=30.58
+xcopy_a     copy  gate  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt W=15 L=7 nf=1
++ ad=4.35 as=4.35 pd=30.58 ps=30.58
+xcopy_b     copy  gate  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt W=15 L=7 nf=1
++ ad=4.35 as=4.35 pd=30.58 ps=30.58
+vmin        copy  nbias  0
+
+* ----------------------------------------------------------------------------
+* Mirror and its next-stage loads
+* ----------------------------------------------------------------------------
+xdut    0 nbias isnk0 isnk1 isnk2 isnk3 monn  pb_nmirror
+vmout0  load0  isnk0  0
+vmout1  load1  isnk1  0
+vmout2  load2  isnk2  0
+vmout3  load3  isnk3  0
+vmmon   loadm  monn   0
+xload0  load0  vdd  bench_sink_load
+xload1  load1  vdd  bench_sink_load
+xload2  load2  vdd  bench_sink_load
+xload3  load3  vdd  bench_sink_load
+xloadm  loadm  vdd  bench_sink_load
+
+.control
+set num_threads=1
+save i(vmin) i(vmout0) i(vmout1) i(vmout2) i(vmout3) i(vmmon)
+tran 10n 20u 19u 50n
+
+let iin   = i(vmin)
+let iout0 = i(vmout0)
+let iout1 = i(vmout1)
+let iout2 = i(vmout2)
+let iout3 = i(vmout3)
+let imon  = i(vmmon)
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata mirror.dat iin iout0 iout1 iout2 iout3 imon
+.endc
+
+.end

@@ -1,0 +1,380 @@
+# ============================================================================
+# mirror_rows.tcl    Row placement and wiring of a cascode mirror
+# ============================================================================
+
+namespace eval rows {
+    # Internal grid of 5 nm
+    variable grid        200
+
+    # Vertical plan, in grid units from the rail edge
+    variable rail        120
+    variable rail_clear  300
+    variable stack_gap   280
+    variable bar_offset  100
+    variable bar_height   80
+    variable track_width 100
+    variable track_pitch 200
+    variable track_clear 200
+    variable column_gap  280
+    variable tap_width    84
+    variable tap_contact  34
+    variable tap_li       66
+    variable end_gap     300
+
+    # Contact areas that Magic fills with cuts
+    variable via1         64
+    variable via2         76
+
+    variable sign 1
+}
+
+proc rows::um {value} {
+    variable grid
+    return [expr {int(round($value * $grid))}]
+}
+
+# ----------------------------------------------------------------------------
+# Painting in row coordinates
+# ----------------------------------------------------------------------------
+
+# Row coordinate u grows away from the rail, so one plan serves the NMOS mirror
+# (rail below) and the PMOS mirror (rail above).
+proc rows::paint_rect {layer x1 u1 x2 u2} {
+    variable sign
+    set y1 [expr {$sign * $u1}]
+    set y2 [expr {$sign * $u2}]
+    box [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
+        [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+    paint $layer
+}
+
+proc rows::contact {layer x u} {
+    variable via1
+    variable via2
+    set half [expr {($layer eq "via1" ? $via1 : $via2) / 2}]
+    paint_rect $layer [expr {$x - $half}] [expr {$u - $half}] \
+        [expr {$x + $half}] [expr {$u + $half}]
+}
+
+proc rows::wire {layer x u1 u2} {
+    variable via1
+    set half [expr {$via1 / 2}]
+    paint_rect $layer [expr {$x - $half}] $u1 [expr {$x + $half}] $u2
+}
+
+proc rows::port_label {name layer x1 u1 x2 u2 index} {
+    variable sign
+    set y1 [expr {$sign * $u1}]
+    set y2 [expr {$sign * $u2}]
+    box [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
+        [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+    label $name c $layer
+    port make $index
+}
+
+# ----------------------------------------------------------------------------
+# Kit devices
+# ----------------------------------------------------------------------------
+
+# The generator's own cell is read back from its file, so that the strips and
+# the gate contact are placed from the drawn geometry and not from rules.
+proc rows::geometry {cell folder} {
+    variable sign
+    set channel [open [file join $folder $cell.mag] r]
+    set text [read $channel]
+    close $channel
+    set scale [expr {[regexp {magscale 1 2} $text] ? 1 : 2}]
+
+    set layer ""
+    set metal {}
+    foreach line [split $text "\n"] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} {
+            continue
+        }
+        if {![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            continue
+        }
+        lassign [list [expr {$x1 * $scale}] [expr {$y1 * $scale}] \
+            [expr {$x2 * $scale}] [expr {$y2 * $scale}]] x1 y1 x2 y2
+        set u1 [expr {min($sign * $y1, $sign * $y2)}]
+        set u2 [expr {max($sign * $y1, $sign * $y2)}]
+        if {[regexp {^[np]mos} $layer]} {
+            set device [list $x1 $u1 $x2 $u2]
+        } elseif {$layer eq "metal1"} {
+            lappend metal [list $x1 $u1 $x2 $u2]
+        }
+    }
+    lassign $device cx1 cu1 cx2 cu2
+
+    foreach part {left right gate} {
+        set box($part) {}
+    }
+    foreach piece $metal {
+        lassign $piece x1 u1 x2 u2
+        set middle [expr {($x1 + $x2) / 2.0}]
+        if {$middle < $cx1} {
+            set part left
+        } elseif {$middle > $cx2} {
+            set part right
+        } else {
+            set part gate
+        }
+        if {$box($part) eq ""} {
+            set box($part) $piece
+        } else {
+            lassign $box($part) a1 b1 a2 b2
+            set box($part) [list [expr {min($a1, $x1)}] [expr {min($b1, $u1)}] \
+                [expr {max($a2, $x2)}] [expr {max($b2, $u2)}]]
+        }
+    }
+    return [dict create channel $device left $box(left) right $box(right) gate $box(gate)]
+}
+
+# One generator cell per device, with its gate contact on one side only
+proc rows::device {model width length side folder} {
+    variable sign
+    set near [expr {$side eq "near"}]
+    if {$sign > 0} {
+        set bottom $near
+    } else {
+        set bottom [expr {!$near}]
+    }
+    set top [expr {!$bottom}]
+    set parent [cellname list self]
+    set before [cellname list children $parent]
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$model probe \
+        w $width l $length nf 1 guard 0 topc $top botc $bottom
+    foreach child [cellname list children $parent] {
+        if {$child ni $before} {
+            set cell $child
+        }
+    }
+    select cell probe
+    delete
+    select clear
+    writeall force $cell
+    return [list $cell [geometry $cell $folder]]
+}
+
+proc rows::place {cell x u} {
+    variable sign
+    box $x [expr {$sign * $u}] $x [expr {$sign * $u}]
+    getcell $cell child 0 0
+    select clear
+}
+
+# ----------------------------------------------------------------------------
+# Mirror
+# ----------------------------------------------------------------------------
+
+proc rows::centre {piece axis} {
+    lassign $piece x1 u1 x2 u2
+    if {$axis eq "x"} {
+        return [expr {($x1 + $x2) / 2}]
+    }
+    return [expr {($u1 + $u2) / 2}]
+}
+
+proc rows::draw {mirror folder} {
+    variable sign
+    variable rail
+    variable rail_clear
+    variable stack_gap
+    variable bar_offset
+    variable bar_height
+    variable track_width
+    variable track_pitch
+    variable track_clear
+    variable column_gap
+    variable end_gap
+    variable tap_width
+    variable tap_contact
+    variable tap_li
+    variable via1
+
+    set cell_name [dict get $mirror cell]
+    set rail_net  [dict get $mirror rail]
+    set line      [dict get $mirror line]
+    set sign      [expr {$rail_net eq "VSS" ? 1 : -1}]
+    set well      [expr {$sign > 0 ? "psubdiff" : "nsubdiff"}]
+    set well_contact [expr {$sign > 0 ? "psubdiffcont" : "nsubdiffcont"}]
+
+    # Start from an empty folder, because the generator reuses cells it finds
+    file delete -force $folder
+    file mkdir $folder
+    cd $folder
+    load $cell_name -silent
+    snap internal
+
+    # Devices
+    lassign [dict get $mirror bottom]  model_bottom  width_bottom  length_bottom
+    lassign [dict get $mirror cascode] model_cascode width_cascode length_cascode
+    lassign [device $model_bottom  $width_bottom  $length_bottom  near $folder] cell_bottom  bottom
+    lassign [device $model_cascode $width_cascode $length_cascode far  $folder] cell_cascode cascode
+
+    # Columns in common-centroid order, with a dummy at each end
+    set halves {}
+    set drains {}
+    foreach {unit drain} [dict get $mirror units] {
+        lappend halves [list $unit A $drain]
+        lappend drains $drain
+    }
+    set order [list dummy {*}$halves {*}[lreverse [lmap half $halves {lreplace $half 1 1 B}]] dummy]
+
+    set extent 0
+    foreach geometry [list $bottom $cascode] {
+        lassign [dict get $geometry left]  lx1
+        lassign [dict get $geometry right] - - rx2
+        set extent [expr {max($extent, $rx2 - $lx1)}]
+    }
+    set pitch [expr {$extent + $column_gap}]
+    set columns [llength $order]
+    set x_first [expr {$end_gap + $pitch / 2}]
+    set x_last  [expr {$x_first + ($columns - 1) * $pitch}]
+    set width   [expr {$x_last + $pitch / 2 + $end_gap}]
+
+    # Vertical plan
+    set gate_bottom [dict get $bottom gate]
+    set u_bottom    [expr {$rail + $rail_clear - [lindex $gate_bottom 1]}]
+    set u_gate_b    [expr {$u_bottom + [centre $gate_bottom u]}]
+    set top_bottom  [expr {$u_bottom + [lindex [dict get $bottom channel] 3]}]
+    set u_cascode   [expr {$top_bottom + $stack_gap - [lindex [dict get $cascode channel] 1]}]
+    set u_bar       [expr {$top_bottom + $bar_offset}]
+    set gate_cascode [dict get $cascode gate]
+    set u_gate_c    [expr {$u_cascode + [centre $gate_cascode u]}]
+    set u_tracks    [expr {$u_cascode + [lindex $gate_cascode 3] + $track_clear}]
+    set half_track  [expr {$track_width / 2}]
+    set index 0
+    foreach drain $drains {
+        set track($drain) [expr {$u_tracks + $index * $track_pitch + $half_track}]
+        incr index
+    }
+    set u_top [expr {$u_tracks + $index * $track_pitch}]
+
+    # Rail with its substrate or well tap
+    paint_rect $well   0 0 $width $rail
+    paint_rect metal1  0 0 $width $rail
+    paint_rect metal2  0 0 $width $rail
+    paint_rect $well_contact 40 30 [expr {$width - 40}] 90
+    paint_rect locali  20 14 [expr {$width - 20}] 106
+    paint_rect viali   40 30 [expr {$width - 40}] 90
+    paint_rect via1    40 30 [expr {$width - 40}] 90
+
+    # Tap columns between the units hold every device within the latch-up
+    # distance of a tap, however wide the cascodes grow.
+    set u_far [expr {$u_cascode + [lindex [dict get $cascode channel] 3]}]
+    for {set i 0} {$i <= $columns} {incr i} {
+        set x [expr {$x_first + $i * $pitch - $pitch / 2}]
+        paint_rect $well [expr {$x - $tap_width / 2}] 0 [expr {$x + $tap_width / 2}] $u_far
+        paint_rect $well_contact [expr {$x - $tap_contact / 2}] $rail \
+            [expr {$x + $tap_contact / 2}] [expr {$u_far - 30}]
+        paint_rect locali [expr {$x - $tap_li / 2}] 14 [expr {$x + $tap_li / 2}] [expr {$u_far - 14}]
+    }
+    if {$sign < 0} {
+        paint_rect nwell -60 -60 [expr {$width + 60}] [expr {$u_far + 80}]
+    }
+
+    # Units
+    set spans {}
+    set index 0
+    foreach column $order {
+        lassign $column unit half drain
+        set x [expr {$x_first + $index * $pitch}]
+        incr index
+        place $cell_bottom  $x $u_bottom
+        place $cell_cascode $x $u_cascode
+
+        set bottom_left   [lmap v [dict get $bottom left] i {1 0 1 0} {expr {$i ? $v + $x : $v + $u_bottom}}]
+        set bottom_right  [lmap v [dict get $bottom right] i {1 0 1 0} {expr {$i ? $v + $x : $v + $u_bottom}}]
+        set cascode_left  [lmap v [dict get $cascode left] i {1 0 1 0} {expr {$i ? $v + $x : $v + $u_cascode}}]
+        set cascode_right [lmap v [dict get $cascode right] i {1 0 1 0} {expr {$i ? $v + $x : $v + $u_cascode}}]
+        set x_source [centre $bottom_left x]
+        set x_stack  [centre $bottom_right x]
+        set x_tail   [centre $cascode_left x]
+        set x_drain  [centre $cascode_right x]
+        set u_source [expr {[lindex $bottom_left 1] + $via1 / 2}]
+        set u_drain  [expr {[lindex $cascode_right 3] - $via1 / 2}]
+
+        # Bottom source to the rail
+        contact via1 $x_source $u_source
+        wire metal2 $x_source [expr {$rail / 2}] $u_source
+
+        # Stack node between the rows
+        set bar_left  [expr {min([lindex $cascode_left 0], [lindex $bottom_left 0])}]
+        set bar_right [expr {max([lindex $cascode_right 2], [lindex $bottom_right 2])}]
+        if {$unit ne "dummy"} {
+            set bar_left  [lindex $cascode_left 0]
+            set bar_right [lindex $bottom_right 2]
+        }
+        paint_rect metal1 $bar_left $u_bar $bar_right [expr {$u_bar + $bar_height}]
+        wire metal1 $x_stack [lindex $bottom_right 3] [expr {$u_bar + $bar_height}]
+        wire metal1 $x_tail $u_bar [lindex $cascode_left 1]
+
+        if {$unit eq "dummy"} {
+            # Every terminal of a dummy on the rail
+            wire metal1 $x_source [lindex $bottom_left 3] [expr {$u_bar + $bar_height}]
+            wire metal1 $x_drain $u_bar [lindex $cascode_right 1]
+            contact via1 $x $u_gate_b
+            wire metal2 $x [expr {$rail / 2}] $u_gate_b
+            contact via1 $x $u_gate_c
+            contact via1 $x_drain $u_drain
+            paint_rect metal2 [expr {$x - $via1 / 2}] [expr {$u_drain - $via1 / 2}] \
+                [expr {$x_drain + $via1 / 2}] [expr {$u_gate_c + $via1 / 2}]
+            continue
+        }
+
+        # Gates onto their lines
+        contact via1 $x $u_gate_b
+        contact via2 $x $u_gate_b
+        contact via1 $x $u_gate_c
+        contact via2 $x $u_gate_c
+
+        # Cascode drain onto its track
+        contact via1 $x_drain $u_drain
+        wire metal2 $x_drain $u_drain $track($drain)
+        contact via2 $x_drain $track($drain)
+        dict lappend spans $drain $x_drain
+    }
+
+    # Gate lines and output tracks
+    set x_end [expr {$end_gap / 2}]
+    paint_rect metal3 $x_end [expr {$u_gate_b - $half_track}] $x_last [expr {$u_gate_b + $half_track}]
+    paint_rect metal3 $x_end [expr {$u_gate_c - $half_track}] $x_last [expr {$u_gate_c + $half_track}]
+    foreach drain $drains {
+        set xs [dict get $spans $drain]
+        set x1 [tcl::mathfunc::min {*}$xs]
+        set x2 [tcl::mathfunc::max {*}$xs]
+        if {$drain eq $line} {
+            set x1 $x_end
+        }
+        paint_rect metal3 $x1 [expr {$track($drain) - $half_track}] $x2 [expr {$track($drain) + $half_track}]
+    }
+
+    # Input unit drain, bottom gate line and cascode gate line joined at the left end
+    wire metal2 $x_end $u_gate_b $track($line)
+    contact via2 $x_end $u_gate_b
+    contact via2 $x_end $u_gate_c
+    contact via2 $x_end $track($line)
+
+    # Ports, the rail fed from the row centre
+    set ports [dict get $mirror ports]
+    set middle [expr {$width / 2}]
+    port_label $rail_net metal1 [expr {$middle - 100}] 0 [expr {$middle + 100}] $rail \
+        [expr {[lsearch $ports $rail_net] + 1}]
+    port_label $line metal3 $x_end [expr {$u_gate_c - $half_track}] [expr {$x_end + 200}] \
+        [expr {$u_gate_c + $half_track}] [expr {[lsearch $ports $line] + 1}]
+    foreach drain $drains {
+        if {$drain eq $line} {
+            continue
+        }
+        set x1 [tcl::mathfunc::min {*}[dict get $spans $drain]]
+        port_label $drain metal3 $x1 [expr {$track($drain) - $half_track}] [expr {$x1 + 200}] \
+            [expr {$track($drain) + $half_track}] [expr {[lsearch $ports $drain] + 1}]
+    }
+
+    select top cell
+    writeall force
+    gds write $cell_name.gds
+    return $cell_name
+}
