@@ -12,8 +12,7 @@ import klayout.lay as lay
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 LAYERS   = os.path.join(PDK_ROOT, "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
-WIDTH    = 900
-HEIGHT   = 420
+WIDTH    = 1000
 
 
 def picture(root, cell):
@@ -31,8 +30,10 @@ def picture(root, cell):
     view.max_hier()
     view.zoom_fit()
 
+    box = view.cellview(0).layout().top_cell().dbbox()
+    height = max(200, int(WIDTH * box.height() / box.width()) + 60)
     target = os.path.join(root, "doc", "layout", cell + ".png")
-    view.save_image(target, WIDTH, HEIGHT)
+    view.save_image(target, WIDTH, height)
     print(f"pictures: wrote {target}")
 
 
