@@ -25,6 +25,10 @@ namespace eval rows {
     variable via1         64
     variable via2         76
 
+    # Gate contacts sit beside the device, clear of the strips, so that short
+    # cascodes leave room for the drain line
+    variable gate_reach   68
+
     variable sign 1
 }
 
@@ -157,6 +161,48 @@ proc rows::device {model width length side folder} {
     return [list $cell [geometry $cell $folder]]
 }
 
+# The kit draws res_high_po in five widths only
+proc rows::resistor {width length folder} {
+    variable sign
+    set name [string map {. p} [format %.2f $width]]
+    if {$name ni {0p35 0p69 1p41 2p85 5p73}} {
+        error "res_high_po has no drawn width of $width um"
+    }
+    set parent [cellname list self]
+    set before [cellname list children $parent]
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__res_high_po_$name probe l $length guard 0
+    foreach child [cellname list children $parent] {
+        if {$child ni $before} {
+            set cell $child
+        }
+    }
+    select cell probe
+    delete
+    select clear
+    writeall force $cell
+
+    set channel [open [file join $folder $cell.mag] r]
+    set text [read $channel]
+    close $channel
+    set scale [expr {[regexp {magscale 1 2} $text] ? 1 : 2}]
+    set layer ""
+    set pads {}
+    foreach line [split $text "\n"] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} {
+            continue
+        }
+        if {$layer eq "metal1" && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            set u1 [expr {min($sign * $y1, $sign * $y2) * $scale}]
+            set u2 [expr {max($sign * $y1, $sign * $y2) * $scale}]
+            lappend pads [list [expr {$x1 * $scale}] $u1 [expr {$x2 * $scale}] $u2]
+        }
+    }
+    set low  [lindex [lsort -real -index 1 $pads] 0]
+    set high [lindex [lsort -real -index 3 $pads] end]
+    return [list $cell $low $high]
+}
+
 proc rows::place {cell x u} {
     variable sign
     box $x [expr {$sign * $u}] $x [expr {$sign * $u}]
@@ -191,6 +237,7 @@ proc rows::draw {mirror folder} {
     variable tap_width
     variable tap_contact
     variable tap_li
+    variable gate_reach
     variable via1
 
     set cell_name [dict get $mirror cell]
@@ -214,9 +261,16 @@ proc rows::draw {mirror folder} {
     lassign [device $model_cascode $width_cascode $length_cascode far  $folder] cell_cascode cascode
 
     # Columns in common-centroid order, with a dummy at each end
+    # With a resistor the input unit drains into the bottom gate line, and the
+    # port drives the cascodes from the resistor's top.
+    set split     [dict exists $mirror resistor]
+    set foot_net  [expr {$split ? "BOTTOM_GATE" : $line}]
     set halves {}
     set drains {}
     foreach {unit drain} [dict get $mirror units] {
+        if {$unit eq "IN"} {
+            set drain $foot_net
+        }
         lappend halves [list $unit A $drain]
         lappend drains $drain
     }
@@ -233,6 +287,12 @@ proc rows::draw {mirror folder} {
     set x_first [expr {$end_gap + $pitch / 2}]
     set x_last  [expr {$x_first + ($columns - 1) * $pitch}]
     set width   [expr {$x_last + $pitch / 2 + $end_gap}]
+    if {$split} {
+        lassign [dict get $mirror resistor] resistor_width resistor_length
+        lassign [resistor $resistor_width $resistor_length $folder] cell_resistor pad_low pad_high
+        set x_resistor [expr {$width - [lindex $pad_low 0]}]
+        set width [expr {$x_resistor + [lindex $pad_low 2] + $end_gap}]
+    }
 
     # Vertical plan
     set gate_bottom [dict get $bottom gate]
@@ -296,6 +356,16 @@ proc rows::draw {mirror folder} {
         set u_source [expr {[lindex $bottom_left 1] + $via1 / 2}]
         set u_drain  [expr {[lindex $cascode_right 3] - $via1 / 2}]
 
+        # Gate strips drawn out to their contacts
+        set x_gate_b [expr {[lindex $bottom_right 2] + $gate_reach}]
+        set x_gate_c [expr {[lindex $cascode_left 0] - $gate_reach}]
+        set gate_b [dict get $bottom gate]
+        set gate_c [dict get $cascode gate]
+        paint_rect metal1 [expr {$x + [lindex $gate_b 0]}] [expr {$u_bottom + [lindex $gate_b 1]}] \
+            [expr {$x_gate_b + $via1 / 2}] [expr {$u_bottom + [lindex $gate_b 3]}]
+        paint_rect metal1 [expr {$x_gate_c - $via1 / 2}] [expr {$u_cascode + [lindex $gate_c 1]}] \
+            [expr {$x + [lindex $gate_c 2]}] [expr {$u_cascode + [lindex $gate_c 3]}]
+
         # Bottom source to the rail
         contact via1 $x_source $u_source
         wire metal2 $x_source [expr {$rail / 2}] $u_source
@@ -315,20 +385,20 @@ proc rows::draw {mirror folder} {
             # Every terminal of a dummy on the rail
             wire metal1 $x_source [lindex $bottom_left 3] [expr {$u_bar + $bar_height}]
             wire metal1 $x_drain $u_bar [lindex $cascode_right 1]
-            contact via1 $x $u_gate_b
-            wire metal2 $x [expr {$rail / 2}] $u_gate_b
-            contact via1 $x $u_gate_c
+            contact via1 $x_gate_b $u_gate_b
+            wire metal2 $x_gate_b [expr {$rail / 2}] $u_gate_b
+            contact via1 $x_gate_c $u_gate_c
             contact via1 $x_drain $u_drain
-            paint_rect metal2 [expr {$x - $via1 / 2}] [expr {$u_drain - $via1 / 2}] \
+            paint_rect metal2 [expr {$x_gate_c - $via1 / 2}] [expr {$u_drain - $via1 / 2}] \
                 [expr {$x_drain + $via1 / 2}] [expr {$u_gate_c + $via1 / 2}]
             continue
         }
 
         # Gates onto their lines
-        contact via1 $x $u_gate_b
-        contact via2 $x $u_gate_b
-        contact via1 $x $u_gate_c
-        contact via2 $x $u_gate_c
+        contact via1 $x_gate_b $u_gate_b
+        contact via2 $x_gate_b $u_gate_b
+        contact via1 $x_gate_c $u_gate_c
+        contact via2 $x_gate_c $u_gate_c
 
         # Cascode drain onto its track
         contact via1 $x_drain $u_drain
@@ -345,17 +415,39 @@ proc rows::draw {mirror folder} {
         set xs [dict get $spans $drain]
         set x1 [tcl::mathfunc::min {*}$xs]
         set x2 [tcl::mathfunc::max {*}$xs]
-        if {$drain eq $line} {
+        if {$drain eq $foot_net} {
             set x1 $x_end
         }
         paint_rect metal3 $x1 [expr {$track($drain) - $half_track}] $x2 [expr {$track($drain) + $half_track}]
     }
 
-    # Input unit drain, bottom gate line and cascode gate line joined at the left end
-    wire metal2 $x_end $u_gate_b $track($line)
+    # Input unit drain and bottom gate line joined at the left end, and the
+    # cascode gate line too where there is no resistor
+    wire metal2 $x_end $u_gate_b $track($foot_net)
     contact via2 $x_end $u_gate_b
-    contact via2 $x_end $u_gate_c
-    contact via2 $x_end $track($line)
+    contact via2 $x_end $track($foot_net)
+    if {!$split} {
+        contact via2 $x_end $u_gate_c
+    }
+
+    # Resistor between the two gate lines at the right end
+    if {$split} {
+        set u_resistor [expr {$u_gate_b + $rail_clear - [lindex $pad_low 1]}]
+        place $cell_resistor $x_resistor $u_resistor
+        set u_low  [expr {$u_resistor + [centre $pad_low u]}]
+        set u_high [expr {$u_resistor + [centre $pad_high u]}]
+        if {$u_high > $u_gate_c - $rail_clear} {
+            error "resistor is longer than the mirror rows"
+        }
+        paint_rect metal3 $x_last [expr {$u_gate_b - $half_track}] $x_resistor [expr {$u_gate_b + $half_track}]
+        paint_rect metal3 $x_last [expr {$u_gate_c - $half_track}] $x_resistor [expr {$u_gate_c + $half_track}]
+        contact via1 $x_resistor $u_low
+        wire metal2 $x_resistor $u_gate_b $u_low
+        contact via2 $x_resistor $u_gate_b
+        contact via1 $x_resistor $u_high
+        wire metal2 $x_resistor $u_high $u_gate_c
+        contact via2 $x_resistor $u_gate_c
+    }
 
     # Ports, the rail fed from the row centre
     set ports [dict get $mirror ports]
@@ -365,7 +457,7 @@ proc rows::draw {mirror folder} {
     port_label $line metal3 $x_end [expr {$u_gate_c - $half_track}] [expr {$x_end + 200}] \
         [expr {$u_gate_c + $half_track}] [expr {[lsearch $ports $line] + 1}]
     foreach drain $drains {
-        if {$drain eq $line} {
+        if {$drain eq $foot_net} {
             continue
         }
         set x1 [tcl::mathfunc::min {*}[dict get $spans $drain]]
