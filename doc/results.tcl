@@ -28,7 +28,8 @@ proc main {table_path readme_path} {
 
     set stamp [clock format [file mtime $table_path] -format "%Y-%m-%d" -gmt 1]
     set block "$begin\nThe table below, copied here by `make readme`, is the results table of the whole `signoff run\
-signoff/pintail_bias.toml` of $stamp, on the schematic netlists of every cell.\n\n$table\n"
+signoff/pintail_bias.toml` of $stamp. pb_nmirror and pb_pmirror are simulated from their extracted\
+layouts (capacitance only) and the other cells from their schematic netlists.\n\n$table\n"
     set updated "[string range $readme 0 [expr {$first - 1}]]$block[string range $readme $last end]"
 
     set channel [open $readme_path w]
