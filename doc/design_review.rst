@@ -36,7 +36,8 @@ design.
      - pfet_01v8 needs 1.26 V of VSG at slow, -40 C, so the RS branch, MN3 and the sink
        loads ran out of headroom at 1.6 V.
      - serious
-     - Every PMOS is pfet_01v8_lvt, and sink loads are pfet_01v8_lvt diodes.
+     - Every PMOS of the core is pfet_01v8_lvt, and sink loads are pfet_01v8_lvt diodes.
+       pb_pmirror uses pfet_01v8 units of W/L 20, which hold PBIAS at 0.37 V at slow, -40 C.
      - Rows master_range, function, sink_pin and source_room at every corner.
    * - F2
      - At constant gm the overdrive grows about 2.2 times from -40 C to 125 C, and the RS
@@ -47,8 +48,10 @@ design.
    * - F3
      - An lvt cascode over a regular PMOS sets VSD,B at the threshold gap, 0.44 V to 0.76 V.
      - serious
-     - pb_pmirror uses pfet_01v8_lvt for MB and MC, with VSD,B set by their W/L ratio.
-     - Row source_compliance at slow. VSD,B over VSDsat,B in the mirror note.
+     - pb_pmirror uses pfet_01v8 for MB and MC, with VSD,B set by the lower threshold of
+       the 0.5 um cascode.
+     - Row source_compliance at every corner and temperature. VSD,B over VSDsat,B in the
+       note Mirror stacks sized for the highest current.
    * - F4
      - The mismatch budget left out the cascode pair and designed to the limit.
      - serious
@@ -58,7 +61,7 @@ design.
      - MB at 60% of its saturation voltage gives about 3 Mohm, a 6% change over the swing.
      - serious
      - MB at 90% or more of VDSsat at slow, -40 C, with a long cascode.
-     - Row sink_compliance at slow.
+     - Row sink_compliance at slow, row sink_compliance_all at every corner and temperature.
    * - F6
      - A plain K = 4 core moves 3.4% to 7.6% from 1.6 V to 1.98 V at the planned sizes.
      - serious

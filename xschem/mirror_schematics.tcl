@@ -62,6 +62,13 @@ proc schematic {cell} {
     lassign [dict get $cell cascode] cascode_symbol cascode_width cascode_length
     set rail [dict get $cell rail]
     set line [dict get $cell line]
+
+    # In the Rc form the port drives the cascodes and the foot of RC drives
+    # the bottom devices.
+    set bottom_gate $line
+    if {[dict exists $cell resistor]} {
+        set bottom_gate BOTTOM_GATE
+    }
     if {$rail eq "VDD"} {
         set y_bottom $row_cascode
         set y_cascode $row_bottom
@@ -76,8 +83,11 @@ proc schematic {cell} {
         foreach half {A B} {
             set x [expr {200 + $unit_index * $pitch_unit + $half_index * $pitch_half}]
             set stack STACK_${unit}_$half
+            if {$unit eq "IN"} {
+                set drain $bottom_gate
+            }
             lappend lines {*}[device $bottom_symbol MB_${unit}_$half $x $y_bottom \
-                $bottom_width $bottom_length [list D $stack G $line S $rail B $rail]]
+                $bottom_width $bottom_length [list D $stack G $bottom_gate S $rail B $rail]]
             lappend lines {*}[device $cascode_symbol MC_${unit}_$half $x $y_cascode \
                 $cascode_width $cascode_length [list D $drain G $line S $stack B $rail]]
             lappend lines "T {[dict get $cell bottom_label]} [expr {$x - 60}] [expr {$y_bottom + 40}] 0 0 0.18 0.18 {}"
@@ -87,6 +97,18 @@ proc schematic {cell} {
         set x [expr {200 + $unit_index * $pitch_unit}]
         lappend lines "T {$unit unit, halves A and B} [expr {$x - 20}] -120 0 0 0.3 0.3 {}"
         incr unit_index
+    }
+
+    if {[dict exists $cell resistor]} {
+        lassign [dict get $cell resistor] resistor_width resistor_length
+        set x [expr {200 - $pitch_half}]
+        set y [expr {($row_cascode + $row_bottom) / 2}]
+        lappend lines "C {sky130_fd_pr/res_high_po.sym} $x $y 0 0 {name=RC W=$resistor_width\
+L=$resistor_length model=res_high_po spiceprefix=X mult=1}"
+        lappend lines "C {lab_pin.sym} $x [expr {$y - 30}] 0 0 {name=l_RC_P lab=$line}"
+        lappend lines "C {lab_pin.sym} $x [expr {$y + 30}] 0 0 {name=l_RC_M lab=$bottom_gate}"
+        lappend lines "C {lab_pin.sym} [expr {$x - 20}] $y 0 0 {name=l_RC_B lab=$rail}"
+        lappend lines "T {[dict get $cell resistor_label]} [expr {$x - 60}] [expr {$y + 40}] 0 0 0.18 0.18 {}"
     }
 
     set text_x [expr {200 + $unit_index * $pitch_unit}]
