@@ -18,10 +18,10 @@ set nmirror {
     units          {IN NBIAS OUT0 ISNK0 OUT1 ISNK1 OUT2 ISNK2 OUT3 ISNK3 MON MONN}
     bottom         {nfet_01v8 27 5.4}
     cascode        {nfet_01v8_lvt 40 1}
-    resistor       {1 12}
+    resistor       {1.41 16.9}
     bottom_label   "MB half, W/L 5\nVDSsat 0.15 V at 17 uA hot"
     cascode_label  "MC half, W/L 40\nlow VDSsat,C"
-    resistor_label "RC, about 4.3 kohm\nadds I RC to VDS,B"
+    resistor_label "RC 1.41/16.9, about 4.3 kohm\nadds I RC to VDS,B"
     bottom_text    "MB half 27/5.4, 292 um2 a unit.\nW/L 10 a unit keeps VDS,B + VDSsat,C at 0.29 V, 17 uA, 125 C.\nArea holds the MB pair at 0.6% at slow -40 C, gm/I 22 /V."
     cascode_text   "MC half 40/1, lvt, the widest allowed.\nRC lifts VDS,B to 1.4 VDSsat,B hot and 2.3 cold.\nL 1 for 68 Mohm a unit from 0.4 V, slow -40 C."
 }

@@ -237,11 +237,11 @@ VDSsat 0.15 V at 17 uA hot} 3200 240 0 0 0.18 0.18 {}
 T {MC half, W/L 40
 low VDSsat,C} 3200 40 0 0 0.18 0.18 {}
 T {MON unit, halves A and B} 2980 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} -60 100 0 0 {name=RC W=1 L=12 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -60 100 0 0 {name=RC W=1.41 L=16.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -60 70 0 0 {name=l_RC_P lab=NBIAS}
 C {lab_pin.sym} -60 130 0 0 {name=l_RC_M lab=BOTTOM_GATE}
 C {lab_pin.sym} -80 100 0 0 {name=l_RC_B lab=VSS}
-T {RC, about 4.3 kohm
+T {RC 1.41/16.9, about 4.3 kohm
 adds I RC to VDS,B} -120 140 0 0 0.18 0.18 {}
 T {MB half 27/5.4, 292 um2 a unit.
 W/L 10 a unit keeps VDS,B + VDSsat,C at 0.29 V, 17 uA, 125 C.
