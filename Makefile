@@ -15,7 +15,7 @@ SIM      := signoff sim $(CONFIG)
 BENCHES  := top master compliance startup loop
 
 .PHONY: all netlist layout pictures test measure signoff typical slow fast \
-        crossings mc temp sweep readme clean
+        crossings mc temp sweep crossings-run readme clean
 
 all: netlist layout typical
 
@@ -98,6 +98,15 @@ temp: netlist layout
 
 sweep: netlist layout
 	$(SIM) master --corner slow,fast,slow_lowr,fast_highr
+
+# The master bench ramps its own supply, so it takes no vdd at fast, 125 C.
+crossings-run: netlist layout
+	$(SIM) master startup compliance top --corner slow --at temp=-40
+	$(SIM) startup compliance top --corner fast --at temp=125 --at vdd=1.6
+	$(SIM) master --corner fast --at temp=125
+	$(SIM) master startup compliance top --corner slow_lowr,fast_highr --at temp=-40,125
+	signoff sim signoff/pb_nmirror.toml nmirror --corner slow,fast --at temp=-40,125
+	signoff sim signoff/pb_pmirror.toml pmirror --corner slow,fast --at temp=-40,125
 
 readme:
 	tclsh doc/results.tcl build/signoff/pintail_bias/spec/table.md README.md
