@@ -16,8 +16,8 @@ The macro pins are listed below.
 | VDD, VSS | supply | 1.6 V to 1.98 V | one supply domain |
 | PD | input | CMOS, VDD | high powers down |
 | READY | output | CMOS, VDD | high once every output is within 1% of final, low in PD |
-| ISNK0 to ISNK3 | output | 0.4 V to VDD at -40 C | sink 10 uA at 27 C |
-| ISRC0 to ISRC3 | output | 0 V to VDD - 0.4 V at -40 C | source 10 uA at 27 C |
+| ISNK0 to ISNK3 | output | 0.4 V to VDD at every corner and temperature | sink 10 uA at 27 C |
+| ISRC0 to ISRC3 | output | 0 V to VDD - 0.4 V at every corner and temperature | source 10 uA at 27 C |
 
 ## 2 Block diagram
 
@@ -110,8 +110,8 @@ make         # netlists the schematics and runs the top bench at typical, 27 C
 make test    # measurement tests, then the whole signoff run on every configuration
 ```
 
-The project needs the sky130A kit under `PDK_ROOT`, xschem, ngspice, tclsh and the sign-off
-command `signoff`, which judges every row of the specification over the corners. Only a
+The project needs the sky130A kit under `PDK_ROOT`, xschem, ngspice, Magic, netgen, KLayout,
+tclsh and the sign-off command `signoff`, which judges every row of the specification over the corners. Only a
 `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item is listed in `signoff/pending`, which is the one list of what is not met.
 
@@ -136,9 +136,10 @@ The folders hold one view each.
 
 | Path | Holds |
 |---|---|
-| `xschem/` | leaf schematics; the two mirror sheets are written by `mirror_schematics.tcl` |
+| `xschem/` | leaf schematics, the two mirror sheets written by `mirror_schematics.tcl` from `mirror_sizes.tcl` |
+| `layout/` | Magic Tcl scripts that draw both mirrors under `build/layout/` |
 | `spice/` | hand-written top cell |
 | `benches/` | ngspice decks, their loads, and the Tcl figures they print |
-| `signoff/` | sign-off configuration, the copied locked limits, the pending list |
-| `tests/` | measurement tests, with own inputs in `tests/cases/` |
-| `doc/` | design review table, and `doc/notes/` with each design failure |
+| `signoff/` | sign-off configurations of the macro and of each drawn mirror, the copied locked limits, the pending list |
+| `tests/` | measurement tests, with own inputs in `tests/cases/` and planted faults in `tests/faults/` |
+| `doc/` | design review table, layout pictures in `doc/layout/`, and `doc/notes/` with each design failure |
