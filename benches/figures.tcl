@@ -17,6 +17,9 @@ namespace eval figures {
     variable ring_start    2e-6
     variable ring_stop     5e-6
 
+    # Held supply against the supply at READY
+    variable held_supply   5e-3
+
     # Compliance windows, distance of the pin from its rail
     variable swing_low     0.4
     variable swing_high    1.4
@@ -293,16 +296,18 @@ proc figures::mismatch {table} {
 # startup: master, injector and READY after a supply ramp
 # ----------------------------------------------------------------------------
 
-proc figures::startup {table} {
+# The held table comes from a second run of the same deck whose supply stops
+# at its level when READY rises, so its last row is the output settled there.
+proc figures::startup {table held} {
     variable sinks
     variable sources
+    variable held_supply
 
     set time     [measure::column $table time]
     set vdd      [measure::column $table v(vdd)]
     set ready    [measure::column $table v(ready)]
     set master   [measure::column $table imaster]
     set injector [measure::column $table iinject]
-    set end      [lindex $time end]
     set final_master [lindex $master end]
     if {$final_master <= 0} {
         error "master current at the end is not positive"
@@ -313,14 +318,31 @@ proc figures::startup {table} {
 
     set half [expr {[lindex $vdd end] / 2.0}]
     set ready_time [measure::first_crossing_after $time $ready $half rise [lindex $time 0]]
+
+    set supply_at_ready [measure::value_at $time $vdd $ready_time]
+    set supply_held     [lindex [measure::column $held v(vdd)] end]
+    if {abs($supply_held - $supply_at_ready) > $held_supply} {
+        error [format "held supply %.4f V is not the supply at READY, %.4f V" \
+            $supply_held $supply_at_ready]
+    }
+
     set errors {}
+    set held_errors {}
     foreach name [concat $sinks $sources] {
-        set current [output_current $table $name]
-        set final [lindex $current end]
-        lappend errors [expr {100.0 * ([measure::value_at $time $current $ready_time] / $final - 1.0)}]
+        set current  [output_current $table $name]
+        set final    [lindex $current end]
+        set settled  [lindex [output_current $held $name] end]
+        set at_ready [measure::value_at $time $current $ready_time]
+        if {$final == 0 || $settled == 0} {
+            error "$name carries no current at the end of a run"
+        }
+        lappend errors      [expr {100.0 * ($at_ready / $final - 1.0)}]
+        lappend held_errors [expr {100.0 * ($at_ready / $settled - 1.0)}]
     }
     say t_ready_us        [expr {1e6 * $ready_time}]
+    say ready_supply_v    $supply_at_ready
     say startup_ready_pct [measure::worst_abs $errors]
+    say startup_held_pct  [measure::worst_abs $held_errors]
 }
 
 # ----------------------------------------------------------------------------
@@ -367,6 +389,9 @@ proc figures::main {arguments} {
     switch -- $bench {
         top {
             top $table [read_pd_nets [file join $here pd_nets.txt]]
+        }
+        startup {
+            startup $table [measure::read_table [file join $folder startup_held.dat]]
         }
         default {
             $bench $table

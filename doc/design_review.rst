@@ -96,12 +96,13 @@ design.
    * - F12
      - On a 1 ms ramp the timer fires while the core is starved.
      - minor
-     - The timer is held reset until a replica stack conducts.
-     - Row startup_ready (project row), t_ready_us printed.
+     - The timer is held reset until a replica stack conducts, and a ramp guard holds it
+       until the supply stops.
+     - Rows startup_ready and startup_held (project rows), t_ready_us printed.
    * - F13
      - A 1 ms ramp at a 1 ns step takes 18 minutes.
      - minor
-     - Step capped at tramp / 1000, stop 20 us after the ramp.
+     - Step capped at tramp / 1000 and at least 50 ns, stop 1 ms after the ramp.
      - CI time printed by .ci/run.
    * - F14
      - With ute and tc2 the master range ends move to 4.6 uA and 23.3 uA.
@@ -123,8 +124,8 @@ design.
      - On a slow ramp at slow, 125 C, READY rises while the PBIAS branch is starved, because
        the timer only sees copies of the monitors.
      - serious
-     - The guard must need more supply than the tallest branch.
-     - Row startup_ready (project row).
+     - A ramp guard holds the timer until the supply stops, for ramps up to 4 ms.
+     - Rows startup_ready and startup_held (project rows).
    * - S3
      - Master range and headroom are worst where transistor and resistor corners do not
        cancel (slow with low RS, hot; fast with high RS, cold).

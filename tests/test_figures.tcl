@@ -293,11 +293,79 @@ foreach name $outputs {
     }
 }
 write_table [file join $scratch startup.dat] 0 21e-6 10e-9 $names $expressions
-set text [capture {figures::startup [table_of [file join $scratch startup.dat]]}]
+
+# Held at 1.8 V, where every output has its final value
+set held_names {v(vdd)}
+set held_expressions {{1.8 * [step $t 0 1e-6]}}
+foreach name $outputs {
+    lappend held_names "i(v.xloads.vm$name)"
+    lappend held_expressions {10e-6 * [step $t 0.5e-6 2e-6]}
+}
+write_table [file join $scratch startup_held.dat] 0 55e-6 100e-9 $held_names $held_expressions
+set text [capture {
+    figures::startup [table_of [file join $scratch startup.dat]] [table_of [file join $scratch startup_held.dat]]
+}]
 near startup.imaster     {figure $text imaster_ua} 10.0 1e-6
 near startup.inject_pct  {figure $text inject_pct} 0.1 1e-6
 near startup.t_ready_us  {figure $text t_ready_us} 5.0 1e-3
+near startup.supply_v    {figure $text ready_supply_v} 1.8 1e-6
 near startup.ready_pct   {figure $text startup_ready_pct} 3.0 1e-3
+near startup.held_pct    {figure $text startup_held_pct} 3.0 1e-3
+
+# ----------------------------------------------------------------------------
+# startup: READY during the ramp, outputs settled at the held supply
+# ----------------------------------------------------------------------------
+
+# READY crosses 0.9 V rising at 3.0 us, where VDD is 1.35 V and every output
+# is 10 uA, then falls at 6 us and rises again at 8 us. The ramp run ends with
+# snk0 at 10.2 uA and src3 at 9.7 uA, the held run with snk0 at 9.6 uA and
+# src3 at 10.1 uA, the rest at 10.1 uA and 10.05 uA.
+set cases [file join $tests_folder cases]
+proc startup_case {ramp held} {
+    global cases
+    return [capture {
+        figures::startup [table_of [file join $cases $ramp]] [table_of [file join $cases $held]]
+    }]
+}
+set ready_worst [expr {100.0 * (10.0 / 9.7 - 1.0)}]
+set held_worst  [expr {100.0 * (10.0 / 9.6 - 1.0)}]
+
+set text [startup_case startup_ramp.dat startup_held.dat]
+near startup.case_t_ready_us {figure $text t_ready_us} 3.0 1e-6
+near startup.case_supply_v   {figure $text ready_supply_v} 1.35 1e-6
+near startup.case_imaster    {figure $text imaster_ua} 10.0 1e-6
+near startup.case_inject_pct {figure $text inject_pct} 0.1 1e-6
+near startup.case_ready_last {figure $text startup_ready_pct} $ready_worst 1e-4
+near startup.case_held_first {figure $text startup_held_pct} $held_worst 1e-4
+
+# Same runs with the eight outputs in reverse order
+set text [startup_case startup_ramp_swapped.dat startup_held_swapped.dat]
+near startup.case_ready_first {figure $text startup_ready_pct} $ready_worst 1e-4
+near startup.case_held_last   {figure $text startup_held_pct} $held_worst 1e-4
+
+# Held run that did not stop at the supply of the READY rise
+fails startup.case_held_high {
+    startup_case startup_ramp.dat startup_held_high.dat
+} "is not the supply at READY"
+fails startup.case_held_column {
+    startup_case startup_ramp.dat startup_held_no_src3.dat
+} "no column i(v.xloads.vmsrc3)"
+fails startup.case_held_zero {
+    startup_case startup_ramp.dat startup_held_zero.dat
+} "carries no current"
+
+# Run folder as the bench leaves it, then without its held table
+set run_folder [file join $scratch startup_run]
+file delete -force $run_folder
+file mkdir $run_folder
+file copy [file join $cases startup_ramp.dat] [file join $run_folder startup.dat]
+file copy [file join $cases startup_held.dat] [file join $run_folder startup_held.dat]
+set text [capture {figures::main [list startup $run_folder]}]
+near startup.main_held {figure $text startup_held_pct} $held_worst 1e-4
+file delete [file join $run_folder startup_held.dat]
+fails startup.main_no_held {
+    capture {figures::main [list startup $run_folder]}
+} "no table"
 
 # ----------------------------------------------------------------------------
 # Missing and garbled tables

@@ -472,10 +472,10 @@ C {lab_pin.sym} 4220 230 0 1 {name=p262 lab=VSS}
 C {lab_pin.sym} 4220 200 0 1 {name=p263 lab=VSS}
 T {READY pull-down} 4290 180 0 0 0.2 0.2 {}
 T {Power-on hold} 4860 -720 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4900 -600 0 0 {name=CPOR model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4900 -600 0 0 {name=CPOR model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
 C {lab_pin.sym} 4900 -630 0 1 {name=p270 lab=POR}
 C {lab_pin.sym} 4900 -570 0 1 {name=p271 lab=VDD}
-T {Ramp coupling cap, 0.2 pF, bottom plate on VDD. A 1 us supply ramp drives about 0.36 uA into MPORD.} 4990 -620 0 0 0.2 0.2 {}
+T {Ramp sense cap, 2 pF, bottom plate on VDD. A 1 ms ramp drives 3.6 nA into MPORD, a 1 us ramp 3.6 uA.} 4990 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4900 -440 0 0 {name=MPORD L=1 W=1 nf=1 mult=1
 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
@@ -501,3 +501,76 @@ C {lab_pin.sym} 4880 -120 0 0 {name=p281 lab=PDI}
 C {lab_pin.sym} 4920 -90 0 1 {name=p282 lab=VSS}
 C {lab_pin.sym} 4920 -120 0 1 {name=p283 lab=VSS}
 T {clamp, POR to VSS in PD, where MPORD alone leaves it near 0.4 V} 4990 -140 0 0 0.2 0.2 {}
+T {Ramp guard} 5520 -720 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5560 -600 0 0 {name=MGS L=1 W=32 nf=1 mult=1
+ad=9.28 pd=64.58 as=9.28 ps=64.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5580 -630 0 1 {name=p400 lab=HOLD}
+C {lab_pin.sym} 5540 -600 0 0 {name=p401 lab=POR}
+C {lab_pin.sym} 5580 -570 0 1 {name=p402 lab=VSS}
+C {lab_pin.sym} 5580 -600 0 1 {name=p403 lab=VSS}
+T {ramp copy, 32 times MPORD, sinks 115 nA on a 1 ms ramp to 1.8 V} 5650 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5560 -440 0 0 {name=MGR1 L=8 W=0.42 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 5580 -470 0 1 {name=p404 lab=VDD}
+C {lab_pin.sym} 5540 -440 0 0 {name=p405 lab=MONN}
+C {lab_pin.sym} 5580 -410 0 1 {name=p406 lab=GM1}
+C {lab_pin.sym} 5580 -440 0 1 {name=p407 lab=VDD}
+T {set current, MONN over 460 through three in series, 11 nA to 33 nA} 5650 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5560 -280 0 0 {name=MGR2 L=8 W=0.42 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 5580 -310 0 1 {name=p408 lab=GM1}
+C {lab_pin.sym} 5540 -280 0 0 {name=p409 lab=MONN}
+C {lab_pin.sym} 5580 -250 0 1 {name=p410 lab=GM2}
+C {lab_pin.sym} 5580 -280 0 1 {name=p411 lab=VDD}
+T {set current, two of three} 5650 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5560 -120 0 0 {name=MKHOLD L=1 W=0.42 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5580 -150 0 1 {name=p412 lab=VDD}
+C {lab_pin.sym} 5540 -120 0 0 {name=p413 lab=PDB}
+C {lab_pin.sym} 5580 -90 0 1 {name=p414 lab=HOLD}
+C {lab_pin.sym} 5580 -120 0 1 {name=p415 lab=VDD}
+T {clamp, HOLD to VDD in PD. Regular VT, because an lvt leaks more than MGS sinks below 0.4 V when hot and lets READY latch high} 5650 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5560 40 0 0 {name=MGIP L=1 W=0.42 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 5580 10 0 1 {name=p416 lab=VDD}
+C {lab_pin.sym} 5540 40 0 0 {name=p417 lab=HOLD}
+C {lab_pin.sym} 5580 70 0 1 {name=p418 lab=HOLDB}
+C {lab_pin.sym} 5580 40 0 1 {name=p419 lab=VDD}
+T {guard inverter} 5650 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5560 200 0 0 {name=MGIN L=1 W=0.42 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5580 170 0 1 {name=p420 lab=HOLDB}
+C {lab_pin.sym} 5540 200 0 0 {name=p421 lab=HOLD}
+C {lab_pin.sym} 5580 230 0 1 {name=p422 lab=VSS}
+C {lab_pin.sym} 5580 200 0 1 {name=p423 lab=VSS}
+T {guard inverter} 5650 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5560 360 0 0 {name=MGQ L=0.5 W=0.42 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5580 330 0 1 {name=p424 lab=Q}
+C {lab_pin.sym} 5540 360 0 0 {name=p425 lab=HOLDB}
+C {lab_pin.sym} 5580 390 0 1 {name=p426 lab=GQ}
+C {lab_pin.sym} 5580 360 0 1 {name=p427 lab=VSS}
+T {holds Q low while the ramp current exceeds the set current} 5650 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5560 520 0 0 {name=MGQE L=0.5 W=0.42 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5580 490 0 1 {name=p428 lab=GQ}
+C {lab_pin.sym} 5540 520 0 0 {name=p429 lab=NB}
+C {lab_pin.sym} 5580 550 0 1 {name=p430 lab=VSS}
+C {lab_pin.sym} 5580 520 0 1 {name=p431 lab=VSS}
+T {guard acts only while READY is low, so ripple cannot drop READY} 5650 500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5560 680 0 0 {name=MGR3 L=8 W=0.42 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 5580 650 0 1 {name=p432 lab=GM2}
+C {lab_pin.sym} 5540 680 0 0 {name=p433 lab=MONN}
+C {lab_pin.sym} 5580 710 0 1 {name=p434 lab=HOLD}
+C {lab_pin.sym} 5580 680 0 1 {name=p435 lab=VDD}
+T {set current, three of three} 5650 660 0 0 0.2 0.2 {}

@@ -123,10 +123,10 @@ run into section 3.
 ## 5 Status
 
 Every cell is a first-cut schematic, and every figure above comes from the schematic
-netlists. Two rows are missed in the run of section 3. The plain core moves the master by up
-to 3.8% from 1.6 V to 1.98 V against 2% (master_line), and on a 1 ms supply ramp READY rises
-before the outputs settle, up to 84% from their settled values (startup_ready, a row of the
-project's own). The layouts of the two mirrors, the
+netlists. The plain core moves the master by up to 3.8% from 1.6 V to 1.98 V against 2%
+(master_line). A ramp guard in pb_ready holds READY until the supply stops on ramps up to
+4 ms, so startup_ready and startup_held are met at every corner in `signoff sim` runs of the
+startup bench made after the run of section 3. The layouts of the two mirrors, the
 Verilog-A model, the planted faults and the datasheet are not built yet. `signoff/pending`
 lists each with its reason, and `doc/notes/` holds each design failure with its cause and fix.
 
