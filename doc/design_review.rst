@@ -132,3 +132,113 @@ design.
      - serious
      - Both crossings are corners of the sign-off configuration.
      - Corners slow_lowr and fast_highr, every row without a corner list.
+
+3 Review of the first transistor cut
+------------------------------------
+
+The first transistor cut was read as netlists and waveforms, with single benches on the
+schematic netlists (R1 to R8), and the plan revised from it was read once more (R9 to R15).
+Each finding is listed below with the run, row or test that covers it now. Every serious
+finding names its run, a `signoff sim` of signoff/pintail_bias.toml with pb_nmirror and
+pb_pmirror extracted from their layouts and the other cells on their schematic netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - R1
+     - At slow transistors with low RS, 125 C the sinks moved 18.5% and the sources 18.2%
+       over the swing, because MB (nfet_01v8 2.5/10) needed about 0.9 V of overdrive.
+     - serious
+     - Both stacks sized for 17 uA hot, near 0.29 V each, in the note Mirror stacks sized
+       for the highest current.
+     - Rows sink_compliance_all and source_compliance at every corner and temperature, run
+       `compliance --corner tt,slow,fast,slow_lowr,fast_highr --at temp=-40,27,125`, worst
+       0.78% and 0.80%.
+   * - R2
+     - master_line was 3.78% at slow, -40 C against 2%.
+     - serious
+     - CORE_FIX
+     - CORE_RUN
+   * - R3
+     - On a 1 ms ramp READY rose at 0.8 V to 1.1 V with the outputs 16% to 84% from settled.
+     - serious
+     - A ramp guard in pb_ready holds the timer until the supply stops, in the note READY on
+       a slow supply ramp.
+     - Rows startup_ready and startup_held, run `startup --corner
+       tt,slow,fast,slow_lowr,fast_highr --at temp=-40,125 --at tramp=1e-6,1e-3`.
+   * - R4
+     - startup_ready counts the master's own line change on a ramp to 1.98 V.
+     - minor
+     - Row startup_held judges the outputs against their value settled at the supply
+       present when READY rises, from a second analysis of the same deck.
+     - Row startup_held, tests of startup.startup_held_pct.
+   * - R5
+     - At slow, low RS, 125 C NBIAS sat at 1.18 V, leaving MP3 0.42 V, and the sinks read
+       2.62% low.
+     - minor
+     - The lower stack of R1 holds NBIAS near 0.68 V there.
+     - Row function at every corner and temperature.
+   * - R6
+     - source_compliance was 0.95% at slow with no margin before extraction.
+     - minor
+     - Stack sizing of R1 and R10.
+     - Row source_compliance on the extracted pb_pmirror.
+   * - R7
+     - The READY trip never ran under mismatch.
+     - minor
+     - 30 fixed-seed samples of the top bench at slow.
+     - Row ready_under_mismatch (project row).
+   * - R8
+     - The mirror schematics held MIM wire-load capacitors that LVS would not find.
+     - minor
+     - Wire loads between blocks live in the top cell only.
+     - lvs of signoff/pb_nmirror.toml and signoff/pb_pmirror.toml.
+   * - R9
+     - Ten times MB's W/L at the first areas gives 1.6% to 2.3% per chain, and the areas that
+       recover it load PBIAS with 15 pF to 20 pF.
+     - serious
+     - Mismatch split redone at the gm / I of each pair, with pfet_01v8 MB in pb_pmirror for
+       its lower AVT, in the notes Mirror stacks sized for the highest current and Mirror
+       mismatch, first split. PBIAS carries 10.9 pF and needs no boost.
+     - Rows ratio_sigma at tt and slow, run `mismatch --corner tt,slow --samples 30`, and
+       row wakeup, run `top --corner tt,slow,fast,slow_lowr,fast_highr --at
+       temp=-40,27,125`.
+   * - R10
+     - With every gate on one line MB sits near 40% of its saturation voltage.
+     - serious
+     - pb_nmirror takes the Rc form, RC of res_high_po 1.41/16.9 in the input unit. In
+       pb_pmirror the 0.5 um cascode's lower threshold sets VSD,B at 1.1 to 1.4 VSDsat,B.
+     - Compliance rows, run as in R1.
+   * - R11
+     - A stack of ten times MB's W/L needs about 0.40 V at 17 uA hot.
+     - serious
+     - MB sized from the row, about 0.15 V of saturation voltage hot, confirmed by an
+       operating point in the note Mirror stacks sized for the highest current.
+     - Compliance rows at slow_lowr, run as in R1.
+   * - R12
+     - Pushing MN2 out of weak inversion at K M = 16 takes MP2 and MN3 out of saturation hot.
+     - serious
+     - CORE_FIX12
+     - CORE_RUN12
+   * - R13
+     - A threshold-stack guard that covers 1.45 V hot trips at 1.74 V cold.
+     - serious
+     - A ramp sense that tracks the ramp rate, not a threshold, tabulated against the need
+       at three corners in the note READY on a slow supply ramp.
+     - Rows startup_ready and startup_held, run as in R3, and row wakeup at slow.
+   * - R14
+     - The injector residual enters MP1 with weight SP.
+     - minor
+     - CORE_FIX14
+     - Row startup_release.
+   * - R15
+     - K = 4 text and a stale run count stayed in the plan.
+     - minor
+     - Text made general in K M.
+     - Cell descriptions in the README.
