@@ -202,6 +202,24 @@ proc figures::master {table} {
     say imaster_ua [expr {1e6 * $low}]
     say imaster_ua [expr {1e6 * $high}]
     say line_pct   [expr {100.0 * abs($high / $low - 1.0)}]
+    say mp2_room_v [headroom $table mp2]
+    say mn3_room_v [headroom $table mn3]
+}
+
+# Least distance of a device's drain voltage above its saturation voltage.
+# ngspice gives both in the device's own polarity, so magnitudes are taken
+# and a sign difference means a wrong probe.
+proc figures::headroom {table device} {
+    set drain      [measure::column $table ${device}_vds]
+    set saturation [measure::column $table ${device}_vdsat]
+    set rooms {}
+    foreach vds $drain vdsat $saturation {
+        if {$vds * $vdsat <= 0} {
+            error "$device: vds $vds and vdsat $vdsat are not of one sign"
+        }
+        lappend rooms [expr {abs($vds) - abs($vdsat)}]
+    }
+    return [measure::smallest $rooms]
 }
 
 # ----------------------------------------------------------------------------

@@ -24,15 +24,21 @@ xlogic  ready vload 0                                                  bench_log
 .control
 set num_threads=1
 save v(vdd) @m.xdut.xcore.xmn1.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xcore.xmp2a.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xmp2a.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xcore.xmn3.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xmn3.msky130_fd_pr__nfet_01v8[vdsat]
 
 * The table starts on the 1.6 V plateau, after start-up.
 tran 10n 80u 19.9u 100n
 
-let imaster = @m.xdut.xcore.xmn1.msky130_fd_pr__nfet_01v8[id]
+let imaster   = @m.xdut.xcore.xmn1.msky130_fd_pr__nfet_01v8[id]
+let mp2_vds   = @m.xdut.xcore.xmp2a.msky130_fd_pr__pfet_01v8[vds]
+let mp2_vdsat = @m.xdut.xcore.xmp2a.msky130_fd_pr__pfet_01v8[vdsat]
+let mn3_vds   = @m.xdut.xcore.xmn3.msky130_fd_pr__nfet_01v8[vds]
+let mn3_vdsat = @m.xdut.xcore.xmn3.msky130_fd_pr__nfet_01v8[vdsat]
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata master.dat v(vdd) imaster
+wrdata master.dat v(vdd) imaster mp2_vds mp2_vdsat mn3_vds mn3_vdsat
 .endc
 
 .end

@@ -11,19 +11,22 @@ vsupply  supply_source  0  pwl(0 0  1u {vdd})
 rsupply  supply_source  vdd  1
 
 * ----------------------------------------------------------------------------
-* Input: 10 uA through a copy of the core's MP3 pair
+* Input: 10 uA through a copy of the core's MP1 and MP3
 * ----------------------------------------------------------------------------
 * The bench reference is ideal, so the mirror sees the output impedance of
-* MP3 as it does in the macro.
-ireference  gate  0  10u
-xdiode_a    gate  gate  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt W=15 L=7 nf=1
-+ ad=4.35 as=4.35 pd=30.58 ps=30.58
-xdiode_b    gate  gate  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt W=15 L=7 nf=1
-+ ad=4.35 as=4.35 pd=30.58 ps=30.58
-xcopy_a     copy  gate  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt W=15 L=7 nf=1
-+ ad=4.35 as=4.35 pd=30.58 ps=30.58
-xcopy_b     copy  gate  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt W=15 L=7 nf=1
-+ ad=4.35 as=4.35 pd=30.58 ps=30.58
+* MP3 as it does in the macro. One diode unit at 2.5 uA drives four copy
+* units, as MP1 drives MP3 at M = 4.
+ireference  gate  0  2.5u
+xdiode      gate  gate  vdd  vdd  sky130_fd_pr__pfet_01v8 W=8 L=4 nf=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcopy_a     copy  gate  vdd  vdd  sky130_fd_pr__pfet_01v8 W=8 L=4 nf=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcopy_b     copy  gate  vdd  vdd  sky130_fd_pr__pfet_01v8 W=8 L=4 nf=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcopy_c     copy  gate  vdd  vdd  sky130_fd_pr__pfet_01v8 W=8 L=4 nf=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcopy_d     copy  gate  vdd  vdd  sky130_fd_pr__pfet_01v8 W=8 L=4 nf=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
 vmin        copy  nbias  0
 
 * ----------------------------------------------------------------------------

@@ -16,10 +16,10 @@ rsupply  supply_source  vdd  1
 * The bench reference is ideal, so the mirror sees the output impedance of
 * MN3 as it does in the macro.
 ireference  vdd   gate  10u
-xdiode      gate  gate  0  0  sky130_fd_pr__nfet_01v8 W=12 L=5 nf=1
-+ ad=3.48 as=3.48 pd=24.58 ps=24.58
-xcopy       copy  gate  0  0  sky130_fd_pr__nfet_01v8 W=12 L=5 nf=1
-+ ad=3.48 as=3.48 pd=24.58 ps=24.58
+xdiode      gate  gate  0  0  sky130_fd_pr__nfet_01v8 W=10 L=5 nf=1
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcopy       copy  gate  0  0  sky130_fd_pr__nfet_01v8 W=10 L=5 nf=1
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
 vmin        pbias  copy  0
 
 * ----------------------------------------------------------------------------

@@ -195,22 +195,51 @@ fails top.missing_net {
 # master, loop, compliance, mismatch, startup
 # ----------------------------------------------------------------------------
 
-write_table [file join $scratch master.dat] 19.9e-6 80e-6 100e-9 {v(vdd) imaster} {
+# MP2 drain follows the supply from 0.82 V, saturation 0.14 V (room
+# 0.68 V at 1.6 V); MN3 room falls from 0.30 V to 0.26 V across the ramp.
+set master_names {v(vdd) imaster mp2_vds mp2_vdsat mn3_vds mn3_vdsat}
+write_table [file join $scratch master.dat] 19.9e-6 80e-6 100e-9 $master_names {
     {1.6 + 0.38 * [step $t 20e-6 50e-6]}
     {10e-6 * (1.0 + 0.015 * [step $t 20e-6 50e-6])}
+    {0.82 + 0.38 * [step $t 20e-6 50e-6]}
+    {0.14}
+    {0.55}
+    {0.25 + 0.04 * [step $t 20e-6 50e-6]}
 }
 set text [capture {figures::master [table_of [file join $scratch master.dat]]}]
 near master.low      {lindex [figure $text imaster_ua] 0} 10.0 1e-6
 near master.high     {lindex [figure $text imaster_ua] 1} 10.15 1e-6
 near master.line_pct {figure $text line_pct} 1.5 1e-6
+near master.mp2_room {figure $text mp2_room_v} 0.68 1e-6
+near master.mn3_room {figure $text mn3_room_v} 0.26 1e-6
 
-# Falling master: the change is a magnitude
-write_table [file join $scratch master_falling.dat] 19.9e-6 80e-6 100e-9 {v(vdd) imaster} {
+# Falling master: the change is a magnitude. Device values in the negative
+# polarity, MN3 room least at the start this time.
+write_table [file join $scratch master_falling.dat] 19.9e-6 80e-6 100e-9 $master_names {
     {1.6 + 0.38 * [step $t 20e-6 50e-6]}
     {10e-6 * (1.0 - 0.015 * [step $t 20e-6 50e-6])}
+    {-0.82 - 0.38 * [step $t 20e-6 50e-6]}
+    {-0.14}
+    {-0.35 - 0.2 * [step $t 20e-6 50e-6]}
+    {-0.25}
 }
 set text [capture {figures::master [table_of [file join $scratch master_falling.dat]]}]
 near master.falling_line_pct {figure $text line_pct} 1.5 1e-6
+near master.negative_room    {figure $text mp2_room_v} 0.68 1e-6
+near master.room_least_first {figure $text mn3_room_v} 0.10 1e-6
+
+# A vdsat of the other sign is a wrong probe, not room
+write_table [file join $scratch master_mixed_sign.dat] 19.9e-6 80e-6 100e-9 $master_names {
+    {1.6 + 0.38 * [step $t 20e-6 50e-6]}
+    {10e-6}
+    {0.82}
+    {-0.14}
+    {0.55}
+    {0.25}
+}
+fails master.mixed_sign {
+    capture {figures::master [table_of [file join $scratch master_mixed_sign.dat]]}
+} "not of one sign"
 
 # Ringing of 0.02 uA amplitude in the window, a large spike before it
 write_table [file join $scratch loop.dat] 12e-6 22e-6 5e-9 {v(vdd) imaster} {
@@ -314,6 +343,9 @@ fails table.twice        {table_of [file join $cases column_twice.dat]} "appears
 fails master.no_imaster  {
     capture {figures::master [table_of [file join $cases master_no_imaster.dat]]}
 } "no column imaster"
+fails master.no_headroom {
+    capture {figures::master [table_of [file join $cases master_no_headroom.dat]]}
+} "no column mn3_vds"
 fails master.wrong_range {
     capture {figures::master [table_of [file join $cases master_wrong_range.dat]]}
 } "does not end at"

@@ -41,7 +41,7 @@ The six leaf cells are xschem schematics in `xschem/`, joined by the hand-writte
 
 | Cell | Function |
 |---|---|
-| `pb_core` | Constant-gm beta multiplier, K = 4, `res_high_po` RS, master copies MP3 and MN3 |
+| `pb_core` | Constant-gm beta multiplier, K = 32, M = 4, `res_high_po` RS, master copies MP3 and MN3 |
 | `pb_startup` | Injector that sinks current from PG until the core conducts |
 | `pb_nmirror` | NMOS self-biased wide-swing cascode mirror, four sinks and a monitor |
 | `pb_pmirror` | PMOS self-biased wide-swing cascode mirror, four sources and a monitor |

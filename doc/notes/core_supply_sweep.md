@@ -25,4 +25,5 @@ adopted core (PMOS units 15/7, MN units 12/5, RS 1/23.8). The master is read at 
 | fast, high RS | -40 C | 6.72 uA | 6.96 uA | 3.55% |
 
 The master stays inside 4 uA to 25 uA at every point, and the line change misses 2% at every
-point. The attempts to close it are in the note Line change of the plain core, three attempts.
+point. The attempts to close it, and the core that meets the row, are in the note Line change
+of the plain core, four attempts.
