@@ -163,8 +163,12 @@ pb_pmirror extracted from their layouts and the other cells on their schematic n
    * - R2
      - master_line was 3.78% at slow, -40 C against 2%.
      - serious
-     - CORE_FIX
-     - CORE_RUN
+     - K = 32 with M = 4, K M = 128, MN2 in weak inversion with weight 1 / ln(K M), MP2 of
+       pfet_01v8 8/4 at 0.008 /V, in the note Line change of the plain core, four attempts.
+       Channel length did not bring MN2 to 0.05 /V, and the 1.5% target is not reached.
+     - Row master_line at every corner and temperature, run `master --corner
+       tt,slow,fast,slow_lowr,fast_highr --at temp=-40,27,125`, worst 1.80% at slow_lowr,
+       -40 C.
    * - R3
      - On a 1 ms ramp READY rose at 0.8 V to 1.1 V with the outputs 16% to 84% from settled.
      - serious
@@ -224,8 +228,11 @@ pb_pmirror extracted from their layouts and the other cells on their schematic n
    * - R12
      - Pushing MN2 out of weak inversion at K M = 16 takes MP2 and MN3 out of saturation hot.
      - serious
-     - CORE_FIX12
-     - CORE_RUN12
+     - MN2 stays in weak inversion, and MN1, MN2 and MN3 share the 10/5 unit. M = 4 and
+       small units hold the gate area on NG and PG for the wake-up, in the note Core
+       wake-up at high K M.
+     - Rows mp2_headroom and mn3_headroom (project rows) from the same master run, least
+       0.57 V and 0.20 V, and row function at slow_lowr.
    * - R13
      - A threshold-stack guard that covers 1.45 V hot trips at 1.74 V cold.
      - serious
@@ -235,7 +242,8 @@ pb_pmirror extracted from their layouts and the other cells on their schematic n
    * - R14
      - The injector residual enters MP1 with weight SP.
      - minor
-     - CORE_FIX14
+     - The injector still sinks from PG, and its residual is 0.00019% of the master at
+       worst, at fast_highr, 125 C.
      - Row startup_release.
    * - R15
      - K = 4 text and a stale run count stayed in the plan.
