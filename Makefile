@@ -113,7 +113,8 @@ crossings-run: netlist layout
 	-signoff sim signoff/pb_pmirror.toml pmirror --corner fast --at temp=125 --at vdd=1.6
 
 readme:
-	tclsh doc/results.tcl build/signoff/pintail_bias/spec/table.md README.md
+	tclsh doc/results.tcl README.md build/signoff/pintail_bias/spec/table.md \
+	    $(MIRRORS:%=build/signoff/%/spec/table.md)
 
 clean:
 	rm -rf build spec

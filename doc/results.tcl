@@ -1,5 +1,5 @@
 # ============================================================================
-# results.tcl    Copies the sign-off results table into the README
+# results.tcl    Copies the sign-off results tables into the README
 # ============================================================================
 
 proc read_text {path} {
@@ -12,11 +12,34 @@ proc read_text {path} {
     return $text
 }
 
-proc main {table_path readme_path} {
-    set table [string trim [read_text $table_path]]
+# ----------------------------------------------------------------------------
+# Table with a source column
+# ----------------------------------------------------------------------------
+
+proc with_source {path source} {
+    set table [string trim [read_text $path]]
     if {![string match "| Row |*" $table]} {
-        error "$table_path does not start with the results table"
+        error "$path does not start with the results table"
     }
+    set lines [split $table "\n"]
+    if {[llength $lines] < 3} {
+        error "$path holds no row"
+    }
+    set out [list "[lindex $lines 0] Source |" "[lindex $lines 1]---|"]
+    foreach line [lrange $lines 2 end] {
+        if {![string match "|*|" $line]} {
+            error "$path has an unparsed line: $line"
+        }
+        lappend out "$line $source |"
+    }
+    return [join $out "\n"]
+}
+
+# ----------------------------------------------------------------------------
+# README block
+# ----------------------------------------------------------------------------
+
+proc main {readme_path macro_table args} {
     set readme [read_text $readme_path]
     set begin "<!-- results begin -->"
     set end   "<!-- results end -->"
@@ -26,19 +49,29 @@ proc main {table_path readme_path} {
         error "$readme_path has no results markers"
     }
 
-    set stamp [clock format [file mtime $table_path] -format "%Y-%m-%d" -gmt 1]
+    set stamp [clock format [file mtime $macro_table] -format "%Y-%m-%d" -gmt 1]
     set block "$begin\nThe table below, copied here by `make readme`, is the results table of the whole `signoff run\
-signoff/pintail_bias.toml` of $stamp. pb_nmirror and pb_pmirror are simulated from their extracted\
-layouts (capacitance only) and the other cells from their schematic netlists.\n\n$table\n"
-    set updated "[string range $readme 0 [expr {$first - 1}]]$block[string range $readme $last end]"
+signoff/pintail_bias.toml` of $stamp. In every bench pb_nmirror and pb_pmirror are simulated from\
+their extracted layouts (capacitance only) and the other cells from their schematic netlists.\n\n"
+    append block [with_source $macro_table "extracted mirrors, schematic core, start-up, clamp and READY"]
+    append block "\n"
 
+    foreach table $args {
+        set cell [file tail [file dirname [file dirname $table]]]
+        append block "\nThe next table comes from the same whole run of `signoff/$cell.toml`, on the\
+extracted layout of $cell alone.\n\n"
+        append block [with_source $table "extracted layout"]
+        append block "\n"
+    }
+
+    set updated "[string range $readme 0 [expr {$first - 1}]]$block[string range $readme $last end]"
     set channel [open $readme_path w]
     puts -nonewline $channel $updated
     close $channel
 }
 
-if {[llength $argv] != 2} {
-    puts stderr "usage: results.tcl TABLE README"
+if {[llength $argv] < 2} {
+    puts stderr "usage: results.tcl README MACRO_TABLE ?CELL_TABLE ...?"
     exit 1
 }
 if {[catch {main {*}$argv} message]} {

@@ -26,7 +26,7 @@ The macro pins are listed below.
        │         ┌────┴─────┐  NBIAS  ┌──┴──────────┐ ISNK0..3 (sink)
  PD ──►│pb_clamp │ pb_core  ├────────►│ pb_nmirror  ├──►
        │ buffer  │ beta-mult│         └──────┬──────┘ MONN
-       │ clamps  │ K=4, RS  │  PBIAS  ┌──────┴──────┐ ISRC0..3 (source)
+       │ clamps  │ KM=128,RS│  PBIAS  ┌──────┴──────┐ ISRC0..3 (source)
        │         │ MP3, MN3 ├────────►│ pb_pmirror  ├──►
        └─┬──┬────┤ NG  PG   │         └──────┬──────┘ MONP
      PDI │  │PDB └──┬───────┘         ┌──────┴──────┐
@@ -37,16 +37,17 @@ The macro pins are listed below.
 ```
 
 The six leaf cells are xschem schematics in `xschem/`, joined by the hand-written top cell
-`spice/pintail_bias.spice`.
+`spice/pintail_bias.spice`. pb_nmirror and pb_pmirror are also drawn by the Magic Tcl
+scripts in `layout/`, and every bench simulates them extracted from that layout.
 
 | Cell | Function |
 |---|---|
 | `pb_core` | Constant-gm beta multiplier, K = 32, M = 4, `res_high_po` RS, master copies MP3 and MN3 |
 | `pb_startup` | Injector that sinks current from PG until the core conducts |
-| `pb_nmirror` | NMOS self-biased wide-swing cascode mirror, four sinks and a monitor |
-| `pb_pmirror` | PMOS self-biased wide-swing cascode mirror, four sources and a monitor |
+| `pb_nmirror` | NMOS self-biased wide-swing cascode mirror in the Rc form, four sinks and a monitor, drawn |
+| `pb_pmirror` | PMOS self-biased wide-swing cascode mirror, four sources and a monitor, drawn |
 | `pb_clamp` | PD buffer and the clamps of NG, PG, NBIAS and PBIAS |
-| `pb_ready` | MIM timer with a trip level set by a resistor copy of the master |
+| `pb_ready` | MIM timer with a trip level set by a resistor copy of the master, and a supply ramp guard |
 
 ## 3 Results
 
@@ -110,25 +111,34 @@ make         # netlists the schematics and runs the top bench at typical, 27 C
 make test    # measurement tests, then the whole signoff run on every configuration
 ```
 
-The project needs the sky130A kit under `PDK_ROOT`, xschem, ngspice, Magic, netgen, KLayout,
-tclsh and the sign-off command `signoff`, which judges every row of the specification over the corners. Only a
-`signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
-failing item is listed in `signoff/pending`, which is the one list of what is not met.
+The project needs the sky130A kit under `PDK_ROOT`, xschem, ngspice, Magic, netgen, KLayout
+with its Python module, tclsh and the sign-off command `signoff`, which judges every row of
+the specification over the corners. Only a `signoff run` whose last line is SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which
+is the one list of what is not met.
 
-Corner sets are make targets (`make typical`, `slow`, `fast`, `crossings`, `mc`, `temp`),
-each a `signoff sim` of the benches at those corners. `make sweep` runs the master bench at
-the slow, fast and crossing corners. `make readme` copies the results table of the last whole
-run into section 3.
+`make test` runs three configurations. `signoff/pintail_bias.toml` holds the macro's rows, and
+`signoff/pb_nmirror.toml` and `signoff/pb_pmirror.toml` each check one drawn mirror (DRC with
+the KLayout deck and Magic, LVS with netgen, extraction and a block bench). Corner sets are
+make targets (`make typical`, `slow`, `fast`, `crossings`, `mc`, `temp`), each a `signoff sim`
+of the benches at those corners. `make layout` draws both mirrors under `build/layout/`, and
+`make pictures` draws the layout pictures in `doc/layout/` from them. `make sweep` runs the
+master bench at the slow, fast and crossing corners, and `make crossings-run` runs each
+block's shortest bench at the crossings, outside the sign-off. `make readme` copies the
+results tables of the last whole run into section 3.
 
 ## 5 Status
 
-Every cell is a first-cut schematic, and every figure above comes from the schematic
-netlists. The plain core moves the master by up to 3.8% from 1.6 V to 1.98 V against 2%
-(master_line). A ramp guard in pb_ready holds READY until the supply stops on ramps up to
-4 ms, so startup_ready and startup_held are met at every corner in `signoff sim` runs of the
-startup bench made after the run of section 3. The layouts of the two mirrors, the
-Verilog-A model, the planted faults and the datasheet are not built yet. `signoff/pending`
-lists each with its reason, and `doc/notes/` holds each design failure with its cause and fix.
+pb_nmirror and pb_pmirror are drawn and extracted, and the other four cells are schematics.
+In the run of section 3 every row of the specification that has a bench is met. The core
+moves the master by at most 1.80% from 1.6 V to 1.98 V (slow_lowr, -40 C) against 2%, short
+of the 1.5% design target. The least margins are the output error when READY rises at
+slow_lowr, 125 C (0.82%, and 0.985% in the worst of 30 mismatch samples, against 1%) and the
+wake-up at slow, -40 C (2.72 us against 3 us). The sources read up to 2.39% below the master
+when cold, inside the 4% of row function. The Verilog-A model with its bench (rows
+model_agreement and gmr_drift), its planted fault and the datasheet are not built yet.
+`signoff/pending` lists each with its reason, and `doc/notes/` holds each design failure
+with its cause and fix.
 
 ## 6 Files
 

@@ -127,3 +127,11 @@ temp=-40,27,125` on the schematic netlists. Its t_wake_us and ratio_err_pct are 
 The worst wake-up is 2.34 us against 3 us, so no boost is needed. The ratio error at
 slow_lowr, 125 C fell from 2.62% to 0.84%. The sources read low when cold, up to 2.14%, for the
 reason in the note Sources low when cold.
+
+## 6 With the fourth core
+
+The operating points, ratio errors and wake-up figures above were taken with the core of the
+third attempt of the note Line change of the plain core. With the fourth core and both mirrors
+extracted, the compliance bench of `make crossings-run` gives at most 0.76% for the sinks and
+0.80% for the sources, and the top bench of the same run gives a wake-up of 2.72 us at slow,
+-40 C, as the note Blocks at the crossings lists.

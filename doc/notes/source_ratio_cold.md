@@ -14,3 +14,8 @@ in the core, with MN3 at a lower gds / I or MN1 and MN3 at closer drain voltages
 The ratio errors come from `signoff sim` of the top bench at every corner and temperature on
 the schematic netlists, for both cuts. PBIAS, the drain voltages and gds / I come from an
 operating-point deck of the whole macro on the schematic netlists, run outside the project.
+
+With the core of the fourth attempt and both mirrors extracted, the top bench of `make
+crossings-run` prints a ratio error of 1.99% at slow, -40 C and 2.39% at slow_lowr, -40 C, the
+greatest of the run. MN3 there keeps 0.20 V above its saturation voltage (row mn3_headroom),
+but its drain still sits below MN1's.
