@@ -80,9 +80,26 @@ proc rows::port_label {name layer x1 u1 x2 u2 index} {
 # Kit devices
 # ----------------------------------------------------------------------------
 
-# The generator's own cell is read back from its file, so that the strips and
-# the gate contact are placed from the drawn geometry and not from rules.
-proc rows::geometry {cell folder} {
+# Places one generator cell, deletes the probe instance and writes the cell
+proc rows::generate {generator args} {
+    set parent [cellname list self]
+    set before [cellname list children $parent]
+    box 0 0 0 0
+    magic::gencell sky130::$generator probe {*}$args
+    foreach child [cellname list children $parent] {
+        if {$child ni $before} {
+            set cell $child
+        }
+    }
+    select cell probe
+    delete
+    select clear
+    writeall force $cell
+    return $cell
+}
+
+# Rectangles of a written cell as layer x1 u1 x2 u2, in row coordinates
+proc rows::rectangles {cell folder} {
     variable sign
     set channel [open [file join $folder $cell.mag] r]
     set text [read $channel]
@@ -90,7 +107,7 @@ proc rows::geometry {cell folder} {
     set scale [expr {[regexp {magscale 1 2} $text] ? 1 : 2}]
 
     set layer ""
-    set metal {}
+    set found {}
     foreach line [split $text "\n"] {
         if {[regexp {^<< (\S+) >>} $line -> layer]} {
             continue
@@ -98,10 +115,19 @@ proc rows::geometry {cell folder} {
         if {![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
             continue
         }
-        lassign [list [expr {$x1 * $scale}] [expr {$y1 * $scale}] \
-            [expr {$x2 * $scale}] [expr {$y2 * $scale}]] x1 y1 x2 y2
-        set u1 [expr {min($sign * $y1, $sign * $y2)}]
-        set u2 [expr {max($sign * $y1, $sign * $y2)}]
+        set u1 [expr {min($sign * $y1, $sign * $y2) * $scale}]
+        set u2 [expr {max($sign * $y1, $sign * $y2) * $scale}]
+        lappend found [list $layer [expr {$x1 * $scale}] $u1 [expr {$x2 * $scale}] $u2]
+    }
+    return $found
+}
+
+# The generator's own cell is read back from its file, so that the strips and
+# the gate contact are placed from the drawn geometry and not from rules.
+proc rows::geometry {cell folder} {
+    set metal {}
+    foreach rectangle [rectangles $cell $folder] {
+        lassign $rectangle layer x1 u1 x2 u2
         if {[regexp {^[np]mos} $layer]} {
             set device [list $x1 $u1 $x2 $u2]
         } elseif {$layer eq "metal1"} {
@@ -144,58 +170,21 @@ proc rows::device {model width length side folder} {
         set bottom [expr {!$near}]
     }
     set top [expr {!$bottom}]
-    set parent [cellname list self]
-    set before [cellname list children $parent]
-    box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$model probe \
-        w $width l $length nf 1 guard 0 topc $top botc $bottom
-    foreach child [cellname list children $parent] {
-        if {$child ni $before} {
-            set cell $child
-        }
-    }
-    select cell probe
-    delete
-    select clear
-    writeall force $cell
+    set cell [generate sky130_fd_pr__$model w $width l $length nf 1 guard 0 topc $top botc $bottom]
     return [list $cell [geometry $cell $folder]]
 }
 
 # The kit draws res_high_po in five widths only
 proc rows::resistor {width length folder} {
-    variable sign
     set name [string map {. p} [format %.2f $width]]
     if {$name ni {0p35 0p69 1p41 2p85 5p73}} {
         error "res_high_po has no drawn width of $width um"
     }
-    set parent [cellname list self]
-    set before [cellname list children $parent]
-    box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__res_high_po_$name probe l $length guard 0
-    foreach child [cellname list children $parent] {
-        if {$child ni $before} {
-            set cell $child
-        }
-    }
-    select cell probe
-    delete
-    select clear
-    writeall force $cell
-
-    set channel [open [file join $folder $cell.mag] r]
-    set text [read $channel]
-    close $channel
-    set scale [expr {[regexp {magscale 1 2} $text] ? 1 : 2}]
-    set layer ""
+    set cell [generate sky130_fd_pr__res_high_po_$name l $length guard 0]
     set pads {}
-    foreach line [split $text "\n"] {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} {
-            continue
-        }
-        if {$layer eq "metal1" && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
-            set u1 [expr {min($sign * $y1, $sign * $y2) * $scale}]
-            set u2 [expr {max($sign * $y1, $sign * $y2) * $scale}]
-            lappend pads [list [expr {$x1 * $scale}] $u1 [expr {$x2 * $scale}] $u2]
+    foreach rectangle [rectangles $cell $folder] {
+        if {[lindex $rectangle 0] eq "metal1"} {
+            lappend pads [lrange $rectangle 1 end]
         }
     }
     set low  [lindex [lsort -real -index 1 $pads] 0]
