@@ -51,15 +51,17 @@ proc main {readme_path macro_table args} {
 
     set stamp [clock format [file mtime $macro_table] -format "%Y-%m-%d" -gmt 1]
     set block "$begin\nThe table below, copied here by `make readme`, is the results table of the whole `signoff run\
-signoff/pintail_bias.toml` of $stamp. In every bench pb_nmirror and pb_pmirror are simulated from\
-their extracted layouts (capacitance only) and the other cells from their schematic netlists.\n\n"
+signoff/pintail_bias.toml` of $stamp, made by `make test`. In every bench pb_nmirror and pb_pmirror are simulated from\
+their extracted layouts (capacitance only) and the other cells from their schematic netlists.\
+The status column is the sign-off's own wording, which says on the schematic wherever any cell of\
+the run is a schematic, and the source column names the view of each cell.\n\n"
     append block [with_source $macro_table "extracted mirrors, schematic core, start-up, clamp and READY"]
     append block "\n"
 
     foreach table $args {
         set cell [file tail [file dirname [file dirname $table]]]
-        append block "\nThe next table comes from the same whole run of `signoff/$cell.toml`, on the\
-extracted layout of $cell alone.\n\n"
+        append block "\nThe next table comes from the run of `signoff/$cell.toml` in the same `make test`,\
+on the extracted layout of $cell alone.\n\n"
         append block [with_source $table "extracted layout"]
         append block "\n"
     }

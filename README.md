@@ -52,54 +52,71 @@ scripts in `layout/`, and every bench simulates them extracted from that layout.
 ## 3 Results
 
 <!-- results begin -->
-The table below, copied here by `make readme`, is the results table of the whole `signoff run signoff/pintail_bias.toml` of 2026-12-25, on the schematic netlists of every cell.
+The table below, copied here by `make readme`, is the results table of the whole `signoff run signoff/pintail_bias.toml` of 2026-12-25, made by `make test`. In every bench pb_nmirror and pb_pmirror are simulated from their extracted layouts (capacitance only) and the other cells from their schematic netlists. The status column is the sign-off's own wording, which says on the schematic wherever any cell of the run is a schematic, and the source column names the view of each cell.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| ISNK0 to master ratio mismatch, 1 sigma | at most 1.5 | 0.51878 | % | tt, sigma of 30 samples | 0.51878 | 0.51878 | met on the schematic |
-| ISNK1 to master ratio mismatch, 1 sigma | at most 1.5 | 0.47991 | % | tt, sigma of 30 samples | 0.47991 | 0.47991 | met on the schematic |
-| ISNK2 to master ratio mismatch, 1 sigma | at most 1.5 | 0.55669 | % | tt, sigma of 30 samples | 0.55669 | 0.55669 | met on the schematic |
-| ISNK3 to master ratio mismatch, 1 sigma | at most 1.5 | 0.45936 | % | tt, sigma of 30 samples | 0.45936 | 0.45936 | met on the schematic |
-| ISRC0 to master ratio mismatch, 1 sigma | at most 1.5 | 0.77705 | % | tt, sigma of 30 samples | 0.77705 | 0.77705 | met on the schematic |
-| ISRC1 to master ratio mismatch, 1 sigma | at most 1.5 | 0.80244 | % | tt, sigma of 30 samples | 0.80244 | 0.80244 | met on the schematic |
-| ISRC2 to master ratio mismatch, 1 sigma | at most 1.5 | 0.69323 | % | tt, sigma of 30 samples | 0.69323 | 0.69323 | met on the schematic |
-| ISRC3 to master ratio mismatch, 1 sigma | at most 1.5 | 0.7258 | % | tt, sigma of 30 samples | 0.7258 | 0.7258 | met on the schematic |
-| Worst sink current change, output swept 0.4 V to 1.4 V | at most 1 | 0.51748 | % | slow | 0.51748 | 0.51748 | met on the schematic |
-| Master current, 1.6 V to 1.98 V, -40 C to 125 C | at least 4, at most 25 | 6.7231 | uA | fast_highr temp=-40 | 6.7231 | 17.086 | met on the schematic |
-| Master current change, supply 1.6 V to 1.98 V | at most 2 | 3.7841 | % | slow temp=-40 | 2.1836 | 3.7841 | missed on the schematic |
-| Worst output-to-master ratio error, at READY rise and settled, typical | at most 2 | 0.33708 | % | tt temp=27 | 0.33708 | 0.33708 | met on the schematic |
-| Worst output-to-master ratio error, at READY rise and settled | at most 4 | 2.62 | % | slow_lowr temp=125 | 0.33658 | 2.62 | met on the schematic |
-| PD release to every output within 1% of final and READY high | at most 3 | 1.9702 | us | slow temp=125 | 1.0737 | 1.9702 | met on the schematic |
-| Worst output distance from its final value when READY rises | at most 1 | 0.21402 | % | slow_lowr temp=125 | 0.0037691 | 0.21402 | met on the schematic |
-| Power-down supply current | at most 1 | 0.099456 | uA | fast temp=125 | 0.099456 | 0.099456 | met on the schematic |
-| Worst bias line distance from its rail in power-down | at most 100 | 1.2832 | mV | fast_highr temp=125 | 0.0038702 | 1.2832 | met on the schematic |
-| Supply current less delivered output currents | at most 90 | 65.613 | uA | tt temp=27 | 65.613 | 65.613 | met on the schematic |
-| Master current after slow and fast supply ramps | at least 4 | 6.8693 | uA | slow temp=-40 tramp=1e-06 | 6.8693 | 16.696 | met on the schematic |
-| Start-up injector current after start, share of master | at most 0.2 | 0.00020992 | % | fast_highr temp=125 tramp=1e-06 | 1.6943e-09 | 0.00020992 | met on the schematic |
-| Master current peak-to-peak 2 us to 5 us after a supply step | at most 0.5 | 3.1381e-06 | % | fast_highr | 7.4331e-07 | 3.1381e-06 | met on the schematic |
-| Model against extracted transistors, output current over -40 C to 125 C | at most 2 |  | % |  |  |  | not measured |
-| ISNK0 ratio mismatch, stretch | at most 0.7 | 0.51878 | % | tt, sigma of 30 samples | 0.51878 | 0.51878 | met on the schematic (stretch) |
-| ISNK1 ratio mismatch, stretch | at most 0.7 | 0.47991 | % | tt, sigma of 30 samples | 0.47991 | 0.47991 | met on the schematic (stretch) |
-| ISNK2 ratio mismatch, stretch | at most 0.7 | 0.55669 | % | tt, sigma of 30 samples | 0.55669 | 0.55669 | met on the schematic (stretch) |
-| ISNK3 ratio mismatch, stretch | at most 0.7 | 0.45936 | % | tt, sigma of 30 samples | 0.45936 | 0.45936 | met on the schematic (stretch) |
-| ISRC0 ratio mismatch, stretch | at most 0.7 | 0.77705 | % | tt, sigma of 30 samples | 0.77705 | 0.77705 | missed on the schematic (stretch) |
-| ISRC1 ratio mismatch, stretch | at most 0.7 | 0.80244 | % | tt, sigma of 30 samples | 0.80244 | 0.80244 | missed on the schematic (stretch) |
-| ISRC2 ratio mismatch, stretch | at most 0.7 | 0.69323 | % | tt, sigma of 30 samples | 0.69323 | 0.69323 | met on the schematic (stretch) |
-| ISRC3 ratio mismatch, stretch | at most 0.7 | 0.7258 | % | tt, sigma of 30 samples | 0.7258 | 0.7258 | missed on the schematic (stretch) |
-| Reference device gm*R change from its 27 C value, -40 C to 125 C | at most 10 |  | % |  |  |  | not measured (stretch) |
-| Lowest sink pin voltage with its next-stage load, settled | at least 0.4 | 0.72973 | V | slow_lowr temp=-40 | 0.72973 | 1.5078 | met on the schematic |
-| Least source pin distance below VDD with its next-stage load, settled | at least 0.4 | 0.80373 | V | slow_lowr temp=125 | 0.80373 | 1.2808 | met on the schematic |
-| Worst source current change, output swept VDD - 1.4 V to VDD - 0.4 V | at most 1 | 0.94668 | % | slow | 0.94668 | 0.94668 | met on the schematic |
-| READY fall after PD rises | at most 100 | 5.7644 | ns | slow temp=125 | 2.169 | 5.7644 | met on the schematic |
-| Worst output distance from its settled value when READY rises after a supply ramp | at most 1 | 84.32 | % | slow_lowr temp=125 tramp=0.001 | 0.0047449 | 84.32 | missed on the schematic |
-| ISNK0 to master ratio mismatch, 1 sigma, slow -40 C | at most 1.5 | 0.79299 | % | slow, sigma of 30 samples | 0.79299 | 0.79299 | met on the schematic |
-| ISNK1 to master ratio mismatch, 1 sigma, slow -40 C | at most 1.5 | 0.73443 | % | slow, sigma of 30 samples | 0.73443 | 0.73443 | met on the schematic |
-| ISNK2 to master ratio mismatch, 1 sigma, slow -40 C | at most 1.5 | 0.85629 | % | slow, sigma of 30 samples | 0.85629 | 0.85629 | met on the schematic |
-| ISNK3 to master ratio mismatch, 1 sigma, slow -40 C | at most 1.5 | 0.70632 | % | slow, sigma of 30 samples | 0.70632 | 0.70632 | met on the schematic |
-| ISRC0 to master ratio mismatch, 1 sigma, slow -40 C | at most 1.5 | 1.1119 | % | slow, sigma of 30 samples | 1.1119 | 1.1119 | met on the schematic |
-| ISRC1 to master ratio mismatch, 1 sigma, slow -40 C | at most 1.5 | 1.136 | % | slow, sigma of 30 samples | 1.136 | 1.136 | met on the schematic |
-| ISRC2 to master ratio mismatch, 1 sigma, slow -40 C | at most 1.5 | 0.97585 | % | slow, sigma of 30 samples | 0.97585 | 0.97585 | met on the schematic |
-| ISRC3 to master ratio mismatch, 1 sigma, slow -40 C | at most 1.5 | 1.0192 | % | slow, sigma of 30 samples | 1.0192 | 1.0192 | met on the schematic |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
+|---|---|---|---|---|---|---|---|---|
+| ISNK0 to master ratio mismatch, 1 sigma | at most 1.5 | 0.60268 | % | tt, sigma of 30 samples | 0.60268 | 0.60268 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| ISNK1 to master ratio mismatch, 1 sigma | at most 1.5 | 0.56401 | % | tt, sigma of 30 samples | 0.56401 | 0.56401 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| ISNK2 to master ratio mismatch, 1 sigma | at most 1.5 | 0.58791 | % | tt, sigma of 30 samples | 0.58791 | 0.58791 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| ISNK3 to master ratio mismatch, 1 sigma | at most 1.5 | 0.64136 | % | tt, sigma of 30 samples | 0.64136 | 0.64136 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| ISRC0 to master ratio mismatch, 1 sigma | at most 1.5 | 0.76072 | % | tt, sigma of 30 samples | 0.76072 | 0.76072 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| ISRC1 to master ratio mismatch, 1 sigma | at most 1.5 | 0.76756 | % | tt, sigma of 30 samples | 0.76756 | 0.76756 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| ISRC2 to master ratio mismatch, 1 sigma | at most 1.5 | 0.71327 | % | tt, sigma of 30 samples | 0.71327 | 0.71327 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| ISRC3 to master ratio mismatch, 1 sigma | at most 1.5 | 0.83489 | % | tt, sigma of 30 samples | 0.83489 | 0.83489 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Worst sink current change, output swept 0.4 V to 1.4 V | at most 1 | 0.76064 | % | slow | 0.76064 | 0.76064 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Master current, 1.6 V to 1.98 V, -40 C to 125 C | at least 4, at most 25 | 6.9257 | uA | fast_highr temp=-40 | 6.9257 | 15.7 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Master current change, supply 1.6 V to 1.98 V | at most 2 | 1.7982 | % | slow_lowr temp=-40 | 1.0647 | 1.7982 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Worst output-to-master ratio error, at READY rise and settled, typical | at most 2 | 0.32323 | % | tt temp=27 | 0.32323 | 0.32323 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Worst output-to-master ratio error, at READY rise and settled | at most 4 | 2.3891 | % | slow_lowr temp=-40 | 0.16841 | 2.3891 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| PD release to every output within 1% of final and READY high | at most 3 | 2.7179 | us | slow temp=-40 | 1.5499 | 2.7179 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Worst output distance from its final value when READY rises | at most 1 | 0.82478 | % | slow_lowr temp=125 | 0.014506 | 0.82478 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Power-down supply current | at most 1 | 0.07831 | uA | fast temp=125 | 0.07831 | 0.07831 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Worst bias line distance from its rail in power-down | at most 100 | 1.2848 | mV | fast_highr temp=125 | 0.022243 | 1.2848 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Supply current less delivered output currents | at most 90 | 57.085 | uA | tt temp=27 | 57.085 | 57.085 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Master current after slow and fast supply ramps | at least 4 | 7.0312 | uA | fast_highr temp=-40 tramp=1e-06 | 7.0312 | 15.497 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Start-up injector current after start, share of master | at most 0.2 | 0.00018892 | % | fast_highr temp=125 tramp=1e-06 | 1.4839e-09 | 0.00018892 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Master current peak-to-peak 2 us to 5 us after a supply step | at most 0.5 | 0.0011853 | % | slow | 0.00029104 | 0.0011853 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Model against extracted transistors, output current over -40 C to 125 C | at most 2 |  | % |  |  |  | not measured | extracted mirrors, schematic core, start-up, clamp and READY |
+| ISNK0 ratio mismatch, stretch | at most 0.7 | 0.60268 | % | tt, sigma of 30 samples | 0.60268 | 0.60268 | met on the schematic (stretch) | extracted mirrors, schematic core, start-up, clamp and READY |
+| ISNK1 ratio mismatch, stretch | at most 0.7 | 0.56401 | % | tt, sigma of 30 samples | 0.56401 | 0.56401 | met on the schematic (stretch) | extracted mirrors, schematic core, start-up, clamp and READY |
+| ISNK2 ratio mismatch, stretch | at most 0.7 | 0.58791 | % | tt, sigma of 30 samples | 0.58791 | 0.58791 | met on the schematic (stretch) | extracted mirrors, schematic core, start-up, clamp and READY |
+| ISNK3 ratio mismatch, stretch | at most 0.7 | 0.64136 | % | tt, sigma of 30 samples | 0.64136 | 0.64136 | met on the schematic (stretch) | extracted mirrors, schematic core, start-up, clamp and READY |
+| ISRC0 ratio mismatch, stretch | at most 0.7 | 0.76072 | % | tt, sigma of 30 samples | 0.76072 | 0.76072 | missed on the schematic (stretch) | extracted mirrors, schematic core, start-up, clamp and READY |
+| ISRC1 ratio mismatch, stretch | at most 0.7 | 0.76756 | % | tt, sigma of 30 samples | 0.76756 | 0.76756 | missed on the schematic (stretch) | extracted mirrors, schematic core, start-up, clamp and READY |
+| ISRC2 ratio mismatch, stretch | at most 0.7 | 0.71327 | % | tt, sigma of 30 samples | 0.71327 | 0.71327 | missed on the schematic (stretch) | extracted mirrors, schematic core, start-up, clamp and READY |
+| ISRC3 ratio mismatch, stretch | at most 0.7 | 0.83489 | % | tt, sigma of 30 samples | 0.83489 | 0.83489 | missed on the schematic (stretch) | extracted mirrors, schematic core, start-up, clamp and READY |
+| Reference device gm*R change from its 27 C value, -40 C to 125 C | at most 10 |  | % |  |  |  | not measured (stretch) | extracted mirrors, schematic core, start-up, clamp and READY |
+| Lowest sink pin voltage with its next-stage load, settled | at least 0.4 | 0.73125 | V | slow_lowr temp=-40 | 0.73125 | 1.5074 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Least source pin distance below VDD with its next-stage load, settled | at least 0.4 | 0.81492 | V | slow_lowr temp=125 | 0.81492 | 1.2816 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Worst source current change, output swept VDD - 1.4 V to VDD - 0.4 V | at most 1 | 0.79558 | % | slow_lowr temp=-40 | 0.40654 | 0.79558 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Worst sink current change, output swept 0.4 V to 1.4 V, every corner | at most 1 | 0.76064 | % | slow temp=-40 | 0.52478 | 0.76064 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Least VSD - VSDsat of MP2 in the core, supply 1.6 V to 1.98 V | at least 0.1 | 0.5727 | V | slow_lowr temp=125 | 0.5727 | 0.76317 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Least VDS - VDSsat of MN3 in the core, supply 1.6 V to 1.98 V | at least 0.1 | 0.19729 | V | slow_lowr temp=-40 | 0.19729 | 0.37658 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| READY fall after PD rises | at most 100 | 5.7963 | ns | slow_lowr temp=125 | 2.2128 | 5.7963 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Worst output distance from its settled value when READY rises after a supply ramp | at most 1 | 0.023178 | % | tt temp=-40 tramp=0.001 | 0.0001752 | 0.023178 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Worst output distance when READY rises after a supply ramp from its value settled at that supply | at most 1 | 0.023178 | % | tt temp=-40 tramp=0.001 | 0.00017487 | 0.023178 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Worst output distance from its final value when READY rises, every one of 30 mismatch samples | at most 1 | 0.9847 | % | slow_lowr sample 30 | 0.0090827 | 0.9847 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| ISNK0 to master ratio mismatch, 1 sigma, slow -40 C | at most 1.5 | 0.78054 | % | slow, sigma of 30 samples | 0.78054 | 0.78054 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| ISNK1 to master ratio mismatch, 1 sigma, slow -40 C | at most 1.5 | 0.73693 | % | slow, sigma of 30 samples | 0.73693 | 0.73693 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| ISNK2 to master ratio mismatch, 1 sigma, slow -40 C | at most 1.5 | 0.76604 | % | slow, sigma of 30 samples | 0.76604 | 0.76604 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| ISNK3 to master ratio mismatch, 1 sigma, slow -40 C | at most 1.5 | 0.83583 | % | slow, sigma of 30 samples | 0.83583 | 0.83583 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| ISRC0 to master ratio mismatch, 1 sigma, slow -40 C | at most 1.5 | 1.0024 | % | slow, sigma of 30 samples | 1.0024 | 1.0024 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| ISRC1 to master ratio mismatch, 1 sigma, slow -40 C | at most 1.5 | 1.0132 | % | slow, sigma of 30 samples | 1.0132 | 1.0132 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| ISRC2 to master ratio mismatch, 1 sigma, slow -40 C | at most 1.5 | 0.94322 | % | slow, sigma of 30 samples | 0.94322 | 0.94322 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| ISRC3 to master ratio mismatch, 1 sigma, slow -40 C | at most 1.5 | 1.0996 | % | slow, sigma of 30 samples | 1.0996 | 1.0996 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+
+The next table comes from the run of `signoff/pb_nmirror.toml` in the same `make test`, on the extracted layout of pb_nmirror alone.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
+|---|---|---|---|---|---|---|---|---|
+| Worst sink and monitor current against the input, settled | at most 1 | 0.2457 | % | fast | 0.016578 | 0.2457 | met | extracted layout |
+
+The next table comes from the run of `signoff/pb_pmirror.toml` in the same `make test`, on the extracted layout of pb_pmirror alone.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
+|---|---|---|---|---|---|---|---|---|
+| Worst source and monitor current against the input, settled | at most 1 | 0.22087 | % | slow | 0.021192 | 0.22087 | met | extracted layout |
 <!-- results end -->
 
 ## 4 Build and sign-off
@@ -126,6 +143,10 @@ of the benches at those corners. `make layout` draws both mirrors under `build/l
 master bench at the slow, fast and crossing corners, and `make crossings-run` runs each
 block's shortest bench at the crossings, outside the sign-off. `make readme` copies the
 results tables of the last whole run into section 3.
+
+`.ci/run` installs the Debian packages it needs, fails with a message where a tool of the
+machine is missing, and runs `make test`. On a clean clone with an empty HOME on 8 cores its
+`make test` took 118 s, in the run whose tables stand in section 3.
 
 ## 5 Status
 
