@@ -186,7 +186,8 @@ pb_pmirror extracted from their layouts and the other cells on their schematic n
      - At slow, low RS, 125 C NBIAS sat at 1.18 V, leaving MP3 0.42 V, and the sinks read
        2.62% low.
      - minor
-     - The lower stack of R1 holds NBIAS near 0.68 V there.
+     - The lower stack of R1 holds NBIAS near 0.68 V there, by the operating point of the
+       note Mirror stacks sized for the highest current, taken with the third core.
      - Row function at every corner and temperature.
    * - R6
      - source_compliance was 0.95% at slow with no margin before extraction.
@@ -209,7 +210,8 @@ pb_pmirror extracted from their layouts and the other cells on their schematic n
      - serious
      - Mismatch split redone at the gm / I of each pair, with pfet_01v8 MB in pb_pmirror for
        its lower AVT, in the notes Mirror stacks sized for the highest current and Mirror
-       mismatch, first split. PBIAS carries 10.9 pF and needs no boost.
+       mismatch, first split. PBIAS carries 10.9 pF by that note's estimate from the gate areas,
+       and needs no boost.
      - Rows ratio_sigma at tt and slow, run `mismatch --corner tt,slow --samples 30`, and
        row wakeup, run `top --corner tt,slow,fast,slow_lowr,fast_highr --at
        temp=-40,27,125`.
@@ -243,7 +245,7 @@ pb_pmirror extracted from their layouts and the other cells on their schematic n
      - The injector residual enters MP1 with weight SP.
      - minor
      - The injector still sinks from PG, and its residual is 0.00019% of the master at
-       worst, at fast_highr, 125 C.
+       worst, at fast_highr, 125 C, in the whole run of the README.
      - Row startup_release.
    * - R15
      - K = 4 text and a stale run count stayed in the plan.

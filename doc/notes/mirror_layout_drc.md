@@ -13,3 +13,8 @@ cause and fix.
 
 Both mirrors then passed DRC in the KLayout deck and in Magic and matched in netgen. These
 runs used the first-cut mirror sizes, before the stacks were sized for the highest current.
+
+The resistor RC of pb_nmirror was first sized 1/12 on the schematic. The kit's generator draws
+res_high_po only 0.35, 0.69, 1.41, 2.85 and 5.73 um wide, and the layout script stops with an
+error on any other width, so RC is now 1.41/16.9, the same number of squares. With it both
+mirrors passed `signoff run` of their own configurations, drc and lvs included.

@@ -27,17 +27,19 @@ runs for about 1 us.
 The need is the supply above which every output stays within 1% of its value at 1.6 V, and it
 includes the master's line change over that span. The trip of a ramp guard is a ramp rate,
 so the table gives the slowest ramp from 0 V to the corner supply that still held READY until
-the supply stopped, and the first that did not.
+the supply stopped, and the first that did not. The last column is the supply at which READY
+rose on the 1 ms ramp of row startup_ready.
 
-| Corner | Need | Outputs at 90% | Set current | Slowest ramp held | First ramp missed | READY supply on 1 ms |
-|---|---|---|---|---|---|---|
-| slow, -40 C | 1.543 V | 1.342 V | 11.2 nA | 10 ms, 0.16 V/ms | none up to 10 ms | 1.60 V |
-| slow_lowr, 125 C | 1.521 V | 1.291 V | 25.0 nA | 5 ms, 0.32 V/ms | 7 ms | 1.60 V |
-| fast, 125 C | 1.514 V | 1.262 V | 32.7 nA | 4 ms, 0.50 V/ms | 5 ms | 1.98 V |
+| Corner | Need | Outputs within 10% | Slowest ramp held | First ramp missed | READY supply on 1 ms |
+|---|---|---|---|---|---|
+| slow, -40 C | 1.540 V | 1.456 V | 10 ms, 0.16 V/ms | 50 ms, none tried between | 1.60 V |
+| slow_lowr, 125 C | 1.543 V | 1.445 V | 5 ms, 0.32 V/ms | 7 ms | 1.60 V |
+| fast, 125 C | 1.523 V | 1.412 V | 4 ms, 0.50 V/ms | 5 ms | 1.98 V |
 
 The slowest ramp held is at least four times slower than the 1 ms ramp of the specification
 at each of the three corners. On every ramp it covers, READY rises at the final supply, above
-the need.
+the need. The set currents of section 1 were read with the core of the third attempt, and the
+slowest ramps held at slow_lowr and fast, 125 C were the same with that core.
 
 ## 3 Start-up figures
 
@@ -47,42 +49,43 @@ startup_held against its value settled at the supply present when READY rises.
 
 | Corner | Temp | Ramp | READY at | startup_ready | startup_held |
 |---|---|---|---|---|---|
-| tt | -40 C | 1 us | 192 us | 0.0012% | 0.0012% |
-| tt | -40 C | 1 ms | 1171 us | 0.016% | 0.016% |
-| tt | 125 C | 1 us | 236 us | 0.0026% | 0.0026% |
-| tt | 125 C | 1 ms | 1205 us | 0.0012% | 0.0012% |
-| slow | -40 C | 1 us | 342 us | 0.0015% | 0.0015% |
-| slow | -40 C | 1 ms | 1318 us | 0.0042% | 0.0042% |
-| slow | 125 C | 1 us | 427 us | 0.0031% | 0.0031% |
-| slow | 125 C | 1 ms | 1392 us | 0.0012% | 0.0012% |
-| fast | -40 C | 1 us | 106 us | 0.0076% | 0.0076% |
-| fast | -40 C | 1 ms | 1086 us | 0.0001% | 0.0001% |
-| fast | 125 C | 1 us | 129 us | 0.0044% | 0.0044% |
-| fast | 125 C | 1 ms | 1101 us | 0.0003% | 0.0003% |
-| slow_lowr | -40 C | 1 us | 185 us | 0.0018% | 0.0018% |
-| slow_lowr | -40 C | 1 ms | 1162 us | 0.0021% | 0.0021% |
-| slow_lowr | 125 C | 1 us | 215 us | 0.0021% | 0.0021% |
-| slow_lowr | 125 C | 1 ms | 1181 us | 0.0027% | 0.0027% |
-| fast_highr | -40 C | 1 us | 188 us | 0.0023% | 0.0023% |
-| fast_highr | -40 C | 1 ms | 1168 us | 0.069% | 0.069% |
-| fast_highr | 125 C | 1 us | 242 us | 0.0033% | 0.0033% |
-| fast_highr | 125 C | 1 ms | 1214 us | 0.0014% | 0.0014% |
+| tt | -40 C | 1 us | 192 us | 0.0022% | 0.0022% |
+| tt | -40 C | 1 ms | 1171 us | 0.023% | 0.023% |
+| tt | 125 C | 1 us | 242 us | 0.0027% | 0.0027% |
+| tt | 125 C | 1 ms | 1211 us | 0.0019% | 0.0019% |
+| slow | -40 C | 1 us | 329 us | 0.0015% | 0.0015% |
+| slow | -40 C | 1 ms | 1305 us | 0.0053% | 0.0053% |
+| slow | 125 C | 1 us | 420 us | 0.0029% | 0.0029% |
+| slow | 125 C | 1 ms | 1386 us | 0.0013% | 0.0013% |
+| fast | -40 C | 1 us | 110 us | 0.0014% | 0.0014% |
+| fast | -40 C | 1 ms | 1090 us | 0.0045% | 0.0045% |
+| fast | 125 C | 1 us | 140 us | 0.0032% | 0.0032% |
+| fast | 125 C | 1 ms | 1111 us | 0.0002% | 0.0002% |
+| slow_lowr | -40 C | 1 us | 189 us | 0.0014% | 0.0014% |
+| slow_lowr | -40 C | 1 ms | 1165 us | 0.0038% | 0.0038% |
+| slow_lowr | 125 C | 1 us | 232 us | 0.0029% | 0.0029% |
+| slow_lowr | 125 C | 1 ms | 1198 us | 0.0012% | 0.0012% |
+| fast_highr | -40 C | 1 us | 186 us | 0.0015% | 0.0015% |
+| fast_highr | -40 C | 1 ms | 1166 us | 0.0024% | 0.0024% |
+| fast_highr | 125 C | 1 us | 242 us | 0.0034% | 0.0034% |
+| fast_highr | 125 C | 1 ms | 1215 us | 0.0008% | 0.0008% |
 
-At tt, 27 C on a 1 ms ramp both rows print 0.00076%. READY rises after the supply has stopped,
-so startup_ready reads the outputs at the supply where they settle and the master's line
-change of up to 3.8% does not enter it. Both rows therefore agree within 0.001%.
+READY rises after the supply has stopped, so startup_ready reads the outputs at the supply
+where they settle and the master's line change does not enter it. Both rows therefore agree
+within 0.001%.
 
 The top bench is unchanged by the guard, because the clamps hold POR at VSS and HOLD at VDD in
-PD. At tt it gives a wake-up of 1.71 us to 1.86 us, a READY fall of 3.0 ns to 4.2 ns and a
-supply current of 65.6 uA at 27 C. Over 30 mismatch samples at slow, -40 C the output error at
-READY is at most 0.039%.
+PD. With the core of the third attempt it gave a wake-up of 1.71 us to 1.86 us at tt, a READY
+fall of 3.0 ns to 4.2 ns and a supply current of 65.6 uA at 27 C, and an output error at READY
+of at most 0.039% over 30 mismatch samples at slow, -40 C. The README's results table holds
+these rows with the fourth core.
 
 ## 4 Release delay
 
 After the supply stops, POR decays along the subthreshold curve of MPORD, so the timer starts
 after about C n Vt times 32 over the set current. This is one twentieth to one thirtieth of
-the slowest ramp covered, and it cannot be shortened without lowering that ramp. READY rises 106 us to
-427 us after a 1 us ramp. The startup deck therefore runs 1 ms past the ramp, with its step
+the slowest ramp covered, and it cannot be shortened without lowering that ramp. READY rises 110 us to
+420 us after a 1 us ramp. The startup deck therefore runs 1 ms past the ramp, with its step
 capped at a thousandth of the ramp and at least 50 ns.
 
 ## 5 Failures met
@@ -105,20 +108,18 @@ supply, so only row startup_ready judges a starved macro.
 
 ## 6 Runs
 
-Every figure comes from `signoff sim` runs of the startup and top benches on the schematic
-netlists of pb_core, pb_startup, pb_clamp and pb_ready, with the two mirrors from their
-extracted layouts. The runs are listed below.
+Every figure comes from `signoff sim` or `signoff run` of the startup and top benches on the
+schematic netlists of pb_core, pb_startup, pb_clamp and pb_ready, with the two mirrors from
+their extracted layouts. The runs are listed below.
 
 | Figures | Command |
 |---|---|
-| Start-up rows, every corner | `signoff sim signoff/pintail_bias.toml startup -j 2` |
-| Start-up rows, tt, 27 C | `signoff sim signoff/pintail_bias.toml startup --corner tt --at temp=27 --at tramp=1e-3 -j 2` |
-| Slowest ramp held | `signoff sim signoff/pintail_bias.toml startup --corner slow --at temp=-40 --at tramp=2e-3,3e-3,4e-3,5e-3,7e-3,1e-2 -j 2`, and the same at slow_lowr, 125 C and fast, 125 C |
-| Need | `signoff sim signoff/pintail_bias.toml startup --corner slow --at temp=-40 --at tramp=5e-2 -j 2`, and the same at slow_lowr, 125 C and fast, 125 C |
-| Top bench, tt | `signoff sim signoff/pintail_bias.toml top --corner tt --samples 0 -j 2` |
-| Mismatch at slow | `signoff sim signoff/pintail_bias.toml top --corner slow --samples 30 -j 2` |
+| Start-up rows, every corner | the whole `signoff run signoff/pintail_bias.toml` of `make test` whose tables stand in the README, fourth core |
+| Slowest ramp held and need | `signoff sim signoff/pintail_bias.toml startup --corner slow --at temp=-40 --at tramp=2e-3,3e-3,4e-3,5e-3,7e-3,1e-2,5e-2`, and the same at slow_lowr, 125 C and fast, 125 C, fourth core |
+| Set currents, failures of section 5, top bench figures of section 3 | `signoff sim` runs of the startup and top benches with the third core |
 
-The need was read from the output tables of the 50 ms ramps. The set currents were read from
+The need was read from the output tables of the 50 ms ramps by a short script run outside
+the project and not kept. The set currents were read from
 the current of MGR3 in copies of the 1 us run decks with that current saved, which are not
 kept. The MKHOLD failure was found the same way on a copy of the 3 ms run deck at fast, 125 C.
 On a copy of the 1 us run deck at tt, 125 C, a supply step from 1.6 V to 1.98 V in 100 ns,
