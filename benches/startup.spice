@@ -13,7 +13,7 @@
 * Step cap, a thousandth of the ramp and at least 50 ns, so that the cap
 * asks for no more than 1000 steps on the ramp and 20000 after it.
 .param     step_cap  = {max(tramp/1000, 50n)}
-.csparam   held_step = {max(tramp/1000, 50n)}
+.csparam   held_step = {step_cap}
 
 * ----------------------------------------------------------------------------
 * Supplies and power-down
