@@ -146,7 +146,7 @@ results tables of the last whole run into section 3.
 
 `.ci/run` installs the Debian packages it needs, fails with a message where a tool of the
 machine is missing, and runs `make test`. On a clean clone with an empty HOME on 8 cores its
-`make test` took 118 s, in the run whose tables stand in section 3.
+`make test` took 119 s, in the run whose tables stand in section 3.
 
 ## 5 Status
 
