@@ -14,10 +14,10 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SIM      := signoff sim $(CONFIG)
 BENCHES  := top master compliance startup loop
 
-.PHONY: all netlist layout pictures test measure signoff typical slow fast \
+.PHONY: all netlist layout model pictures test measure signoff typical slow fast \
         crossings mc temp sweep crossings-run readme clean
 
-all: netlist layout typical
+all: netlist layout model typical
 
 # ----------------------------------------------------------------------------
 # Netlists
@@ -54,6 +54,16 @@ build/layout/%.mag: layout/mirror_rows.tcl layout/pb_nmirror.tcl layout/pb_pmirr
 
 pictures: layout
 	$(PYTHON) doc/layout/pictures.py $(MIRRORS)
+
+# ----------------------------------------------------------------------------
+# Behavioural model
+# ----------------------------------------------------------------------------
+
+model: build/model/pintail_bias.osdi
+
+build/model/pintail_bias.osdi: model/pintail_bias.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
