@@ -9,8 +9,9 @@ namespace eval measure {}
 # ----------------------------------------------------------------------------
 
 # An ngspice wrdata table written with wr_singlescale and wr_vecnames: one
-# header line of names, then rows of numbers with time first.
-proc measure::read_table {path} {
+# header line of names, then rows of numbers with the scale first, which is
+# time for a transient and the swept name (temp-sweep, v-sweep) for dc.
+proc measure::read_table {path {scale time}} {
     if {![file readable $path]} {
         error "no table at $path"
     }
@@ -19,8 +20,8 @@ proc measure::read_table {path} {
     close $channel
 
     set names [regexp -all -inline {\S+} [lindex $lines 0]]
-    if {[llength $names] < 2 || [lindex $names 0] ne "time"} {
-        error "$path: header does not start with time"
+    if {[llength $names] < 2 || [lindex $names 0] ne $scale} {
+        error "$path: header does not start with $scale"
     }
     set width [llength $names]
     foreach name $names {
@@ -46,11 +47,11 @@ proc measure::read_table {path} {
         }
         set now [lindex $fields 0]
         if {$now < $previous} {
-            error "$path: time runs backwards at row $row"
+            error "$path: $scale runs backwards at row $row"
         }
         set previous $now
     }
-    if {[llength $columns(time)] < 2} {
+    if {[llength $columns($scale)] < 2} {
         error "$path: fewer than two rows"
     }
     return [array get columns]

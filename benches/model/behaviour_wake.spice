@@ -1,0 +1,51 @@
+* ============================================================================
+* behaviour_wake.spice    Fitted model released from power-down
+* ============================================================================
+
+* The OSDI library is loaded before the netlist is parsed, because the
+* fitted card names its module.
+.control
+pre_osdi pintail_bias.osdi
+.endc
+
+.include setup.spice
+.include card.spice
+
+* ----------------------------------------------------------------------------
+* Supply, PD released at 5 us, held outputs
+* ----------------------------------------------------------------------------
+vsupply  supply_source  0    pwl(0 0  1u {vdd})
+rsupply  supply_source  vdd  1
+vload    vload          0    pwl(0 0  1u {vdd})
+vpd      pd_source      0    pwl(0 0  1u {vdd}  5u {vdd}  5.001u 0)
+rpd      pd_source      pd   1k
+vsink    sink_pin       0           0.9
+vsource  vdd            source_pin  0.9
+
+* ----------------------------------------------------------------------------
+* Model
+* ----------------------------------------------------------------------------
+ndut    vdd 0 pd ready isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 isrc2 isrc3  pintail_bias_fitted
+xloads  isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 isrc2 isrc3 sink_pin source_pin  bench_swept_outputs
+xlogic  ready vload 0                                                  bench_logic_load
+
+.control
+set num_threads=1
+option numdgt=9
+option method=gear
+set wr_singlescale
+set wr_vecnames
+
+save v(pd) v(ready) i(vsupply) @ndut[imaster]
+save i(v.xloads.vmsnk0) i(v.xloads.vmsnk1) i(v.xloads.vmsnk2) i(v.xloads.vmsnk3)
+save i(v.xloads.vmsrc0) i(v.xloads.vmsrc1) i(v.xloads.vmsrc2) i(v.xloads.vmsrc3)
+tran 1n 25u 0 10n
+
+let imaster = @ndut[imaster]
+let idd     = -i(vsupply)
+wrdata behaviour_wake.dat v(pd) v(ready) imaster idd
++ i(v.xloads.vmsnk0) i(v.xloads.vmsnk1) i(v.xloads.vmsnk2) i(v.xloads.vmsnk3)
++ i(v.xloads.vmsrc0) i(v.xloads.vmsrc1) i(v.xloads.vmsrc2) i(v.xloads.vmsrc3)
+.endc
+
+.end
