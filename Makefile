@@ -14,8 +14,8 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SIM      := signoff sim $(CONFIG)
 BENCHES  := top master compliance startup loop
 
-.PHONY: all netlist layout model pictures test measure signoff typical slow fast \
-        crossings mc temp sweep crossings-run readme clean
+.PHONY: all netlist layout model pictures test measure signoff release typical slow \
+        fast crossings mc temp sweep crossings-run readme clean
 
 all: netlist layout model typical
 
@@ -78,6 +78,16 @@ measure: netlist
 signoff: netlist layout
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
+	done; exit $$status
+
+# The release bars leave nothing open. Each configuration's verdict is kept
+# in build/release/ for the README.
+release: netlist layout
+	@mkdir -p build/release
+	@status=0; for config in $(CONFIGS); do \
+	    log=build/release/$$(basename $$config .toml).log; \
+	    signoff run $$config --release > $$log 2>&1 || status=1; \
+	    tail -n 3 $$log; \
 	done; exit $$status
 
 # ----------------------------------------------------------------------------
