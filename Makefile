@@ -12,10 +12,11 @@ PYTHON   := $(or $(PYTHON_EXE),python3)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SIM      := signoff sim $(CONFIG)
+SHEET    := build/datasheet
 BENCHES  := top master compliance startup loop
 
 .PHONY: all netlist layout pictures test measure signoff typical slow fast \
-        crossings mc temp sweep crossings-run readme clean
+        crossings mc temp sweep crossings-run datasheet readme clean
 
 all: netlist layout typical
 
@@ -111,6 +112,20 @@ crossings-run: netlist layout
 	-signoff sim signoff/pb_nmirror.toml nmirror --corner fast --at temp=125 --at vdd=1.6
 	-signoff sim signoff/pb_pmirror.toml pmirror --corner slow --at temp=-40
 	-signoff sim signoff/pb_pmirror.toml pmirror --corner fast --at temp=125 --at vdd=1.6
+
+# ----------------------------------------------------------------------------
+# Datasheet curves
+# ----------------------------------------------------------------------------
+
+# Each run has a folder of its own, because signoff sim empties its --out
+# folder. The top bench runs without its mismatch row, whose 30 samples the
+# wake-up curve does not use.
+datasheet: netlist layout
+	$(SIM) master --corner tt --at temp=27 -j 2 --out $(SHEET)/master
+	$(SIM) compliance --corner tt --at temp=27 -j 2 --out $(SHEET)/compliance
+	$(SIM) top --corner tt --at temp=27 --samples 0 -j 2 --out $(SHEET)/top
+	$(SIM) mismatch --corner tt --samples 30 -j 2 --out $(SHEET)/mismatch
+	tclsh doc/curves.tcl $(SHEET) doc
 
 readme:
 	tclsh doc/results.tcl README.md build/signoff/pintail_bias/spec/table.md \

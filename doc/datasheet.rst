@@ -1,0 +1,414 @@
+.. ==========================================================================
+.. datasheet.rst    Pintail-Bias datasheet, draft
+.. ==========================================================================
+
+Pintail-Bias Datasheet
+======================
+
+1 Description
+-------------
+
+Pintail-Bias is a SKY130 hard macro that supplies eight bias currents, four sinking and four
+sourcing, to the amplifiers and converters of a mixed-signal chip. Every output copies a
+constant-gm master current of 10 uA at 27 C at a ratio of 1, through self-biased wide-swing
+cascode mirrors that hold the mirror drains equal at low headroom. A PD pin powers the macro
+down with every bias line clamped to its rail, and READY reports settled outputs. The macro
+uses only the 1.8 V devices, res_high_po and cap_mim_m3_1, and holds no digital logic.
+
+The block diagram below shows the six leaf cells and the lines between them.
+
+::
+
+    VDD ──┬──────────────┬──────────────────┬─────────────────────┬──────────
+          │         ┌────┴─────┐  NBIAS  ┌──┴──────────┐ ISNK0..3 (sink)
+    PD ──►│pb_clamp │ pb_core  ├────────►│ pb_nmirror  ├──►
+          │ buffer  │ beta-mult│         └──────┬──────┘ MONN
+          │ clamps  │ KM=128,RS│  PBIAS  ┌──────┴──────┐ ISRC0..3 (source)
+          │         │ MP3, MN3 ├────────►│ pb_pmirror  ├──►
+          └─┬──┬────┤ NG  PG   │         └──────┬──────┘ MONP
+        PDI │  │PDB └──┬───────┘         ┌──────┴──────┐
+            │  │   ┌───┴───────┐   PG    │  pb_ready   ├──► READY
+            │  └──►│ pb_startup├──(sink) │ MIM timer,  │
+            └─────►└───────────┘         │ trip copy   │
+    VSS ───────────────────────────────────────────────────────────────────
+
+The cells are listed below with their function.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Cell
+     - Function
+   * - pb_core
+     - Constant-gm beta multiplier, K = 32, M = 4, res_high_po RS, master copies MP3 and MN3
+   * - pb_startup
+     - Injector that sinks current from PG until the core conducts
+   * - pb_nmirror
+     - NMOS self-biased wide-swing cascode mirror in the Rc form, four sinks and a monitor, drawn
+   * - pb_pmirror
+     - PMOS self-biased wide-swing cascode mirror, four sources and a monitor, drawn
+   * - pb_clamp
+     - PD buffer and the clamps of NG, PG, NBIAS and PBIAS
+   * - pb_ready
+     - MIM timer with a trip level set by a resistor copy of the master, and a supply ramp guard
+
+pb_nmirror and pb_pmirror are drawn in layout, and every bench simulates them extracted from
+that layout with capacitance only. The other four cells are schematics. Each figure below
+names the run that made it and the view of the cells in that run.
+
+2 Pinout
+--------
+
+The macro pins are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 36 30
+
+   * - Pin
+     - Direction
+     - Range
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.6 V to 1.98 V
+     - one supply domain
+   * - PD
+     - input
+     - CMOS, VDD
+     - high powers down
+   * - READY
+     - output
+     - CMOS, VDD
+     - high once every output is within 1% of final, low in PD
+   * - ISNK0 to ISNK3
+     - output
+     - 0.4 V to VDD at every corner and temperature
+     - sink 10 uA at 27 C
+   * - ISRC0 to ISRC3
+     - output
+     - 0 V to VDD - 0.4 V at every corner and temperature
+     - source 10 uA at 27 C
+
+3 Absolute ranges
+-----------------
+
+The macro is specified inside the ranges below, which are those of the pinout and of the
+specification's rows. Every row is judged at the corners tt, slow, fast, slow_lowr and
+fast_highr, and most rows also at -40 C, 27 C and 125 C at each corner, unless the row names
+fewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 14 8 32
+
+   * - Quantity
+     - Least
+     - Greatest
+     - Unit
+     - Specification rows
+   * - Supply, VDD to VSS
+     - 1.6
+     - 1.98
+     - V
+     - corners slow and fast, rows master_range and master_line over the span
+   * - Temperature
+     - -40
+     - 125
+     - C
+     - every row with a temperature list
+   * - PD input
+     - 0
+     - VDD
+     - V
+     - CMOS levels, rows wakeup and pd_lines
+   * - ISNK0 to ISNK3 pin voltage
+     - 0.4
+     - VDD
+     - V
+     - row sink_pin, with the next-stage load
+   * - ISRC0 to ISRC3 pin voltage
+     - 0
+     - VDD - 0.4
+     - V
+     - row source_room, with the next-stage load
+   * - Sink pin voltage of the current rows
+     - 0.4
+     - 1.4
+     - V
+     - rows sink_compliance and sink_compliance_all
+   * - Source pin distance below VDD of the current rows
+     - 0.4
+     - 1.4
+     - V
+     - row source_compliance
+
+The output current change is judged from 0.4 V to 1.4 V from the rail. A sink pin above
+1.4 V or a source pin more than 1.4 V below VDD is inside the pin range but outside every
+current row.
+
+4 Electrical characteristics
+----------------------------
+
+The electrical characteristics are the rows of the specification, judged at every corner and
+temperature by the whole ``signoff run signoff/pintail_bias.toml``. The table of that run is
+generated between the two markers below, with the view of the cells in each row.
+
+.. electrical characteristics begin
+
+.. electrical characteristics end
+
+5 Typical curves
+----------------
+
+The curves below come from one ``make datasheet``. It runs four ``signoff sim`` commands of
+signoff/pintail_bias.toml at tt, 27 C and draws their tables with gnuplot. In every run
+pb_nmirror and pb_pmirror are simulated from their extracted layouts, capacitance only, and
+pb_core, pb_startup, pb_clamp and pb_ready from their schematic netlists. Each picture names
+its run and this source under the plot.
+
+5.1 Master current against supply
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. figure:: curve_master_supply.png
+
+   Master current against supply at tt, 27 C, from ``signoff sim signoff/pintail_bias.toml
+   master --corner tt --at temp=27``, extracted mirrors and schematic other cells.
+
+The master bench holds the supply at 1.6 V, ramps it to 1.98 V over 50 us and holds it there.
+The master settles at 9.99 uA at 1.6 V and at 10.13 uA at 1.98 V, a change of 1.33%. On the
+ramp it reads a little above its settled value at the same supply, so the settled ends are
+drawn as points.
+
+5.2 Output current against output voltage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. figure:: curve_compliance.png
+
+   ISNK0 against its pin voltage and ISRC0 against VDD less its pin voltage at tt, 27 C, from
+   ``signoff sim signoff/pintail_bias.toml compliance --corner tt --at temp=27``, extracted
+   mirrors and schematic other cells.
+
+The compliance bench sweeps the four sinks from 0.35 V to 1.45 V, then the four sources from
+0.35 V to 1.45 V below VDD, over 20 us each. Only these rising sweeps are drawn. From 0.4 V to
+1.4 V ISNK0 rises from 10.08 uA to 10.10 uA and ISRC0 from 10.02 uA to 10.06 uA. The other
+outputs differ from these by less than 0.01% in this run, which has no mismatch.
+
+5.3 Wake-up
+~~~~~~~~~~~
+
+.. figure:: curve_wake_up.png
+
+   PD, READY, the eight output currents and the master after the first PD release at tt,
+   27 C, from ``signoff sim signoff/pintail_bias.toml top --corner tt --at temp=27 --samples
+   0``, extracted mirrors and schematic other cells.
+
+The injector starts the master about 0.2 us after the release, the sinks follow at once and
+the sources about 0.7 us later. READY rises 2.05 us after the release, with every output
+within 0.046% of its final value.
+
+5.4 Ratio error under mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. figure:: curve_mismatch.png
+
+   Output-to-master ratio error of the 30 fixed-seed mismatch samples at tt, 27 C, from
+   ``signoff sim signoff/pintail_bias.toml mismatch --corner tt --samples 30``, extracted
+   mirrors and schematic other cells.
+
+Each column holds the 30 samples of one output, and the bar beside it their mean and one
+sample sigma. The sigma is 0.56% to 0.64% for the sinks and 0.71% to 0.83% for the sources,
+the figures of rows ratio_sigma_snk0 to ratio_sigma_src3. The sinks read 0.15% to 0.29% above
+the master on average and the sources 0.39% to 0.51% below it.
+
+The master current against temperature at tt, slow and fast, transistors against the
+Verilog-A model, is drawn by the same script from the run of the model bench, which is not
+built yet (section 8).
+
+6 Power-down and READY
+----------------------
+
+6.1 Power-down and wake-up
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With PD high the clamps hold NG, PG, NBIAS, PBIAS and every other gate net at its rail, the
+outputs are off and READY is low. When PD falls the injector starts the core, the mirrors
+follow, and the timer of pb_ready runs against a trip level set by a resistor copy of the
+master. READY rises when the timer trips, and falls within a few nanoseconds when PD rises
+again.
+
+The figures below come from the whole ``signoff run signoff/pintail_bias.toml`` of
+``make test`` whose results stand in the README, section 3, with extracted mirrors and
+schematic other cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 20 16 18
+
+   * - Quantity
+     - Figure
+     - Limit
+     - Where worst
+   * - PD release to every output within 1% of final and READY high
+     - 1.55 us to 2.72 us
+     - at most 3 us
+     - slow, -40 C
+   * - Worst output distance from its final value when READY rises
+     - at most 0.82%
+     - at most 1%
+     - slow_lowr, 125 C
+   * - The same, every one of 30 mismatch samples at slow and slow_lowr
+     - at most 0.985%
+     - at most 1%
+     - slow_lowr, sample 30
+   * - READY fall after PD rises
+     - 2.2 ns to 5.8 ns
+     - at most 100 ns
+     - slow_lowr, 125 C
+   * - Power-down supply current
+     - 0.078 uA
+     - at most 1 uA
+     - fast, 125 C
+   * - Worst bias line distance from its rail in power-down
+     - at most 1.28 mV
+     - at most 100 mV
+     - fast_highr, 125 C
+
+The note Core wake-up at high K M gives the same 2.72 us at slow, -40 C from ``signoff sim
+signoff/pintail_bias.toml top --corner tt,slow --at temp=27,-40 -j 2``, on the schematic
+netlists as that note states.
+
+6.2 Supply ramps
+~~~~~~~~~~~~~~~~
+
+With PD low during a supply ramp, a ramp guard in pb_ready holds the timer in reset while the
+supply rises, so READY rises only after the supply has stopped. A 2 pF MIM capacitor senses
+the ramp rate, and the guard holds while the copied ramp current exceeds a set current drawn
+from the monitor. The timer then starts after a release delay, and READY rises 110 us to
+420 us after a 1 us ramp. Once READY rises every output is within 0.023% of its settled value,
+against 1% in rows startup_ready and startup_held. These figures come from the whole sign-off
+run of section 6.1, and the note READY on a slow supply ramp, section 3, tabulates them.
+
+The guard trips on a ramp rate, so it covers ramps up to a slowest one at each corner. The
+table below gives it for the three corners of the note READY on a slow supply ramp, section 2,
+from ``signoff sim signoff/pintail_bias.toml startup --corner slow --at temp=-40 --at
+tramp=2e-3,3e-3,4e-3,5e-3,7e-3,1e-2,5e-2`` and the same at slow_lowr, 125 C and fast, 125 C,
+with the fourth core, extracted mirrors and schematic other cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Corner
+     - Slowest ramp held, 0 V to the corner supply
+     - First ramp missed
+   * - slow, -40 C
+     - 10 ms, 0.16 V/ms
+     - 50 ms, none tried between
+   * - slow_lowr, 125 C
+     - 5 ms, 0.32 V/ms
+     - 7 ms
+   * - fast, 125 C
+     - 4 ms, 0.50 V/ms
+     - 5 ms
+
+Each slowest ramp held is at least four times slower than the 1 ms ramp of the specification.
+A slower ramp can latch READY high near the bottom of the ramp at the hot corners. The same
+note gives a 5 ms ramp at fast, 125 C that raised READY at 1.06 V with the outputs 52% low,
+from its ``signoff sim`` runs of the startup bench with the third core. A system whose supply
+may ramp more slowly than 4 ms from 0 V holds PD high until the supply has settled, and READY
+then follows the wake-up of section 6.1.
+
+READY does not fall on a supply disturbance in operation. On a copy of the 1 us run deck at
+tt, 125 C that the same note names, a supply step from 1.6 V to 1.98 V in 100 ns, 400 us
+after the ramp, left READY high. The master moves by at most 0.0012% peak-to-peak from 2 us to
+5 us after such a step (row loop_stability, slow, in the whole sign-off run).
+
+7 Layout
+--------
+
+pb_nmirror and pb_pmirror are drawn by Magic Tcl scripts from the same unit sizes as their
+schematics. Each mirror places its input, four output and monitor units as halves in one row,
+in common-centroid order with a dummy at each end, and its cascodes in a matching row. The
+pictures below are drawn from the layouts by ``make pictures``.
+
+.. figure:: layout/pb_nmirror.png
+
+   pb_nmirror, NMOS mirror in the Rc form. The MB halves of nfet_01v8 27/5.4 sit along the
+   VSS rail, the MC halves of nfet_01v8_lvt 40/1 above them, and RC of res_high_po 1.41/16.9
+   at the right end.
+
+.. figure:: layout/pb_pmirror.png
+
+   pb_pmirror, PMOS mirror. The MB halves of pfet_01v8 40/4 sit along the VDD rail and the
+   MC halves of pfet_01v8 40/0.5 below them.
+
+The cell sizes below were read with KLayout from the GDS that ``make layout`` writes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Cell
+     - Width
+     - Height
+   * - pb_nmirror
+     - 108.5 um
+     - 77.9 um
+   * - pb_pmirror
+     - 86.5 um
+     - 91.2 um
+
+The note First drawn mirrors and their DRC records that both mirrors passed DRC with the
+KLayout deck and Magic and matched in LVS with netgen, in the sign-off runs of their own
+configurations, once RC was drawn at 1.41 um. In those runs of the same ``make test`` as the
+README, section 3, on the extracted layout of each mirror alone, every sink and the monitor
+stay within 0.25% of the input (worst at fast) and every source and the monitor within 0.22%
+(worst at slow), against 1%.
+
+8 Unmet rows
+------------
+
+In the whole sign-off run of the README, section 3, every row of the specification that has a
+bench is met. The rows and the design target below are not met, each with its best figure
+from that run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 22 22
+
+   * - Row
+     - Limit
+     - Best figure
+     - Status
+   * - model_agreement, model against extracted transistors over -40 C to 125 C
+     - at most 2%
+     - none
+     - not measured, the Verilog-A model and its bench are not built
+   * - gmr_drift, reference gm R change from 27 C, stretch
+     - at most 10%
+     - none
+     - not measured, same bench
+   * - ratio_sigma_src0_stretch
+     - at most 0.7%
+     - 0.761%
+     - missed, stretch
+   * - ratio_sigma_src1_stretch
+     - at most 0.7%
+     - 0.768%
+     - missed, stretch
+   * - ratio_sigma_src2_stretch
+     - at most 0.7%
+     - 0.713%
+     - missed, stretch
+   * - ratio_sigma_src3_stretch
+     - at most 0.7%
+     - 0.835%
+     - missed, stretch
+   * - Master current change from 1.6 V to 1.98 V, design target
+     - 1.5%
+     - 1.80%, slow_lowr, -40 C
+     - row master_line met at 2%, target not reached
+
+The four sink stretch rows are met at 0.56% to 0.64%. The stretch rows gate nothing.

@@ -129,7 +129,7 @@ make test    # measurement tests, then the whole signoff run on every configurat
 ```
 
 The project needs the sky130A kit under `PDK_ROOT`, xschem, ngspice, Magic, netgen, KLayout
-with its Python module, tclsh and the sign-off command `signoff`, which judges every row of
+with its Python module, tclsh, gnuplot and the sign-off command `signoff`, which judges every row of
 the specification over the corners. Only a `signoff run` whose last line is SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which
 is the one list of what is not met.
@@ -142,7 +142,9 @@ of the benches at those corners. `make layout` draws both mirrors under `build/l
 `make pictures` draws the layout pictures in `doc/layout/` from them. `make sweep` runs the
 master bench at the slow, fast and crossing corners, and `make crossings-run` runs each
 block's shortest bench at the crossings, outside the sign-off. `make readme` copies the
-results tables of the last whole run into section 3.
+results tables of the last whole run into section 3. `make datasheet` runs the benches of the
+datasheet's typical curves at tt, 27 C under `build/datasheet/` and draws the curves in `doc/`
+with gnuplot.
 
 `.ci/run` installs the Debian packages it needs, fails with a message where a tool of the
 machine is missing, and runs `make test`. On a clean clone with an empty HOME on 8 cores its
@@ -157,7 +159,8 @@ of the 1.5% design target. The least margins are the output error when READY ris
 slow_lowr, 125 C (0.82%, and 0.985% in the worst of 30 mismatch samples, against 1%) and the
 wake-up at slow, -40 C (2.72 us against 3 us). The sources read up to 2.39% below the master
 when cold, inside the 4% of row function. The Verilog-A model with its bench (rows
-model_agreement and gmr_drift), its planted fault and the datasheet are not built yet.
+model_agreement and gmr_drift) and its planted fault are not built yet. The datasheet is a
+draft, without the model's temperature curve and the generated table of the whole run.
 `signoff/pending` lists each with its reason, and `doc/notes/` holds each design failure
 with its cause and fix.
 
@@ -173,4 +176,4 @@ The folders hold one view each.
 | `benches/` | ngspice decks, their loads, and the Tcl figures they print |
 | `signoff/` | sign-off configurations of the macro and of each drawn mirror, the copied locked limits, the pending list |
 | `tests/` | measurement tests, with own inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `doc/` | design review table, layout pictures in `doc/layout/`, and `doc/notes/` with each design failure |
+| `doc/` | datasheet draft with its curves and their plot script, design review table, layout pictures in `doc/layout/`, and `doc/notes/` with each design failure |
