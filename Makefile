@@ -149,7 +149,7 @@ datasheet: netlist layout
 	tclsh doc/curves.tcl $(SHEET) doc -model $(SHEET)/model
 
 readme:
-	tclsh doc/results.tcl README.md build/signoff/pintail_bias/spec/table.md \
+	tclsh doc/results.tcl README.md doc/datasheet.rst build/signoff/pintail_bias/spec/table.md \
 	    $(MIRRORS:%=build/signoff/%/spec/table.md)
 
 clean:

@@ -276,8 +276,8 @@ schematic other cells.
      - fast_highr, 125 C
 
 The note Core wake-up at high K M gives the same 2.72 us at slow, -40 C from ``signoff sim
-signoff/pintail_bias.toml top --corner tt,slow --at temp=27,-40 -j 2``, on the schematic
-netlists as that note states.
+signoff/pintail_bias.toml top --corner tt,slow --at temp=27,-40 -j 2``, with extracted mirrors
+and schematic other cells.
 
 6.2 Supply ramps
 ~~~~~~~~~~~~~~~~

@@ -14,5 +14,6 @@ wakeup row.
 
 The figures come from `signoff sim signoff/pintail_bias.toml master --corner
 tt,slow,fast,slow_lowr,fast_highr --at temp=-40,27,125 -j 2` and `signoff sim
-signoff/pintail_bias.toml top --corner tt,slow --at temp=27,-40 -j 2` on the schematic
-netlists of each sizing and of the previous core.
+signoff/pintail_bias.toml top --corner tt,slow --at temp=27,-40 -j 2` for each sizing and for
+the previous core. In those runs the mirrors were simulated from their extracted layouts and
+the other cells from their schematic netlists.
