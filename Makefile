@@ -15,7 +15,7 @@ SIM      := signoff sim $(CONFIG)
 SHEET    := build/datasheet
 BENCHES  := top master compliance startup loop
 
-.PHONY: all netlist layout model pictures test measure signoff release typical slow \
+.PHONY: all netlist layout model model-check pictures test measure signoff release typical slow \
         fast crossings mc temp sweep crossings-run datasheet readme clean
 
 all: netlist layout model typical
@@ -65,6 +65,10 @@ model: build/model/pintail_bias.osdi
 build/model/pintail_bias.osdi: model/pintail_bias.va
 	@mkdir -p build/model
 	openvaf $< -o $@
+
+# The model against its own equations, with its default parameters
+model-check: model
+	ngspice -b model/check.spice
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -261,6 +261,8 @@ proc figures::compliance {table} {
     variable sinks
     variable sources
 
+    # Only samples on the rising sweep count. The fast slews to the sweep start
+    # and back drive the pin capacitance, whose current is no output change.
     set vdd [measure::column $table v(vdd)]
     foreach group {sink source} names [list $sinks $sources] {
         set changes {}
@@ -270,13 +272,15 @@ proc figures::compliance {table} {
             set inside {}
             set lowest_pin Inf
             set highest_pin -Inf
+            set previous Inf
             foreach i $current v $pin supply $vdd {
                 set room [expr {$group eq "sink" ? $v : $supply - $v}]
-                if {$room >= $swing_low && $room <= $swing_high} {
+                if {$room > $previous && $room >= $swing_low && $room <= $swing_high} {
                     lappend inside $i
                     set lowest_pin [expr {min($lowest_pin, $room)}]
                     set highest_pin [expr {max($highest_pin, $room)}]
                 }
+                set previous $room
             }
             if {$lowest_pin > $swing_low + 0.02 || $highest_pin < $swing_high - 0.02} {
                 error "$name was not swept from $swing_low V to $swing_high V"

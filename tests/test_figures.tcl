@@ -285,6 +285,16 @@ set text [capture {figures::compliance [table_of [file join $scratch compliance.
 near compliance.sink   {figure $text sink_change_pct} 0.5 1e-2
 near compliance.source {figure $text source_change_pct} 0.8 1e-2
 
+# Current into the pin capacitance on the falling slews, 2% on ISNK0 and 3%
+# on ISRC3, is no output change and leaves the figures as they were.
+set slew_expressions $expressions
+lset slew_expressions 1 "[lindex $expressions 1] * ((\$t > 20e-6 && \$t < 25e-6) ? 1.02 : 1.0)"
+lset slew_expressions 8 "[lindex $expressions 8] * ((\$t > 50e-6 && \$t < 55e-6) ? 1.03 : 1.0)"
+write_table [file join $scratch compliance_slew.dat] 19e-6 80e-6 50e-9 $names $slew_expressions
+set text [capture {figures::compliance [table_of [file join $scratch compliance_slew.dat]]}]
+near compliance.sink_slew   {figure $text sink_change_pct} 0.5 1e-2
+near compliance.source_slew {figure $text source_change_pct} 0.8 1e-2
+
 # A sweep that stops short of 1.4 V is no measurement
 set short_expressions $expressions
 foreach index {9 10 11 12} {

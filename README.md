@@ -119,20 +119,44 @@ The next table comes from the run of `signoff/pb_pmirror.toml` in the same `make
 | Worst source and monitor current against the input, settled | at most 1 | 0.22087 | % | slow | 0.021192 | 0.22087 | met | extracted layout |
 <!-- results end -->
 
-## 4 Build and sign-off
+## 4 Behavioural model
+
+`model/pintail_bias.va` is a Verilog-A model of the whole macro for OpenVAF, with the pins of
+section 1. It writes the master as the beta-multiplier law, gm RS of the reference device MN1
+squared over twice its beta and RS squared, with RS and gm RS quadratic in temperature and
+beta following a mobility exponent. Each output copies the master at its own ratio, with a
+temperature slope, a slope against the output voltage and a tanh knee at the compliance
+limit. PD and the supply set an enable, a wake state follows it through `ddt()` with the
+fitted settling time, and READY is a smooth step of that state. The model is continuous in
+time and uses no event, timer or delay.
+
+The model bench (`model` in `signoff/pintail_bias.toml`, script `model/bench.tcl`, decks in
+`benches/model/`) fits the model at each corner from block runs made there. The core alone,
+with the mirror inputs held at the voltages that the mirrors give, yields RS, gm RS, beta and
+the supply slope. The drawn mirrors alone, extracted and fed with the core's currents, yield
+each output's ratio, its temperature slope, its slope and its knee. A PD release of the macro
+yields the wake-up time, READY and the supply currents. The bench then compiles the model,
+simulates it under the conditions of a temperature sweep of the whole macro, and prints
+model_err_pct, the worst error of the eight output currents from -40 C to 125 C in 5 C steps,
+with gmr_drift_pct and the fitted parameters. Nothing is kept between corners or runs.
+
+The macro holds no logic, so it has no logic bench, no Liberty and no OpenROAD flow. The rows
+of the top bench stand in for logic and arcs in the sign-off configuration.
+
+## 5 Build and sign-off
 
 Two commands build and check the macro.
 
 ```
-make         # netlists the schematics and runs the top bench at typical, 27 C
+make         # netlists, layouts, the compiled model, and the top bench at typical, 27 C
 make test    # measurement tests, then the whole signoff run on every configuration
 ```
 
 The project needs the sky130A kit under `PDK_ROOT`, xschem, ngspice, Magic, netgen, KLayout
-with its Python module, tclsh, gnuplot and the sign-off command `signoff`, which judges every row of
-the specification over the corners. Only a `signoff run` whose last line is SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which
-is the one list of what is not met.
+with its Python module, OpenVAF, tclsh, gnuplot and the sign-off command `signoff`, which
+judges every row of the specification over the corners. Only a `signoff run` whose last line
+is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in
+`signoff/pending`, which is the one list of what is not met.
 
 `make test` runs three configurations. `signoff/pintail_bias.toml` holds the macro's rows, and
 `signoff/pb_nmirror.toml` and `signoff/pb_pmirror.toml` each check one drawn mirror (DRC with
@@ -141,30 +165,22 @@ make targets (`make typical`, `slow`, `fast`, `crossings`, `mc`, `temp`), each a
 of the benches at those corners. `make layout` draws both mirrors under `build/layout/`, and
 `make pictures` draws the layout pictures in `doc/layout/` from them. `make sweep` runs the
 master bench at the slow, fast and crossing corners, and `make crossings-run` runs each
-block's shortest bench at the crossings, outside the sign-off. `make readme` copies the
-results tables of the last whole run into section 3. `make datasheet` runs the benches of the
-datasheet's typical curves at tt, 27 C under `build/datasheet/` and draws the curves in `doc/`
-with gnuplot.
+block's shortest bench at the crossings, outside the sign-off. `make datasheet` runs the
+benches of the datasheet's typical curves under `build/datasheet/` and draws the curves in
+`doc/` with gnuplot. `make readme` copies the results tables of the last whole run into
+section 3 and into the datasheet. `make release` runs every configuration with `--release`.
 
 `.ci/run` installs the Debian packages it needs, fails with a message where a tool of the
-machine is missing, and runs `make test`. On a clean clone with an empty HOME on 8 cores its
-`make test` took 119 s, in the run whose tables stand in section 3.
+machine is missing, and runs `make test`. @CI_TIME@
 
-## 5 Status
+<!-- release begin -->
+<!-- release end -->
 
-pb_nmirror and pb_pmirror are drawn and extracted, and the other four cells are schematics.
-In the run of section 3 every row of the specification that has a bench is met. The core
-moves the master by at most 1.80% from 1.6 V to 1.98 V (slow_lowr, -40 C) against 2%, short
-of the 1.5% design target. The least margins are the output error when READY rises at
-slow_lowr, 125 C (0.82%, and 0.985% in the worst of 30 mismatch samples, against 1%) and the
-wake-up at slow, -40 C (2.72 us against 3 us). The sources read up to 2.39% below the master
-when cold, inside the 4% of row function. The Verilog-A model with its bench (rows
-model_agreement and gmr_drift) and its planted fault are not built yet. The datasheet is a
-draft, without the model's temperature curve and the generated table of the whole run.
-`signoff/pending` lists each with its reason, and `doc/notes/` holds each design failure
-with its cause and fix.
+## 6 Status
 
-## 6 Files
+@STATUS@
+
+## 7 Files
 
 The folders hold one view each.
 
@@ -173,7 +189,8 @@ The folders hold one view each.
 | `xschem/` | leaf schematics, the two mirror sheets written by `mirror_schematics.tcl` from `mirror_sizes.tcl` |
 | `layout/` | Magic Tcl scripts that draw both mirrors under `build/layout/` |
 | `spice/` | hand-written top cell |
-| `benches/` | ngspice decks, their loads, and the Tcl figures they print |
+| `model/` | Verilog-A model, its check deck, and the model bench's script and fits |
+| `benches/` | ngspice decks, their loads, the Tcl figures they print, and the model bench's decks in `benches/model/` |
 | `signoff/` | sign-off configurations of the macro and of each drawn mirror, the copied locked limits, the pending list |
 | `tests/` | measurement tests, with own inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `doc/` | datasheet draft with its curves and their plot script, design review table, layout pictures in `doc/layout/`, and `doc/notes/` with each design failure |
+| `doc/` | datasheet with its curves and their plot script, design review table, layout pictures in `doc/layout/`, and `doc/notes/` with each design failure |
