@@ -1,5 +1,5 @@
 .. ==========================================================================
-.. datasheet.rst    Pintail-Bias datasheet, draft
+.. datasheet.rst    Pintail-Bias datasheet
 .. ==========================================================================
 
 Pintail-Bias Datasheet
@@ -56,6 +56,10 @@ The cells are listed below with their function.
 pb_nmirror and pb_pmirror are drawn in layout, and every bench simulates them extracted from
 that layout with capacitance only. The other four cells are schematics. Each figure below
 names the run that made it and the view of the cells in that run.
+
+The macro also has a behavioural view, the Verilog-A model ``model/pintail_bias.va`` for
+OpenVAF, whose parameters are fitted at each corner from block runs (section 9). The macro
+holds no logic, so it has no logic bench, no Liberty and no OpenROAD flow.
 
 2 Pinout
 --------
@@ -162,8 +166,9 @@ generated between the two markers below, with the view of the cells in each row.
 5 Typical curves
 ----------------
 
-The curves below come from one ``make datasheet``. It runs four ``signoff sim`` commands of
-signoff/pintail_bias.toml at tt, 27 C and draws their tables with gnuplot. In every run
+The curves below come from one ``make datasheet``. It runs five ``signoff sim`` commands of
+signoff/pintail_bias.toml, four at tt, 27 C and the model bench at tt, slow and fast, and
+draws their tables with gnuplot. In every run
 pb_nmirror and pb_pmirror are simulated from their extracted layouts, capacitance only, and
 pb_core, pb_startup, pb_clamp and pb_ready from their schematic netlists. Each picture names
 its run and this source under the plot.
@@ -191,7 +196,9 @@ drawn as points.
    mirrors and schematic other cells.
 
 The compliance bench sweeps the four sinks from 0.35 V to 1.45 V, then the four sources from
-0.35 V to 1.45 V below VDD, over 20 us each. Only these rising sweeps are drawn. From 0.4 V to
+0.35 V to 1.45 V below VDD, over 20 us each. Only these rising sweeps are drawn, and only they
+count in the compliance rows, because the fast slews to the sweep start and back drive the pin
+capacitance (note Pin capacitance in the compliance figures). From 0.4 V to
 1.4 V ISNK0 rises from 10.08 uA to 10.10 uA and ISRC0 from 10.02 uA to 10.06 uA. The other
 outputs differ from these by less than 0.01% in this run, which has no mismatch.
 
@@ -222,9 +229,21 @@ sample sigma. The sigma is 0.56% to 0.64% for the sinks and 0.71% to 0.83% for t
 the figures of rows ratio_sigma_snk0 to ratio_sigma_src3. The sinks read 0.15% to 0.29% above
 the master on average and the sources 0.39% to 0.51% below it.
 
-The master current against temperature at tt, slow and fast, transistors against the
-Verilog-A model, is drawn by the same script from the run of the model bench, which is not
-built yet (section 8).
+5.5 Master current against temperature
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. figure:: curve_temperature.png
+
+   Master current against temperature at tt, slow and fast, from ``signoff sim
+   signoff/pintail_bias.toml model --corner tt,slow,fast``. The lines are the whole macro with
+   extracted mirrors and schematic other cells, and the points the Verilog-A model fitted at
+   each corner.
+
+The master rises with temperature at every corner, from 8.35 uA at -40 C to 12.39 uA at
+125 C at tt. The model bench sweeps the macro and the model from -40 C to 125 C in 5 C steps
+at the corner supply, with every sink held at 0.9 V and every source at 0.9 V below VDD. The
+model's worst output error in this run is 0.91% at tt, 0.94% at slow and 0.91% at fast, each
+at ISNK0, -40 C.
 
 6 Power-down and READY
 ----------------------
@@ -412,3 +431,106 @@ from that run.
      - row master_line met at 2%, target not reached
 
 The four sink stretch rows are met at 0.56% to 0.64%. The stretch rows gate nothing.
+
+9 Behavioural model
+-------------------
+
+``model/pintail_bias.va`` models the whole macro with the pins of section 2. The master is the
+beta-multiplier law written through the reference device MN1,
+
+.. math::
+
+   I_{master} = \frac{(g_m R_S)^2}{2 \beta R_S^2} \left(1 + k_{line} (V_{DD} - V_{nom})\right),
+
+where RS and gm RS are quadratic in the temperature offset from 27 C and beta follows the
+mobility exponent, beta = beta0 (T / 300.15 K) to the power of minus beta_exp. Each output is
+its ratio times the master, with a temperature slope, a slope against its pin voltage and a
+tanh knee below the compliance limit. PD and the supply set an enable, a wake state follows
+it with the fitted time constant through ``ddt()``, every output scales with that state, and
+READY is a smooth step of it at the fitted level. The model has no event, timer or delay.
+
+The model bench fits the parameters at each corner of every sign-off run from block runs at
+that corner. The core alone, with NBIAS and PBIAS held at the voltages that the mirrors give,
+yields RS, gm RS, beta and the supply slope. The extracted mirrors alone, fed with the core's
+currents, yield the ratios, their temperature slopes, the output slopes and the knees. A PD
+release of the macro at the corner temperature yields the wake-up time, READY and the supply
+currents. The table below gives the fitted values of the ``make datasheet`` run, from
+``signoff sim signoff/pintail_bias.toml model --corner tt,slow,fast``. The four outputs of a
+side share one ratio there, because that run has no mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Parameter
+     - tt
+     - slow
+     - fast
+   * - RS at 27 C, rs0
+     - 86.37 kOhm
+     - 97.26 kOhm
+     - 74.44 kOhm
+   * - RS first coefficient, rs_tc1
+     - 504 ppm/K
+     - 503 ppm/K
+     - 507 ppm/K
+   * - gm RS at 27 C, gmr0
+     - 8.455
+     - 8.723
+     - 8.093
+   * - gm RS first coefficient, gmr_tc1
+     - -441 ppm/K
+     - -356 ppm/K
+     - -544 ppm/K
+   * - beta at 27 C, beta0
+     - 473.9 uA/V2
+     - 465.7 uA/V2
+     - 479.2 uA/V2
+   * - Mobility exponent, beta_exp
+     - 1.311
+     - 1.260
+     - 1.382
+   * - Master supply slope, line
+     - 3.41 %/V
+     - 3.43 %/V
+     - 3.44 %/V
+   * - Sink ratio, ratio_snk0 to ratio_snk3
+     - 1.0012
+     - 1.0013
+     - 1.0011
+   * - Source ratio, ratio_src0 to ratio_src3
+     - 0.9963
+     - 0.9882
+     - 1.0017
+   * - Sink and source knee, knee_snk and knee_src
+     - 62 mV, 77 mV
+     - 59 mV, 73 mV
+     - 66 mV, 82 mV
+   * - Wake-up time constant, tau_wake
+     - 326 ns
+     - 424 ns
+     - 280 ns
+   * - Supply current over master, idd_ratio
+     - 5.67
+     - 5.64
+     - 5.68
+   * - Power-down supply current, idd_pd
+     - 3.6 nA
+     - 2.4 nA
+     - 77 nA
+
+In the same run the model's worst output current error against the macro from -40 C to
+125 C is 0.91% at tt, 0.94% at slow and 0.91% at fast, and its READY rises within 1 ns of the
+macro's after PD release (2.04 us, 2.71 us and 1.55 us at the corner temperatures). The error
+is largest at -40 C, where the effective beta of MN1 leaves the single power law. gm RS moves
+by at most 3.7%, 3.0% and 4.5% from its 27 C value over -40 C to 125 C.
+
+A deck loads the model before its netlist is parsed and takes the fitted card that the model
+bench writes into its run folder (``card.spice``), for example::
+
+    .control
+    pre_osdi pintail_bias.osdi
+    .endc
+    .include card.spice
+    ndut vdd 0 pd ready isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 isrc2 isrc3 pintail_bias_fitted
+
