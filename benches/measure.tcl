@@ -4,6 +4,14 @@
 
 namespace eval measure {}
 
+# A finite decimal number, so that nan and inf from a failed run are refused
+proc measure::number {text} {
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} {
+        return 0
+    }
+    return [expr {abs(double($text)) < Inf}]
+}
+
 # ----------------------------------------------------------------------------
 # Table reading
 # ----------------------------------------------------------------------------
@@ -25,6 +33,9 @@ proc measure::read_table {path {scale time}} {
     }
     set width [llength $names]
     foreach name $names {
+        if {[number $name]} {
+            error "$path: header holds a number, $name"
+        }
         if {[info exists columns($name)]} {
             error "$path: column $name appears twice"
         }
@@ -40,7 +51,7 @@ proc measure::read_table {path {scale time}} {
             error "$path: row $row has [llength $fields] fields, header has $width"
         }
         foreach name $names field $fields {
-            if {![string is double -strict $field]} {
+            if {![number $field]} {
                 error "$path: row $row, $name is not a number: $field"
             }
             lappend columns($name) [expr {double($field)}]

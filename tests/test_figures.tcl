@@ -418,6 +418,10 @@ fails table.ragged       {table_of [file join $cases ragged_row.dat]} "fields"
 fails table.backwards    {table_of [file join $cases time_backwards.dat]} "backwards"
 fails table.one_row      {table_of [file join $cases one_row.dat]} "fewer than two rows"
 fails table.twice        {table_of [file join $cases column_twice.dat]} "appears twice"
+fails table.nan          {table_of [file join $cases nan_value.dat]} "not a number"
+fails table.number_name  {table_of [file join $cases numeric_header.dat]} "header holds a number"
+fails table.wrong_scale  {table_of [file join $cases temperature_sweep.dat]} "does not start with time"
+near  table.sweep_scale  {lindex [dict get [measure::read_table [file join $cases temperature_sweep.dat] temp-sweep] imaster] 1} 1.2e-5 1e-9
 fails master.no_imaster  {
     capture {figures::master [table_of [file join $cases master_no_imaster.dat]]}
 } "no column imaster"
