@@ -98,3 +98,78 @@ write_table $held 0 20e-6 0.1e-6 $wake_names [concat {{1.8} {$t < 8e-6 ? 0.0 : 1
 fails model_bench.pd_held        {bench::wake_figures [measure::read_table $held] 1.8} "no fall crossing"
 
 fails model_bench.missing_table  {measure::read_table [file join $scratch wake_absent.dat]} "no table"
+
+# ----------------------------------------------------------------------------
+# Fits of block tables with known parameters
+# ----------------------------------------------------------------------------
+
+set temperatures {}
+for {set t -40} {$t <= 125} {incr t 5} {
+    lappend temperatures $t
+}
+
+proc law {t} {
+    set dt [expr {$t - 27.0}]
+    set rs   [expr {86e3 * (1 + 5e-4 * $dt + 1.1e-6 * $dt * $dt)}]
+    set gmr  [expr {8.45 * (1 - 4.4e-4 * $dt + 1.6e-6 * $dt * $dt)}]
+    set beta [expr {4.7e-4 * (($t + 273.15) / 300.15) ** -1.3}]
+    return [list $rs $gmr $beta [expr {$gmr ** 2 / (2 * $beta * $rs ** 2)}]]
+}
+
+set core [dict create temp-sweep $temperatures]
+foreach t $temperatures {
+    lassign [law $t] rs gmr beta master
+    set irs [expr {$master / 4}]
+    dict lappend core imaster $master
+    dict lappend core irs     $irs
+    dict lappend core vrs     [expr {$irs * $rs}]
+    dict lappend core gm      [expr {$gmr / $rs}]
+}
+set volts {1.6 1.7 1.8 1.9}
+set supply [dict create v-sweep $volts imaster [lmap v $volts {expr {1e-5 * (1 + 0.034 * ($v - 1.8))}}]]
+set blocks [dict create temperatures $temperatures core $core supply $supply]
+set master [bench::fit_master $blocks [dict create vnom 1.8]]
+
+near model_bench.fit_rs0      {dict get $master rs0}      86e3   1e-6
+near model_bench.fit_rs_tc1   {dict get $master rs_tc1}   5e-4   1e-4
+near model_bench.fit_gmr0     {dict get $master gmr0}     8.45   1e-6
+near model_bench.fit_gmr_tc1  {dict get $master gmr_tc1}  -4.4e-4 1e-4
+near model_bench.fit_beta0    {dict get $master beta0}    4.7e-4 1e-6
+near model_bench.fit_beta_exp {dict get $master beta_exp} 1.3    1e-6
+near model_bench.fit_line     {dict get $master line}     0.034  1e-6
+
+# Sinks rise with the pin, sources fall, so a swapped sign shows
+foreach side {snk src} lambda {0.003 -0.002} knee {0.07 0.09} {
+    set volts {}
+    for {set i 0} {$i <= 140} {incr i} {
+        lappend volts [expr {$i * 0.01}]
+    }
+    set swing [dict create v-sweep $volts]
+    foreach index {0 1 2 3} {
+        dict set swing i(v.xloads.vm$side$index) [lmap v $volts {
+            expr {1e-5 * (1 + $lambda * ($v - 0.9)) * tanh($v / $knee)}
+        }]
+    }
+    set fitted [bench::fit_swing $swing [list ${side}0 ${side}1 ${side}2 ${side}3] $side {}]
+    near model_bench.lambda_$side {dict get $fitted lambda_$side} $lambda 2e-2
+    near model_bench.knee_$side   {dict get $fitted knee_$side}   $knee   1e-3
+}
+
+# Ratios against the core's master, one output 2% high with a slope
+set mirrors [dict create temp-sweep $temperatures]
+foreach output {snk0 snk1 snk2 snk3 src0 src1 src2 src3} {
+    set scale [expr {$output eq "src2" ? 1.02 : 1.0}]
+    dict set mirrors i(v.xloads.vm$output) [lmap t $temperatures m [dict get $core imaster] {
+        expr {$scale * $m * (1 + 5e-5 * ($t - 27))}
+    }]
+}
+set ratios [bench::fit_ratios [dict create temperatures $temperatures core $core mirrors $mirrors] \
+    [dict create knee_snk 0.07 knee_src 0.09]]
+near model_bench.ratio_src2   {dict get $ratios ratio_src2}   [expr {1.02 / tanh(0.9 / 0.09)}] 1e-6
+near model_bench.ratio_snk0   {dict get $ratios ratio_snk0}   [expr {1.0 / tanh(0.9 / 0.07)}]  1e-6
+near model_bench.ratio_src_tc {dict get $ratios ratio_src_tc} 5e-5 1e-6
+
+fails model_bench.core_sign {
+    bench::fit_master [dict replace $blocks core [dict replace $core irs [lmap i [dict get $core irs] {expr {-$i}}]]] \
+        [dict create vnom 1.8]
+} "must be positive"
