@@ -155,11 +155,326 @@ current row.
 4 Electrical characteristics
 ----------------------------
 
-The electrical characteristics are the rows of the specification, judged at every corner and
-temperature by the whole ``signoff run signoff/pintail_bias.toml``. The table of that run is
-generated between the two markers below, with the view of the cells in each row.
+The electrical characteristics are the rows of the specification and the project's own rows,
+each judged at every corner and temperature that it names.
 
 .. electrical characteristics begin
+
+The table below is copied by ``make readme`` from the results table of the whole
+``signoff run signoff/pintail_bias.toml`` of 2026-12-25, made by ``make test``. Each row gives
+its limit, its worst figure over the corners and temperatures that it is judged at, where
+that worst lies, the sign-off's status and the source of the figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 12 16 12 14
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Status
+     - Source
+   * - ISNK0 to master ratio mismatch, 1 sigma
+     - at most 1.5 %
+     - 0.60268 %
+     - tt, sigma of 30 samples
+     - met on the schematic
+     - extracted mirrors, schematic other cells
+   * - ISNK1 to master ratio mismatch, 1 sigma
+     - at most 1.5 %
+     - 0.56401 %
+     - tt, sigma of 30 samples
+     - met on the schematic
+     - extracted mirrors, schematic other cells
+   * - ISNK2 to master ratio mismatch, 1 sigma
+     - at most 1.5 %
+     - 0.58791 %
+     - tt, sigma of 30 samples
+     - met on the schematic
+     - extracted mirrors, schematic other cells
+   * - ISNK3 to master ratio mismatch, 1 sigma
+     - at most 1.5 %
+     - 0.64136 %
+     - tt, sigma of 30 samples
+     - met on the schematic
+     - extracted mirrors, schematic other cells
+   * - ISRC0 to master ratio mismatch, 1 sigma
+     - at most 1.5 %
+     - 0.76072 %
+     - tt, sigma of 30 samples
+     - met on the schematic
+     - extracted mirrors, schematic other cells
+   * - ISRC1 to master ratio mismatch, 1 sigma
+     - at most 1.5 %
+     - 0.76756 %
+     - tt, sigma of 30 samples
+     - met on the schematic
+     - extracted mirrors, schematic other cells
+   * - ISRC2 to master ratio mismatch, 1 sigma
+     - at most 1.5 %
+     - 0.71327 %
+     - tt, sigma of 30 samples
+     - met on the schematic
+     - extracted mirrors, schematic other cells
+   * - ISRC3 to master ratio mismatch, 1 sigma
+     - at most 1.5 %
+     - 0.83489 %
+     - tt, sigma of 30 samples
+     - met on the schematic
+     - extracted mirrors, schematic other cells
+   * - Worst sink current change, output swept 0.4 V to 1.4 V
+     - at most 1 %
+     - 0.22235 %
+     - slow
+     - met on the schematic
+     - extracted mirrors, schematic other cells
+   * - Master current, 1.6 V to 1.98 V, -40 C to 125 C
+     - at least 4, at most 25 uA
+     - 6.9257 uA
+     - fast_highr temp=-40
+     - met on the schematic
+     - extracted mirrors, schematic other cells
+   * - Master current change, supply 1.6 V to 1.98 V
+     - at most 2 %
+     - 1.7982 %
+     - slow_lowr temp=-40
+     - met on the schematic
+     - extracted mirrors, schematic other cells
+   * - Worst output-to-master ratio error, at READY rise and settled, typical
+     - at most 2 %
+     - 0.32323 %
+     - tt temp=27
+     - met on the schematic
+     - extracted mirrors, schematic other cells
+   * - Worst output-to-master ratio error, at READY rise and settled
+     - at most 4 %
+     - 2.3891 %
+     - slow_lowr temp=-40
+     - met on the schematic
+     - extracted mirrors, schematic other cells
+   * - PD release to every output within 1% of final and READY high
+     - at most 3 us
+     - 2.7179 us
+     - slow temp=-40
+     - met on the schematic
+     - extracted mirrors, schematic other cells
+   * - Worst output distance from its final value when READY rises
+     - at most 1 %
+     - 0.82478 %
+     - slow_lowr temp=125
+     - met on the schematic
+     - extracted mirrors, schematic other cells
+   * - Power-down supply current
+     - at most 1 uA
+     - 0.07831 uA
+     - fast temp=125
+     - met on the schematic
+     - extracted mirrors, schematic other cells
+   * - Worst bias line distance from its rail in power-down
+     - at most 100 mV
+     - 1.2848 mV
+     - fast_highr temp=125
+     - met on the schematic
+     - extracted mirrors, schematic other cells
+   * - Supply current less delivered output currents
+     - at most 90 uA
+     - 57.085 uA
+     - tt temp=27
+     - met on the schematic
+     - extracted mirrors, schematic other cells
+   * - Master current after slow and fast supply ramps
+     - at least 4 uA
+     - 7.0312 uA
+     - fast_highr temp=-40 tramp=1e-06
+     - met on the schematic
+     - extracted mirrors, schematic other cells
+   * - Start-up injector current after start, share of master
+     - at most 0.2 %
+     - 0.00018892 %
+     - fast_highr temp=125 tramp=1e-06
+     - met on the schematic
+     - extracted mirrors, schematic other cells
+   * - Master current peak-to-peak 2 us to 5 us after a supply step
+     - at most 0.5 %
+     - 0.0011853 %
+     - slow
+     - met on the schematic
+     - extracted mirrors, schematic other cells
+   * - Model against extracted transistors, output current over -40 C to 125 C
+     - at most 2 %
+     - 1.0063 %
+     - fast_highr
+     - met on the schematic
+     - Verilog-A model fitted at the corner, against extracted mirrors, schematic other cells
+   * - ISNK0 ratio mismatch, stretch
+     - at most 0.7 %
+     - 0.60268 %
+     - tt, sigma of 30 samples
+     - met on the schematic (stretch)
+     - extracted mirrors, schematic other cells
+   * - ISNK1 ratio mismatch, stretch
+     - at most 0.7 %
+     - 0.56401 %
+     - tt, sigma of 30 samples
+     - met on the schematic (stretch)
+     - extracted mirrors, schematic other cells
+   * - ISNK2 ratio mismatch, stretch
+     - at most 0.7 %
+     - 0.58791 %
+     - tt, sigma of 30 samples
+     - met on the schematic (stretch)
+     - extracted mirrors, schematic other cells
+   * - ISNK3 ratio mismatch, stretch
+     - at most 0.7 %
+     - 0.64136 %
+     - tt, sigma of 30 samples
+     - met on the schematic (stretch)
+     - extracted mirrors, schematic other cells
+   * - ISRC0 ratio mismatch, stretch
+     - at most 0.7 %
+     - 0.76072 %
+     - tt, sigma of 30 samples
+     - missed on the schematic (stretch)
+     - extracted mirrors, schematic other cells
+   * - ISRC1 ratio mismatch, stretch
+     - at most 0.7 %
+     - 0.76756 %
+     - tt, sigma of 30 samples
+     - missed on the schematic (stretch)
+     - extracted mirrors, schematic other cells
+   * - ISRC2 ratio mismatch, stretch
+     - at most 0.7 %
+     - 0.71327 %
+     - tt, sigma of 30 samples
+     - missed on the schematic (stretch)
+     - extracted mirrors, schematic other cells
+   * - ISRC3 ratio mismatch, stretch
+     - at most 0.7 %
+     - 0.83489 %
+     - tt, sigma of 30 samples
+     - missed on the schematic (stretch)
+     - extracted mirrors, schematic other cells
+   * - Reference device gm*R change from its 27 C value, -40 C to 125 C
+     - at most 10 %
+     - 3.6706 %
+     - tt
+     - met on the schematic (stretch)
+     - schematic core, fitted into the Verilog-A model
+   * - Lowest sink pin voltage with its next-stage load, settled
+     - at least 0.4 V
+     - 0.73125 V
+     - slow_lowr temp=-40
+     - met on the schematic
+     - extracted mirrors, schematic other cells
+   * - Least source pin distance below VDD with its next-stage load, settled
+     - at least 0.4 V
+     - 0.81492 V
+     - slow_lowr temp=125
+     - met on the schematic
+     - extracted mirrors, schematic other cells
+   * - Worst source current change, output swept VDD - 1.4 V to VDD - 0.4 V
+     - at most 1 %
+     - 0.60037 %
+     - slow_lowr temp=-40
+     - met on the schematic
+     - extracted mirrors, schematic other cells
+   * - Worst sink current change, output swept 0.4 V to 1.4 V, every corner
+     - at most 1 %
+     - 0.24956 %
+     - slow_lowr temp=125
+     - met on the schematic
+     - extracted mirrors, schematic other cells
+   * - Least VSD - VSDsat of MP2 in the core, supply 1.6 V to 1.98 V
+     - at least 0.1 V
+     - 0.5727 V
+     - slow_lowr temp=125
+     - met on the schematic
+     - extracted mirrors, schematic other cells
+   * - Least VDS - VDSsat of MN3 in the core, supply 1.6 V to 1.98 V
+     - at least 0.1 V
+     - 0.19729 V
+     - slow_lowr temp=-40
+     - met on the schematic
+     - extracted mirrors, schematic other cells
+   * - READY fall after PD rises
+     - at most 100 ns
+     - 5.7963 ns
+     - slow_lowr temp=125
+     - met on the schematic
+     - extracted mirrors, schematic other cells
+   * - Worst output distance from its settled value when READY rises after a supply ramp
+     - at most 1 %
+     - 0.023178 %
+     - tt temp=-40 tramp=0.001
+     - met on the schematic
+     - extracted mirrors, schematic other cells
+   * - Worst output distance when READY rises after a supply ramp from its value settled at that supply
+     - at most 1 %
+     - 0.023178 %
+     - tt temp=-40 tramp=0.001
+     - met on the schematic
+     - extracted mirrors, schematic other cells
+   * - Worst output distance from its final value when READY rises, every one of 30 mismatch samples
+     - at most 1 %
+     - 0.9847 %
+     - slow_lowr sample 30
+     - met on the schematic
+     - extracted mirrors, schematic other cells
+   * - Reference device gm*RS change from its 27 C value, -40 C to 125 C, every corner
+     - at most 10 %
+     - 4.4725 %
+     - fast
+     - met on the schematic
+     - schematic core, fitted into the Verilog-A model
+   * - ISNK0 to master ratio mismatch, 1 sigma, slow -40 C
+     - at most 1.5 %
+     - 0.78054 %
+     - slow, sigma of 30 samples
+     - met on the schematic
+     - extracted mirrors, schematic other cells
+   * - ISNK1 to master ratio mismatch, 1 sigma, slow -40 C
+     - at most 1.5 %
+     - 0.73693 %
+     - slow, sigma of 30 samples
+     - met on the schematic
+     - extracted mirrors, schematic other cells
+   * - ISNK2 to master ratio mismatch, 1 sigma, slow -40 C
+     - at most 1.5 %
+     - 0.76604 %
+     - slow, sigma of 30 samples
+     - met on the schematic
+     - extracted mirrors, schematic other cells
+   * - ISNK3 to master ratio mismatch, 1 sigma, slow -40 C
+     - at most 1.5 %
+     - 0.83583 %
+     - slow, sigma of 30 samples
+     - met on the schematic
+     - extracted mirrors, schematic other cells
+   * - ISRC0 to master ratio mismatch, 1 sigma, slow -40 C
+     - at most 1.5 %
+     - 1.0024 %
+     - slow, sigma of 30 samples
+     - met on the schematic
+     - extracted mirrors, schematic other cells
+   * - ISRC1 to master ratio mismatch, 1 sigma, slow -40 C
+     - at most 1.5 %
+     - 1.0132 %
+     - slow, sigma of 30 samples
+     - met on the schematic
+     - extracted mirrors, schematic other cells
+   * - ISRC2 to master ratio mismatch, 1 sigma, slow -40 C
+     - at most 1.5 %
+     - 0.94322 %
+     - slow, sigma of 30 samples
+     - met on the schematic
+     - extracted mirrors, schematic other cells
+   * - ISRC3 to master ratio mismatch, 1 sigma, slow -40 C
+     - at most 1.5 %
+     - 1.0996 %
+     - slow, sigma of 30 samples
+     - met on the schematic
+     - extracted mirrors, schematic other cells
 
 .. electrical characteristics end
 
@@ -389,9 +704,9 @@ stay within 0.25% of the input (worst at fast) and every source and the monitor 
 8 Unmet rows
 ------------
 
-In the whole sign-off run of the README, section 3, every row of the specification that has a
-bench is met. The rows and the design target below are not met, each with its best figure
-from that run.
+In the whole sign-off run of section 4 every binding row of the specification and every
+project row is met, and the run ends in SIGNOFF PASS. The stretch rows and the design target
+below are not met, each with its best figure from that run. Stretch rows gate nothing.
 
 .. list-table::
    :header-rows: 1
@@ -401,36 +716,29 @@ from that run.
      - Limit
      - Best figure
      - Status
-   * - model_agreement, model against extracted transistors over -40 C to 125 C
-     - at most 2%
-     - none
-     - not measured, the Verilog-A model and its bench are not built
-   * - gmr_drift, reference gm R change from 27 C, stretch
-     - at most 10%
-     - none
-     - not measured, same bench
    * - ratio_sigma_src0_stretch
      - at most 0.7%
-     - 0.761%
+     - 0.761%, tt
      - missed, stretch
    * - ratio_sigma_src1_stretch
      - at most 0.7%
-     - 0.768%
+     - 0.768%, tt
      - missed, stretch
    * - ratio_sigma_src2_stretch
      - at most 0.7%
-     - 0.713%
+     - 0.713%, tt
      - missed, stretch
    * - ratio_sigma_src3_stretch
      - at most 0.7%
-     - 0.835%
+     - 0.835%, tt
      - missed, stretch
    * - Master current change from 1.6 V to 1.98 V, design target
      - 1.5%
      - 1.80%, slow_lowr, -40 C
      - row master_line met at 2%, target not reached
 
-The four sink stretch rows are met at 0.56% to 0.64%. The stretch rows gate nothing.
+The four sink stretch rows are met at 0.56% to 0.64%, and the stretch row gmr_drift at
+3.67% at tt.
 
 9 Behavioural model
 -------------------

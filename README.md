@@ -6,6 +6,8 @@ constant-gm master current of 10 uA at 27 C at a ratio of 1, through self-biased
 cascode mirrors that hold the mirror drains equal at low headroom. A PD pin powers the macro
 down with every bias line clamped to its rail, and READY reports settled outputs. The macro
 uses only the 1.8 V devices, `res_high_po` and `cap_mim_m3_1`, and holds no digital logic.
+A Verilog-A model fitted at each corner (section 4) and the datasheet `doc/datasheet.rst` go
+with the transistor views.
 
 ## 1 Pinout
 
@@ -64,7 +66,7 @@ The table below, copied here by `make readme`, is the results table of the whole
 | ISRC1 to master ratio mismatch, 1 sigma | at most 1.5 | 0.76756 | % | tt, sigma of 30 samples | 0.76756 | 0.76756 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
 | ISRC2 to master ratio mismatch, 1 sigma | at most 1.5 | 0.71327 | % | tt, sigma of 30 samples | 0.71327 | 0.71327 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
 | ISRC3 to master ratio mismatch, 1 sigma | at most 1.5 | 0.83489 | % | tt, sigma of 30 samples | 0.83489 | 0.83489 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| Worst sink current change, output swept 0.4 V to 1.4 V | at most 1 | 0.76064 | % | slow | 0.76064 | 0.76064 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Worst sink current change, output swept 0.4 V to 1.4 V | at most 1 | 0.22235 | % | slow | 0.22235 | 0.22235 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
 | Master current, 1.6 V to 1.98 V, -40 C to 125 C | at least 4, at most 25 | 6.9257 | uA | fast_highr temp=-40 | 6.9257 | 15.7 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
 | Master current change, supply 1.6 V to 1.98 V | at most 2 | 1.7982 | % | slow_lowr temp=-40 | 1.0647 | 1.7982 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
 | Worst output-to-master ratio error, at READY rise and settled, typical | at most 2 | 0.32323 | % | tt temp=27 | 0.32323 | 0.32323 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
@@ -77,7 +79,7 @@ The table below, copied here by `make readme`, is the results table of the whole
 | Master current after slow and fast supply ramps | at least 4 | 7.0312 | uA | fast_highr temp=-40 tramp=1e-06 | 7.0312 | 15.497 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
 | Start-up injector current after start, share of master | at most 0.2 | 0.00018892 | % | fast_highr temp=125 tramp=1e-06 | 1.4839e-09 | 0.00018892 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
 | Master current peak-to-peak 2 us to 5 us after a supply step | at most 0.5 | 0.0011853 | % | slow | 0.00029104 | 0.0011853 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| Model against extracted transistors, output current over -40 C to 125 C | at most 2 |  | % |  |  |  | not measured | extracted mirrors, schematic core, start-up, clamp and READY |
+| Model against extracted transistors, output current over -40 C to 125 C | at most 2 | 1.0063 | % | fast_highr | 0.88072 | 1.0063 | met on the schematic | Verilog-A model fitted at the corner, against extracted mirrors, schematic core, start-up, clamp and READY |
 | ISNK0 ratio mismatch, stretch | at most 0.7 | 0.60268 | % | tt, sigma of 30 samples | 0.60268 | 0.60268 | met on the schematic (stretch) | extracted mirrors, schematic core, start-up, clamp and READY |
 | ISNK1 ratio mismatch, stretch | at most 0.7 | 0.56401 | % | tt, sigma of 30 samples | 0.56401 | 0.56401 | met on the schematic (stretch) | extracted mirrors, schematic core, start-up, clamp and READY |
 | ISNK2 ratio mismatch, stretch | at most 0.7 | 0.58791 | % | tt, sigma of 30 samples | 0.58791 | 0.58791 | met on the schematic (stretch) | extracted mirrors, schematic core, start-up, clamp and READY |
@@ -86,17 +88,18 @@ The table below, copied here by `make readme`, is the results table of the whole
 | ISRC1 ratio mismatch, stretch | at most 0.7 | 0.76756 | % | tt, sigma of 30 samples | 0.76756 | 0.76756 | missed on the schematic (stretch) | extracted mirrors, schematic core, start-up, clamp and READY |
 | ISRC2 ratio mismatch, stretch | at most 0.7 | 0.71327 | % | tt, sigma of 30 samples | 0.71327 | 0.71327 | missed on the schematic (stretch) | extracted mirrors, schematic core, start-up, clamp and READY |
 | ISRC3 ratio mismatch, stretch | at most 0.7 | 0.83489 | % | tt, sigma of 30 samples | 0.83489 | 0.83489 | missed on the schematic (stretch) | extracted mirrors, schematic core, start-up, clamp and READY |
-| Reference device gm*R change from its 27 C value, -40 C to 125 C | at most 10 |  | % |  |  |  | not measured (stretch) | extracted mirrors, schematic core, start-up, clamp and READY |
+| Reference device gm*R change from its 27 C value, -40 C to 125 C | at most 10 | 3.6706 | % | tt | 3.6706 | 3.6706 | met on the schematic (stretch) | schematic core, fitted into the Verilog-A model |
 | Lowest sink pin voltage with its next-stage load, settled | at least 0.4 | 0.73125 | V | slow_lowr temp=-40 | 0.73125 | 1.5074 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
 | Least source pin distance below VDD with its next-stage load, settled | at least 0.4 | 0.81492 | V | slow_lowr temp=125 | 0.81492 | 1.2816 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| Worst source current change, output swept VDD - 1.4 V to VDD - 0.4 V | at most 1 | 0.79558 | % | slow_lowr temp=-40 | 0.40654 | 0.79558 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| Worst sink current change, output swept 0.4 V to 1.4 V, every corner | at most 1 | 0.76064 | % | slow temp=-40 | 0.52478 | 0.76064 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Worst source current change, output swept VDD - 1.4 V to VDD - 0.4 V | at most 1 | 0.60037 | % | slow_lowr temp=-40 | 0.20593 | 0.60037 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Worst sink current change, output swept 0.4 V to 1.4 V, every corner | at most 1 | 0.24956 | % | slow_lowr temp=125 | 0.17252 | 0.24956 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
 | Least VSD - VSDsat of MP2 in the core, supply 1.6 V to 1.98 V | at least 0.1 | 0.5727 | V | slow_lowr temp=125 | 0.5727 | 0.76317 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
 | Least VDS - VDSsat of MN3 in the core, supply 1.6 V to 1.98 V | at least 0.1 | 0.19729 | V | slow_lowr temp=-40 | 0.19729 | 0.37658 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
 | READY fall after PD rises | at most 100 | 5.7963 | ns | slow_lowr temp=125 | 2.2128 | 5.7963 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
 | Worst output distance from its settled value when READY rises after a supply ramp | at most 1 | 0.023178 | % | tt temp=-40 tramp=0.001 | 0.0001752 | 0.023178 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
 | Worst output distance when READY rises after a supply ramp from its value settled at that supply | at most 1 | 0.023178 | % | tt temp=-40 tramp=0.001 | 0.00017487 | 0.023178 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
 | Worst output distance from its final value when READY rises, every one of 30 mismatch samples | at most 1 | 0.9847 | % | slow_lowr sample 30 | 0.0090827 | 0.9847 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Reference device gm*RS change from its 27 C value, -40 C to 125 C, every corner | at most 10 | 4.4725 | % | fast | 2.9978 | 4.4725 | met on the schematic | schematic core, fitted into the Verilog-A model |
 | ISNK0 to master ratio mismatch, 1 sigma, slow -40 C | at most 1.5 | 0.78054 | % | slow, sigma of 30 samples | 0.78054 | 0.78054 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
 | ISNK1 to master ratio mismatch, 1 sigma, slow -40 C | at most 1.5 | 0.73693 | % | slow, sigma of 30 samples | 0.73693 | 0.73693 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
 | ISNK2 to master ratio mismatch, 1 sigma, slow -40 C | at most 1.5 | 0.76604 | % | slow, sigma of 30 samples | 0.76604 | 0.76604 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
@@ -171,14 +174,42 @@ benches of the datasheet's typical curves under `build/datasheet/` and draws the
 section 3 and into the datasheet. `make release` runs every configuration with `--release`.
 
 `.ci/run` installs the Debian packages it needs, fails with a message where a tool of the
-machine is missing, and runs `make test`. @CI_TIME@
+machine is missing, and runs `make test`. On a clean clone with an empty HOME on 8 cores its
+`make test` took 96 s, in the run whose tables stand in section 3, and every configuration
+ended in SIGNOFF PASS.
 
 <!-- release begin -->
+`make release` was run once on the same clean clone after that `make test`, in 90 s. Each
+configuration's last line was SIGNOFF PASS with `--release`, as printed below.
+
+```
+SIGNOFF PASS pintail_bias: 4 passed; not applicable: logic, liberty, arcs, reference, goals
+SIGNOFF PASS pb_nmirror: 6 passed; not applicable: lef, rebuilt, goals
+SIGNOFF PASS pb_pmirror: 5 passed; not applicable: lef, rebuilt, goals, faults
+```
 <!-- release end -->
 
 ## 6 Status
 
-@STATUS@
+pb_nmirror and pb_pmirror are drawn and extracted, and the other four cells are schematics.
+In the run of section 3 every binding row of the specification and every project row is met,
+and `signoff/pending` is empty. The Verilog-A model agrees with the macro within 1.01% over
+-40 C to 125 C at every corner (fast_highr worst, against 2%), and gm RS of the reference
+device moves by at most 4.47% (fast) against the 10% of the stretch row gmr_drift, which the
+project also holds at every corner as row gmr_drift_all. Every planted fault is caught. A
+missing cascode gate via in pb_nmirror's layout fails lvs, PMOS cascodes 4 um wide fail
+source_compliance, and low-threshold reference units MN2 fail gmr_drift_all at tt, fast and
+fast_highr (11.49% at fast).
+
+The core moves the master by at most 1.80% from 1.6 V to 1.98 V (slow_lowr, -40 C) against
+2%, short of the 1.5% design target. The least margins are the output error when READY rises
+at slow_lowr, 125 C (0.82%, and 0.985% in the worst of 30 mismatch samples, against 1%) and
+the wake-up at slow, -40 C (2.72 us against 3 us). The sources read up to 2.39% below the
+master when cold, inside the 4% of row function. The four source stretch rows of mismatch
+miss 0.7% at tt with 0.71% to 0.83%. The compliance figures are taken on the rising sweep
+only since this run (note Pin capacitance in the compliance figures), so they read lower
+than in earlier runs. `doc/datasheet.rst` is the datasheet, and `doc/notes/` holds each
+design failure with its cause and fix.
 
 ## 7 Files
 
