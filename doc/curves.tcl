@@ -82,16 +82,11 @@ the curve's run gives [llength $expected] ([brief $expected])"
 # Tables
 # ----------------------------------------------------------------------------
 
-# Header line of names, rows of numbers
-proc curves::read_table {path first} {
-    return [measure::read_table $path $first]
-}
-
 # Table of a bench's one run at tt, 27 C, with its path
 proc curves::typical_table {folder bench} {
     set spec [cases [file join $folder $bench] $bench {tt_temp_27.0}]
     set path [file join $spec tt_temp_27.0 $bench.dat]
-    return [list $path [read_table $path time]]
+    return [list $path [measure::read_table $path time]]
 }
 
 proc curves::column {table path name} {
@@ -526,7 +521,7 @@ proc curves::temperature {folder work} {
     set colours {tt '#1f4e9a' slow '#2e7d32' fast '#b03a2e'}
     foreach corner $model_corners {
         set path [file join $spec $corner temperature.dat]
-        set table [read_table $path temp]
+        set table [measure::read_table $path temp]
         foreach name $header {
             set values [column $table $path $name]
             if {$name ne "temp"} {

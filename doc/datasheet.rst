@@ -738,7 +738,8 @@ below are not met, each with its best figure from that run. Stretch rows gate no
      - row master_line met at 2%, target not reached
 
 The four sink stretch rows are met at 0.56% to 0.64%, and the stretch row gmr_drift at
-3.67% at tt.
+3.67% at tt. The mismatch figures come from the extracted mirrors with the other cells
+schematic, and gm RS from the schematic core as fitted into the model.
 
 9 Behavioural model
 -------------------
@@ -763,7 +764,8 @@ yields RS, gm RS, beta and the supply slope. The extracted mirrors alone, fed wi
 currents, yield the ratios, their temperature slopes, the output slopes and the knees. A PD
 release of the macro at the corner temperature yields the wake-up time, READY and the supply
 currents. The table below gives the fitted values of the ``make datasheet`` run, from
-``signoff sim signoff/pintail_bias.toml model --corner tt,slow,fast``. The four outputs of a
+``signoff sim signoff/pintail_bias.toml model --corner tt,slow,fast``, fitted on the extracted
+mirrors and the schematic core, start-up, clamp and READY. The four outputs of a
 side share one ratio there, because that run has no mismatch.
 
 .. list-table::

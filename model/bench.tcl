@@ -55,6 +55,12 @@ proc bench::write_file {path text} {
 
 proc bench::prepare {folder} {
     variable project
+    variable decks
+
+    # Conditions shared by the macro's decks and the model's
+    foreach name {held released} {
+        file copy -force [file join $decks $name.spice] [file join $folder $name.spice]
+    }
     write_file [file join $folder .spiceinit] [join {
         "set num_threads=1"
         "set ng_nomodcheck"

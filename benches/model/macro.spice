@@ -3,22 +3,12 @@
 * ============================================================================
 
 .include setup.spice
-
-* ----------------------------------------------------------------------------
-* Supply, power-down and held outputs
-* ----------------------------------------------------------------------------
-vsupply  vdd         0           {vdd}
-vload    vload       0           {vdd}
-vpd      pd          0           0
-vsink    sink_pin    0           0.9
-vsource  vdd         source_pin  0.9
+.include held.spice
 
 * ----------------------------------------------------------------------------
 * Macro
 * ----------------------------------------------------------------------------
 xdut    vdd 0 pd ready isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 isrc2 isrc3  pintail_bias
-xloads  isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 isrc2 isrc3 sink_pin source_pin  bench_swept_outputs
-xlogic  ready vload 0                                                  bench_logic_load
 
 .control
 set num_threads=1

@@ -3,24 +3,12 @@
 * ============================================================================
 
 .include setup.spice
-
-* ----------------------------------------------------------------------------
-* Supply, PD released at 5 us, held outputs
-* ----------------------------------------------------------------------------
-vsupply  supply_source  0    pwl(0 0  1u {vdd})
-rsupply  supply_source  vdd  1
-vload    vload          0    pwl(0 0  1u {vdd})
-vpd      pd_source      0    pwl(0 0  1u {vdd}  5u {vdd}  5.001u 0)
-rpd      pd_source      pd   1k
-vsink    sink_pin       0           0.9
-vsource  vdd            source_pin  0.9
+.include released.spice
 
 * ----------------------------------------------------------------------------
 * Macro
 * ----------------------------------------------------------------------------
 xdut    vdd 0 pd ready isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 isrc2 isrc3  pintail_bias
-xloads  isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 isrc2 isrc3 sink_pin source_pin  bench_swept_outputs
-xlogic  ready vload 0                                                  bench_logic_load
 
 .control
 set num_threads=1

@@ -193,13 +193,14 @@ SIGNOFF PASS pb_pmirror: 5 passed; not applicable: lef, rebuilt, goals, faults
 
 pb_nmirror and pb_pmirror are drawn and extracted, and the other four cells are schematics.
 In the run of section 3 every binding row of the specification and every project row is met,
-and `signoff/pending` is empty. The Verilog-A model agrees with the macro within 1.01% over
--40 C to 125 C at every corner (fast_highr worst, against 2%), and gm RS of the reference
-device moves by at most 4.47% (fast) against the 10% of the stretch row gmr_drift, which the
-project also holds at every corner as row gmr_drift_all. Every planted fault is caught. A
+and `signoff/pending` is empty. The Verilog-A model, fitted at each corner, agrees with the
+macro (extracted mirrors, schematic other cells) within 1.01% over -40 C to 125 C at every
+corner (fast_highr worst, against 2%). gm RS of the reference device in the schematic core,
+as fitted into the model, moves by at most 4.47% (fast) against the 10% of the stretch row
+gmr_drift, which the project also holds at every corner as row gmr_drift_all. Every planted fault is caught. A
 missing cascode gate via in pb_nmirror's layout fails lvs, PMOS cascodes 4 um wide fail
 source_compliance, and low-threshold reference units MN2 fail gmr_drift_all at tt, fast and
-fast_highr (11.49% at fast).
+fast_highr (11.49% at fast, in that fault's rerun of the row within the same sign-off run).
 
 The core moves the master by at most 1.80% from 1.6 V to 1.98 V (slow_lowr, -40 C) against
 2%, short of the 1.5% design target. The least margins are the output error when READY rises
