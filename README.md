@@ -175,11 +175,11 @@ section 3 and into the datasheet. `make release` runs every configuration with `
 
 `.ci/run` installs the Debian packages it needs, fails with a message where a tool of the
 machine is missing, and runs `make test`. On a clean clone with an empty HOME on 8 cores its
-`make test` took 96 s, in the run whose tables stand in section 3, and every configuration
+`make test` took 88 s, in the run whose tables stand in section 3, and every configuration
 ended in SIGNOFF PASS.
 
 <!-- release begin -->
-`make release` was run once on the same clean clone after that `make test`, in 90 s. Each
+`make release` was run once on the same clean clone after that `make test`, in 87 s. Each
 configuration's last line was SIGNOFF PASS with `--release`, as printed below.
 
 ```
