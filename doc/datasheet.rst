@@ -88,17 +88,59 @@ The macro pins are listed below.
      - high once every output is within 1% of final, low in PD
    * - ISNK0 to ISNK3
      - output
-     - 0.4 V to VDD at every corner and temperature
+     - 0.4 V to 1.4 V current judged, 0.4 V to VDD conducting
      - sink 10 uA at 27 C
    * - ISRC0 to ISRC3
      - output
-     - 0 V to VDD - 0.4 V at every corner and temperature
+     - VDD - 1.4 V to VDD - 0.4 V current judged, 0 V to VDD - 0.4 V conducting
      - source 10 uA at 27 C
 
-3 Absolute ranges
------------------
+3 Ratings and operating conditions
+----------------------------------
 
-The macro is specified inside the ranges below, which are those of the pinout and of the
+3.1 Absolute maximum ratings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The macro holds no device of its own beyond the kit's, so its ratings are the kit's device
+limits. The kit documents, for each device, the voltages over which its SPICE models are
+valid (SkyWater SKY130 PDK documentation, Device Details, sections 1.8V NMOS FET, 1.8V
+low-VT NMOS FET, 1.8V PMOS FET, 1.8V low-VT PMOS FET and MiM capacitors). The table below
+gives those limits for the devices that the macro uses. No voltage limit of res_high_po is
+given in that documentation, and none is stated here. No stress, latch-up or ESD test of the
+macro has been run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Devices
+     - Quantity
+     - Documented range
+   * - nfet_01v8, nfet_01v8_lvt
+     - VDS, VGS
+     - 0 V to 1.95 V
+   * - nfet_01v8, nfet_01v8_lvt
+     - VBS
+     - +0.3 V to -1.95 V
+   * - pfet_01v8, pfet_01v8_lvt
+     - VDS, VGS
+     - 0 V to -1.95 V
+   * - pfet_01v8, pfet_01v8_lvt
+     - VBS
+     - -0.1 V to +1.95 V
+   * - cap_mim_m3_1
+     - voltage across the plates
+     - 0 V to 5.0 V
+
+Every MOS device of the macro sees at most the supply across any two terminals, so the
+supply, PD and every pin are rated from VSS to VSS + 1.95 V by these limits. The
+specification's supply range reaches 1.98 V, 30 mV past the documented model range, and the
+figures at 1.98 V in this datasheet rest on the kit's models beyond that range.
+
+3.2 Operating conditions
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The macro is specified inside the conditions below, which are those of the pinout and of the
 specification's rows. Every row is judged at the corners tt, slow, fast, slow_lowr and
 fast_highr, and most rows also at -40 C, 27 C and 125 C at each corner, unless the row names
 fewer.
@@ -127,30 +169,44 @@ fewer.
      - VDD
      - V
      - CMOS levels, rows wakeup and pd_lines
-   * - ISNK0 to ISNK3 pin voltage
-     - 0.4
-     - VDD
-     - V
-     - row sink_pin, with the next-stage load
-   * - ISRC0 to ISRC3 pin voltage
-     - 0
-     - VDD - 0.4
-     - V
-     - row source_room, with the next-stage load
-   * - Sink pin voltage of the current rows
+   * - Sink pin voltage, current judged
      - 0.4
      - 1.4
      - V
      - rows sink_compliance and sink_compliance_all
-   * - Source pin distance below VDD of the current rows
+   * - Source pin distance below VDD, current judged
      - 0.4
      - 1.4
      - V
      - row source_compliance
+   * - ISNK0 to ISNK3 pin voltage with the bench load, settled
+     - 0.4
+     - VDD
+     - V
+     - row sink_pin
+   * - ISRC0 to ISRC3 pin distance below VDD with the bench load, settled
+     - 0.4
+     - VDD
+     - V
+     - row source_room
 
-The output current change is judged from 0.4 V to 1.4 V from the rail. A sink pin above
-1.4 V or a source pin more than 1.4 V below VDD is inside the pin range but outside every
-current row.
+The output current is judged from 0.4 V to 1.4 V from the rail. A sink pin above 1.4 V or a
+source pin more than 1.4 V below VDD conducts, but no row judges its current there.
+
+3.3 Loads
+~~~~~~~~~
+
+Every bench loads each sink with a diode-connected pfet_01v8_lvt 16/2 from a load supply and
+a pfet_01v8_lvt 25/12 gate of about 2 pF, and each source with a diode-connected nfet_01v8
+8/4 and an nfet_01v8 25/12 gate of about 2 pF. That 2 pF of gate on each pin is the largest
+load capacitance run, and the wake-up figures hold for it. A larger load slows the output's
+own settling, which no bench has run.
+
+An unused sink is tied to VDD and an unused source to VSS, so that its unit conducts as in
+every bench. An open output collapses to its rail and leaves its unit in triode, where its
+gates load NBIAS or PBIAS 1.2 to 1.5 times as much as a conducting unit (Pintail-Bias Design
+Review, section 4, R35, worked by hand), which slows the wake-up. No bench runs an open
+output.
 
 4 Electrical characteristics
 ----------------------------

@@ -36,7 +36,9 @@ design.
      - pfet_01v8 needs 1.26 V of VSG at slow, -40 C, so the RS branch, MN3 and the sink
        loads ran out of headroom at 1.6 V.
      - serious
-     - Every PMOS of the core is pfet_01v8_lvt, and sink loads are pfet_01v8_lvt diodes.
+     - The core's PMOS (MP1, MP2 and MP3) are pfet_01v8 units of 8/4, chosen for their low
+       gds / I in the fourth core (the note Line change of the plain core, four attempts),
+       and hold their headroom by row mp2_headroom. Sink loads are pfet_01v8_lvt diodes.
        pb_pmirror uses pfet_01v8 units of W/L 20, which hold PBIAS at 0.37 V at slow, -40 C.
      - Rows master_range, function, sink_pin and source_room at every corner.
    * - F2
