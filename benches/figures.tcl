@@ -206,7 +206,7 @@ proc figures::master {table} {
     say imaster_ua [expr {1e6 * $high}]
     say line_pct   [expr {100.0 * abs($high / $low - 1.0)}]
     say mp2_room_v [headroom $table mp2]
-    say mn3_room_v [headroom $table mn3]
+    say feed_room_v [headroom $table feed]
 }
 
 # Least distance of a device's drain voltage above its saturation voltage.
@@ -308,10 +308,16 @@ proc figures::mismatch {table} {
     if {$master <= 0} {
         error "master current is not positive"
     }
+    set errors {}
     foreach name [concat $sinks $sources] {
         set current [lindex [output_current $table $name] end]
-        say err_${name}_pct [expr {100.0 * ($current / $master - 1.0)}]
+        set error [expr {100.0 * ($current / $master - 1.0)}]
+        say err_${name}_pct $error
+        lappend errors $error
     }
+
+    # Judged on the nominal run only, where it is the systematic error
+    say systematic_pct [measure::worst_abs $errors]
 }
 
 # ----------------------------------------------------------------------------
@@ -371,13 +377,18 @@ proc figures::startup {table held} {
 # nmirror, pmirror: one drawn mirror against its input
 # ----------------------------------------------------------------------------
 
+# The NMOS mirror's table adds ifeed, the output that feeds the PMOS mirror.
 proc figures::mirror {table} {
     set input [lindex [measure::column $table iin] end]
     if {$input <= 0} {
         error "input current is not positive"
     }
+    set names {iout0 iout1 iout2 iout3 imon}
+    if {[dict exists $table ifeed]} {
+        lappend names ifeed
+    }
     set errors {}
-    foreach name {iout0 iout1 iout2 iout3 imon} {
+    foreach name $names {
         set current [lindex [measure::column $table $name] end]
         lappend errors [expr {100.0 * ($current / $input - 1.0)}]
     }

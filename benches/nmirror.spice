@@ -32,7 +32,7 @@ vmin        copy  nbias  0
 * ----------------------------------------------------------------------------
 * Mirror and its next-stage loads
 * ----------------------------------------------------------------------------
-xdut    0 nbias isnk0 isnk1 isnk2 isnk3 monn  pb_nmirror
+xdut    0 nbias isnk0 isnk1 isnk2 isnk3 monn pbias  pb_nmirror
 vmout0  load0  isnk0  0
 vmout1  load1  isnk1  0
 vmout2  load2  isnk2  0
@@ -44,9 +44,21 @@ xload2  load2  vdd  bench_sink_load
 xload3  load3  vdd  bench_sink_load
 xloadm  loadm  vdd  bench_sink_load
 
+* PMOS mirror input: four pfet_01v8 40/4 diodes, the MB halves of its two
+* input units, which hold the feed drains as low as the PMOS mirror does
+vmfeed  loadf  pbias  0
+xfeed_a loadf  loadf  vdd  vdd  sky130_fd_pr__pfet_01v8 W=40 L=4 nf=1
++ ad=11.6 as=11.6 pd=80.58 ps=80.58
+xfeed_b loadf  loadf  vdd  vdd  sky130_fd_pr__pfet_01v8 W=40 L=4 nf=1
++ ad=11.6 as=11.6 pd=80.58 ps=80.58
+xfeed_c loadf  loadf  vdd  vdd  sky130_fd_pr__pfet_01v8 W=40 L=4 nf=1
++ ad=11.6 as=11.6 pd=80.58 ps=80.58
+xfeed_d loadf  loadf  vdd  vdd  sky130_fd_pr__pfet_01v8 W=40 L=4 nf=1
++ ad=11.6 as=11.6 pd=80.58 ps=80.58
+
 .control
 set num_threads=1
-save i(vmin) i(vmout0) i(vmout1) i(vmout2) i(vmout3) i(vmmon)
+save i(vmin) i(vmout0) i(vmout1) i(vmout2) i(vmout3) i(vmmon) i(vmfeed)
 tran 10n 20u 19u 50n
 
 let iin   = i(vmin)
@@ -55,10 +67,12 @@ let iout1 = i(vmout1)
 let iout2 = i(vmout2)
 let iout3 = i(vmout3)
 let imon  = i(vmmon)
+* per unit, the feed being two
+let ifeed = i(vmfeed) / 2
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata mirror.dat iin iout0 iout1 iout2 iout3 imon
+wrdata mirror.dat iin iout0 iout1 iout2 iout3 imon ifeed
 .endc
 
 .end

@@ -11,15 +11,22 @@ vsupply  supply_source  0  pwl(0 0  1u {vdd})
 rsupply  supply_source  vdd  1
 
 * ----------------------------------------------------------------------------
-* Input: 10 uA through a copy of the core's MN3
+* Input: 20 uA through a copy of the NMOS mirror's two feed units
 * ----------------------------------------------------------------------------
 * The bench reference is ideal, so the mirror sees the output impedance of
-* MN3 as it does in the macro.
-ireference  vdd   gate  10u
-xdiode      gate  gate  0  0  sky130_fd_pr__nfet_01v8 W=10 L=5 nf=1
-+ ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcopy       copy  gate  0  0  sky130_fd_pr__nfet_01v8 W=10 L=5 nf=1
-+ ad=2.9 as=2.9 pd=20.58 ps=20.58
+* the cascoded feed as it does in the macro. The reference stack is the NMOS
+* mirror's input unit, RC included, and the copy is its two feed units,
+* each device one kit device of the width of all its halves.
+ireference  vdd   nref  10u
+xrc         nref  nfoot  0  sky130_fd_pr__res_high_po W=1.41 L=16.9
+xcas_ref    nfoot nref  sref  0  sky130_fd_pr__nfet_01v8_lvt W=80 L=1 nf=1
++ ad=23.2 as=23.2 pd=160.58 ps=160.58
+xbot_ref    sref  nfoot 0     0  sky130_fd_pr__nfet_01v8 W=54 L=5.4 nf=1
++ ad=15.66 as=15.66 pd=108.58 ps=108.58
+xcas_copy   copy  nref  scopy 0  sky130_fd_pr__nfet_01v8_lvt W=160 L=1 nf=1
++ ad=46.4 as=46.4 pd=320.58 ps=320.58
+xbot_copy   scopy nfoot 0     0  sky130_fd_pr__nfet_01v8 W=108 L=5.4 nf=1
++ ad=31.32 as=31.32 pd=216.58 ps=216.58
 vmin        pbias  copy  0
 
 * ----------------------------------------------------------------------------
@@ -42,7 +49,8 @@ set num_threads=1
 save i(vmin) i(vmout0) i(vmout1) i(vmout2) i(vmout3) i(vmmon)
 tran 10n 20u 19u 50n
 
-let iin   = i(vmin)
+* per unit, the input being two
+let iin   = i(vmin) / 2
 let iout0 = i(vmout0)
 let iout1 = i(vmout1)
 let iout2 = i(vmout2)

@@ -36,7 +36,7 @@ save v(isnk0) v(isnk1) v(isnk2) v(isnk3) v(isrc0) v(isrc1) v(isrc2) v(isrc3)
 save
 + v(xdut.pdi) v(xdut.pdb) v(xdut.ng)
 + v(xdut.pg) v(xdut.xstart.kick) v(xdut.nbias)
-+ v(xdut.pbias) v(xdut.xnmirror.bottom_gate) v(xdut.monn) v(xdut.monp) v(xdut.xready.r)
++ v(xdut.pbias) v(xdut.xnmirror.bottom_gate) v(xdut.xpmirror.bottom_gate) v(xdut.monn) v(xdut.monp) v(xdut.xready.r)
 + v(xdut.xready.vcas) v(xdut.xready.cap) v(xdut.xready.trip) v(xdut.xready.ld) v(xdut.xready.nb)
 + v(xdut.xready.out1) v(xdut.xready.out2) v(xdut.xready.q) v(xdut.xready.qb) v(xdut.xready.sch) v(xdut.xready.por)
 + v(xdut.xready.hold) v(xdut.xready.holdb)
@@ -53,7 +53,7 @@ wrdata top.dat v(vdd) v(pd) v(ready) idd imaster
 + v(isnk0) v(isnk1) v(isnk2) v(isnk3) v(isrc0) v(isrc1) v(isrc2) v(isrc3)
 + v(xdut.pdi) v(xdut.pdb) v(xdut.ng)
 + v(xdut.pg) v(xdut.xstart.kick) v(xdut.nbias)
-+ v(xdut.pbias) v(xdut.xnmirror.bottom_gate) v(xdut.monn) v(xdut.monp) v(xdut.xready.r)
++ v(xdut.pbias) v(xdut.xnmirror.bottom_gate) v(xdut.xpmirror.bottom_gate) v(xdut.monn) v(xdut.monp) v(xdut.xready.r)
 + v(xdut.xready.vcas) v(xdut.xready.cap) v(xdut.xready.trip) v(xdut.xready.ld) v(xdut.xready.nb)
 + v(xdut.xready.out1) v(xdut.xready.out2) v(xdut.xready.q) v(xdut.xready.qb) v(xdut.xready.sch) v(xdut.xready.por)
 + v(xdut.xready.hold) v(xdut.xready.holdb)

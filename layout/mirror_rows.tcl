@@ -66,6 +66,15 @@ proc rows::wire {layer x u1 u2} {
     paint_rect $layer [expr {$x - $half}] $u1 [expr {$x + $half}] $u2
 }
 
+proc rows::net_label {name layer x1 u1 x2 u2} {
+    variable sign
+    set y1 [expr {$sign * $u1}]
+    set y2 [expr {$sign * $u2}]
+    box [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
+        [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+    label $name c $layer
+}
+
 proc rows::port_label {name layer x1 u1 x2 u2 index} {
     variable sign
     set y1 [expr {$sign * $u1}]
@@ -257,11 +266,13 @@ proc rows::draw {mirror folder} {
     set halves {}
     set drains {}
     foreach {unit drain} [dict get $mirror units] {
-        if {$unit eq "IN"} {
+        if {[string match IN* $unit]} {
             set drain $foot_net
         }
         lappend halves [list $unit A $drain]
-        lappend drains $drain
+        if {$drain ni $drains} {
+            lappend drains $drain
+        }
     }
     set order [list dummy {*}$halves {*}[lreverse [lmap half $halves {lreplace $half 1 1 B}]] dummy]
 
@@ -367,6 +378,10 @@ proc rows::draw {mirror folder} {
             set bar_right [lindex $bottom_right 2]
         }
         paint_rect metal1 $bar_left $u_bar $bar_right [expr {$u_bar + $bar_height}]
+        if {$unit ne "dummy"} {
+            # Stack nodes carry their schematic names, for probes and the order check
+            net_label STACK_${unit}_$half metal1 $bar_left $u_bar $bar_right [expr {$u_bar + $bar_height}]
+        }
         wire metal1 $x_stack [lindex $bottom_right 3] [expr {$u_bar + $bar_height}]
         wire metal1 $x_tail $u_bar [lindex $cascode_left 1]
 

@@ -12,13 +12,13 @@ xclamp    VDD VSS PD PDI PDB NG PG NBIAS PBIAS                 pb_clamp
 * ----------------------------------------------------------------------------
 * Reference and start-up
 * ----------------------------------------------------------------------------
-xcore     VDD VSS NG PG NBIAS PBIAS                            pb_core
+xcore     VDD VSS NG PG NBIAS                                  pb_core
 xstart    VDD VSS NG PG PDI PDB                                pb_startup
 
 * ----------------------------------------------------------------------------
 * Distribution mirrors
 * ----------------------------------------------------------------------------
-xnmirror  VSS NBIAS ISNK0 ISNK1 ISNK2 ISNK3 MONN               pb_nmirror
+xnmirror  VSS NBIAS ISNK0 ISNK1 ISNK2 ISNK3 MONN PBIAS         pb_nmirror
 xpmirror  VDD PBIAS ISRC0 ISRC1 ISRC2 ISRC3 MONP               pb_pmirror
 
 * ----------------------------------------------------------------------------

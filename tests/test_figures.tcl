@@ -196,8 +196,9 @@ fails top.missing_net {
 # ----------------------------------------------------------------------------
 
 # MP2 drain follows the supply from 0.82 V, saturation 0.14 V (room
-# 0.68 V at 1.6 V); MN3 room falls from 0.30 V to 0.26 V across the ramp.
-set master_names {v(vdd) imaster mp2_vds mp2_vdsat mn3_vds mn3_vdsat}
+# 0.68 V at 1.6 V); the feed cascode's room falls from 0.30 V to 0.26 V
+# across the ramp.
+set master_names {v(vdd) imaster mp2_vds mp2_vdsat feed_vds feed_vdsat}
 write_table [file join $scratch master.dat] 19.9e-6 80e-6 100e-9 $master_names {
     {1.6 + 0.38 * [step $t 20e-6 50e-6]}
     {10e-6 * (1.0 + 0.015 * [step $t 20e-6 50e-6])}
@@ -211,10 +212,10 @@ near master.low      {lindex [figure $text imaster_ua] 0} 10.0 1e-6
 near master.high     {lindex [figure $text imaster_ua] 1} 10.15 1e-6
 near master.line_pct {figure $text line_pct} 1.5 1e-6
 near master.mp2_room {figure $text mp2_room_v} 0.68 1e-6
-near master.mn3_room {figure $text mn3_room_v} 0.26 1e-6
+near master.feed_room {figure $text feed_room_v} 0.26 1e-6
 
 # Falling master: the change is a magnitude. Device values in the negative
-# polarity, MN3 room least at the start this time.
+# polarity, feed room least at the start this time.
 write_table [file join $scratch master_falling.dat] 19.9e-6 80e-6 100e-9 $master_names {
     {1.6 + 0.38 * [step $t 20e-6 50e-6]}
     {10e-6 * (1.0 - 0.015 * [step $t 20e-6 50e-6])}
@@ -226,7 +227,7 @@ write_table [file join $scratch master_falling.dat] 19.9e-6 80e-6 100e-9 $master
 set text [capture {figures::master [table_of [file join $scratch master_falling.dat]]}]
 near master.falling_line_pct {figure $text line_pct} 1.5 1e-6
 near master.negative_room    {figure $text mp2_room_v} 0.68 1e-6
-near master.room_least_first {figure $text mn3_room_v} 0.10 1e-6
+near master.room_least_first {figure $text feed_room_v} 0.10 1e-6
 
 # A vdsat of the other sign is a wrong probe, not room
 write_table [file join $scratch master_mixed_sign.dat] 19.9e-6 80e-6 100e-9 $master_names {
@@ -314,6 +315,25 @@ near mismatch.snk0 {figure $text err_snk0_pct} 1.0 1e-6
 near mismatch.snk1 {figure $text err_snk1_pct} -1.0 1e-6
 near mismatch.src0 {figure $text err_src0_pct} -2.0 1e-6
 near mismatch.src1 {figure $text err_src1_pct} 2.0 1e-6
+
+# Systematic error: the worst magnitude, low and first in one table, high
+# and last in the other
+set mismatch_names {imaster i(v.xloads.vmsnk0) i(v.xloads.vmsnk1) i(v.xloads.vmsnk2)
+    i(v.xloads.vmsnk3) i(v.xloads.vmsrc0) i(v.xloads.vmsrc1) i(v.xloads.vmsrc2) i(v.xloads.vmsrc3)}
+write_table [file join $scratch systematic_low_first.dat] 19e-6 20e-6 50e-9 $mismatch_names \
+    {10e-6 9.7e-6 10.1e-6 10e-6 10e-6 10e-6 10e-6 10e-6 10.15e-6}
+set text [capture {figures::mismatch [table_of [file join $scratch systematic_low_first.dat]]}]
+near mismatch.systematic_low_first {figure $text systematic_pct} 3.0 1e-6
+write_table [file join $scratch systematic_high_last.dat] 19e-6 20e-6 50e-9 $mismatch_names \
+    {20e-6 19.9e-6 20e-6 20e-6 20e-6 20e-6 20e-6 20e-6 20.5e-6}
+set text [capture {figures::mismatch [table_of [file join $scratch systematic_high_last.dat]]}]
+near mismatch.systematic_high_last {figure $text systematic_pct} 2.5 1e-6
+fails mismatch.no_source {
+    capture {figures::mismatch [table_of [file join $tests_folder cases mismatch_no_source.dat]]}
+} "no column i(v.xloads.vmsrc3)"
+fails mismatch.dead_master {
+    capture {figures::mismatch [table_of [file join $tests_folder cases mismatch_dead_master.dat]]}
+} "master current is not positive"
 
 # Start-up: READY 5 us into a 20 us run, snk1 still 3% low there
 set names {v(vdd) v(ready) imaster iinject}
@@ -427,7 +447,7 @@ fails master.no_imaster  {
 } "no column imaster"
 fails master.no_headroom {
     capture {figures::master [table_of [file join $cases master_no_headroom.dat]]}
-} "no column mn3_vds"
+} "no column feed_vds"
 fails master.wrong_range {
     capture {figures::master [table_of [file join $cases master_wrong_range.dat]]}
 } "does not end at"

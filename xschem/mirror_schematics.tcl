@@ -83,7 +83,7 @@ proc schematic {cell} {
         foreach half {A B} {
             set x [expr {200 + $unit_index * $pitch_unit + $half_index * $pitch_half}]
             set stack STACK_${unit}_$half
-            if {$unit eq "IN"} {
+            if {[string match IN* $unit]} {
                 set drain $bottom_gate
             }
             lappend lines {*}[device $bottom_symbol MB_${unit}_$half $x $y_bottom \

@@ -12,7 +12,6 @@ C {iopin.sym} -380 -535 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -380 -510 0 0 {name=p3 lab=NG}
 C {iopin.sym} -380 -485 0 0 {name=p4 lab=PG}
 C {iopin.sym} -380 -460 0 0 {name=p5 lab=NBIAS}
-C {iopin.sym} -380 -435 0 0 {name=p6 lab=PBIAS}
 T {PMOS units, pfet_01v8 8/4, gds/I 0.008 /V at slow -40 C, lowest of the wide kit bins} 0 -1280 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -1160 0 0 {name=MP1 L=4 W=8 nf=1 mult=1
 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
@@ -31,7 +30,8 @@ C {lab_pin.sym} 240 -1160 0 0 {name=p12 lab=PG}
 C {lab_pin.sym} 280 -1130 0 1 {name=p13 lab=NG}
 C {lab_pin.sym} 280 -1160 0 1 {name=p14 lab=VDD}
 T {feeds MN1, M = 4,
-K M = 128 for line} 240 -1100 0 0 0.2 0.2 {}
+K M = 128 for line,
+L 4 kept: L 5.4 gives 2.46% line} 240 -1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 -1160 0 0 {name=MP2B L=4 W=8 nf=1 mult=1
 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
@@ -64,7 +64,7 @@ C {lab_pin.sym} 240 -860 0 0 {name=p28 lab=PG}
 C {lab_pin.sym} 280 -830 0 1 {name=p29 lab=NBIAS}
 C {lab_pin.sym} 280 -860 0 1 {name=p30 lab=VDD}
 T {master copy into NBIAS,
-units as MP2} 240 -800 0 0 0.2 0.2 {}
+units as MP2, pair of every output} 240 -800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 -860 0 0 {name=MP3B L=4 W=8 nf=1 mult=1
 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
@@ -89,7 +89,7 @@ C {lab_pin.sym} 1020 -860 0 0 {name=p40 lab=PG}
 C {lab_pin.sym} 1060 -830 0 1 {name=p41 lab=NBIAS}
 C {lab_pin.sym} 1060 -860 0 1 {name=p42 lab=VDD}
 T {MP3 unit 4 of 4} 1020 -800 0 0 0.2 0.2 {}
-T {NMOS units, nfet_01v8 10/5, one unit for MN1, MN2 and MN3, 50 um2 for MN1 to MN3 matching} 0 -520 0 0 0.3 0.3 {}
+T {NMOS units, nfet_01v8 10/5, one unit for MN1 and MN2} 0 -520 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -400 0 0 {name=MN1 L=5 W=10 nf=1 mult=1
 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
@@ -356,15 +356,6 @@ C {lab_pin.sym} 2060 500 0 0 {name=p172 lab=NG}
 C {lab_pin.sym} 2100 530 0 1 {name=p173 lab=SRC}
 C {lab_pin.sym} 2100 500 0 1 {name=p174 lab=VSS}
 T {MN2 unit 32 of 32} 2060 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2340 -400 0 0 {name=MN3 L=5 W=10 nf=1 mult=1
-ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2360 -430 0 1 {name=p175 lab=PBIAS}
-C {lab_pin.sym} 2320 -400 0 0 {name=p176 lab=NG}
-C {lab_pin.sym} 2360 -370 0 1 {name=p177 lab=VSS}
-C {lab_pin.sym} 2360 -400 0 1 {name=p178 lab=VSS}
-T {master copy out of PBIAS,
-one unit like MN1} 2320 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 300 0 0 {name=RS W=1 L=264.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 270 0 0 {name=p179 lab=SRC}
 C {lab_pin.sym} 0 330 0 0 {name=p180 lab=VSS}

@@ -15,6 +15,7 @@ C {iopin.sym} -200 -200 0 0 {name=p_ISNK1 lab=ISNK1}
 C {iopin.sym} -200 -180 0 0 {name=p_ISNK2 lab=ISNK2}
 C {iopin.sym} -200 -160 0 0 {name=p_ISNK3 lab=ISNK3}
 C {iopin.sym} -200 -140 0 0 {name=p_MONN lab=MONN}
+C {iopin.sym} -200 -120 0 0 {name=p_PBIAS lab=PBIAS}
 C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MB_IN_A L=5.4 W=27 nf=1 mult=1
 ad=7.83 pd=54.58 as=7.83 ps=54.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
@@ -237,6 +238,80 @@ VDSsat 0.15 V at 17 uA hot} 3200 240 0 0 0.18 0.18 {}
 T {MC half, W/L 40
 low VDSsat,C} 3200 40 0 0 0.18 0.18 {}
 T {MON unit, halves A and B} 2980 -120 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3560 200 0 0 {name=MB_FEED0_A L=5.4 W=27 nf=1 mult=1
+ad=7.83 pd=54.58 as=7.83 ps=54.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3580 170 0 1 {name=l_MB_FEED0_A_D lab=STACK_FEED0_A}
+C {lab_pin.sym} 3540 200 0 0 {name=l_MB_FEED0_A_G lab=BOTTOM_GATE}
+C {lab_pin.sym} 3580 230 0 1 {name=l_MB_FEED0_A_S lab=VSS}
+C {lab_pin.sym} 3580 200 0 1 {name=l_MB_FEED0_A_B lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3560 0 0 0 {name=MC_FEED0_A L=1 W=40 nf=1 mult=1
+ad=11.6 pd=80.58 as=11.6 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3580 -30 0 1 {name=l_MC_FEED0_A_D lab=PBIAS}
+C {lab_pin.sym} 3540 0 0 0 {name=l_MC_FEED0_A_G lab=NBIAS}
+C {lab_pin.sym} 3580 30 0 1 {name=l_MC_FEED0_A_S lab=STACK_FEED0_A}
+C {lab_pin.sym} 3580 0 0 1 {name=l_MC_FEED0_A_B lab=VSS}
+T {MB half, W/L 5
+VDSsat 0.15 V at 17 uA hot} 3500 240 0 0 0.18 0.18 {}
+T {MC half, W/L 40
+low VDSsat,C} 3500 40 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3820 200 0 0 {name=MB_FEED0_B L=5.4 W=27 nf=1 mult=1
+ad=7.83 pd=54.58 as=7.83 ps=54.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3840 170 0 1 {name=l_MB_FEED0_B_D lab=STACK_FEED0_B}
+C {lab_pin.sym} 3800 200 0 0 {name=l_MB_FEED0_B_G lab=BOTTOM_GATE}
+C {lab_pin.sym} 3840 230 0 1 {name=l_MB_FEED0_B_S lab=VSS}
+C {lab_pin.sym} 3840 200 0 1 {name=l_MB_FEED0_B_B lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3820 0 0 0 {name=MC_FEED0_B L=1 W=40 nf=1 mult=1
+ad=11.6 pd=80.58 as=11.6 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3840 -30 0 1 {name=l_MC_FEED0_B_D lab=PBIAS}
+C {lab_pin.sym} 3800 0 0 0 {name=l_MC_FEED0_B_G lab=NBIAS}
+C {lab_pin.sym} 3840 30 0 1 {name=l_MC_FEED0_B_S lab=STACK_FEED0_B}
+C {lab_pin.sym} 3840 0 0 1 {name=l_MC_FEED0_B_B lab=VSS}
+T {MB half, W/L 5
+VDSsat 0.15 V at 17 uA hot} 3760 240 0 0 0.18 0.18 {}
+T {MC half, W/L 40
+low VDSsat,C} 3760 40 0 0 0.18 0.18 {}
+T {FEED0 unit, halves A and B} 3540 -120 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4120 200 0 0 {name=MB_FEED1_A L=5.4 W=27 nf=1 mult=1
+ad=7.83 pd=54.58 as=7.83 ps=54.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4140 170 0 1 {name=l_MB_FEED1_A_D lab=STACK_FEED1_A}
+C {lab_pin.sym} 4100 200 0 0 {name=l_MB_FEED1_A_G lab=BOTTOM_GATE}
+C {lab_pin.sym} 4140 230 0 1 {name=l_MB_FEED1_A_S lab=VSS}
+C {lab_pin.sym} 4140 200 0 1 {name=l_MB_FEED1_A_B lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4120 0 0 0 {name=MC_FEED1_A L=1 W=40 nf=1 mult=1
+ad=11.6 pd=80.58 as=11.6 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4140 -30 0 1 {name=l_MC_FEED1_A_D lab=PBIAS}
+C {lab_pin.sym} 4100 0 0 0 {name=l_MC_FEED1_A_G lab=NBIAS}
+C {lab_pin.sym} 4140 30 0 1 {name=l_MC_FEED1_A_S lab=STACK_FEED1_A}
+C {lab_pin.sym} 4140 0 0 1 {name=l_MC_FEED1_A_B lab=VSS}
+T {MB half, W/L 5
+VDSsat 0.15 V at 17 uA hot} 4060 240 0 0 0.18 0.18 {}
+T {MC half, W/L 40
+low VDSsat,C} 4060 40 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4380 200 0 0 {name=MB_FEED1_B L=5.4 W=27 nf=1 mult=1
+ad=7.83 pd=54.58 as=7.83 ps=54.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4400 170 0 1 {name=l_MB_FEED1_B_D lab=STACK_FEED1_B}
+C {lab_pin.sym} 4360 200 0 0 {name=l_MB_FEED1_B_G lab=BOTTOM_GATE}
+C {lab_pin.sym} 4400 230 0 1 {name=l_MB_FEED1_B_S lab=VSS}
+C {lab_pin.sym} 4400 200 0 1 {name=l_MB_FEED1_B_B lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4380 0 0 0 {name=MC_FEED1_B L=1 W=40 nf=1 mult=1
+ad=11.6 pd=80.58 as=11.6 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4400 -30 0 1 {name=l_MC_FEED1_B_D lab=PBIAS}
+C {lab_pin.sym} 4360 0 0 0 {name=l_MC_FEED1_B_G lab=NBIAS}
+C {lab_pin.sym} 4400 30 0 1 {name=l_MC_FEED1_B_S lab=STACK_FEED1_B}
+C {lab_pin.sym} 4400 0 0 1 {name=l_MC_FEED1_B_B lab=VSS}
+T {MB half, W/L 5
+VDSsat 0.15 V at 17 uA hot} 4320 240 0 0 0.18 0.18 {}
+T {MC half, W/L 40
+low VDSsat,C} 4320 40 0 0 0.18 0.18 {}
+T {FEED1 unit, halves A and B} 4100 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} -60 100 0 0 {name=RC W=1.41 L=16.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -60 70 0 0 {name=l_RC_P lab=NBIAS}
 C {lab_pin.sym} -60 130 0 0 {name=l_RC_M lab=BOTTOM_GATE}
@@ -245,7 +320,7 @@ T {RC 1.41/16.9, about 4.3 kohm
 adds I RC to VDS,B} -120 140 0 0 0.18 0.18 {}
 T {MB half 27/5.4, 292 um2 a unit.
 W/L 10 a unit keeps VDS,B + VDSsat,C at 0.29 V, 17 uA, 125 C.
-Area holds the MB pair at 0.6% at slow -40 C, gm/I 22 /V.} 3560 170 0 0 0.25 0.25 {}
+Area holds the MB pair at 0.6% at slow -40 C, gm/I 22 /V.} 4680 170 0 0 0.25 0.25 {}
 T {MC half 40/1, lvt, the widest allowed.
 RC lifts VDS,B to 1.4 VDSsat,B hot and 2.3 cold.
-L 1 for 68 Mohm a unit from 0.4 V, slow -40 C.} 3560 -30 0 0 0.25 0.25 {}
+L 1 for 68 Mohm a unit from 0.4 V, slow -40 C.} 4680 -30 0 0 0.25 0.25 {}

@@ -15,231 +15,274 @@ C {iopin.sym} -200 -200 0 0 {name=p_ISRC1 lab=ISRC1}
 C {iopin.sym} -200 -180 0 0 {name=p_ISRC2 lab=ISRC2}
 C {iopin.sym} -200 -160 0 0 {name=p_ISRC3 lab=ISRC3}
 C {iopin.sym} -200 -140 0 0 {name=p_MONP lab=MONP}
-C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MB_IN_A L=4 W=40 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MB_IN0_A L=4 W=40 nf=1 mult=1
 ad=11.6 pd=80.58 as=11.6 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 30 0 1 {name=l_MB_IN_A_D lab=STACK_IN_A}
-C {lab_pin.sym} 180 0 0 0 {name=l_MB_IN_A_G lab=PBIAS}
-C {lab_pin.sym} 220 -30 0 1 {name=l_MB_IN_A_S lab=VDD}
-C {lab_pin.sym} 220 0 0 1 {name=l_MB_IN_A_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 200 200 0 0 {name=MC_IN_A L=0.5 W=40 nf=1 mult=1
+C {lab_pin.sym} 220 30 0 1 {name=l_MB_IN0_A_D lab=STACK_IN0_A}
+C {lab_pin.sym} 180 0 0 0 {name=l_MB_IN0_A_G lab=BOTTOM_GATE}
+C {lab_pin.sym} 220 -30 0 1 {name=l_MB_IN0_A_S lab=VDD}
+C {lab_pin.sym} 220 0 0 1 {name=l_MB_IN0_A_B lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 200 200 0 0 {name=MC_IN0_A L=0.5 W=40 nf=1 mult=1
 ad=11.6 pd=80.58 as=11.6 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 230 0 1 {name=l_MC_IN_A_D lab=PBIAS}
-C {lab_pin.sym} 180 200 0 0 {name=l_MC_IN_A_G lab=PBIAS}
-C {lab_pin.sym} 220 170 0 1 {name=l_MC_IN_A_S lab=STACK_IN_A}
-C {lab_pin.sym} 220 200 0 1 {name=l_MC_IN_A_B lab=VDD}
+C {lab_pin.sym} 220 230 0 1 {name=l_MC_IN0_A_D lab=BOTTOM_GATE}
+C {lab_pin.sym} 180 200 0 0 {name=l_MC_IN0_A_G lab=PBIAS}
+C {lab_pin.sym} 220 170 0 1 {name=l_MC_IN0_A_S lab=STACK_IN0_A}
+C {lab_pin.sym} 220 200 0 1 {name=l_MC_IN0_A_B lab=VDD}
 T {MB half, W/L 10
 VSDsat 0.17 V at 17 uA hot} 140 40 0 0 0.18 0.18 {}
 T {MC half, L 0.5
 lower VT sets VSD,B} 140 240 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 460 0 0 0 {name=MB_IN_B L=4 W=40 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 460 0 0 0 {name=MB_IN0_B L=4 W=40 nf=1 mult=1
 ad=11.6 pd=80.58 as=11.6 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 480 30 0 1 {name=l_MB_IN_B_D lab=STACK_IN_B}
-C {lab_pin.sym} 440 0 0 0 {name=l_MB_IN_B_G lab=PBIAS}
-C {lab_pin.sym} 480 -30 0 1 {name=l_MB_IN_B_S lab=VDD}
-C {lab_pin.sym} 480 0 0 1 {name=l_MB_IN_B_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 460 200 0 0 {name=MC_IN_B L=0.5 W=40 nf=1 mult=1
+C {lab_pin.sym} 480 30 0 1 {name=l_MB_IN0_B_D lab=STACK_IN0_B}
+C {lab_pin.sym} 440 0 0 0 {name=l_MB_IN0_B_G lab=BOTTOM_GATE}
+C {lab_pin.sym} 480 -30 0 1 {name=l_MB_IN0_B_S lab=VDD}
+C {lab_pin.sym} 480 0 0 1 {name=l_MB_IN0_B_B lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 460 200 0 0 {name=MC_IN0_B L=0.5 W=40 nf=1 mult=1
 ad=11.6 pd=80.58 as=11.6 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 480 230 0 1 {name=l_MC_IN_B_D lab=PBIAS}
-C {lab_pin.sym} 440 200 0 0 {name=l_MC_IN_B_G lab=PBIAS}
-C {lab_pin.sym} 480 170 0 1 {name=l_MC_IN_B_S lab=STACK_IN_B}
-C {lab_pin.sym} 480 200 0 1 {name=l_MC_IN_B_B lab=VDD}
+C {lab_pin.sym} 480 230 0 1 {name=l_MC_IN0_B_D lab=BOTTOM_GATE}
+C {lab_pin.sym} 440 200 0 0 {name=l_MC_IN0_B_G lab=PBIAS}
+C {lab_pin.sym} 480 170 0 1 {name=l_MC_IN0_B_S lab=STACK_IN0_B}
+C {lab_pin.sym} 480 200 0 1 {name=l_MC_IN0_B_B lab=VDD}
 T {MB half, W/L 10
 VSDsat 0.17 V at 17 uA hot} 400 40 0 0 0.18 0.18 {}
 T {MC half, L 0.5
 lower VT sets VSD,B} 400 240 0 0 0.18 0.18 {}
-T {IN unit, halves A and B} 180 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 760 0 0 0 {name=MB_OUT0_A L=4 W=40 nf=1 mult=1
+T {IN0 unit, halves A and B} 180 -120 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 760 0 0 0 {name=MB_IN1_A L=4 W=40 nf=1 mult=1
 ad=11.6 pd=80.58 as=11.6 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 780 30 0 1 {name=l_MB_OUT0_A_D lab=STACK_OUT0_A}
-C {lab_pin.sym} 740 0 0 0 {name=l_MB_OUT0_A_G lab=PBIAS}
-C {lab_pin.sym} 780 -30 0 1 {name=l_MB_OUT0_A_S lab=VDD}
-C {lab_pin.sym} 780 0 0 1 {name=l_MB_OUT0_A_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 760 200 0 0 {name=MC_OUT0_A L=0.5 W=40 nf=1 mult=1
+C {lab_pin.sym} 780 30 0 1 {name=l_MB_IN1_A_D lab=STACK_IN1_A}
+C {lab_pin.sym} 740 0 0 0 {name=l_MB_IN1_A_G lab=BOTTOM_GATE}
+C {lab_pin.sym} 780 -30 0 1 {name=l_MB_IN1_A_S lab=VDD}
+C {lab_pin.sym} 780 0 0 1 {name=l_MB_IN1_A_B lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 760 200 0 0 {name=MC_IN1_A L=0.5 W=40 nf=1 mult=1
 ad=11.6 pd=80.58 as=11.6 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 780 230 0 1 {name=l_MC_OUT0_A_D lab=ISRC0}
-C {lab_pin.sym} 740 200 0 0 {name=l_MC_OUT0_A_G lab=PBIAS}
-C {lab_pin.sym} 780 170 0 1 {name=l_MC_OUT0_A_S lab=STACK_OUT0_A}
-C {lab_pin.sym} 780 200 0 1 {name=l_MC_OUT0_A_B lab=VDD}
+C {lab_pin.sym} 780 230 0 1 {name=l_MC_IN1_A_D lab=BOTTOM_GATE}
+C {lab_pin.sym} 740 200 0 0 {name=l_MC_IN1_A_G lab=PBIAS}
+C {lab_pin.sym} 780 170 0 1 {name=l_MC_IN1_A_S lab=STACK_IN1_A}
+C {lab_pin.sym} 780 200 0 1 {name=l_MC_IN1_A_B lab=VDD}
 T {MB half, W/L 10
 VSDsat 0.17 V at 17 uA hot} 700 40 0 0 0.18 0.18 {}
 T {MC half, L 0.5
 lower VT sets VSD,B} 700 240 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1020 0 0 0 {name=MB_OUT0_B L=4 W=40 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1020 0 0 0 {name=MB_IN1_B L=4 W=40 nf=1 mult=1
 ad=11.6 pd=80.58 as=11.6 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1040 30 0 1 {name=l_MB_OUT0_B_D lab=STACK_OUT0_B}
-C {lab_pin.sym} 1000 0 0 0 {name=l_MB_OUT0_B_G lab=PBIAS}
-C {lab_pin.sym} 1040 -30 0 1 {name=l_MB_OUT0_B_S lab=VDD}
-C {lab_pin.sym} 1040 0 0 1 {name=l_MB_OUT0_B_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1020 200 0 0 {name=MC_OUT0_B L=0.5 W=40 nf=1 mult=1
+C {lab_pin.sym} 1040 30 0 1 {name=l_MB_IN1_B_D lab=STACK_IN1_B}
+C {lab_pin.sym} 1000 0 0 0 {name=l_MB_IN1_B_G lab=BOTTOM_GATE}
+C {lab_pin.sym} 1040 -30 0 1 {name=l_MB_IN1_B_S lab=VDD}
+C {lab_pin.sym} 1040 0 0 1 {name=l_MB_IN1_B_B lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1020 200 0 0 {name=MC_IN1_B L=0.5 W=40 nf=1 mult=1
 ad=11.6 pd=80.58 as=11.6 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1040 230 0 1 {name=l_MC_OUT0_B_D lab=ISRC0}
-C {lab_pin.sym} 1000 200 0 0 {name=l_MC_OUT0_B_G lab=PBIAS}
-C {lab_pin.sym} 1040 170 0 1 {name=l_MC_OUT0_B_S lab=STACK_OUT0_B}
-C {lab_pin.sym} 1040 200 0 1 {name=l_MC_OUT0_B_B lab=VDD}
+C {lab_pin.sym} 1040 230 0 1 {name=l_MC_IN1_B_D lab=BOTTOM_GATE}
+C {lab_pin.sym} 1000 200 0 0 {name=l_MC_IN1_B_G lab=PBIAS}
+C {lab_pin.sym} 1040 170 0 1 {name=l_MC_IN1_B_S lab=STACK_IN1_B}
+C {lab_pin.sym} 1040 200 0 1 {name=l_MC_IN1_B_B lab=VDD}
 T {MB half, W/L 10
 VSDsat 0.17 V at 17 uA hot} 960 40 0 0 0.18 0.18 {}
 T {MC half, L 0.5
 lower VT sets VSD,B} 960 240 0 0 0.18 0.18 {}
-T {OUT0 unit, halves A and B} 740 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1320 0 0 0 {name=MB_OUT1_A L=4 W=40 nf=1 mult=1
+T {IN1 unit, halves A and B} 740 -120 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1320 0 0 0 {name=MB_OUT0_A L=4 W=40 nf=1 mult=1
 ad=11.6 pd=80.58 as=11.6 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1340 30 0 1 {name=l_MB_OUT1_A_D lab=STACK_OUT1_A}
-C {lab_pin.sym} 1300 0 0 0 {name=l_MB_OUT1_A_G lab=PBIAS}
-C {lab_pin.sym} 1340 -30 0 1 {name=l_MB_OUT1_A_S lab=VDD}
-C {lab_pin.sym} 1340 0 0 1 {name=l_MB_OUT1_A_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1320 200 0 0 {name=MC_OUT1_A L=0.5 W=40 nf=1 mult=1
+C {lab_pin.sym} 1340 30 0 1 {name=l_MB_OUT0_A_D lab=STACK_OUT0_A}
+C {lab_pin.sym} 1300 0 0 0 {name=l_MB_OUT0_A_G lab=BOTTOM_GATE}
+C {lab_pin.sym} 1340 -30 0 1 {name=l_MB_OUT0_A_S lab=VDD}
+C {lab_pin.sym} 1340 0 0 1 {name=l_MB_OUT0_A_B lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1320 200 0 0 {name=MC_OUT0_A L=0.5 W=40 nf=1 mult=1
 ad=11.6 pd=80.58 as=11.6 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1340 230 0 1 {name=l_MC_OUT1_A_D lab=ISRC1}
-C {lab_pin.sym} 1300 200 0 0 {name=l_MC_OUT1_A_G lab=PBIAS}
-C {lab_pin.sym} 1340 170 0 1 {name=l_MC_OUT1_A_S lab=STACK_OUT1_A}
-C {lab_pin.sym} 1340 200 0 1 {name=l_MC_OUT1_A_B lab=VDD}
+C {lab_pin.sym} 1340 230 0 1 {name=l_MC_OUT0_A_D lab=ISRC0}
+C {lab_pin.sym} 1300 200 0 0 {name=l_MC_OUT0_A_G lab=PBIAS}
+C {lab_pin.sym} 1340 170 0 1 {name=l_MC_OUT0_A_S lab=STACK_OUT0_A}
+C {lab_pin.sym} 1340 200 0 1 {name=l_MC_OUT0_A_B lab=VDD}
 T {MB half, W/L 10
 VSDsat 0.17 V at 17 uA hot} 1260 40 0 0 0.18 0.18 {}
 T {MC half, L 0.5
 lower VT sets VSD,B} 1260 240 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1580 0 0 0 {name=MB_OUT1_B L=4 W=40 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1580 0 0 0 {name=MB_OUT0_B L=4 W=40 nf=1 mult=1
 ad=11.6 pd=80.58 as=11.6 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1600 30 0 1 {name=l_MB_OUT1_B_D lab=STACK_OUT1_B}
-C {lab_pin.sym} 1560 0 0 0 {name=l_MB_OUT1_B_G lab=PBIAS}
-C {lab_pin.sym} 1600 -30 0 1 {name=l_MB_OUT1_B_S lab=VDD}
-C {lab_pin.sym} 1600 0 0 1 {name=l_MB_OUT1_B_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1580 200 0 0 {name=MC_OUT1_B L=0.5 W=40 nf=1 mult=1
+C {lab_pin.sym} 1600 30 0 1 {name=l_MB_OUT0_B_D lab=STACK_OUT0_B}
+C {lab_pin.sym} 1560 0 0 0 {name=l_MB_OUT0_B_G lab=BOTTOM_GATE}
+C {lab_pin.sym} 1600 -30 0 1 {name=l_MB_OUT0_B_S lab=VDD}
+C {lab_pin.sym} 1600 0 0 1 {name=l_MB_OUT0_B_B lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1580 200 0 0 {name=MC_OUT0_B L=0.5 W=40 nf=1 mult=1
 ad=11.6 pd=80.58 as=11.6 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1600 230 0 1 {name=l_MC_OUT1_B_D lab=ISRC1}
-C {lab_pin.sym} 1560 200 0 0 {name=l_MC_OUT1_B_G lab=PBIAS}
-C {lab_pin.sym} 1600 170 0 1 {name=l_MC_OUT1_B_S lab=STACK_OUT1_B}
-C {lab_pin.sym} 1600 200 0 1 {name=l_MC_OUT1_B_B lab=VDD}
+C {lab_pin.sym} 1600 230 0 1 {name=l_MC_OUT0_B_D lab=ISRC0}
+C {lab_pin.sym} 1560 200 0 0 {name=l_MC_OUT0_B_G lab=PBIAS}
+C {lab_pin.sym} 1600 170 0 1 {name=l_MC_OUT0_B_S lab=STACK_OUT0_B}
+C {lab_pin.sym} 1600 200 0 1 {name=l_MC_OUT0_B_B lab=VDD}
 T {MB half, W/L 10
 VSDsat 0.17 V at 17 uA hot} 1520 40 0 0 0.18 0.18 {}
 T {MC half, L 0.5
 lower VT sets VSD,B} 1520 240 0 0 0.18 0.18 {}
-T {OUT1 unit, halves A and B} 1300 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1880 0 0 0 {name=MB_OUT2_A L=4 W=40 nf=1 mult=1
+T {OUT0 unit, halves A and B} 1300 -120 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 0 0 0 {name=MB_OUT1_A L=4 W=40 nf=1 mult=1
 ad=11.6 pd=80.58 as=11.6 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1900 30 0 1 {name=l_MB_OUT2_A_D lab=STACK_OUT2_A}
-C {lab_pin.sym} 1860 0 0 0 {name=l_MB_OUT2_A_G lab=PBIAS}
-C {lab_pin.sym} 1900 -30 0 1 {name=l_MB_OUT2_A_S lab=VDD}
-C {lab_pin.sym} 1900 0 0 1 {name=l_MB_OUT2_A_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1880 200 0 0 {name=MC_OUT2_A L=0.5 W=40 nf=1 mult=1
+C {lab_pin.sym} 1900 30 0 1 {name=l_MB_OUT1_A_D lab=STACK_OUT1_A}
+C {lab_pin.sym} 1860 0 0 0 {name=l_MB_OUT1_A_G lab=BOTTOM_GATE}
+C {lab_pin.sym} 1900 -30 0 1 {name=l_MB_OUT1_A_S lab=VDD}
+C {lab_pin.sym} 1900 0 0 1 {name=l_MB_OUT1_A_B lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 200 0 0 {name=MC_OUT1_A L=0.5 W=40 nf=1 mult=1
 ad=11.6 pd=80.58 as=11.6 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1900 230 0 1 {name=l_MC_OUT2_A_D lab=ISRC2}
-C {lab_pin.sym} 1860 200 0 0 {name=l_MC_OUT2_A_G lab=PBIAS}
-C {lab_pin.sym} 1900 170 0 1 {name=l_MC_OUT2_A_S lab=STACK_OUT2_A}
-C {lab_pin.sym} 1900 200 0 1 {name=l_MC_OUT2_A_B lab=VDD}
+C {lab_pin.sym} 1900 230 0 1 {name=l_MC_OUT1_A_D lab=ISRC1}
+C {lab_pin.sym} 1860 200 0 0 {name=l_MC_OUT1_A_G lab=PBIAS}
+C {lab_pin.sym} 1900 170 0 1 {name=l_MC_OUT1_A_S lab=STACK_OUT1_A}
+C {lab_pin.sym} 1900 200 0 1 {name=l_MC_OUT1_A_B lab=VDD}
 T {MB half, W/L 10
 VSDsat 0.17 V at 17 uA hot} 1820 40 0 0 0.18 0.18 {}
 T {MC half, L 0.5
 lower VT sets VSD,B} 1820 240 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2140 0 0 0 {name=MB_OUT2_B L=4 W=40 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2140 0 0 0 {name=MB_OUT1_B L=4 W=40 nf=1 mult=1
 ad=11.6 pd=80.58 as=11.6 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2160 30 0 1 {name=l_MB_OUT2_B_D lab=STACK_OUT2_B}
-C {lab_pin.sym} 2120 0 0 0 {name=l_MB_OUT2_B_G lab=PBIAS}
-C {lab_pin.sym} 2160 -30 0 1 {name=l_MB_OUT2_B_S lab=VDD}
-C {lab_pin.sym} 2160 0 0 1 {name=l_MB_OUT2_B_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2140 200 0 0 {name=MC_OUT2_B L=0.5 W=40 nf=1 mult=1
+C {lab_pin.sym} 2160 30 0 1 {name=l_MB_OUT1_B_D lab=STACK_OUT1_B}
+C {lab_pin.sym} 2120 0 0 0 {name=l_MB_OUT1_B_G lab=BOTTOM_GATE}
+C {lab_pin.sym} 2160 -30 0 1 {name=l_MB_OUT1_B_S lab=VDD}
+C {lab_pin.sym} 2160 0 0 1 {name=l_MB_OUT1_B_B lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2140 200 0 0 {name=MC_OUT1_B L=0.5 W=40 nf=1 mult=1
 ad=11.6 pd=80.58 as=11.6 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2160 230 0 1 {name=l_MC_OUT2_B_D lab=ISRC2}
-C {lab_pin.sym} 2120 200 0 0 {name=l_MC_OUT2_B_G lab=PBIAS}
-C {lab_pin.sym} 2160 170 0 1 {name=l_MC_OUT2_B_S lab=STACK_OUT2_B}
-C {lab_pin.sym} 2160 200 0 1 {name=l_MC_OUT2_B_B lab=VDD}
+C {lab_pin.sym} 2160 230 0 1 {name=l_MC_OUT1_B_D lab=ISRC1}
+C {lab_pin.sym} 2120 200 0 0 {name=l_MC_OUT1_B_G lab=PBIAS}
+C {lab_pin.sym} 2160 170 0 1 {name=l_MC_OUT1_B_S lab=STACK_OUT1_B}
+C {lab_pin.sym} 2160 200 0 1 {name=l_MC_OUT1_B_B lab=VDD}
 T {MB half, W/L 10
 VSDsat 0.17 V at 17 uA hot} 2080 40 0 0 0.18 0.18 {}
 T {MC half, L 0.5
 lower VT sets VSD,B} 2080 240 0 0 0.18 0.18 {}
-T {OUT2 unit, halves A and B} 1860 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2440 0 0 0 {name=MB_OUT3_A L=4 W=40 nf=1 mult=1
+T {OUT1 unit, halves A and B} 1860 -120 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2440 0 0 0 {name=MB_OUT2_A L=4 W=40 nf=1 mult=1
 ad=11.6 pd=80.58 as=11.6 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2460 30 0 1 {name=l_MB_OUT3_A_D lab=STACK_OUT3_A}
-C {lab_pin.sym} 2420 0 0 0 {name=l_MB_OUT3_A_G lab=PBIAS}
-C {lab_pin.sym} 2460 -30 0 1 {name=l_MB_OUT3_A_S lab=VDD}
-C {lab_pin.sym} 2460 0 0 1 {name=l_MB_OUT3_A_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2440 200 0 0 {name=MC_OUT3_A L=0.5 W=40 nf=1 mult=1
+C {lab_pin.sym} 2460 30 0 1 {name=l_MB_OUT2_A_D lab=STACK_OUT2_A}
+C {lab_pin.sym} 2420 0 0 0 {name=l_MB_OUT2_A_G lab=BOTTOM_GATE}
+C {lab_pin.sym} 2460 -30 0 1 {name=l_MB_OUT2_A_S lab=VDD}
+C {lab_pin.sym} 2460 0 0 1 {name=l_MB_OUT2_A_B lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2440 200 0 0 {name=MC_OUT2_A L=0.5 W=40 nf=1 mult=1
 ad=11.6 pd=80.58 as=11.6 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2460 230 0 1 {name=l_MC_OUT3_A_D lab=ISRC3}
-C {lab_pin.sym} 2420 200 0 0 {name=l_MC_OUT3_A_G lab=PBIAS}
-C {lab_pin.sym} 2460 170 0 1 {name=l_MC_OUT3_A_S lab=STACK_OUT3_A}
-C {lab_pin.sym} 2460 200 0 1 {name=l_MC_OUT3_A_B lab=VDD}
+C {lab_pin.sym} 2460 230 0 1 {name=l_MC_OUT2_A_D lab=ISRC2}
+C {lab_pin.sym} 2420 200 0 0 {name=l_MC_OUT2_A_G lab=PBIAS}
+C {lab_pin.sym} 2460 170 0 1 {name=l_MC_OUT2_A_S lab=STACK_OUT2_A}
+C {lab_pin.sym} 2460 200 0 1 {name=l_MC_OUT2_A_B lab=VDD}
 T {MB half, W/L 10
 VSDsat 0.17 V at 17 uA hot} 2380 40 0 0 0.18 0.18 {}
 T {MC half, L 0.5
 lower VT sets VSD,B} 2380 240 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 0 0 0 {name=MB_OUT3_B L=4 W=40 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2700 0 0 0 {name=MB_OUT2_B L=4 W=40 nf=1 mult=1
 ad=11.6 pd=80.58 as=11.6 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2720 30 0 1 {name=l_MB_OUT3_B_D lab=STACK_OUT3_B}
-C {lab_pin.sym} 2680 0 0 0 {name=l_MB_OUT3_B_G lab=PBIAS}
-C {lab_pin.sym} 2720 -30 0 1 {name=l_MB_OUT3_B_S lab=VDD}
-C {lab_pin.sym} 2720 0 0 1 {name=l_MB_OUT3_B_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 200 0 0 {name=MC_OUT3_B L=0.5 W=40 nf=1 mult=1
+C {lab_pin.sym} 2720 30 0 1 {name=l_MB_OUT2_B_D lab=STACK_OUT2_B}
+C {lab_pin.sym} 2680 0 0 0 {name=l_MB_OUT2_B_G lab=BOTTOM_GATE}
+C {lab_pin.sym} 2720 -30 0 1 {name=l_MB_OUT2_B_S lab=VDD}
+C {lab_pin.sym} 2720 0 0 1 {name=l_MB_OUT2_B_B lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 200 0 0 {name=MC_OUT2_B L=0.5 W=40 nf=1 mult=1
 ad=11.6 pd=80.58 as=11.6 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2720 230 0 1 {name=l_MC_OUT3_B_D lab=ISRC3}
-C {lab_pin.sym} 2680 200 0 0 {name=l_MC_OUT3_B_G lab=PBIAS}
-C {lab_pin.sym} 2720 170 0 1 {name=l_MC_OUT3_B_S lab=STACK_OUT3_B}
-C {lab_pin.sym} 2720 200 0 1 {name=l_MC_OUT3_B_B lab=VDD}
+C {lab_pin.sym} 2720 230 0 1 {name=l_MC_OUT2_B_D lab=ISRC2}
+C {lab_pin.sym} 2680 200 0 0 {name=l_MC_OUT2_B_G lab=PBIAS}
+C {lab_pin.sym} 2720 170 0 1 {name=l_MC_OUT2_B_S lab=STACK_OUT2_B}
+C {lab_pin.sym} 2720 200 0 1 {name=l_MC_OUT2_B_B lab=VDD}
 T {MB half, W/L 10
 VSDsat 0.17 V at 17 uA hot} 2640 40 0 0 0.18 0.18 {}
 T {MC half, L 0.5
 lower VT sets VSD,B} 2640 240 0 0 0.18 0.18 {}
-T {OUT3 unit, halves A and B} 2420 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 0 0 0 {name=MB_MON_A L=4 W=40 nf=1 mult=1
+T {OUT2 unit, halves A and B} 2420 -120 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 0 0 0 {name=MB_OUT3_A L=4 W=40 nf=1 mult=1
 ad=11.6 pd=80.58 as=11.6 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 30 0 1 {name=l_MB_MON_A_D lab=STACK_MON_A}
-C {lab_pin.sym} 2980 0 0 0 {name=l_MB_MON_A_G lab=PBIAS}
-C {lab_pin.sym} 3020 -30 0 1 {name=l_MB_MON_A_S lab=VDD}
-C {lab_pin.sym} 3020 0 0 1 {name=l_MB_MON_A_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 200 0 0 {name=MC_MON_A L=0.5 W=40 nf=1 mult=1
+C {lab_pin.sym} 3020 30 0 1 {name=l_MB_OUT3_A_D lab=STACK_OUT3_A}
+C {lab_pin.sym} 2980 0 0 0 {name=l_MB_OUT3_A_G lab=BOTTOM_GATE}
+C {lab_pin.sym} 3020 -30 0 1 {name=l_MB_OUT3_A_S lab=VDD}
+C {lab_pin.sym} 3020 0 0 1 {name=l_MB_OUT3_A_B lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 200 0 0 {name=MC_OUT3_A L=0.5 W=40 nf=1 mult=1
 ad=11.6 pd=80.58 as=11.6 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 230 0 1 {name=l_MC_MON_A_D lab=MONP}
-C {lab_pin.sym} 2980 200 0 0 {name=l_MC_MON_A_G lab=PBIAS}
-C {lab_pin.sym} 3020 170 0 1 {name=l_MC_MON_A_S lab=STACK_MON_A}
-C {lab_pin.sym} 3020 200 0 1 {name=l_MC_MON_A_B lab=VDD}
+C {lab_pin.sym} 3020 230 0 1 {name=l_MC_OUT3_A_D lab=ISRC3}
+C {lab_pin.sym} 2980 200 0 0 {name=l_MC_OUT3_A_G lab=PBIAS}
+C {lab_pin.sym} 3020 170 0 1 {name=l_MC_OUT3_A_S lab=STACK_OUT3_A}
+C {lab_pin.sym} 3020 200 0 1 {name=l_MC_OUT3_A_B lab=VDD}
 T {MB half, W/L 10
 VSDsat 0.17 V at 17 uA hot} 2940 40 0 0 0.18 0.18 {}
 T {MC half, L 0.5
 lower VT sets VSD,B} 2940 240 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3260 0 0 0 {name=MB_MON_B L=4 W=40 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 3260 0 0 0 {name=MB_OUT3_B L=4 W=40 nf=1 mult=1
 ad=11.6 pd=80.58 as=11.6 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3280 30 0 1 {name=l_MB_MON_B_D lab=STACK_MON_B}
-C {lab_pin.sym} 3240 0 0 0 {name=l_MB_MON_B_G lab=PBIAS}
-C {lab_pin.sym} 3280 -30 0 1 {name=l_MB_MON_B_S lab=VDD}
-C {lab_pin.sym} 3280 0 0 1 {name=l_MB_MON_B_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 3260 200 0 0 {name=MC_MON_B L=0.5 W=40 nf=1 mult=1
+C {lab_pin.sym} 3280 30 0 1 {name=l_MB_OUT3_B_D lab=STACK_OUT3_B}
+C {lab_pin.sym} 3240 0 0 0 {name=l_MB_OUT3_B_G lab=BOTTOM_GATE}
+C {lab_pin.sym} 3280 -30 0 1 {name=l_MB_OUT3_B_S lab=VDD}
+C {lab_pin.sym} 3280 0 0 1 {name=l_MB_OUT3_B_B lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 3260 200 0 0 {name=MC_OUT3_B L=0.5 W=40 nf=1 mult=1
 ad=11.6 pd=80.58 as=11.6 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3280 230 0 1 {name=l_MC_MON_B_D lab=MONP}
-C {lab_pin.sym} 3240 200 0 0 {name=l_MC_MON_B_G lab=PBIAS}
-C {lab_pin.sym} 3280 170 0 1 {name=l_MC_MON_B_S lab=STACK_MON_B}
-C {lab_pin.sym} 3280 200 0 1 {name=l_MC_MON_B_B lab=VDD}
+C {lab_pin.sym} 3280 230 0 1 {name=l_MC_OUT3_B_D lab=ISRC3}
+C {lab_pin.sym} 3240 200 0 0 {name=l_MC_OUT3_B_G lab=PBIAS}
+C {lab_pin.sym} 3280 170 0 1 {name=l_MC_OUT3_B_S lab=STACK_OUT3_B}
+C {lab_pin.sym} 3280 200 0 1 {name=l_MC_OUT3_B_B lab=VDD}
 T {MB half, W/L 10
 VSDsat 0.17 V at 17 uA hot} 3200 40 0 0 0.18 0.18 {}
 T {MC half, L 0.5
 lower VT sets VSD,B} 3200 240 0 0 0.18 0.18 {}
-T {MON unit, halves A and B} 2980 -120 0 0 0.3 0.3 {}
+T {OUT3 unit, halves A and B} 2980 -120 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3560 0 0 0 {name=MB_MON_A L=4 W=40 nf=1 mult=1
+ad=11.6 pd=80.58 as=11.6 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3580 30 0 1 {name=l_MB_MON_A_D lab=STACK_MON_A}
+C {lab_pin.sym} 3540 0 0 0 {name=l_MB_MON_A_G lab=BOTTOM_GATE}
+C {lab_pin.sym} 3580 -30 0 1 {name=l_MB_MON_A_S lab=VDD}
+C {lab_pin.sym} 3580 0 0 1 {name=l_MB_MON_A_B lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 3560 200 0 0 {name=MC_MON_A L=0.5 W=40 nf=1 mult=1
+ad=11.6 pd=80.58 as=11.6 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3580 230 0 1 {name=l_MC_MON_A_D lab=MONP}
+C {lab_pin.sym} 3540 200 0 0 {name=l_MC_MON_A_G lab=PBIAS}
+C {lab_pin.sym} 3580 170 0 1 {name=l_MC_MON_A_S lab=STACK_MON_A}
+C {lab_pin.sym} 3580 200 0 1 {name=l_MC_MON_A_B lab=VDD}
+T {MB half, W/L 10
+VSDsat 0.17 V at 17 uA hot} 3500 40 0 0 0.18 0.18 {}
+T {MC half, L 0.5
+lower VT sets VSD,B} 3500 240 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3820 0 0 0 {name=MB_MON_B L=4 W=40 nf=1 mult=1
+ad=11.6 pd=80.58 as=11.6 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3840 30 0 1 {name=l_MB_MON_B_D lab=STACK_MON_B}
+C {lab_pin.sym} 3800 0 0 0 {name=l_MB_MON_B_G lab=BOTTOM_GATE}
+C {lab_pin.sym} 3840 -30 0 1 {name=l_MB_MON_B_S lab=VDD}
+C {lab_pin.sym} 3840 0 0 1 {name=l_MB_MON_B_B lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 3820 200 0 0 {name=MC_MON_B L=0.5 W=40 nf=1 mult=1
+ad=11.6 pd=80.58 as=11.6 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3840 230 0 1 {name=l_MC_MON_B_D lab=MONP}
+C {lab_pin.sym} 3800 200 0 0 {name=l_MC_MON_B_G lab=PBIAS}
+C {lab_pin.sym} 3840 170 0 1 {name=l_MC_MON_B_S lab=STACK_MON_B}
+C {lab_pin.sym} 3840 200 0 1 {name=l_MC_MON_B_B lab=VDD}
+T {MB half, W/L 10
+VSDsat 0.17 V at 17 uA hot} 3760 40 0 0 0.18 0.18 {}
+T {MC half, L 0.5
+lower VT sets VSD,B} 3760 240 0 0 0.18 0.18 {}
+T {MON unit, halves A and B} 3540 -120 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} -60 100 0 0 {name=RC W=1.41 L=8.0 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} -60 70 0 0 {name=l_RC_P lab=PBIAS}
+C {lab_pin.sym} -60 130 0 0 {name=l_RC_M lab=BOTTOM_GATE}
+C {lab_pin.sym} -80 100 0 0 {name=l_RC_B lab=VDD}
+T {RC 1.41/8, about 1.9 kohm, two units
+add 2 I RC to VSD,B} -120 140 0 0 0.18 0.18 {}
 T {MB half 40/4, 320 um2 a unit, pfet_01v8 for its AVT.
 W/L 20 a unit keeps VSD,B + VSDsat,C at 0.29 V, 17 uA, 125 C.
-Area holds the MB pair at 0.75% at slow -40 C, gm/I 17 /V.} 3560 -30 0 0 0.25 0.25 {}
+Area holds the MB pair at 0.75% at slow -40 C, gm/I 17 /V.} 4120 -30 0 0 0.25 0.25 {}
 T {MC half 40/0.5, body at VDD.
-The lower VT of L 0.5 against L 4 sets VSD,B
-at 1.4 VSDsat,B cold and 1.15 hot, with no RC.} 3560 170 0 0 0.25 0.25 {}
+RC holds MB 54 mV to 77 mV above VSDsat,B,
+and leaves the feed cascode 0.11 V of room.} 4120 170 0 0 0.25 0.25 {}

@@ -19,3 +19,6 @@ With the core of the fourth attempt and both mirrors extracted, the top bench of
 crossings-run` prints a ratio error of 1.99% at slow, -40 C and 2.39% at slow_lowr, -40 C, the
 greatest of the run. MN3 there keeps 0.20 V above its saturation voltage (row mn3_headroom),
 but its drain still sits below MN1's.
+
+The route of note Sources fed from a cascoded NMOS output closes it. MN3 left the core, and
+the sources read 0.15% low at slow, -40 C in the mismatch bench's nominal run.
