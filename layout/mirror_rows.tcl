@@ -21,9 +21,30 @@ namespace eval rows {
     variable tap_li       66
     variable end_gap     300
 
-    # Contact areas that Magic fills with cuts
+    # Contact areas that Magic fills with cuts, one cut wide, and the cut
+    # pitch along a contact of several cuts
     variable via1         64
     variable via2         76
+    variable via3         64
+    variable pitch_cut    {via1 64 via2 80 via3 84}
+
+    # Source return: stacks of six cuts a layer into a metal4 strap, and the
+    # rail fed from the strap at the row centre only
+    variable stack_cuts    6
+    variable stack_width  80
+    variable centre_cuts   4
+
+    # Rail-tied shield between the bottom gate line's track and the outputs
+    variable shield_vias   5
+
+    # Tap straps in metal1 stop this far from a gate contact row
+    variable tap_clear   240
+
+    # N-well past the PMOS cascode diffusion
+    variable well_margin 400
+
+    # Resistor dummies, one each side, at this gap from the resistor
+    variable resistor_gap 200
 
     # Gate contacts sit beside the device, clear of the strips, so that short
     # cascodes leave room for the drain line
@@ -52,12 +73,119 @@ proc rows::paint_rect {layer x1 u1 x2 u2} {
     paint $layer
 }
 
-proc rows::contact {layer x u} {
+# A contact of several cuts, the first centred on (x, u). It grows along the
+# row axis u or across it along x, towards +1 or -1, or both ways for 0.
+proc rows::contact {layer x u {axis u} {direction 0} {cuts 2}} {
     variable via1
     variable via2
-    set half [expr {($layer eq "via1" ? $via1 : $via2) / 2}]
-    paint_rect $layer [expr {$x - $half}] [expr {$u - $half}] \
-        [expr {$x + $half}] [expr {$u + $half}]
+    variable via3
+    variable pitch_cut
+    set size  [set $layer]
+    set half  [expr {$size / 2}]
+    set extra [expr {($cuts - 1) * [dict get $pitch_cut $layer]}]
+    switch -- $direction {
+        1       { set low [expr {-$half}]; set high [expr {$half + $extra}] }
+        -1      { set low [expr {-$half - $extra}]; set high $half }
+        default { set low [expr {-$half - $extra / 2}]; set high [expr {$half + $extra / 2}] }
+    }
+    if {$axis eq "u"} {
+        paint_rect $layer [expr {$x - $half}] [expr {$u + $low}] [expr {$x + $half}] [expr {$u + $high}]
+    } else {
+        paint_rect $layer [expr {$x + $low}] [expr {$u - $half}] [expr {$x + $high}] [expr {$u + $half}]
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Source return drop table
+# ----------------------------------------------------------------------------
+
+# Sheet and cut resistances, in ohms, from the extract section of the kit's
+# Magic technology description (SkyWater SKY130: Open Source rules and DRC),
+# whose first style holds the typical values.
+proc rows::kit_resistances {} {
+    set path [tech filename]
+    if {![file readable $path]} {
+        error "no technology file at $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set start [string first "\nextract" $text]
+    set wanted {metal4 {resist \(allm4\)/metal4} via1 {contact m2c} via2 {contact m3c} via3 {contact via3}}
+    set values {}
+    foreach {name pattern} $wanted {
+        if {![regexp -start $start -line "^\\s*$pattern\\s+(\\d+)" $text -> milliohms]} {
+            error "no resistance for $name in $path"
+        }
+        dict set values $name [expr {$milliohms / 1000.0}]
+    }
+    return $values
+}
+
+# Drop from each unit half's source to the star point at the row centre. The
+# strap is taken as a sheet of its drawn width, so a half at distance d from
+# the centre sees each half j of its side through min(d, dj).
+proc rows::drop_table {stacks x_centre strap_width current folder} {
+    variable stack_cuts
+    variable via1
+    variable via2
+    variable via3
+    variable pitch_cut
+    set kit [kit_resistances]
+    set strap_um [expr {$strap_width / 200.0}]
+
+    set stack_ohms 0.0
+    foreach layer {via1 via2 via3} {
+        set length [expr {[set $layer] + ($stack_cuts - 1) * [dict get $pitch_cut $layer]}]
+        set cuts [cut_count $layer $length]
+        set stack_ohms [expr {$stack_ohms + [dict get $kit $layer] / $cuts}]
+    }
+
+    set channel [open [file join $folder drop.txt] w]
+    puts $channel "# half  x_um  distance_um  drop_uV, at [format %g [expr {$current * 1e6}]] uA a half"
+    puts "drop: metal4 [dict get $kit metal4] ohm/sq, strap [format %.2f $strap_um] um wide,\
+stack [format %.3f $stack_ohms] ohm, from the Magic technology description of the kit"
+    foreach stack $stacks {
+        lassign $stack unit half x
+        set distance [expr {abs($x - $x_centre) / 200.0}]
+        set side [expr {$x < $x_centre}]
+        set strap 0.0
+        foreach other $stacks {
+            set x_other [lindex $other 2]
+            if {($x_other < $x_centre) != $side} {
+                continue
+            }
+            set shared [expr {min($distance, abs($x_other - $x_centre) / 200.0)}]
+            set strap [expr {$strap + $current * [dict get $kit metal4] * $shared / $strap_um}]
+        }
+        set drop [expr {1e6 * ($strap + $current * $stack_ohms)}]
+        set line [format "%-9s %8.2f %8.2f %9.3f" ${unit}_$half [expr {$x / 200.0}] $distance $drop]
+        puts $channel $line
+        puts "drop: $line"
+    }
+    close $channel
+}
+
+# Cut count of a contact length, from the kit's squares rule
+proc rows::cut_count {layer length} {
+    set rule {via1 {55 150 170} via2 {40 200 200} via3 {60 200 200}}
+    lassign [dict get $rule $layer] border size gap
+    set nanometres [expr {$length * 5}]
+    return [expr {int(($nanometres - 2 * $border + $gap) / ($size + $gap))}]
+}
+
+# Source stack contact, wider than one cut and stack_cuts long
+proc rows::stack_contact {layer x u} {
+    variable stack_cuts
+    variable stack_width
+    variable via1
+    variable via2
+    variable via3
+    variable pitch_cut
+    set length [expr {[set $layer] + ($stack_cuts - 1) * [dict get $pitch_cut $layer]}]
+    paint_rect $layer [expr {$x - $stack_width / 2}] [expr {$u - $length / 2}] \
+        [expr {$x + $stack_width / 2}] [expr {$u + $length / 2}]
+    return $length
 }
 
 proc rows::wire {layer x u1 u2} {
@@ -198,7 +326,12 @@ proc rows::resistor {width length folder} {
     }
     set low  [lindex [lsort -real -index 1 $pads] 0]
     set high [lindex [lsort -real -index 3 $pads] end]
-    return [list $cell $low $high]
+    set xs {}
+    foreach rectangle [rectangles $cell $folder] {
+        lappend xs [lindex $rectangle 1] [lindex $rectangle 3]
+    }
+    set extent [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    return [list $cell $low $high $extent]
 }
 
 proc rows::place {cell x u} {
@@ -237,6 +370,12 @@ proc rows::draw {mirror folder} {
     variable tap_li
     variable gate_reach
     variable via1
+    variable stack_cuts
+    variable centre_cuts
+    variable shield_vias
+    variable tap_clear
+    variable well_margin
+    variable resistor_gap
 
     set cell_name [dict get $mirror cell]
     set rail_net  [dict get $mirror rail]
@@ -289,9 +428,13 @@ proc rows::draw {mirror folder} {
     set width   [expr {$x_last + $pitch / 2 + $end_gap}]
     if {$split} {
         lassign [dict get $mirror resistor] resistor_width resistor_length
-        lassign [resistor $resistor_width $resistor_length $folder] cell_resistor pad_low pad_high
-        set x_resistor [expr {$width - [lindex $pad_low 0]}]
-        set width [expr {$x_resistor + [lindex $pad_low 2] + $end_gap}]
+        lassign [resistor $resistor_width $resistor_length $folder] cell_resistor pad_low pad_high \
+            resistor_extent
+        lassign $resistor_extent resistor_x1 resistor_x2
+        set resistor_pitch [expr {$resistor_x2 - $resistor_x1 + $resistor_gap}]
+        set x_resistor [expr {$width - $resistor_x1 + $resistor_pitch}]
+        set x_dummies [list [expr {$x_resistor - $resistor_pitch}] [expr {$x_resistor + $resistor_pitch}]]
+        set width [expr {$x_resistor + $resistor_pitch + $resistor_x2 + $end_gap}]
     }
 
     # Vertical plan
@@ -309,8 +452,13 @@ proc rows::draw {mirror folder} {
     foreach drain $drains {
         set track($drain) [expr {$u_tracks + $index * $track_pitch + $half_track}]
         incr index
+        if {$drain eq $foot_net} {
+            set u_shield [expr {$u_tracks + $index * $track_pitch + $half_track}]
+            incr index
+        }
     }
     set u_top [expr {$u_tracks + $index * $track_pitch}]
+    set x_centre [expr {($x_first + $x_last) / 2}]
 
     # Rail with its substrate or well tap
     paint_rect $well   0 0 $width $rail
@@ -330,12 +478,27 @@ proc rows::draw {mirror folder} {
         paint_rect $well_contact [expr {$x - $tap_contact / 2}] $rail \
             [expr {$x + $tap_contact / 2}] [expr {$u_far - 30}]
         paint_rect locali [expr {$x - $tap_li / 2}] 14 [expr {$x + $tap_li / 2}] [expr {$u_far - 14}]
+
+        # Metal1 strap over the tap, broken at the gate contact rows
+        set pieces [list 0 [expr {$u_gate_b - $tap_clear}] \
+            [expr {$u_gate_b + $tap_clear}] [expr {$u_gate_c - $tap_clear}] \
+            [expr {$u_gate_c + $tap_clear}] [expr {$u_far - 30}]]
+        foreach {low high} $pieces {
+            if {$high - $low < 200} {
+                continue
+            }
+            paint_rect metal1 [expr {$x - $tap_li / 2}] $low [expr {$x + $tap_li / 2}] $high
+            paint_rect viali [expr {$x - $tap_contact / 2}] [expr {max($low, $rail) + 40}] \
+                [expr {$x + $tap_contact / 2}] [expr {$high - 40}]
+        }
     }
     if {$sign < 0} {
-        paint_rect nwell -60 -60 [expr {$width + 60}] [expr {$u_far + 80}]
+        paint_rect nwell -60 -60 [expr {$width + 60}] [expr {$u_far + $well_margin}]
     }
 
     # Units
+    set u_stack [expr {$u_bottom + [centre [dict get $bottom channel] u]}]
+    set stacks {}
     set spans {}
     set index 0
     foreach column $order {
@@ -366,9 +529,17 @@ proc rows::draw {mirror folder} {
         paint_rect metal1 [expr {$x_gate_c - $via1 / 2}] [expr {$u_cascode + [lindex $gate_c 1]}] \
             [expr {$x + [lindex $gate_c 2]}] [expr {$u_cascode + [lindex $gate_c 3]}]
 
-        # Bottom source to the rail
-        contact via1 $x_source $u_source
-        wire metal2 $x_source [expr {$rail / 2}] $u_source
+        # Bottom source: a dummy's to the rail, a unit's through its stack to
+        # the strap
+        if {$unit eq "dummy"} {
+            contact via1 $x_source $u_source u 1 1
+            wire metal2 $x_source [expr {$rail / 2}] $u_source
+        } else {
+            foreach layer {via1 via2 via3} {
+                stack_contact $layer $x_source $u_stack
+            }
+            lappend stacks [list $unit $half $x_source]
+        }
 
         # Stack node between the rows
         set bar_left  [expr {min([lindex $cascode_left 0], [lindex $bottom_left 0])}]
@@ -389,25 +560,25 @@ proc rows::draw {mirror folder} {
             # Every terminal of a dummy on the rail
             wire metal1 $x_source [lindex $bottom_left 3] [expr {$u_bar + $bar_height}]
             wire metal1 $x_drain $u_bar [lindex $cascode_right 1]
-            contact via1 $x_gate_b $u_gate_b
+            contact via1 $x_gate_b $u_gate_b u 0 1
             wire metal2 $x_gate_b [expr {$rail / 2}] $u_gate_b
-            contact via1 $x_gate_c $u_gate_c
-            contact via1 $x_drain $u_drain
+            contact via1 $x_gate_c $u_gate_c u 0 1
+            contact via1 $x_drain $u_drain u 0 1
             paint_rect metal2 [expr {$x_gate_c - $via1 / 2}] [expr {$u_drain - $via1 / 2}] \
                 [expr {$x_drain + $via1 / 2}] [expr {$u_gate_c + $via1 / 2}]
             continue
         }
 
         # Gates onto their lines
-        contact via1 $x_gate_b $u_gate_b
-        contact via2 $x_gate_b $u_gate_b
-        contact via1 $x_gate_c $u_gate_c
-        contact via2 $x_gate_c $u_gate_c
+        contact via1 $x_gate_b $u_gate_b u -1
+        contact via2 $x_gate_b $u_gate_b u -1
+        contact via1 $x_gate_c $u_gate_c u 1
+        contact via2 $x_gate_c $u_gate_c u 1
 
         # Cascode drain onto its track
-        contact via1 $x_drain $u_drain
+        contact via1 $x_drain $u_drain u -1
         wire metal2 $x_drain $u_drain $track($drain)
-        contact via2 $x_drain $track($drain)
+        contact via2 $x_drain $track($drain) x 0
         dict lappend spans $drain $x_drain
     }
 
@@ -425,13 +596,34 @@ proc rows::draw {mirror folder} {
         paint_rect metal3 $x1 [expr {$track($drain) - $half_track}] $x2 [expr {$track($drain) + $half_track}]
     }
 
+    # Shield track, tied to the strap
+    paint_rect metal3 $x_end [expr {$u_shield - $half_track}] [expr {$x_last + 200}] \
+        [expr {$u_shield + $half_track}]
+    for {set i 0} {$i < $shield_vias} {incr i} {
+        set x [expr {$x_first + $i * ($x_last - $x_first) / ($shield_vias - 1)}]
+        contact via3 $x $u_shield x 0
+    }
+
+    # Source return: metal4 strap over the rows, fed to the rail by one stack
+    # at the centre of the source stacks, which every half draws at the same
+    # offset from its column
+    set x_star [expr {$x_centre + [lindex $stacks 0 2] - $x_first - $pitch}]
+    set x_strap1   [expr {$x_first - $pitch / 2}]
+    set x_strap2   [expr {$x_last + $pitch / 2}]
+    set u_strap1   [expr {$u_bottom + [lindex [dict get $bottom channel] 1]}]
+    set u_strap2   $u_top
+    paint_rect metal4 $x_strap1 $u_strap1 $x_strap2 $u_strap2
+    paint_rect metal4 [expr {$x_star - 200}] 0 [expr {$x_star + 200}] $u_strap1
+    contact via2 $x_star [expr {$rail / 2}] x 0 $centre_cuts
+    contact via3 $x_star [expr {$rail / 2}] x 0 $centre_cuts
+
     # Input unit drain and bottom gate line joined at the left end, and the
     # cascode gate line too where there is no resistor
     wire metal2 $x_end $u_gate_b $track($foot_net)
-    contact via2 $x_end $u_gate_b
-    contact via2 $x_end $track($foot_net)
+    contact via2 $x_end $u_gate_b x 1
+    contact via2 $x_end $track($foot_net) x 1
     if {!$split} {
-        contact via2 $x_end $u_gate_c
+        contact via2 $x_end $u_gate_c x 1
     }
 
     # Resistor between the two gate lines at the right end
@@ -445,18 +637,25 @@ proc rows::draw {mirror folder} {
         }
         paint_rect metal3 $x_last [expr {$u_gate_b - $half_track}] $x_resistor [expr {$u_gate_b + $half_track}]
         paint_rect metal3 $x_last [expr {$u_gate_c - $half_track}] $x_resistor [expr {$u_gate_c + $half_track}]
-        contact via1 $x_resistor $u_low
+        contact via1 $x_resistor $u_low x 0
         wire metal2 $x_resistor $u_gate_b $u_low
-        contact via2 $x_resistor $u_gate_b
-        contact via1 $x_resistor $u_high
+        contact via2 $x_resistor $u_gate_b x -1
+        contact via1 $x_resistor $u_high x 0
         wire metal2 $x_resistor $u_high $u_gate_c
-        contact via2 $x_resistor $u_gate_c
+        contact via2 $x_resistor $u_gate_c x -1
+
+        # Dummy segments with both ends on the rail
+        foreach x $x_dummies {
+            place $cell_resistor $x $u_resistor
+            contact via1 $x $u_low x 0
+            contact via1 $x $u_high x 0
+            wire metal2 $x [expr {$rail / 2}] $u_high
+        }
     }
 
     # Ports, the rail fed from the row centre
     set ports [dict get $mirror ports]
-    set middle [expr {$width / 2}]
-    port_label $rail_net metal1 [expr {$middle - 100}] 0 [expr {$middle + 100}] $rail \
+    port_label $rail_net metal4 [expr {$x_star - 100}] 0 [expr {$x_star + 100}] $rail \
         [expr {[lsearch $ports $rail_net] + 1}]
     port_label $line metal3 $x_end [expr {$u_gate_c - $half_track}] [expr {$x_end + 200}] \
         [expr {$u_gate_c + $half_track}] [expr {[lsearch $ports $line] + 1}]
@@ -469,8 +668,33 @@ proc rows::draw {mirror folder} {
             [expr {$track($drain) + $half_track}] [expr {[lsearch $ports $drain] + 1}]
     }
 
+    # Column order as drawn
+    set channel [open [file join $folder order.txt] w]
+    puts $channel "# column  x_um  unit  half  drain"
+    set index 0
+    foreach column $order {
+        lassign $column unit half drain
+        if {$unit eq "dummy"} {
+            set half -
+            set drain $rail_net
+        }
+        puts $channel [format "%2d %8.2f %-6s %s %s" $index [expr {($x_first + $index * $pitch) / 200.0}] \
+            $unit $half $drain]
+        incr index
+    }
+    close $channel
+
+    drop_table $stacks $x_star [expr {$u_strap2 - $u_strap1}] 25e-6 $folder
+
     select top cell
     writeall force
     gds write $cell_name.gds
+
+    # Flat extraction, whose device positions the order check reads back
+    flatten ${cell_name}_flat
+    load ${cell_name}_flat
+    extract no all
+    extract all
+    load $cell_name
     return $cell_name
 }
