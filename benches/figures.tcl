@@ -20,6 +20,10 @@ namespace eval figures {
     # Held supply against the supply at READY
     variable held_supply   5e-3
 
+    # Output step: reference taken before the first edge, window over both
+    variable step_reference 50e-9
+    variable step_window    2.9e-6
+
     # Compliance windows, distance of the pin from its rail
     variable swing_low     0.4
     variable swing_high    1.4
@@ -395,6 +399,110 @@ proc figures::mirror {table} {
     say ratio_err_pct [measure::worst_abs $errors]
 }
 
+# Worst transient error of the other outputs while one output steps by 1 V.
+# Each victim is taken against its value just before the step's first edge,
+# over the window that holds both edges.
+proc figures::kick {table} {
+    variable step_reference
+    variable step_window
+
+    set time [measure::column $table time]
+    set stepped {iout0 iout1 iout2 iout3 imon}
+    set victims $stepped
+    if {[dict exists $table ifeed]} {
+        lappend victims ifeed
+    }
+    set errors {}
+    foreach name $stepped {
+        set step [measure::column $table step_$name]
+        set base [lindex $step 0]
+        set high [measure::largest $step]
+        set low  [measure::smallest $step]
+        if {$high - $base >= $base - $low} {
+            set direction rise
+            set swing [expr {$high - $base}]
+        } else {
+            set direction fall
+            set swing [expr {$base - $low}]
+        }
+        if {$swing < 0.5} {
+            error "$name is not stepped"
+        }
+        set level [expr {$direction eq "rise" ? $base + $swing / 2 : $base - $swing / 2}]
+        set edge [measure::first_crossing_after $time $step $level $direction [lindex $time 0]]
+        set start [expr {$edge - $step_reference}]
+        set stop  [expr {$edge + $step_window}]
+        if {$start < [lindex $time 0] || $stop > [lindex $time end]} {
+            error "the window of the step on $name leaves the table"
+        }
+        foreach victim $victims {
+            if {$victim eq $name} {
+                continue
+            }
+            set current [measure::column $table $victim]
+            set reference [measure::value_at $time $current $start]
+            if {$reference == 0} {
+                error "$victim carries no current before the step on $name"
+            }
+            lassign [measure::extremes $time $current $start $stop] least most
+            lappend errors [expr {100.0 * ($least / $reference - 1.0)}] \
+                [expr {100.0 * ($most / $reference - 1.0)}]
+        }
+    }
+    say kick_pct [measure::worst_abs $errors]
+}
+
+# ----------------------------------------------------------------------------
+# Source return of a drawn mirror: drop table printed by its layout script
+# ----------------------------------------------------------------------------
+
+# Every half of the table must have its stack node in the extracted netlist,
+# so that the table belongs to the layout under test.
+proc figures::drop {path netlist} {
+    if {![file readable $path]} {
+        error "no drop table at $path"
+    }
+    if {![file readable $netlist]} {
+        error "no netlist at $netlist"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set channel [open $netlist r]
+    set nets [regexp -all -inline {\S+} [string tolower [read $channel]]]
+    close $channel
+
+    set names {}
+    set drops {}
+    foreach line [split $text "\n"] {
+        set line [string trim [regsub {#.*} $line ""]]
+        if {$line eq ""} {
+            continue
+        }
+        if {[llength $line] != 4} {
+            error "$path: unparsed line: $line"
+        }
+        lassign $line name x distance drop
+        foreach value [list $x $distance $drop] {
+            if {![measure::number $value]} {
+                error "$path: not a number: $value"
+            }
+        }
+        if {$name in $names} {
+            error "$path: $name appears twice"
+        }
+        if {"stack_[string tolower $name]" ni $nets} {
+            error "$name has no stack node in $netlist"
+        }
+        lappend names $name
+        lappend drops $drop
+    }
+    if {[llength $drops] < 2} {
+        error "$path: fewer than two units"
+    }
+    say return_drop_uv [expr {[measure::largest $drops] - [measure::smallest $drops]}]
+}
+
 # ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
@@ -414,8 +522,15 @@ proc figures::main {arguments} {
     } else {
         error "no run folder given and SIGNOFF_DIR is not set"
     }
-    if {$bench ni {top master loop compliance mismatch startup mirror}} {
+    if {$bench ni {top master loop compliance mismatch startup mirror return}} {
         error "no figures for bench $bench"
+    }
+    if {$bench eq "return"} {
+        if {![info exists env(SIGNOFF_NETLIST)]} {
+            error "SIGNOFF_NETLIST is not set"
+        }
+        drop [file join $folder drop.txt] $env(SIGNOFF_NETLIST)
+        return
     }
     set table [measure::read_table [file join $folder $bench.dat]]
 
@@ -425,6 +540,10 @@ proc figures::main {arguments} {
         }
         startup {
             startup $table [measure::read_table [file join $folder startup_held.dat]]
+        }
+        mirror {
+            mirror $table
+            kick [measure::read_table [file join $folder step.dat]]
         }
         default {
             $bench $table

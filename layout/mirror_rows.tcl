@@ -34,7 +34,8 @@ namespace eval rows {
     variable stack_width  80
     variable centre_cuts   4
 
-    # Rail-tied shield between the bottom gate line's track and the outputs
+    # Rail-tied shields between the tracks, each tied to the strap at this many
+    # places
     variable shield_vias   5
 
     # Tap straps in metal1 stop this far from a gate contact row
@@ -44,7 +45,7 @@ namespace eval rows {
     variable well_margin 400
 
     # Resistor dummies, one each side, at this gap from the resistor
-    variable resistor_gap 200
+    variable resistor_gap 400
 
     # Gate contacts sit beside the device, clear of the strips, so that short
     # cascodes leave room for the drain line
@@ -328,7 +329,9 @@ proc rows::resistor {width length folder} {
     set high [lindex [lsort -real -index 3 $pads] end]
     set xs {}
     foreach rectangle [rectangles $cell $folder] {
-        lappend xs [lindex $rectangle 1] [lindex $rectangle 3]
+        if {[lindex $rectangle 0] ne "checkpaint"} {
+            lappend xs [lindex $rectangle 1] [lindex $rectangle 3]
+        }
     }
     set extent [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
     return [list $cell $low $high $extent]
@@ -448,12 +451,15 @@ proc rows::draw {mirror folder} {
     set u_gate_c    [expr {$u_cascode + [centre $gate_cascode u]}]
     set u_tracks    [expr {$u_cascode + [lindex $gate_cascode 3] + $track_clear}]
     set half_track  [expr {$track_width / 2}]
+    # A rail-tied shield follows every track but the last, so no output track
+    # lies beside the bottom gate line's track or another output's track.
     set index 0
+    set u_shields {}
     foreach drain $drains {
         set track($drain) [expr {$u_tracks + $index * $track_pitch + $half_track}]
         incr index
-        if {$drain eq $foot_net} {
-            set u_shield [expr {$u_tracks + $index * $track_pitch + $half_track}]
+        if {$drain ne [lindex $drains end]} {
+            lappend u_shields [expr {$u_tracks + $index * $track_pitch + $half_track}]
             incr index
         }
     }
@@ -596,12 +602,14 @@ proc rows::draw {mirror folder} {
         paint_rect metal3 $x1 [expr {$track($drain) - $half_track}] $x2 [expr {$track($drain) + $half_track}]
     }
 
-    # Shield track, tied to the strap
-    paint_rect metal3 $x_end [expr {$u_shield - $half_track}] [expr {$x_last + 200}] \
-        [expr {$u_shield + $half_track}]
-    for {set i 0} {$i < $shield_vias} {incr i} {
-        set x [expr {$x_first + $i * ($x_last - $x_first) / ($shield_vias - 1)}]
-        contact via3 $x $u_shield x 0
+    # Shield tracks, tied to the strap
+    foreach u_shield $u_shields {
+        paint_rect metal3 $x_end [expr {$u_shield - $half_track}] [expr {$x_last + 200}] \
+            [expr {$u_shield + $half_track}]
+        for {set i 0} {$i < $shield_vias} {incr i} {
+            set x [expr {$x_first + $i * ($x_last - $x_first) / ($shield_vias - 1)}]
+            contact via3 $x $u_shield x 0
+        }
     }
 
     # Source return: metal4 strap over the rows, fed to the rail by one stack
