@@ -76,7 +76,7 @@ model-check: model
 
 test: measure signoff
 
-measure: netlist
+measure: netlist layout
 	tclsh tests/run.tcl
 
 # Every configuration runs, and the target fails if any of them failed.
