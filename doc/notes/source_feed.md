@@ -4,7 +4,7 @@ The sources read 2.0% to 2.4% low when cold because MN3 of the core, the copy th
 drained at PBIAS while MN1, its pair, drained at its own VGS (note Sources low when cold). MN3
 left the core, and PBIAS is now fed by cascoded outputs of pb_nmirror, whose drains keep their
 copy within the cascode's output resistance at any PBIAS. The worst settled output-to-master
-error (row systematic) then fell to 0.25% (fast, 125 C), and the sources read 0.15% low at
+error (row systematic) then fell to 0.25% (fast, 125 C), and the sources read 0.14% low at
 slow, -40 C.
 
 The first cut fed PBIAS from one unit pair of the NMOS mirror, and grew MP2, MP3 and the NMOS
@@ -26,13 +26,22 @@ more halves, and the input terms of the source chain average over two pairs. Wit
 
 | Corner | Sinks, 1 sigma | Sources, 1 sigma |
 |---|---|---|
-| tt | 0.62% to 0.74% | 0.80% to 0.87% |
-| slow | 0.81% to 0.96% | 1.05% to 1.13% |
+| tt | 0.64% to 0.72% | 0.81% to 0.90% |
+| slow | 0.83% to 0.93% | 1.06% to 1.17% |
+
+The sources now start as soon as NBIAS does, and in `signoff sim signoff/pintail_bias.toml
+top --corner slow,slow_lowr --samples 30` the worst output distance from its final value when
+READY rises (row ready_under_mismatch) reads 0.77% at slow transistors with low RS, 125 C, with
+a mean of 0.67% and a sigma of 0.058%, so mean plus three sigma is 0.84%. The worst wake-up of
+those samples is 2.85 us at slow, -40 C.
+
+The second feed unit draws one more master current from the supply, 67.2 uA at tt, 27 C
+against 57.1 uA before and 90 uA in row supply_current.
 
 The PMOS mirror takes the Rc form as well. RC, res_high_po 1.41/8 between PBIAS and the MB gate
-line of the input units, holds its MB 54 mV to 77 mV above VSDsat,B at slow, -40 C and at
-slow transistors with low RS at both temperature ends, where it sat 27 mV to
-32 mV above, and lowers PBIAS by twice the master times RC. The feed cascode keeps 0.109 V
+line of the input units, holds its MB 54 mV to 77 mV above VSDsat,B at slow, -40 C and at slow
+transistors with low RS at both temperature ends, where it sat 27 mV to 32 mV above, and lowers
+PBIAS by twice the master times RC. The feed cascode keeps 0.109 V
 above its saturation voltage at slow transistors with low RS, -40 C (row feed_headroom, in
 place of the MN3 row), and a longer RC (1.41/10) left it 0.105 V in an operating point there.
 
@@ -40,6 +49,6 @@ The failing figures come from `signoff sim signoff/pintail_bias.toml master --co
 --samples 0` and `top --corner slow --samples 0` with the trial sizes. The final figures come
 from `signoff sim signoff/pintail_bias.toml` with `mismatch --corner tt,slow --samples 30`,
 `mismatch --corner slow,slow_lowr,fast,fast_highr --samples 0`, `master --corner
-slow,slow_lowr --samples 0` and `top --corner slow --samples 0`, on extracted mirrors and a
-schematic core. The VSD,B margins come from operating points of the mismatch deck on the
+slow,slow_lowr --samples 0`, `top --corner slow --samples 0` and `top --corner tt --samples 0`,
+on the final extracted mirrors and a schematic core. The VSD,B margins come from operating points of the mismatch deck on the
 schematic netlists, run outside the project.

@@ -21,4 +21,5 @@ greatest of the run. MN3 there keeps 0.20 V above its saturation voltage (row mn
 but its drain still sits below MN1's.
 
 The route of note Sources fed from a cascoded NMOS output closes it. MN3 left the core, and
-the sources read 0.15% low at slow, -40 C in the mismatch bench's nominal run.
+the sources read 0.14% low at slow, -40 C and 0.17% low at slow transistors with low RS,
+-40 C in the mismatch bench's nominal run.
