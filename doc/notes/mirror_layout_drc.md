@@ -18,3 +18,13 @@ The resistor RC of pb_nmirror was first sized 1/12 on the schematic. The kit's g
 res_high_po only 0.35, 0.69, 1.41, 2.85 and 5.73 um wide, and the layout script stops with an
 error on any other width, so RC is now 1.41/16.9, the same number of squares. With it both
 mirrors passed `signoff run` of their own configurations, drc and lvs included.
+
+The redrawn return, vias and taps of note Mirror layouts, source return and matching failed DRC
+three times on the way, each in `signoff run signoff/pb_nmirror.toml --only lvs,drc`. Source
+contacts of two cuts centred on the first cut reached 0.115 um from the gate contact's metal1
+(m1.2), so the dummies' source contacts now grow away from the gate and the units' sources go
+through their stacks. The metal1 tap straps were first cut into three pieces, and the piece
+beyond the cascode gate contact row came out reversed, across the gate contact (met1.4,
+met1.5); pieces shorter than 1 um are now left out. A shield via at the very end of its track
+had 0.06 um of metal3 beyond it, under the 0.09 um of via3.5, so the shield tracks run 1 um past
+the last via. Both mirrors then passed DRC in KLayout and Magic and matched in netgen.

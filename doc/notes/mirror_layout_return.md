@@ -45,7 +45,7 @@ The drops differ by at most 2.91 uV in pb_nmirror (strap 82.8 um wide) and 1.56 
 pb_pmirror (strap 93.8 um wide), against 10 uV. Rows nmirror_return and pmirror_return hold
 that difference, read from the printed table by the return bench of each mirror's configuration.
 The 0.6 um rail fed by one label, which this strap replaces, moved the outputs by up to 0.42%
-once extracted with resistance.
+in a resistance extraction of the signed-off layouts, made once outside the project's flow.
 
 ## 3 Vias
 
@@ -67,7 +67,8 @@ and carry no current. The signed-off pb_nmirror had 58 single via1 and 40 single
 
 The coupling capacitances below come from `signoff extract` of each configuration
 (capacitance only). Each output couples alike to its mirror's MB gate line (bottom_gate), where
-ISNK0 coupled 5.64 fF against 0.17 fF for the other sinks, and ISRC0 7.74 fF against 3.26 fF.
+in the signed-off layouts ISNK0 coupled 5.64 fF against 0.17 fF for the other sinks, and ISRC0
+7.74 fF against 3.26 fF.
 
 | Output | Cascode gate line (fF) | MB gate line (fF) | Largest to another output (fF) |
 |---|---|---|---|
