@@ -18,16 +18,16 @@ proc order_of {name} {
     return [order::check [order::columns [order::devices [file join $cases $name]] NBIAS VSS]]
 }
 
-same  order.symmetric {order_of order_symmetric.ext} {a_10_20# ISNK0 ISNK1 ISNK1 ISNK0 a_10_20#}
-fails order.repeated  {order_of order_repeated.ext} "not symmetric about the row centre: column 0"
-fails order.uneven    {order_of order_uneven.ext} "is not mirrored"
-fails order.garbled   {order_of order_garbled.ext} "unparsed device line"
-fails order.missing   {order_of order_absent.ext} "no extraction"
+same  order.symmetric {order_of order_symmetric_devices.txt} {a_10_20# ISNK0 ISNK1 ISNK1 ISNK0 a_10_20#}
+fails order.repeated  {order_of order_repeated_devices.txt} "not symmetric about the row centre: column 0"
+fails order.uneven    {order_of order_uneven_devices.txt} "is not mirrored"
+fails order.garbled   {order_of order_garbled_devices.txt} "unparsed device line"
+fails order.missing   {order_of order_absent_devices.txt} "no extraction"
 same  order.written   {
-    order::agree [order_of order_symmetric.ext] [order::written [file join $cases order_written.txt]]
+    order::agree [order_of order_symmetric_devices.txt] [order::written [file join $cases order_written.txt]]
 } ""
 fails order.written_swapped {
-    order::agree [order_of order_symmetric.ext] [order::written [file join $cases order_written_swapped.txt]]
+    order::agree [order_of order_symmetric_devices.txt] [order::written [file join $cases order_written_swapped.txt]]
 } "differs from the written order"
 
 # Both drawn mirrors, as built by make layout
