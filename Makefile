@@ -13,10 +13,14 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SIM      := signoff sim $(CONFIG)
 SHEET    := build/datasheet
+empty    :=
+space    := $(empty) $(empty)
+comma    := ,
 BENCHES  := top master compliance startup loop
+CORNERS  := tt slow fast slow_lowr fast_highr
 
-.PHONY: all netlist layout model model-check pictures test measure signoff release typical slow \
-        fast crossings mc temp sweep crossings-run datasheet readme clean
+.PHONY: all netlist layout model model-check cards pictures test measure signoff release typical \
+        slow fast crossings mc temp sweep crossings-run datasheet readme clean
 
 all: netlist layout model typical
 
@@ -66,15 +70,28 @@ build/model/pintail_bias.osdi: model/pintail_bias.va
 	@mkdir -p build/model
 	openvaf $< -o $@
 
-# The model against its own equations, with its default parameters
+# The model at its defaults, the tt card, against the figures that the check
+# deck asserts; ngspice exits non-zero when one is off.
 model-check: model
 	ngspice -b model/check.spice
+
+# Fits the model at every corner, copies each corner's card into model/ and
+# writes the tt card into the module's defaults. Rerun after a circuit change.
+# A missed row still leaves every card, while a failed fit leaves none and
+# stops the copy.
+cards: netlist layout model
+	-$(SIM) model --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 -j 2 --out build/cards
+	@for corner in $(CORNERS); do \
+	    cp build/cards/spec/model/$$corner/card.spice model/card_$$corner.spice || exit 1; \
+	done
+	tclsh model/defaults.tcl model/card_tt.spice model/pintail_bias.va
+	$(MAKE) model model-check
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test: measure signoff
+test: measure model-check signoff
 
 measure: netlist
 	tclsh tests/run.tcl

@@ -175,22 +175,270 @@ proc fitting::tanh_knee {voltages fractions} {
 }
 
 # ----------------------------------------------------------------------------
-# Wake-up as a first-order state
+# Wake-up as a slewing state with a two-stage turn-on
 # ----------------------------------------------------------------------------
 
-# A first-order state is within the band after ln(1 / band) time constants,
-# and READY rises at the state that it has reached at the READY time.
-proc fitting::first_order_wake {settle_time ready_time band} {
-    require_numbers first_order_wake [list $settle_time $ready_time $band]
-    if {$settle_time <= 0 || $ready_time <= 0} {
-        error "first_order_wake: times must be positive, got $settle_time and $ready_time"
+# The state w rises from 0 as tau dw/dt = e / (1 + e / slew), e = 1 - w, so
+# it reaches w at
+#
+#     t(w) = tau [-ln(1 - w) + w / slew]
+#
+# The output turns on in two stages: the share step rises in proportion
+# from w = start to w = onset, and the rest as ((w - onset) / (1 - onset))^power
+# above onset. A share p above step is reached at
+#
+#     t = c0 + tau (-ln(1 - q)) + c2 q,    q = ((p - step) / (1 - step))^(1/power)
+#     c0 = t(onset),   c2 = tau (1 - onset) / slew
+#
+# which for a given step and power is linear in c0, tau and c2. Each step and
+# power of the lists is solved so by least squares, start is then placed to
+# fit the shares below step, and the best is kept.
+proc fitting::state_time {w tau slew} {
+    return [expr {$tau * (-log(1.0 - $w) + $w / $slew)}]
+}
+
+proc fitting::wake_times {tau slew start onset step power shares} {
+    set times {}
+    foreach p $shares {
+        if {$p <= $step} {
+            set w [expr {$start + $p / $step * ($onset - $start)}]
+        } else {
+            set q [expr {(($p - $step) / (1.0 - $step)) ** (1.0 / $power)}]
+            set w [expr {$onset + (1.0 - $onset) * $q}]
+        }
+        lappend times [state_time $w $tau $slew]
     }
-    if {$band <= 0 || $band >= 1} {
-        error "first_order_wake: band must lie between 0 and 1, got $band"
+    return $times
+}
+
+proc fitting::least_squares {rows values} {
+    set size [llength [lindex $rows 0]]
+    for {set i 0} {$i < $size} {incr i} {
+        for {set j 0} {$j < $size} {incr j} {
+            set sum 0.0
+            foreach row $rows {
+                set sum [expr {$sum + [lindex $row $i] * [lindex $row $j]}]
+            }
+            set a($i,$j) $sum
+        }
+        set sum 0.0
+        foreach row $rows value $values {
+            set sum [expr {$sum + [lindex $row $i] * $value}]
+        }
+        set a($i,$size) $sum
     }
-    set tau [expr {$settle_time / log(1.0 / $band)}]
-    set level [expr {1.0 - exp(-$ready_time / $tau)}]
-    return [list $tau $level]
+    for {set k 0} {$k < $size} {incr k} {
+        set pivot $k
+        for {set i [expr {$k + 1}]} {$i < $size} {incr i} {
+            if {abs($a($i,$k)) > abs($a($pivot,$k))} {
+                set pivot $i
+            }
+        }
+        if {abs($a($pivot,$k)) < 1e-300} {
+            error "least_squares: singular system"
+        }
+        for {set j 0} {$j <= $size} {incr j} {
+            set swap $a($k,$j)
+            set a($k,$j) $a($pivot,$j)
+            set a($pivot,$j) $swap
+        }
+        for {set i [expr {$k + 1}]} {$i < $size} {incr i} {
+            set factor [expr {$a($i,$k) / $a($k,$k)}]
+            for {set j $k} {$j <= $size} {incr j} {
+                set a($i,$j) [expr {$a($i,$j) - $factor * $a($k,$j)}]
+            }
+        }
+    }
+    set solution [lrepeat $size 0.0]
+    for {set i [expr {$size - 1}]} {$i >= 0} {incr i -1} {
+        set sum $a($i,$size)
+        for {set j [expr {$i + 1}]} {$j < $size} {incr j} {
+            set sum [expr {$sum - $a($i,$j) * [lindex $solution $j]}]
+        }
+        lset solution $i [expr {$sum / $a($i,$i)}]
+    }
+    return $solution
+}
+
+# Onset from c0 / tau = -ln(1 - onset) + onset c2 / (tau (1 - onset)), whose
+# right side rises from 0 at onset 0, by bisection
+proc fitting::wake_onset {c0 tau c2} {
+    set target [expr {$c0 / $tau}]
+    if {$target <= 0} {
+        return 0.0
+    }
+    set low 0.0
+    set high [expr {1.0 - 1e-12}]
+    for {set i 0} {$i < 60} {incr i} {
+        set middle [expr {0.5 * ($low + $high)}]
+        set value [expr {-log(1.0 - $middle) + $middle * $c2 / ($tau * (1.0 - $middle))}]
+        if {$value < $target} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {0.5 * ($low + $high)}]
+}
+
+# Sum of squared time errors of the shares below step, for a start
+proc fitting::lower_squares {times shares step start onset tau slew} {
+    set sum 0.0
+    foreach p $shares t $times {
+        set w [expr {$start + $p / $step * ($onset - $start)}]
+        set sum [expr {$sum + ([state_time $w $tau $slew] - $t) ** 2}]
+    }
+    return $sum
+}
+
+# Fit of the times at which the output reaches each share. Returns tau,
+# slew, start, onset, step, power and the rms time residual.
+proc fitting::slewing_wake {times shares steps powers} {
+    require_pairs slewing_wake $shares $times 4
+    require_numbers "slewing_wake steps" $steps
+    require_numbers "slewing_wake powers" $powers
+    foreach p $shares t $times {
+        if {$p <= 0 || $p >= 1} {
+            error "slewing_wake: shares must lie between 0 and 1, got $p"
+        }
+        if {$t <= 0} {
+            error "slewing_wake: times must be positive, got $t"
+        }
+    }
+    foreach power $powers {
+        if {$power <= 0} {
+            error "slewing_wake: powers must be positive, got $power"
+        }
+    }
+
+    set golden [expr {(sqrt(5.0) - 1) / 2}]
+    set best {}
+    foreach step $steps {
+        if {$step < 0 || $step >= 1} {
+            error "slewing_wake: steps must lie from 0 to below 1, got $step"
+        }
+        set upper_p {}
+        set upper_t {}
+        set lower_p {}
+        set lower_t {}
+        foreach p $shares t $times {
+            if {$p > $step + 1e-9} {
+                lappend upper_p $p
+                lappend upper_t $t
+            } else {
+                lappend lower_p $p
+                lappend lower_t $t
+            }
+        }
+        if {[llength $upper_p] < 3} {
+            continue
+        }
+        foreach power $powers {
+            set rows {}
+            foreach p $upper_p {
+                set q [expr {(($p - $step) / (1.0 - $step)) ** (1.0 / $power)}]
+                lappend rows [list 1.0 [expr {-log(1.0 - $q)}] $q]
+            }
+            lassign [least_squares $rows $upper_t] c0 tau c2
+
+            # No slew limit where the fit asks for a negative one
+            if {$c2 <= 0} {
+                set rows [lmap row $rows {lrange $row 0 1}]
+                lassign [least_squares $rows $upper_t] c0 tau
+                set c2 0.0
+            }
+            if {$tau <= 0 || $c0 < 0} {
+                continue
+            }
+            set onset [wake_onset $c0 $tau $c2]
+            if {$onset >= 1.0 - 1e-9} {
+                continue
+            }
+            set slew [expr {$c2 > 0 ? $tau * (1.0 - $onset) / $c2 : 1e3}]
+
+            set squares 0.0
+            foreach p $upper_p t $upper_t {
+                set q [expr {(($p - $step) / (1.0 - $step)) ** (1.0 / $power)}]
+                set w [expr {$onset + (1.0 - $onset) * $q}]
+                set squares [expr {$squares + ([state_time $w $tau $slew] - $t) ** 2}]
+            }
+
+            # Start of the first stage by golden-section search below onset
+            set start $onset
+            if {[llength $lower_p] > 0} {
+                set low 0.0
+                set high $onset
+                for {set i 0} {$i < 60} {incr i} {
+                    set left  [expr {$high - $golden * ($high - $low)}]
+                    set right [expr {$low + $golden * ($high - $low)}]
+                    if {[lower_squares $lower_t $lower_p $step $left $onset $tau $slew]
+                            < [lower_squares $lower_t $lower_p $step $right $onset $tau $slew]} {
+                        set high $right
+                    } else {
+                        set low $left
+                    }
+                }
+                set start [expr {0.5 * ($low + $high)}]
+                set squares [expr {$squares
+                    + [lower_squares $lower_t $lower_p $step $start $onset $tau $slew]}]
+            }
+
+            set rms [expr {sqrt($squares / [llength $times])}]
+            if {$best eq "" || $rms < [lindex $best end]} {
+                set best [list $tau $slew $start $onset $step $power $rms]
+            }
+        }
+    }
+    if {$best eq ""} {
+        error "slewing_wake: no step and power give a rising state with a positive delay"
+    }
+    return $best
+}
+
+# ----------------------------------------------------------------------------
+# Supply knee, share = 1 - exp(-exp((v - vdd_min) / width))
+# ----------------------------------------------------------------------------
+
+# ln(-ln(1 - share)) is linear in the supply. Only shares inside the knee
+# count, because a settled point carries no information on it.
+proc fitting::supply_knee {volts shares} {
+    require_pairs supply_knee $volts $shares 2
+    set used_v {}
+    set used_y {}
+    foreach v $volts share $shares {
+        if {$share > 0.05 && $share < 0.98} {
+            lappend used_v $v
+            lappend used_y [expr {log(-log(1.0 - $share))}]
+        }
+    }
+    if {[llength $used_v] < 3} {
+        error "supply_knee: fewer than three points inside the knee"
+    }
+    lassign [polynomial $used_v $used_y 1] intercept slope
+    if {$slope <= 0} {
+        error "supply_knee: share does not rise with the supply"
+    }
+    return [list [expr {-$intercept / $slope}] [expr {1.0 / $slope}]]
+}
+
+# ----------------------------------------------------------------------------
+# READY as a first-order state through a logistic trip
+# ----------------------------------------------------------------------------
+
+# The state 1 - exp(-t / tau) passes the trip at the READY time, where its
+# slope is (1 - trip) / tau, and the logistic spans ln(81) widths from 10%
+# to 90%.
+proc fitting::ready_timer {ready_time rise_time trip} {
+    require_numbers ready_timer [list $ready_time $rise_time $trip]
+    if {$ready_time <= 0 || $rise_time <= 0} {
+        error "ready_timer: times must be positive, got $ready_time and $rise_time"
+    }
+    if {$trip <= 0 || $trip >= 1} {
+        error "ready_timer: trip must lie between 0 and 1, got $trip"
+    }
+    set tau [expr {-$ready_time / log(1.0 - $trip)}]
+    set width [expr {$rise_time * (1.0 - $trip) / ($tau * log(81.0))}]
+    return [list $tau $width]
 }
 
 # ----------------------------------------------------------------------------

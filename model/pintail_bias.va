@@ -13,66 +13,104 @@ module pintail_bias(VDD, VSS, PD, READY, ISNK0, ISNK1, ISNK2, ISNK3,
     electrical VDD, VSS, PD, READY, ISNK0, ISNK1, ISNK2, ISNK3,
                ISRC0, ISRC1, ISRC2, ISRC3;
 
-    // wake state, 0 asleep to 1 awake, referred to ground
-    electrical wake;
+    // wake states of the sinks, the sources and READY, 0 to 1
+    electrical wake_snk, wake_src, ready_state;
+
+    // The parameter defaults are the tt card, model/card_tt.spice, written
+    // into this file by `make cards`.
 
     // ------------------------------------------------------------------------
     // Fit conditions
     // ------------------------------------------------------------------------
-    parameter real tnom         = 27      from [-273.15:inf);
-    parameter real vnom         = 1.8     from (0:inf);
+    parameter real tnom         = 27                from [-273.15:inf);
+    parameter real vnom         = 1.8               from (0:inf);
 
     // ------------------------------------------------------------------------
     // Master
     // ------------------------------------------------------------------------
-    parameter real rs0          = 87e3    from (0:inf);
-    parameter real rs_tc1       = 0;
-    parameter real rs_tc2       = 0;
-    parameter real gmr0         = 1.65    from (0:inf);
-    parameter real gmr_tc1      = 0;
-    parameter real gmr_tc2      = 0;
-    parameter real beta0        = 1.3e-5  from (0:inf);
-    parameter real beta_exp     = 1.5;
-    parameter real line         = 0;
+    parameter real rs0          = 86374.2886        from (0:inf);
+    parameter real rs_tc1       = 0.000504182168;
+    parameter real rs_tc2       = 1.10764192e-06;
+    parameter real gmr0         = 8.45471262        from (0:inf);
+    parameter real gmr_tc1      = -0.000441131856;
+    parameter real gmr_tc2      = 1.5927506e-06;
+    parameter real beta0        = 0.000473900951    from (0:inf);
+    parameter real beta_exp     = 1.31116483;
+
+    // ------------------------------------------------------------------------
+    // Supply
+    // ------------------------------------------------------------------------
+    parameter real line         = 0.0352248755;
+    parameter real line_tc      = -6.83058667e-05;
+    parameter real line_snk     = -0.000469392471;
+    parameter real line_snk_tc  = -2.18251507e-06;
+    parameter real line_src     = 0.036372885;
+    parameter real line_src_tc  = -0.00011230639;
+    parameter real vdd_min      = 1.31689979        from (0:inf);
+    parameter real vdd_min_tc   = -0.00079397203;
+    parameter real vdd_width    = 0.117460619       from (0:inf);
+    parameter real vdd_width_tc = 0.000376555301;
 
     // ------------------------------------------------------------------------
     // Outputs
     // ------------------------------------------------------------------------
-    parameter real ratio_snk0   = 1;
-    parameter real ratio_snk1   = 1;
-    parameter real ratio_snk2   = 1;
-    parameter real ratio_snk3   = 1;
-    parameter real ratio_src0   = 1;
-    parameter real ratio_src1   = 1;
-    parameter real ratio_src2   = 1;
-    parameter real ratio_src3   = 1;
-    parameter real ratio_snk_tc = 0;
-    parameter real ratio_src_tc = 0;
+    parameter real ratio_snk0   = 1.00119601;
+    parameter real ratio_snk1   = 1.00119601;
+    parameter real ratio_snk2   = 1.00119601;
+    parameter real ratio_snk3   = 1.00119601;
+    parameter real ratio_src0   = 0.996325708;
+    parameter real ratio_src1   = 0.996325708;
+    parameter real ratio_src2   = 0.996325708;
+    parameter real ratio_src3   = 0.996325708;
+    parameter real ratio_snk_tc = 2.94440636e-06;
+    parameter real ratio_src_tc = 5.50353356e-05;
     parameter real vref_snk     = 0.9;
     parameter real vref_src     = 0.9;
-    parameter real lambda_snk   = 0;
-    parameter real lambda_src   = 0;
-    parameter real knee_snk     = 0.08    from (0:inf);
-    parameter real knee_src     = 0.08    from (0:inf);
+    parameter real lambda_snk   = 0.00221156065;
+    parameter real lambda_src   = 0.00300695391;
+    parameter real knee_snk     = 0.0621465196      from (0:inf);
+    parameter real knee_src     = 0.0766317381      from (0:inf);
 
     // ------------------------------------------------------------------------
-    // Supply, power-down and READY
+    // Wake-up, each side a slewing state with a two-stage turn-on
     // ------------------------------------------------------------------------
-    parameter real idd_ratio    = 5.7     from [0:inf);
-    parameter real idd_pd       = 1e-9    from [0:inf);
-    parameter real tau_wake     = 0.5e-6  from (0:inf);
-    parameter real tau_off      = 20e-9   from (0:inf);
-    parameter real ready_level  = 0.995;
-    parameter real ready_width  = 1e-3    from (0:inf);
-    parameter real vdd_min      = 1.2;
-    parameter real r_ready      = 1e3     from (0:inf);
+    parameter real tau_snk      = 1.77462127e-07    from (0:inf);
+    parameter real slew_snk     = 0.870224793       from (0:inf);
+    parameter real start_snk    = 0.607813391       from [0:1);
+    parameter real onset_snk    = 0.650879261       from [0:1);
+    parameter real step_snk     = 0.36              from [0:1);
+    parameter real power_snk    = 4                 from (0:inf);
+    parameter real tau_src      = 1.0581081e-07     from (0:inf);
+    parameter real slew_src     = 0.119080372       from (0:inf);
+    parameter real start_src    = 0.853433567       from [0:1);
+    parameter real onset_src    = 0.95544763        from [0:1);
+    parameter real step_src     = 0.79              from [0:1);
+    parameter real power_src    = 0.7               from (0:inf);
+    parameter real tau_off      = 20e-9             from (0:inf);
+
+    // ------------------------------------------------------------------------
+    // Supply current and READY
+    // ------------------------------------------------------------------------
+    parameter real idd_ratio    = 5.66909202        from [0:inf);
+    parameter real idd_pd       = 3.555389e-09      from [0:inf);
+    parameter real tau_ready    = 2.94896068e-06    from (0:inf);
+    parameter real ready_trip   = 0.5               from (0:1);
+    parameter real ready_width  = 3.46492314e-05    from (0:inf);
+    parameter real r_ready      = 1e3               from (0:inf);
 
     // ------------------------------------------------------------------------
     // Fixed values
     // ------------------------------------------------------------------------
     localparam real pd_width     = 20e-3;
-    localparam real supply_width = 20e-3;
     localparam real gmin         = 1e-12;
+
+    // The wake states start once the supply is four knee widths below
+    // vdd_min, where the master is under 2% of its value, so that the knee
+    // alone sets the settled outputs at a low supply.
+    localparam real supply_lead  = 4;
+
+    // Rounding of the turn-on corners, in shares of each stage
+    localparam real onset_round  = 1e-3;
 
     // ------------------------------------------------------------------------
     // Logistic step, written with tanh so that it saturates without overflow
@@ -82,6 +120,60 @@ module pintail_bias(VDD, VSS, PD, READY, ISNK0, ISNK1, ISNK2, ISNK3,
         real  x;
         begin
             logistic = 0.5 * (1.0 + tanh(0.5 * x));
+        end
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // Supply knee, 1 - exp(-exp(x)), sharp above and slow below
+    // ------------------------------------------------------------------------
+    analog function real knee;
+        input x;
+        real  x;
+        begin
+            knee = 1.0 - exp(-exp(min(x, 30.0)));
+        end
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // Smooth max(x, 0) and its clamp to 1
+    // ------------------------------------------------------------------------
+    analog function real positive;
+        input x;
+        real  x;
+        begin
+            positive = 0.5 * (x + sqrt(x * x + onset_round * onset_round));
+        end
+    endfunction
+
+    analog function real ramp;
+        input x;
+        real  x;
+        begin
+            ramp = positive(x) - positive(x - 1.0);
+        end
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // Share of the settled current at wake state w: the share step rises from
+    // w = start to w = onset, and the rest as a power of w above onset
+    // ------------------------------------------------------------------------
+    analog function real turn_on;
+        input w, start, onset, step, power;
+        real  w, start, onset, step, power;
+        begin
+            turn_on = step * ramp((w - start) / max(onset - start, onset_round * (1.0 - onset)))
+                    + (1.0 - step) * pow(positive((w - onset) / (1.0 - onset)), power);
+        end
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // Slewing first-order rate, (target - w) / tau below a slew of limit / tau
+    // ------------------------------------------------------------------------
+    analog function real rate;
+        input target, w, tau, limit;
+        real  target, w, tau, limit;
+        begin
+            rate = (target - w) / (tau * (1.0 + abs(target - w) / limit));
         end
     endfunction
 
@@ -104,19 +196,24 @@ module pintail_bias(VDD, VSS, PD, READY, ISNK0, ISNK1, ISNK2, ISNK3,
     (* desc = "reference device beta",        units = "A/V^2" *) real beta;
     (* desc = "RS",                           units = "Ohm"   *) real rs;
     (* desc = "enable, 0 asleep to 1 awake",  units = ""      *) real en;
+    (* desc = "sink share of settled",        units = ""      *) real sink_share;
+    (* desc = "source share of settled",      units = ""      *) real source_share;
 
     real temperature, fit_temperature, temperature_offset, supply;
-    real sink_drift, source_drift, time_constant;
+    real supply_offset, supply_knee, knee_voltage, knee_width;
+    real sink_drift, source_drift, sink_supply, source_supply;
+    real sink_tau, source_tau, ready_tau;
 
     analog begin
 
         // --------------------------------------------------------------------
-        // Master, the beta-multiplier law
+        // Master, the beta-multiplier law, with its supply line and knee
         // --------------------------------------------------------------------
         temperature        = $temperature;
         fit_temperature    = tnom + `P_CELSIUS0;
         temperature_offset = temperature - fit_temperature;
         supply             = V(VDD, VSS);
+        supply_offset      = supply - vnom;
 
         rs      = rs0  * (1.0 + rs_tc1  * temperature_offset
                               + rs_tc2  * temperature_offset * temperature_offset);
@@ -124,42 +221,56 @@ module pintail_bias(VDD, VSS, PD, READY, ISNK0, ISNK1, ISNK2, ISNK3,
                               + gmr_tc2 * temperature_offset * temperature_offset);
         beta    = beta0 * pow(temperature / fit_temperature, -beta_exp);
 
-        imaster = gmr * gmr / (2.0 * beta * rs * rs) * (1.0 + line * (supply - vnom));
+        knee_voltage = vdd_min + vdd_min_tc * temperature_offset;
+        knee_width   = max(vdd_width + vdd_width_tc * temperature_offset, 1e-3);
+        supply_knee  = knee((supply - knee_voltage) / knee_width);
+
+        imaster = gmr * gmr / (2.0 * beta * rs * rs)
+                * (1.0 + (line + line_tc * temperature_offset) * supply_offset)
+                * supply_knee;
 
         // --------------------------------------------------------------------
-        // Enable and wake state
+        // Enable and wake states
         // --------------------------------------------------------------------
-        en            = logistic((0.5 * supply - V(PD, VSS)) / pd_width)
-                      * logistic((supply - vdd_min) / supply_width);
-        time_constant = tau_off + (tau_wake - tau_off) * en;
+        en = logistic((0.5 * supply - V(PD, VSS)) / pd_width)
+           * knee((supply - knee_voltage) / knee_width + supply_lead);
 
-        // time_constant ddt(V(wake)) = en - V(wake), divided through
-        I(wake) <+ (V(wake) - en) / time_constant;
-        I(wake) <+ ddt(V(wake));
+        sink_tau   = tau_off + (tau_snk   - tau_off) * en;
+        source_tau = tau_off + (tau_src   - tau_off) * en;
+        ready_tau  = tau_off + (tau_ready - tau_off) * en;
+
+        I(wake_snk)    <+ ddt(V(wake_snk))    - rate(en, V(wake_snk), sink_tau, slew_snk);
+        I(wake_src)    <+ ddt(V(wake_src))    - rate(en, V(wake_src), source_tau, slew_src);
+        I(ready_state) <+ ddt(V(ready_state)) - (en - V(ready_state)) / ready_tau;
+
+        sink_share   = turn_on(V(wake_snk), start_snk, onset_snk, step_snk, power_snk);
+        source_share = turn_on(V(wake_src), start_src, onset_src, step_src, power_src);
 
         // --------------------------------------------------------------------
         // Sinks and sources
         // --------------------------------------------------------------------
-        sink_drift   = 1.0 + ratio_snk_tc * temperature_offset;
-        source_drift = 1.0 + ratio_src_tc * temperature_offset;
+        sink_drift    = 1.0 + ratio_snk_tc * temperature_offset;
+        source_drift  = 1.0 + ratio_src_tc * temperature_offset;
+        sink_supply   = 1.0 + (line_snk + line_snk_tc * temperature_offset) * supply_offset;
+        source_supply = 1.0 + (line_src + line_src_tc * temperature_offset) * supply_offset;
 
-        I(ISNK0, VSS) <+ V(wake) * copy(imaster, ratio_snk0 * sink_drift, V(ISNK0, VSS),
-                                        vref_snk, lambda_snk, knee_snk);
-        I(ISNK1, VSS) <+ V(wake) * copy(imaster, ratio_snk1 * sink_drift, V(ISNK1, VSS),
-                                        vref_snk, lambda_snk, knee_snk);
-        I(ISNK2, VSS) <+ V(wake) * copy(imaster, ratio_snk2 * sink_drift, V(ISNK2, VSS),
-                                        vref_snk, lambda_snk, knee_snk);
-        I(ISNK3, VSS) <+ V(wake) * copy(imaster, ratio_snk3 * sink_drift, V(ISNK3, VSS),
-                                        vref_snk, lambda_snk, knee_snk);
+        I(ISNK0, VSS) <+ sink_share * copy(imaster, ratio_snk0 * sink_drift * sink_supply,
+                                           V(ISNK0, VSS), vref_snk, lambda_snk, knee_snk);
+        I(ISNK1, VSS) <+ sink_share * copy(imaster, ratio_snk1 * sink_drift * sink_supply,
+                                           V(ISNK1, VSS), vref_snk, lambda_snk, knee_snk);
+        I(ISNK2, VSS) <+ sink_share * copy(imaster, ratio_snk2 * sink_drift * sink_supply,
+                                           V(ISNK2, VSS), vref_snk, lambda_snk, knee_snk);
+        I(ISNK3, VSS) <+ sink_share * copy(imaster, ratio_snk3 * sink_drift * sink_supply,
+                                           V(ISNK3, VSS), vref_snk, lambda_snk, knee_snk);
 
-        I(VDD, ISRC0) <+ V(wake) * copy(imaster, ratio_src0 * source_drift, V(VDD, ISRC0),
-                                        vref_src, lambda_src, knee_src);
-        I(VDD, ISRC1) <+ V(wake) * copy(imaster, ratio_src1 * source_drift, V(VDD, ISRC1),
-                                        vref_src, lambda_src, knee_src);
-        I(VDD, ISRC2) <+ V(wake) * copy(imaster, ratio_src2 * source_drift, V(VDD, ISRC2),
-                                        vref_src, lambda_src, knee_src);
-        I(VDD, ISRC3) <+ V(wake) * copy(imaster, ratio_src3 * source_drift, V(VDD, ISRC3),
-                                        vref_src, lambda_src, knee_src);
+        I(VDD, ISRC0) <+ source_share * copy(imaster, ratio_src0 * source_drift * source_supply,
+                                             V(VDD, ISRC0), vref_src, lambda_src, knee_src);
+        I(VDD, ISRC1) <+ source_share * copy(imaster, ratio_src1 * source_drift * source_supply,
+                                             V(VDD, ISRC1), vref_src, lambda_src, knee_src);
+        I(VDD, ISRC2) <+ source_share * copy(imaster, ratio_src2 * source_drift * source_supply,
+                                             V(VDD, ISRC2), vref_src, lambda_src, knee_src);
+        I(VDD, ISRC3) <+ source_share * copy(imaster, ratio_src3 * source_drift * source_supply,
+                                             V(VDD, ISRC3), vref_src, lambda_src, knee_src);
 
         // Tie every output to VSS, so that a floating pin has a solution and
         // the supply current in PD stays idd_pd.
@@ -175,13 +286,13 @@ module pintail_bias(VDD, VSS, PD, READY, ISNK0, ISNK1, ISNK2, ISNK3,
         // --------------------------------------------------------------------
         // Supply current, delivered source currents excluded
         // --------------------------------------------------------------------
-        I(VDD, VSS) <+ V(wake) * idd_ratio * imaster + idd_pd;
+        I(VDD, VSS) <+ 0.5 * (sink_share + source_share) * idd_ratio * imaster + idd_pd;
 
         // --------------------------------------------------------------------
-        // READY through r_ready
+        // READY through r_ready, rail to rail once its state passes the trip
         // --------------------------------------------------------------------
         I(READY, VSS) <+ (V(READY, VSS)
-                          - supply * logistic((V(wake) - ready_level) / ready_width)) / r_ready;
+                          - supply * logistic((V(ready_state) - ready_trip) / ready_width)) / r_ready;
     end
 
 endmodule

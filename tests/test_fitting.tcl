@@ -58,15 +58,51 @@ foreach knee {0.06 0.12} {
 # Wake-up
 # ----------------------------------------------------------------------------
 
-# Settled to 1% in 1.5 us gives 1.5 us / ln(100); READY at 2 us, later than
-# settling, lies above the 1% level.
-lassign [fitting::first_order_wake 1.5e-6 2.0e-6 0.01] tau level
-near fitting.wake_tau   {set tau}   [expr {1.5e-6 / log(100)}] 1e-9
-near fitting.wake_level {set level} [expr {1 - 0.01 ** (2.0 / 1.5)}] 1e-9
+set shares {0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 0.99}
+set powers [series 0.5 4.0 0.05 {return $x}]
+set steps  [concat 0.0 [series 0.1 0.895 0.01 {return $x}]]
 
-# READY ahead of settling lies below it
-lassign [fitting::first_order_wake 2.0e-6 1.0e-6 0.01] tau level
-near fitting.wake_early_level {set level} 0.9 1e-9
+# Times made by the state itself give its parameters back, with a first
+# stage of 36% that rises between w = 0.6 and w = 0.65
+set times [fitting::wake_times 0.17e-6 0.8 0.6 0.65 0.36 2.0 $shares]
+lassign [fitting::slewing_wake $times $shares $steps $powers] tau slew start onset step power
+near fitting.wake_tau   {set tau}   0.17e-6 1e-6
+near fitting.wake_slew  {set slew}  0.8     1e-6
+near fitting.wake_start {set start} 0.6     1e-6
+near fitting.wake_onset {set onset} 0.65    1e-6
+near fitting.wake_step  {set step}  0.36    1e-6
+near fitting.wake_power {set power} 2.0     1e-6
+
+# A first-order state with no onset and no slew limit rises in tau ln(1 / (1 - p)).
+# A first stage that follows w itself is the same turn-on, so the times that
+# the fit gives back are checked, not its step.
+set times [lmap p $shares {expr {0.3e-6 * -log(1 - $p)}}]
+set plain [fitting::slewing_wake $times $shares $steps $powers]
+near fitting.wake_plain_tau   {lindex $plain 0} 0.3e-6 1e-6
+near fitting.wake_plain_50    {lindex [fitting::wake_times {*}[lrange $plain 0 5] {0.5}] 0} \
+    [expr {0.3e-6 * log(2)}] 1e-6
+near fitting.wake_plain_rms   {expr {[lindex $plain end] + 1}} 1.0 1e-9
+
+# A later start with the same rise keeps tau and moves every time
+set late [lmap t $times {expr {$t + 0.5e-6}}]
+set fitted [fitting::slewing_wake $late $shares $steps $powers]
+near fitting.wake_late_tau    {lindex $fitted 0} 0.3e-6 1e-6
+near fitting.wake_late_10     {lindex [fitting::wake_times {*}[lrange $fitted 0 5] {0.1}] 0} \
+    [expr {0.5e-6 + 0.3e-6 * -log(0.9)}] 1e-6
+near fitting.wake_late_99     {lindex [fitting::wake_times {*}[lrange $fitted 0 5] {0.99}] 0} \
+    [expr {0.5e-6 + 0.3e-6 * log(100)}] 1e-6
+
+# Supply knee
+set volts [series 0.9 1.98 0.02 {return $x}]
+set knee_shares [lmap v $volts {expr {1 - exp(-exp(($v - 1.32) / 0.07))}}]
+lassign [fitting::supply_knee $volts $knee_shares] vdd_min width
+near fitting.knee_vdd_min {set vdd_min} 1.32 1e-9
+near fitting.knee_width   {set width}   0.07 1e-9
+
+# READY: the state passes half way after ln 2 time constants
+lassign [fitting::ready_timer 2e-6 1e-9 0.5] tau width
+near fitting.ready_tau   {set tau}   [expr {2e-6 / log(2)}] 1e-9
+near fitting.ready_width {set width} [expr {1e-9 * 0.5 * log(2) / (2e-6 * log(81))}] 1e-9
 
 # ----------------------------------------------------------------------------
 # Worst picks, in both orders
@@ -89,4 +125,12 @@ fails fitting.flat_x           {fitting::polynomial {1 1 1 1} {1 2 3 4} 2} "sing
 fails fitting.negative_power   {fitting::power_law {1 2} {1 -2} 1.0} "positive"
 fails fitting.no_knee          {fitting::tanh_knee {0.5 1.0 1.4} {1.0 1.0 1.0}} "inside the knee"
 fails fitting.zero_reference   {fitting::worst_error_pct {1.0} {0.0}} "not positive"
-fails fitting.negative_settle  {fitting::first_order_wake -1e-6 1e-6 0.01} "positive"
+fails fitting.wake_few_times   {fitting::slewing_wake {1e-7 2e-7 3e-7} {0.1 0.5 0.9} {0} {1 2}} "at least 4"
+fails fitting.wake_share       {fitting::slewing_wake {1e-7 2e-7 3e-7 4e-7} {0.1 0.5 0.9 1.0} {0} {1 2}} "between 0 and 1"
+fails fitting.wake_negative    {fitting::slewing_wake {-1e-7 2e-7 3e-7 4e-7} {0.1 0.5 0.9 0.99} {0} {1 2}} "positive"
+fails fitting.wake_falling     {fitting::slewing_wake {4e-7 3e-7 2e-7 1e-7} {0.1 0.5 0.9 0.99} {0} {1 2}} "no step and power"
+fails fitting.wake_bad_step    {fitting::slewing_wake {1e-7 2e-7 3e-7 4e-7} {0.1 0.5 0.9 0.99} {1.0} {1 2}} "steps must lie"
+fails fitting.knee_flat        {fitting::supply_knee {1.6 1.7 1.8} {1.0 1.0 1.0}} "inside the knee"
+fails fitting.knee_falling     {fitting::supply_knee {1.2 1.3 1.4 1.5} {0.9 0.6 0.3 0.1}} "does not rise"
+fails fitting.ready_negative   {fitting::ready_timer 2e-6 -1e-9 0.5} "positive"
+fails fitting.ready_trip       {fitting::ready_timer 2e-6 1e-9 1.0} "between 0 and 1"

@@ -53,12 +53,6 @@ let vrs     = v(xcore.src)
 let inbias  = i(vsense_nbias)
 let ipbias  = i(vsense_pbias)
 wrdata core.dat imaster gm irs vrs inbias ipbias
-
-* Supply at 27 C
-option temp=27
-dc vsupply 1.6 1.98 0.02
-let imaster = @m.xcore.xmn1.msky130_fd_pr__nfet_01v8[id]
-wrdata core_supply.dat imaster
 .endc
 
 .end
