@@ -36,6 +36,7 @@
 + ratio_src2    = 1.00171993
 + ratio_src3    = 1.00171993
 + ratio_src_tc  = 3.11183691e-05
++ ready_trip    = 0.5
 + ready_width   = 0.000175030412
 + rs0           = 74436.5159
 + rs_tc1        = 0.000507465331

@@ -36,6 +36,7 @@
 + ratio_src2    = 1.0044489
 + ratio_src3    = 1.0044489
 + ratio_src_tc  = 3.27404483e-05
++ ready_trip    = 0.5
 + ready_width   = 3.42927968e-05
 + rs0           = 99417.056
 + rs_tc1        = 0.000508340748

@@ -36,6 +36,7 @@
 + ratio_src2    = 0.988181515
 + ratio_src3    = 0.988181515
 + ratio_src_tc  = 8.7986132e-05
++ ready_trip    = 0.5
 + ready_width   = 0.000101063227
 + rs0           = 97264.6314
 + rs_tc1        = 0.000503152951

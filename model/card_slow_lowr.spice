@@ -36,6 +36,7 @@
 + ratio_src2    = 0.985977887
 + ratio_src3    = 0.985977887
 + ratio_src_tc  = 7.93287118e-05
++ ready_trip    = 0.5
 + ready_width   = 6.17145389e-05
 + rs0           = 72822.0926
 + rs_tc1        = 0.000503897934

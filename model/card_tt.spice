@@ -36,6 +36,7 @@
 + ratio_src2    = 0.996325708
 + ratio_src3    = 0.996325708
 + ratio_src_tc  = 5.50353356e-05
++ ready_trip    = 0.5
 + ready_width   = 3.46492314e-05
 + rs0           = 86374.2886
 + rs_tc1        = 0.000504182168
