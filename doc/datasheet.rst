@@ -744,103 +744,202 @@ schematic, and gm RS from the schematic core as fitted into the model.
 9 Behavioural model
 -------------------
 
+9.1 Equations
+~~~~~~~~~~~~~
+
 ``model/pintail_bias.va`` models the whole macro with the pins of section 2. The master is the
-beta-multiplier law written through the reference device MN1,
+beta-multiplier law written through the reference device MN1, with a supply line and a knee,
 
 .. math::
 
-   I_{master} = \frac{(g_m R_S)^2}{2 \beta R_S^2} \left(1 + k_{line} (V_{DD} - V_{nom})\right),
+   I_{master} = \frac{(g_m R_S)^2}{2 \beta R_S^2}
+                \left(1 + k_{line}(T) (V_{DD} - V_{nom})\right)
+                \left(1 - e^{-e^{(V_{DD} - V_{min}(T)) / V_{width}(T)}}\right),
 
-where RS and gm RS are quadratic in the temperature offset from 27 C and beta follows the
-mobility exponent, beta = beta0 (T / 300.15 K) to the power of minus beta_exp. Each output is
-its ratio times the master, with a temperature slope, a slope against its pin voltage and a
-tanh knee below the compliance limit. PD and the supply set an enable, a wake state follows
-it with the fitted time constant through ``ddt()``, every output scales with that state, and
-READY is a smooth step of it at the fitted level. The model has no event, timer or delay.
+where RS and gm RS are quadratic in the temperature offset from 27 C, beta = beta0 (T /
+300.15 K) to the power of minus beta_exp, and k_line, V_min and V_width are lines in the
+temperature offset. Each output is its ratio times the master, with a temperature slope, a
+supply slope of its side, a slope against its pin voltage and a tanh knee below the
+compliance limit.
 
-The model bench fits the parameters at each corner of every sign-off run from block runs at
-that corner. The core alone, with NBIAS and PBIAS held at the voltages that the mirrors give,
-yields RS, gm RS, beta and the supply slope. The extracted mirrors alone, fed with the core's
-currents, yield the ratios, their temperature slopes, the output slopes and the knees. A PD
-release of the macro at the corner temperature yields the wake-up time, READY and the supply
-currents. The table below gives the fitted values of the ``make datasheet`` run, from
-``signoff sim signoff/pintail_bias.toml model --corner tt,slow,fast``, fitted on the extracted
-mirrors and the schematic core, start-up, clamp and READY. The four outputs of a
-side share one ratio there, because that run has no mismatch.
+The sinks and the sources wake on states of their own. Each state w follows the enable, which
+PD and the supply set, as
+
+.. math::
+
+   \tau \frac{dw}{dt} = \frac{e}{1 + |e| / s}, \qquad e = e_n - w,
+
+a first-order state whose rate is limited to s / tau far from its target. Its output turns on
+in two stages: the share step rises in proportion as w passes from start to onset, and the
+rest as ((w - onset) / (1 - onset)) to the power p above onset. A state with an onset near 1
+holds its outputs off until it has nearly settled, which gives the sources their delay after
+the sinks. READY drives VDD times a logistic of a third state, a first-order timer with the
+trip at half way, so it settles at VDD and falls within 20 ns of PD. The model has no event,
+timer function or delay, because OpenVAF is continuous in time.
+
+9.2 Fit
+~~~~~~~
+
+The model bench fits the parameters at each corner from runs at that corner. The core alone,
+with NBIAS and PBIAS held at the voltages that the mirrors give, yields RS, gm RS and beta. The
+extracted mirrors alone, fed with the core's currents, yield the ratios, their temperature
+slopes, the output slopes and the knees. A supply sweep of the macro from 0.9 V to 1.98 V at
+-40 C, 27 C and 125 C yields the master's line and knee and each side's slope against the
+master. A PD release of the macro yields, for each side, the last rise through 10% to 90% of
+its final current in 10% steps and its 1% settling time, which fix tau, s, the two stages and
+the power. It also yields the READY time and rise time, which fix the timer, and the supply
+currents.
+
+Each run writes its fit as a card. ``make cards`` runs the bench at every corner, commits the
+cards as ``model/card_CORNER.spice`` and writes the tt card into the module's defaults. The
+table below gives the main values of those cards, from ``signoff sim signoff/pintail_bias.toml
+model --corner tt,slow,fast,slow_lowr,fast_highr --samples 0 -j 2``, fitted on the extracted
+mirrors and the schematic core, start-up, clamp and READY. The four outputs of a side share
+one ratio there, because that run has no mismatch.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 34 14 13 13 13 13
 
    * - Parameter
      - tt
      - slow
      - fast
+     - slow_lowr
+     - fast_highr
    * - RS at 27 C, rs0
      - 86.37 kOhm
      - 97.26 kOhm
      - 74.44 kOhm
-   * - RS first coefficient, rs_tc1
-     - 504 ppm/K
-     - 503 ppm/K
-     - 507 ppm/K
+     - 72.82 kOhm
+     - 99.42 kOhm
    * - gm RS at 27 C, gmr0
      - 8.455
      - 8.723
      - 8.093
-   * - gm RS first coefficient, gmr_tc1
-     - -441 ppm/K
-     - -356 ppm/K
-     - -544 ppm/K
-   * - beta at 27 C, beta0
-     - 473.9 uA/V2
-     - 465.7 uA/V2
-     - 479.2 uA/V2
+     - 7.910
+     - 8.912
    * - Mobility exponent, beta_exp
      - 1.311
      - 1.260
      - 1.382
-   * - Master supply slope, line
-     - 3.41 %/V
-     - 3.43 %/V
-     - 3.44 %/V
+     - 1.394
+     - 1.253
+   * - Master supply slope at 27 C, line
+     - 3.52 %/V
+     - 3.55 %/V
+     - 3.55 %/V
+     - 3.88 %/V
+     - 3.37 %/V
+   * - Source slope against the master at 27 C, line_src
+     - 3.64 %/V
+     - 3.78 %/V
+     - 3.50 %/V
+     - 3.63 %/V
+     - 3.71 %/V
+   * - Supply knee at 27 C, vdd_min and vdd_width
+     - 1.317 V, 117 mV
+     - 1.311 V, 113 mV
+     - 1.329 V, 123 mV
+     - 1.357 V, 123 mV
+     - 1.285 V, 113 mV
    * - Sink ratio, ratio_snk0 to ratio_snk3
      - 1.0012
      - 1.0013
+     - 1.0011
+     - 1.0014
      - 1.0011
    * - Source ratio, ratio_src0 to ratio_src3
      - 0.9963
      - 0.9882
      - 1.0017
-   * - Sink and source knee, knee_snk and knee_src
-     - 62 mV, 77 mV
-     - 59 mV, 73 mV
-     - 66 mV, 82 mV
-   * - Wake-up time constant, tau_wake
-     - 326 ns
-     - 424 ns
-     - 280 ns
+     - 0.9860
+     - 1.0044
+   * - Sink state, tau_snk and first stage step_snk
+     - 177 ns, 0.36
+     - 222 ns, 0.28
+     - 167 ns, 0.38
+     - 247 ns, 0.23
+     - 120 ns, 0.59
+   * - Source state, tau_src and onset_src
+     - 106 ns, 0.955
+     - 100 ns, 0.995
+     - 146 ns, 0.938
+     - 244 ns, 0.994
+     - 101 ns, 0.995
+   * - READY timer, tau_ready
+     - 2.95 us
+     - 3.91 us
+     - 2.24 us
+     - 2.74 us
+     - 3.31 us
    * - Supply current over master, idd_ratio
      - 5.67
      - 5.64
      - 5.68
-   * - Power-down supply current, idd_pd
-     - 3.6 nA
-     - 2.4 nA
-     - 77 nA
+     - 5.60
+     - 5.81
 
-In the same run the model's worst output current error against the macro from -40 C to
-125 C is 0.91% at tt, 0.94% at slow and 0.91% at fast, and its READY rises within 1 ns of the
-macro's after PD release (2.04 us, 2.71 us and 1.55 us at the corner temperatures). The error
-is largest at -40 C, where the effective beta of MN1 leaves the single power law. gm RS moves
-by at most 3.7%, 3.0% and 4.5% from its 27 C value over -40 C to 125 C.
+9.3 Agreement
+~~~~~~~~~~~~~
 
-A deck loads the model before its netlist is parsed and takes the fitted card that the model
-bench writes into its run folder (``card.spice``), for example::
+The model bench compares the model with the macro under the same conditions at each corner,
+with every sink held at 0.9 V and every source at 0.9 V below VDD. The table below gives its
+figures in the same run, with the macro's extracted mirrors and schematic other cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Figure, row and limit
+     - tt
+     - slow
+     - fast
+     - slow_lowr
+     - fast_highr
+   * - Output error, -40 C to 125 C, model_agreement, 2%
+     - 0.91%
+     - 0.94%
+     - 0.91%
+     - 0.93%
+     - 1.01%
+   * - Output error, 1.6 V to 1.98 V, model_supply_agreement, 2%
+     - 0.91%
+     - 1.05%
+     - 0.98%
+     - 1.14%
+     - 1.04%
+   * - Output error over the wake-up, model_wake_agreement, 10%
+     - 8.79%
+     - 4.32%
+     - 5.73%
+     - 5.35%
+     - 93.1%
+   * - READY settled level, model_ready_high, 95% or more
+     - 99.997%
+     - 99.998%
+     - 99.996%
+     - 99.995%
+     - 99.998%
+   * - READY after PD release, macro and model
+     - 2.044 us, 2.045 us
+     - 2.709 us, 2.709 us
+     - 1.550 us, 1.550 us
+     - 1.900 us, 1.899 us
+     - 2.297 us, 2.300 us
+
+The temperature and supply errors are largest at ISNK0, -40 C, where the effective beta of MN1
+leaves the single power law. The wake-up error is largest where the sinks jump as the core
+starts and its master overshoots, 0.2 us to 0.3 us after release. At fast_highr the sinks overshoot to
+1.44 times their final current for about 50 ns, which the model does not follow, and row
+model_wake_agreement is missed there (note Model wake-up). The model's READY rises in about
+8 ns, set by the simulator's time step, against 0.9 ns to 3.5 ns for the macro's.
+
+A deck loads the model before its netlist is parsed and takes the card of its corner, for
+example::
 
     .control
     pre_osdi pintail_bias.osdi
     .endc
-    .include card.spice
+    .include model/card_tt.spice
     ndut vdd 0 pd ready isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 isrc2 isrc3 pintail_bias_fitted
-

@@ -127,21 +127,44 @@ The next table comes from the run of `signoff/pb_pmirror.toml` in the same `make
 `model/pintail_bias.va` is a Verilog-A model of the whole macro for OpenVAF, with the pins of
 section 1. It writes the master as the beta-multiplier law, gm RS of the reference device MN1
 squared over twice its beta and RS squared, with RS and gm RS quadratic in temperature and
-beta following a mobility exponent. Each output copies the master at its own ratio, with a
-temperature slope, a slope against the output voltage and a tanh knee at the compliance
-limit. PD and the supply set an enable, a wake state follows it through `ddt()` with the
-fitted settling time, and READY is a smooth step of that state. The model is continuous in
-time and uses no event, timer or delay.
+beta following a mobility exponent. The master follows the supply on a line whose slope moves
+with temperature, and falls below a knee near vdd_min as 1 - exp(-exp((VDD - vdd_min) /
+vdd_width)). Each output copies the master at its own ratio, with a temperature slope, a
+supply slope of its side, a slope against the output voltage and a tanh knee at the
+compliance limit. The sinks and the sources wake on states of their own, each a first-order
+state with a slew limit whose output turns on in two stages: a first share rises as the state
+crosses a band, and the rest follows a power of the state above it. This holds the sources
+off for about 0.7 us after the sinks start. READY drives VDD times a logistic of a third
+state, a first-order timer that passes its trip at the READY time, so it settles rail to
+rail. The model is continuous in time and uses no event, timer function or delay.
 
 The model bench (`model` in `signoff/pintail_bias.toml`, script `model/bench.tcl`, decks in
-`benches/model/`) fits the model at each corner from block runs made there. The core alone,
-with the mirror inputs held at the voltages that the mirrors give, yields RS, gm RS, beta and
-the supply slope. The drawn mirrors alone, extracted and fed with the core's currents, yield
-each output's ratio, its temperature slope, its slope and its knee. A PD release of the macro
-yields the wake-up time, READY and the supply currents. The bench then compiles the model,
-simulates it under the conditions of a temperature sweep of the whole macro, and prints
-model_err_pct, the worst error of the eight output currents from -40 C to 125 C in 5 C steps,
-with gmr_drift_pct and the fitted parameters. Nothing is kept between corners or runs.
+`benches/model/`) fits the model at each corner from runs made there. The core alone, with
+the mirror inputs held at the voltages that the mirrors give, yields RS, gm RS and beta. The
+drawn mirrors alone, extracted and fed with the core's currents, yield each output's ratio,
+its temperature slope, its slope and its knee. A supply sweep of the macro from 0.9 V to
+1.98 V at -40 C, 27 C and 125 C yields the master's line and knee and each side's supply
+slope. A PD release of the macro yields each side's times to 10% through 90% of its final
+current and to its 1% band, the READY time and rise, and the supply currents.
+
+The bench then compiles the model, simulates it under the same conditions as the macro, and
+prints the figures below. Nothing is kept between corners or runs.
+
+| Figure | Compares | Row |
+|---|---|---|
+| model_err_pct | worst output error from -40 C to 125 C in 5 C steps | model_agreement, 2% |
+| model_supply_err_pct | worst output error from 1.6 V to 1.98 V at -40 C, 27 C and 125 C | model_supply_agreement, 2% |
+| model_wake_err_pct | worst output current error from PD release, share of final current | model_wake_agreement, 10% |
+| model_ready_high_pct | model's settled READY level, share of VDD | model_ready_high, 95% or more |
+| gmr_drift_pct | change of the fitted gm RS from its 27 C value | gmr_drift, gmr_drift_all |
+
+The bench also prints the macro's and the model's READY rise time and level, the times of
+each side, and every fitted parameter. Each run writes its fit as a card, and `make cards` runs
+the bench at every corner, copies the cards into `model/card_CORNER.spice` and writes the tt
+card into the module's parameter defaults with `model/defaults.tcl`. `make model-check` runs
+`model/check.spice`, which asserts the master, the ratios, the output and supply slopes,
+power-down, the wake-up order and READY of the module at those defaults, and exits non-zero
+when a figure is off. A test holds the defaults equal to the tt card.
 
 The macro holds no logic, so it has no logic bench, no Liberty and no OpenROAD flow. The rows
 of the top bench stand in for logic and arcs in the sign-off configuration.
@@ -152,7 +175,7 @@ Two commands build and check the macro.
 
 ```
 make         # netlists, layouts, the compiled model, and the top bench at typical, 27 C
-make test    # measurement tests, then the whole signoff run on every configuration
+make test    # measurement tests, the model check, then the whole signoff run on every configuration
 ```
 
 The project needs the sky130A kit under `PDK_ROOT`, xschem, ngspice, Magic, netgen, KLayout
