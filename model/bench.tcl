@@ -25,7 +25,7 @@ namespace eval bench {
         lappend powers [expr {$hundredths / 100.0}]
     }
 
-    # READY trip on its state, as in the model
+    # READY trip on its state, written into the card
     variable ready_trip   0.5
 
     # Supply sweeps of the macro and the model, and the compared span
