@@ -23,7 +23,11 @@ the share lies between 5% and 98%. vdd_min is 1.317 V at tt, 27 C and 1.285 V to
 other corners.
 
 The model now agrees with the macro from 1.6 V to 1.98 V within 0.91% at tt and 1.14% at worst
-(slow_lowr), against the 2% of row model_supply_agreement. The figures come from `make cards`,
+(slow_lowr), against the 2% of row model_supply_agreement. Below the span no row holds it, and
+at 1.26 V at tt its outputs lie 13% below the macro's at -40 C, 6% below at 27 C and within 1.4%
+at 125 C, where the first model gave 95% too much. These low-supply figures come from the
+supply tables of `signoff sim signoff/pintail_bias.toml model --corner tt -j 2 --out
+build/sim/model`. The figures come from `make cards`,
 which runs `signoff sim signoff/pintail_bias.toml model --corner
 tt,slow,fast,slow_lowr,fast_highr --samples 0 -j 2 --out build/cards`, with extracted mirrors
 and schematic other cells. The slopes at tt come from the macro sweep of the same run.
