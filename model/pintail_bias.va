@@ -126,11 +126,11 @@ module pintail_bias(VDD, VSS, PD, READY, ISNK0, ISNK1, ISNK2, ISNK3,
     // ------------------------------------------------------------------------
     // Supply knee, 1 - exp(-exp(x)), sharp above and slow below
     // ------------------------------------------------------------------------
-    analog function real knee;
+    analog function real knee_share;
         input x;
         real  x;
         begin
-            knee = 1.0 - exp(-exp(min(x, 30.0)));
+            knee_share = 1.0 - exp(-exp(min(x, 30.0)));
         end
     endfunction
 
@@ -223,7 +223,7 @@ module pintail_bias(VDD, VSS, PD, READY, ISNK0, ISNK1, ISNK2, ISNK3,
 
         knee_voltage = vdd_min + vdd_min_tc * temperature_offset;
         knee_width   = max(vdd_width + vdd_width_tc * temperature_offset, 1e-3);
-        supply_knee  = knee((supply - knee_voltage) / knee_width);
+        supply_knee  = knee_share((supply - knee_voltage) / knee_width);
 
         imaster = gmr * gmr / (2.0 * beta * rs * rs)
                 * (1.0 + (line + line_tc * temperature_offset) * supply_offset)
@@ -233,7 +233,7 @@ module pintail_bias(VDD, VSS, PD, READY, ISNK0, ISNK1, ISNK2, ISNK3,
         // Enable and wake states
         // --------------------------------------------------------------------
         en = logistic((0.5 * supply - V(PD, VSS)) / pd_width)
-           * knee((supply - knee_voltage) / knee_width + supply_lead);
+           * knee_share((supply - knee_voltage) / knee_width + supply_lead);
 
         sink_tau   = tau_off + (tau_snk   - tau_off) * en;
         source_tau = tau_off + (tau_src   - tau_off) * en;
