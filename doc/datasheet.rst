@@ -762,12 +762,12 @@ temperature offset. Each output is its ratio times the master, with a temperatur
 supply slope of its side, a slope against its pin voltage and a tanh knee below the
 compliance limit.
 
-The sinks and the sources wake on states of their own. Each state w follows the enable, which
+The sinks and the sources wake on states of their own. Each state w follows the enable u, which
 PD and the supply set, as
 
 .. math::
 
-   \tau \frac{dw}{dt} = \frac{e}{1 + |e| / s}, \qquad e = e_n - w,
+   \tau \frac{dw}{dt} = \frac{e}{1 + |e| / s}, \qquad e = u - w,
 
 a first-order state whose rate is limited to s / tau far from its target. Its output turns on
 in two stages: the share step rises in proportion as w passes from start to onset, and the
@@ -790,8 +790,9 @@ its final current in 10% steps and its 1% settling time, which fix tau, s, the t
 the power. It also yields the READY time and rise time, which fix the timer, and the supply
 currents.
 
-Each run writes its fit as a card. ``make cards`` runs the bench at every corner, commits the
-cards as ``model/card_CORNER.spice`` and writes the tt card into the module's defaults. The
+Each run writes its fit as a card. ``make cards`` runs the bench at every corner, copies the
+cards into ``model/card_CORNER.spice``, where they are committed, and writes the tt card into
+the module's defaults. The
 table below gives the main values of those cards, from ``signoff sim signoff/pintail_bias.toml
 model --corner tt,slow,fast,slow_lowr,fast_highr --samples 0 -j 2``, fitted on the extracted
 mirrors and the schematic core, start-up, clamp and READY. The four outputs of a side share
