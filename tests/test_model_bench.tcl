@@ -245,6 +245,30 @@ near model_bench.fit_vdd_width    {dict get $fitted vdd_width}    0.1     1e-6
 near model_bench.fit_vdd_width_tc {dict get $fitted vdd_width_tc} 4e-4    1e-4
 
 # ----------------------------------------------------------------------------
+# Wake-up fit of figures with known parameters
+# ----------------------------------------------------------------------------
+
+# Sinks with a first stage and sources that start late on a plain turn-on
+set wake_known [dict create \
+    sink       [fitting::wake_times 0.18e-6 0.8 0.6 0.65 0.36 2.0 $bench::shares] \
+    source     [fitting::wake_times 0.1e-6 1e3 0.95 0.95 0.0 1.5 $bench::shares] \
+    ready      2.0e-6 \
+    ready_rise 1e-9 \
+    awake      57e-6 \
+    asleep     4e-9 \
+    master     10e-6]
+set wake_fit [bench::fit_wake $wake_known {}]
+near model_bench.fit_tau_snk    {dict get $wake_fit tau_snk}    0.18e-6 1e-6
+near model_bench.fit_step_snk   {dict get $wake_fit step_snk}   0.36    1e-6
+near model_bench.fit_onset_snk  {dict get $wake_fit onset_snk}  0.65    1e-6
+near model_bench.fit_tau_src    {dict get $wake_fit tau_src}    0.1e-6  1e-6
+near model_bench.fit_onset_src  {dict get $wake_fit onset_src}  0.95    1e-6
+near model_bench.fit_power_src  {dict get $wake_fit power_src}  1.5     1e-6
+near model_bench.fit_tau_ready  {dict get $wake_fit tau_ready}  [expr {2.0e-6 / log(2)}] 1e-9
+near model_bench.fit_idd_ratio  {dict get $wake_fit idd_ratio}  5.7     1e-9
+near model_bench.fit_idd_pd     {dict get $wake_fit idd_pd}     4e-9    1e-9
+
+# ----------------------------------------------------------------------------
 # Card
 # ----------------------------------------------------------------------------
 
