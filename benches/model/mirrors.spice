@@ -17,6 +17,8 @@ binput_pbias  pbias  0      i = pbias_current_table()
 * ----------------------------------------------------------------------------
 * Mirrors, outputs held with current sense
 * ----------------------------------------------------------------------------
+* Each mirror is one line with the top cell's connections, so that a change
+* of ports is one edit here.
 xnmirror  0    nbias  isnk0 isnk1 isnk2 isnk3 monn  pb_nmirror
 xpmirror  vdd  pbias  isrc0 isrc1 isrc2 isrc3 monp  pb_pmirror
 xloads    isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 isrc2 isrc3 sink_pin source_pin
