@@ -18,8 +18,9 @@ vpd      pd   0  0
 * Core, start-up and clamps, as in the top cell
 * ----------------------------------------------------------------------------
 * Each cell is one line with the top cell's connections, so that a change of
-* ports is one edit here. A core without a PBIAS port leaves the held PBIAS
-* with no current, and the mirror deck then feeds PBIAS from pb_nmirror.
+* ports is one edit here. Where pb_nmirror feeds PBIAS in place of MN3, the
+* core line loses pbias, the held PBIAS carries no core current, and the
+* mirror deck's pb_nmirror line gains pbias.
 xclamp   vdd 0 pd pdi pdb ng pg nbias pbias  pb_clamp
 xcore    vdd 0 ng pg nbias pbias             pb_core
 xstart   vdd 0 ng pg pdi pdb                 pb_startup
