@@ -17,6 +17,10 @@ vpd      pd   0  0
 * ----------------------------------------------------------------------------
 * Core, start-up and clamps, as in the top cell
 * ----------------------------------------------------------------------------
+* Each cell is one line with the top cell's connections, so that a change of
+* ports is one edit here. Where pb_nmirror feeds PBIAS in place of MN3, the
+* core line loses pbias, the held PBIAS carries no core current, and the
+* mirror deck's pb_nmirror line gains pbias.
 xclamp   vdd 0 pd pdi pdb ng pg nbias pbias  pb_clamp
 xcore    vdd 0 ng pg nbias pbias             pb_core
 xstart   vdd 0 ng pg pdi pdb                 pb_startup
@@ -53,12 +57,6 @@ let vrs     = v(xcore.src)
 let inbias  = i(vsense_nbias)
 let ipbias  = i(vsense_pbias)
 wrdata core.dat imaster gm irs vrs inbias ipbias
-
-* Supply at 27 C
-option temp=27
-dc vsupply 1.6 1.98 0.02
-let imaster = @m.xcore.xmn1.msky130_fd_pr__nfet_01v8[id]
-wrdata core_supply.dat imaster
 .endc
 
 .end
