@@ -154,8 +154,7 @@ proc bench::block_runs {folder vdd} {
         require_sweep core.dat [measure::column $core temp-sweep] $temperatures
 
         write_tables $folder $temperatures [dict create \
-            nbias_current_table [measure::column $core inbias] \
-            pbias_current_table [measure::column $core ipbias]]
+            nbias_current_table [measure::column $core inbias]]
         run_deck $folder mirrors
         set mirrors [measure::read_table [file join $folder mirrors.dat] temp-sweep]
         set nbias [measure::column $mirrors v(nbias)]

@@ -18,20 +18,18 @@ vpd      pd   0  0
 * Core, start-up and clamps, as in the top cell
 * ----------------------------------------------------------------------------
 * Each cell is one line with the top cell's connections, so that a change of
-* ports is one edit here. Where pb_nmirror feeds PBIAS in place of MN3, the
-* core line loses pbias, the held PBIAS carries no core current, and the
-* mirror deck's pb_nmirror line gains pbias.
+* ports is one edit here. PBIAS reaches only the clamp, because pb_nmirror
+* feeds it.
 xclamp   vdd 0 pd pdi pdb ng pg nbias pbias  pb_clamp
-xcore    vdd 0 ng pg nbias pbias             pb_core
+xcore    vdd 0 ng pg nbias                   pb_core
 xstart   vdd 0 ng pg pdi pdb                 pb_startup
 
 * ----------------------------------------------------------------------------
 * Mirror inputs held at their voltages, with current sense
 * ----------------------------------------------------------------------------
 vsense_nbias  nbias       nbias_held  0
-vsense_pbias  pbias_held  pbias       0
 bhold_nbias   nbias_held  0  v = nbias_table()
-bhold_pbias   pbias_held  0  v = pbias_table()
+bhold_pbias   pbias       0  v = pbias_table()
 
 .control
 set num_threads=1
@@ -46,7 +44,7 @@ if @m.xcore.xmn1.msky130_fd_pr__nfet_01v8[id] < 1e-6
 end
 
 save @m.xcore.xmn1.msky130_fd_pr__nfet_01v8[id] @m.xcore.xmn1.msky130_fd_pr__nfet_01v8[gm]
-save @m.xcore.xmp1.msky130_fd_pr__pfet_01v8[id] v(xcore.src) i(vsense_nbias) i(vsense_pbias)
+save @m.xcore.xmp1.msky130_fd_pr__pfet_01v8[id] v(xcore.src) i(vsense_nbias)
 
 * Temperature at the corner supply
 dc temp -40 125 5
@@ -55,8 +53,7 @@ let gm      = @m.xcore.xmn1.msky130_fd_pr__nfet_01v8[gm]
 let irs     = @m.xcore.xmp1.msky130_fd_pr__pfet_01v8[id]
 let vrs     = v(xcore.src)
 let inbias  = i(vsense_nbias)
-let ipbias  = i(vsense_pbias)
-wrdata core.dat imaster gm irs vrs inbias ipbias
+wrdata core.dat imaster gm irs vrs inbias
 .endc
 
 .end

@@ -2,8 +2,9 @@
 * mirrors.spice    Drawn mirrors fed with the core's currents
 * ============================================================================
 
-* The model bench writes setup.spice and tables.spice (the core's currents
-* into NBIAS and out of PBIAS against temperature) into the run folder.
+* The model bench writes setup.spice and tables.spice (the core's current
+* into NBIAS against temperature) into the run folder. PBIAS is fed by the
+* NMOS mirror, as in the top cell.
 .include setup.spice
 .include tables.spice
 
@@ -12,14 +13,13 @@
 * ----------------------------------------------------------------------------
 vsupply  vdd  0  {vdd}
 binput_nbias  vdd    nbias  i = nbias_current_table()
-binput_pbias  pbias  0      i = pbias_current_table()
 
 * ----------------------------------------------------------------------------
 * Mirrors, outputs held with current sense
 * ----------------------------------------------------------------------------
 * Each mirror is one line with the top cell's connections, so that a change
 * of ports is one edit here.
-xnmirror  0    nbias  isnk0 isnk1 isnk2 isnk3 monn  pb_nmirror
+xnmirror  0    nbias  isnk0 isnk1 isnk2 isnk3 monn pbias  pb_nmirror
 xpmirror  vdd  pbias  isrc0 isrc1 isrc2 isrc3 monp  pb_pmirror
 xloads    isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 isrc2 isrc3 sink_pin source_pin
 +         bench_swept_outputs
