@@ -20,6 +20,12 @@ namespace eval figures {
     # Held supply against the supply at READY
     variable held_supply   5e-3
 
+    # Supply events of the supply deck
+    variable plateau_level 1.3
+    variable plateau_band  5e-3
+    variable sweep_start   0.02
+    variable need_reference 1.6
+
     # Compliance windows, distance of the pin from its rail
     variable swing_low     0.4
     variable swing_high    1.4
@@ -368,6 +374,186 @@ proc figures::startup {table held} {
 }
 
 # ----------------------------------------------------------------------------
+# supply: READY under late release, dip, plateau and a slow triangle
+# ----------------------------------------------------------------------------
+
+# Output error at every READY rise against the value settled at the supply
+# present then, from the held run where it stopped there, or from the end of
+# the event run where READY rose at the final supply.
+proc figures::rise_errors {table held level} {
+    variable sinks
+    variable sources
+    variable held_supply
+
+    set time  [measure::column $table time]
+    set vdd   [measure::column $table v(vdd)]
+    set ready [measure::column $table v(ready)]
+    set rises [measure::crossings $time $ready $level rise]
+    if {[llength $rises] == 0} {
+        error "READY never rises"
+    }
+    set final_supply [lindex $vdd end]
+    if {$held ne ""} {
+        set held_supply_v [lindex [measure::column $held v(vdd)] end]
+    }
+
+    set errors {}
+    set supplies {}
+    foreach rise $rises {
+        set supply_now [measure::value_at $time $vdd $rise]
+        lappend supplies $supply_now
+        if {$held ne "" && abs($supply_now - $held_supply_v) <= $held_supply} {
+            set settled_table $held
+        } elseif {abs($supply_now - $final_supply) <= $held_supply} {
+            set settled_table $table
+        } else {
+            error [format "no settled value at %.4f V, the supply of the READY rise at %.4g s" \
+                $supply_now $rise]
+        }
+        foreach name [concat $sinks $sources] {
+            set settled [lindex [output_current $settled_table $name] end]
+            if {$settled == 0} {
+                error "$name carries no current at the end of a run"
+            }
+            set at_rise [measure::value_at $time [output_current $table $name] $rise]
+            lappend errors [expr {100.0 * ($at_rise / $settled - 1.0)}]
+        }
+    }
+    return [list [measure::worst_abs $errors] [measure::smallest $supplies]]
+}
+
+# READY high once it stands above half the present supply
+proc figures::ready_share {table} {
+    set shares {}
+    foreach v [measure::column $table v(vdd)] r [measure::column $table v(ready)] {
+        lappend shares [expr {$v > 0 ? $r / $v : 0.0}]
+    }
+    return $shares
+}
+
+proc figures::supply {table held} {
+    variable sinks
+    variable sources
+    variable band
+    variable plateau_level
+    variable plateau_band
+    variable sweep_start
+    variable need_reference
+
+    set time  [measure::column $table time]
+    set vdd   [measure::column $table v(vdd)]
+    set ready [measure::column $table v(ready)]
+    set event [expr {int(round([lindex [measure::column $table case_code] 0]))}]
+    set level [expr {[lindex $vdd end] / 2.0}]
+
+    switch -- $event {
+        1 - 2 - 3 {
+            if {$held eq ""} {
+                error "event $event needs its held run"
+            }
+            lassign [rise_errors $table $held $level] worst supply_low
+            say supply_ready_pct $worst
+            say ready_supply_v   $supply_low
+        }
+        4 {
+            # The dip starts where the supply leaves its final value after
+            # READY first rose, and each output's band is about its value there.
+            set first_rise [measure::first_crossing_after $time $ready $level rise [lindex $time 0]]
+            set final_supply [lindex $vdd end]
+            set dip [measure::first_crossing_after $time $vdd [expr {$final_supply - $sweep_start}] fall $first_rise]
+            set exit Inf
+            foreach name [concat $sinks $sources] {
+                set current [output_current $table $name]
+                set before [measure::value_at $time $current $dip]
+                foreach t $time i $current {
+                    if {$t > $dip && abs($i / $before - 1.0) > $band} {
+                        set exit [expr {min($exit, $t)}]
+                        break
+                    }
+                }
+            }
+            if {$exit == Inf} {
+                error "no output left its band in the dip"
+            }
+            set fall [measure::first_crossing_after $time $ready $level fall $first_rise]
+            lassign [rise_errors $table "" $level] worst supply_low
+            say supply_ready_pct $worst
+            say dip_late_us      [expr {1e6 * max(0.0, $fall - $exit)}]
+        }
+        5 {
+            set shares {}
+            foreach v $vdd share [ready_share $table] {
+                if {abs($v - $plateau_level) <= $plateau_band} {
+                    lappend shares $share
+                }
+            }
+            if {[llength $shares] < 2} {
+                error "no plateau at $plateau_level V"
+            }
+            lassign [rise_errors $table "" $level] worst supply_low
+            say supply_ready_pct   $worst
+            say plateau_ready_pct  [expr {100.0 * [measure::largest $shares]}]
+        }
+        6 {
+            supply_trips $table
+        }
+        default {
+            error "unknown supply event $event"
+        }
+    }
+}
+
+# Guard trips on the slow triangle, read from the reset node Q against half
+# the present supply, and the need, where the first output falls 1% below
+# its value at 1.6 V on the falling side.
+proc figures::supply_trips {table} {
+    variable sinks
+    variable sources
+    variable band
+    variable sweep_start
+    variable need_reference
+
+    set time [measure::column $table time]
+    set vdd  [measure::column $table v(vdd)]
+    set top_index [lsearch -exact $vdd [measure::largest $vdd]]
+    set top_time [lindex $time $top_index]
+    set low [measure::smallest [lrange $vdd $top_index end]]
+    set start [measure::first_crossing_after $time $vdd [expr {$low + $sweep_start}] rise [lindex $time 0]]
+
+    set margin {}
+    foreach v $vdd q [measure::column $table v(xdut.xready.q)] {
+        lappend margin [expr {$q - $v / 2.0}]
+    }
+    if {[measure::value_at $time $margin $start] > 0} {
+        error "the guard was released below the triangle"
+    }
+    set rise_time [measure::first_crossing_after $time $margin 0 rise $start]
+    if {$rise_time > $top_time} {
+        error "the guard was not released on the rising side"
+    }
+    set fall_time [measure::first_crossing_after $time $margin 0 fall $top_time]
+    set rise_v [measure::value_at $time $vdd $rise_time]
+    set fall_v [measure::value_at $time $vdd $fall_time]
+
+    set reference_time [measure::first_crossing_after $time $vdd $need_reference fall $top_time]
+    set need_time Inf
+    foreach name [concat $sinks $sources] {
+        set current [output_current $table $name]
+        set reference [measure::value_at $time $current $reference_time]
+        set crossed [measure::first_crossing_after $time $current \
+            [expr {$reference * (1.0 - $band)}] fall $reference_time]
+        set need_time [expr {min($need_time, $crossed)}]
+    }
+    set need_v [measure::value_at $time $vdd $need_time]
+
+    say guard_rise_v       $rise_v
+    say guard_fall_v       $fall_v
+    say need_v             $need_v
+    say guard_margin_mv    [expr {1e3 * ($fall_v - $need_v)}]
+    say guard_hysteresis_mv [expr {1e3 * ($rise_v - $fall_v)}]
+}
+
+# ----------------------------------------------------------------------------
 # nmirror, pmirror: one drawn mirror against its input
 # ----------------------------------------------------------------------------
 
@@ -403,7 +589,7 @@ proc figures::main {arguments} {
     } else {
         error "no run folder given and SIGNOFF_DIR is not set"
     }
-    if {$bench ni {top master loop compliance mismatch startup mirror}} {
+    if {$bench ni {top master loop compliance mismatch startup supply mirror}} {
         error "no figures for bench $bench"
     }
     set table [measure::read_table [file join $folder $bench.dat]]
@@ -414,6 +600,15 @@ proc figures::main {arguments} {
         }
         startup {
             startup $table [measure::read_table [file join $folder startup_held.dat]]
+        }
+        supply {
+            # Only the PD release events leave a held table.
+            set held_path [file join $folder supply_held.dat]
+            set held {}
+            if {[file exists $held_path]} {
+                set held [measure::read_table $held_path]
+            }
+            supply $table $held
         }
         default {
             $bench $table

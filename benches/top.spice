@@ -39,7 +39,8 @@ save
 + v(xdut.pbias) v(xdut.xnmirror.bottom_gate) v(xdut.monn) v(xdut.monp) v(xdut.xready.r)
 + v(xdut.xready.vcas) v(xdut.xready.cap) v(xdut.xready.trip) v(xdut.xready.ld) v(xdut.xready.nb)
 + v(xdut.xready.out1) v(xdut.xready.out2) v(xdut.xready.q) v(xdut.xready.qb) v(xdut.xready.sch) v(xdut.xready.por)
-+ v(xdut.xready.hold) v(xdut.xready.holdb)
++ v(xdut.xready.hold) v(xdut.xready.holdb) v(xdut.xready.gc) v(xdut.xready.gb) v(xdut.xready.qd)
++ v(xdut.xready.fx) v(xdut.xready.f)
 tran 1n 30u 0 10n
 
 let idd = -i(vsupply)
@@ -56,7 +57,8 @@ wrdata top.dat v(vdd) v(pd) v(ready) idd imaster
 + v(xdut.pbias) v(xdut.xnmirror.bottom_gate) v(xdut.monn) v(xdut.monp) v(xdut.xready.r)
 + v(xdut.xready.vcas) v(xdut.xready.cap) v(xdut.xready.trip) v(xdut.xready.ld) v(xdut.xready.nb)
 + v(xdut.xready.out1) v(xdut.xready.out2) v(xdut.xready.q) v(xdut.xready.qb) v(xdut.xready.sch) v(xdut.xready.por)
-+ v(xdut.xready.hold) v(xdut.xready.holdb)
++ v(xdut.xready.hold) v(xdut.xready.holdb) v(xdut.xready.gc) v(xdut.xready.gb) v(xdut.xready.qd)
++ v(xdut.xready.fx) v(xdut.xready.f)
 .endc
 
 .end

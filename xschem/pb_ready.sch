@@ -5,11 +5,11 @@ V {}
 S {}
 E {}
 T {====================================================================
-pb_ready.sch    Bias-ready timer with RS-copy trip level
+pb_ready.sch    Bias-ready timer with RS-copy trip and level guard
 ====================================================================} -240 -900 0 0 0.4 0.4 {}
 T {Monitor loads} -40 -720 0 0 0.3 0.3 {}
 T {Copies of MONN} 660 -720 0 0 0.3 0.3 {}
-T {Stack replica and 90% compare} 1360 -720 0 0 0.3 0.3 {}
+T {Reset clamp} 1360 -720 0 0 0.3 0.3 {}
 T {Timer} 2060 -720 0 0 0.3 0.3 {}
 T {Trip comparator} 2760 -720 0 0 0.3 0.3 {}
 T {Reset inverter and Schmitt trigger} 3460 -720 0 0 0.3 0.3 {}
@@ -133,87 +133,6 @@ C {lab_pin.sym} 680 520 0 0 {name=p69 lab=MONN}
 C {lab_pin.sym} 720 550 0 1 {name=p70 lab=OUT2}
 C {lab_pin.sym} 720 520 0 1 {name=p71 lab=VDD}
 T {second stage load} 790 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -600 0 0 {name=MREP L=8 W=0.84 nf=1 mult=1
-ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 -630 0 1 {name=p80 lab=R}
-C {lab_pin.sym} 1380 -600 0 0 {name=p81 lab=MONP}
-C {lab_pin.sym} 1420 -570 0 1 {name=p82 lab=VSS}
-C {lab_pin.sym} 1420 -600 0 1 {name=p83 lab=VSS}
-T {replica sink, 1.1 uA at tt, at the overdrive of the MONP diode} 1490 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -440 0 0 {name=MREF L=9 W=0.84 nf=1 mult=1
-ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 -470 0 1 {name=p84 lab=Q}
-C {lab_pin.sym} 1380 -440 0 0 {name=p85 lab=MONP}
-C {lab_pin.sym} 1420 -410 0 1 {name=p86 lab=VSS}
-C {lab_pin.sym} 1420 -440 0 1 {name=p87 lab=VSS}
-T {90% of MREP by length, Q rises once the stack keeps up} 1490 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -280 0 0 {name=MRB L=8 W=2 nf=1 mult=1
-ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1420 -310 0 1 {name=p88 lab=VDD}
-C {lab_pin.sym} 1380 -280 0 0 {name=p89 lab=R}
-C {lab_pin.sym} 1420 -250 0 1 {name=p90 lab=RM}
-C {lab_pin.sym} 1420 -280 0 1 {name=p91 lab=VDD}
-T {replica bottom, long as in the PBIAS input unit, stack VSG 0.9 V at tt} 1490 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -120 0 0 {name=MRC L=1 W=2 nf=1 mult=1
-ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1420 -150 0 1 {name=p92 lab=RM}
-C {lab_pin.sym} 1380 -120 0 0 {name=p93 lab=R}
-C {lab_pin.sym} 1420 -90 0 1 {name=p94 lab=R}
-C {lab_pin.sym} 1420 -120 0 1 {name=p95 lab=VDD}
-T {replica cascode} 1490 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 40 0 0 {name=MQB L=8 W=2 nf=1 mult=1
-ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1420 10 0 1 {name=p96 lab=VDD}
-C {lab_pin.sym} 1380 40 0 0 {name=p97 lab=R}
-C {lab_pin.sym} 1420 70 0 1 {name=p98 lab=QM}
-C {lab_pin.sym} 1420 40 0 1 {name=p99 lab=VDD}
-T {stack copy into Q, as MRB} 1490 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 200 0 0 {name=MQC L=1 W=2 nf=1 mult=1
-ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1420 170 0 1 {name=p100 lab=QM}
-C {lab_pin.sym} 1380 200 0 0 {name=p101 lab=R}
-C {lab_pin.sym} 1420 230 0 1 {name=p102 lab=Q}
-C {lab_pin.sym} 1420 200 0 1 {name=p103 lab=VDD}
-T {stack copy cascode, as MRC} 1490 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 360 0 0 {name=MKR L=1 W=0.42 nf=1 mult=1
-ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1420 330 0 1 {name=p104 lab=VDD}
-C {lab_pin.sym} 1380 360 0 0 {name=p105 lab=PDB}
-C {lab_pin.sym} 1420 390 0 1 {name=p106 lab=R}
-C {lab_pin.sym} 1420 360 0 1 {name=p107 lab=VDD}
-T {clamp, R to VDD in PD} 1490 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 680 0 0 {name=MKEEPS1 L=8 W=2 nf=1 mult=1
-ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1420 650 0 1 {name=p112 lab=VDD}
-C {lab_pin.sym} 1380 680 0 0 {name=p113 lab=MONN}
-C {lab_pin.sym} 1420 710 0 1 {name=p114 lab=KM}
-C {lab_pin.sym} 1420 680 0 1 {name=p115 lab=VDD}
-T {keeper source half, the two give about half of MREF} 1490 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1000 0 0 {name=MKEEPS2 L=8 W=2 nf=1 mult=1
-ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1420 970 0 1 {name=p300 lab=VDD}
-C {lab_pin.sym} 1380 1000 0 0 {name=p301 lab=MONN}
-C {lab_pin.sym} 1420 1030 0 1 {name=p302 lab=KM}
-C {lab_pin.sym} 1420 1000 0 1 {name=p303 lab=VDD}
-T {keeper source half} 1490 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 840 0 0 {name=MKEEP L=1 W=0.42 nf=1 mult=1
-ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1420 810 0 1 {name=p116 lab=KM}
-C {lab_pin.sym} 1380 840 0 0 {name=p117 lab=QB}
-C {lab_pin.sym} 1420 870 0 1 {name=p118 lab=Q}
-C {lab_pin.sym} 1420 840 0 1 {name=p119 lab=VDD}
-T {Keeper switch. The stack copy alone leaves Q up to 0.3 V below VDD, so the keeper
-adds half of MREF once released. A later dip must then starve the replica below half to reset.} 1490 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 520 0 0 {name=MKQ L=1 W=0.42 nf=1 mult=1
 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
@@ -574,3 +493,232 @@ C {lab_pin.sym} 5540 680 0 0 {name=p433 lab=MONN}
 C {lab_pin.sym} 5580 710 0 1 {name=p434 lab=HOLD}
 C {lab_pin.sym} 5580 680 0 1 {name=p435 lab=VDD}
 T {set current, three of three} 5650 660 0 0 0.2 0.2 {}
+T {Level guard sizes} 6160 -720 0 0 0.3 0.3 {}
+C {devices/code_shown.sym} 6200 -640 0 0 {name=SIZES only_toplevel=false value="
+* Replica of the tallest branch at one eighth of the master, sized like
+* a PMOS mirror unit over an NMOS mirror unit at their current density.
+.param guard_pmos_wb    = 5
+.param guard_pmos_wc    = 10
+.param guard_pmos_lb    = 2
+.param guard_pmos_lc    = 0.5
+.param guard_nmos_wb    = 6.75
+.param guard_nmos_lb    = 5.4
+.param guard_nmos_wc    = 10
+.param guard_nmos_lc    = 1
+.param guard_input_rc_l = 33.5
+* Short branch at the trip share of the replica current
+.param guard_trip       = 0.92
+* Margin Vm and its switched part, res_high_po 0.35 um wide
+.param guard_margin_l   = 300
+.param guard_hyst_l     = 12
+* Floor, a quarter of the master against a VGS
+.param guard_floor_l    = 340
+"}
+T {Level guard input} 6860 -720 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6900 -600 0 0 {name=MGIN0 L=4 W=4 nf=1 mult=1
+ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 6920 -630 0 1 {name=p601 lab=VDD}
+C {lab_pin.sym} 6880 -600 0 0 {name=p602 lab=MONN}
+C {lab_pin.sym} 6920 -570 0 1 {name=p603 lab=GC}
+C {lab_pin.sym} 6920 -600 0 1 {name=p604 lab=VDD}
+T {input copy, MONN / 8, area for a 2% pair} 6990 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 6900 -440 0 0 {name=RGC W=0.35 L='guard_input_rc_l' model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 6900 -470 0 1 {name=p605 lab=GC}
+C {lab_pin.sym} 6900 -410 0 1 {name=p606 lab=GB}
+C {lab_pin.sym} 6880 -440 0 0 {name=p607 lab=VSS}
+T {RC of the NMOS mirror scaled by 8, I RC alike} 6990 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 6900 -280 0 0 {name=MGINC L='guard_nmos_lc' W='guard_nmos_wc' nf=1 mult=1
+ad='guard_nmos_wc*0.29' pd='2*(guard_nmos_wc+0.29)' as='guard_nmos_wc*0.29' ps='2*(guard_nmos_wc+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 6920 -310 0 1 {name=p608 lab=GB}
+C {lab_pin.sym} 6880 -280 0 0 {name=p609 lab=GC}
+C {lab_pin.sym} 6920 -250 0 1 {name=p610 lab=GINM}
+C {lab_pin.sym} 6920 -280 0 1 {name=p611 lab=VSS}
+T {input cascode, MC unit / 8} 6990 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6900 -120 0 0 {name=MGINB L='guard_nmos_lb' W='guard_nmos_wb' nf=1 mult=1
+ad='guard_nmos_wb*0.29' pd='2*(guard_nmos_wb+0.29)' as='guard_nmos_wb*0.29' ps='2*(guard_nmos_wb+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6920 -150 0 1 {name=p612 lab=GINM}
+C {lab_pin.sym} 6880 -120 0 0 {name=p613 lab=GB}
+C {lab_pin.sym} 6920 -90 0 1 {name=p614 lab=VSS}
+C {lab_pin.sym} 6920 -120 0 1 {name=p615 lab=VSS}
+T {input bottom, MB unit / 8} 6990 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6900 40 0 0 {name=MKGC L=1 W=0.42 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6920 10 0 1 {name=p616 lab=GC}
+C {lab_pin.sym} 6880 40 0 0 {name=p617 lab=PDI}
+C {lab_pin.sym} 6920 70 0 1 {name=p618 lab=VSS}
+C {lab_pin.sym} 6920 40 0 1 {name=p619 lab=VSS}
+T {clamp, GC to VSS in PD} 6990 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6900 200 0 0 {name=MKGB L=1 W=0.42 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6920 170 0 1 {name=p620 lab=GB}
+C {lab_pin.sym} 6880 200 0 0 {name=p621 lab=PDI}
+C {lab_pin.sym} 6920 230 0 1 {name=p622 lab=VSS}
+C {lab_pin.sym} 6920 200 0 1 {name=p623 lab=VSS}
+T {clamp, GB to VSS in PD} 6990 180 0 0 0.2 0.2 {}
+T {Replica of the tallest branch} 7560 -720 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 7600 -600 0 0 {name=MRB L='guard_pmos_lb' W='guard_pmos_wb' nf=1 mult=1
+ad='guard_pmos_wb*0.29' pd='2*(guard_pmos_wb+0.29)' as='guard_pmos_wb*0.29' ps='2*(guard_pmos_wb+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 7620 -630 0 1 {name=p624 lab=VDD}
+C {lab_pin.sym} 7580 -600 0 0 {name=p625 lab=R}
+C {lab_pin.sym} 7620 -570 0 1 {name=p626 lab=RM}
+C {lab_pin.sym} 7620 -600 0 1 {name=p627 lab=VDD}
+T {PMOS input unit / 8, MB} 7690 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 7600 -440 0 0 {name=MRC L='guard_pmos_lc' W='guard_pmos_wc' nf=1 mult=1
+ad='guard_pmos_wc*0.29' pd='2*(guard_pmos_wc+0.29)' as='guard_pmos_wc*0.29' ps='2*(guard_pmos_wc+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 7620 -470 0 1 {name=p628 lab=RM}
+C {lab_pin.sym} 7580 -440 0 0 {name=p629 lab=R}
+C {lab_pin.sym} 7620 -410 0 1 {name=p630 lab=R}
+C {lab_pin.sym} 7620 -440 0 1 {name=p631 lab=VDD}
+T {PMOS input unit / 8, MC} 7690 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 7600 -280 0 0 {name=RMARGIN W=0.35 L='guard_margin_l' model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 7600 -310 0 1 {name=p632 lab=R}
+C {lab_pin.sym} 7600 -250 0 1 {name=p633 lab=RH}
+C {lab_pin.sym} 7580 -280 0 0 {name=p634 lab=VSS}
+T {margin Vm, I RM tracks I RS} 7690 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 7600 -120 0 0 {name=RHYST W=0.35 L='guard_hyst_l' model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 7600 -150 0 1 {name=p635 lab=RH}
+C {lab_pin.sym} 7600 -90 0 1 {name=p636 lab=RX}
+C {lab_pin.sym} 7580 -120 0 0 {name=p637 lab=VSS}
+T {switched part of Vm, 12 mV of hysteresis} 7690 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 7600 40 0 0 {name=MHYST L=0.15 W=2 nf=1 mult=1
+ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 7620 10 0 1 {name=p638 lab=RH}
+C {lab_pin.sym} 7580 40 0 0 {name=p639 lab=QD}
+C {lab_pin.sym} 7620 70 0 1 {name=p640 lab=RX}
+C {lab_pin.sym} 7620 40 0 1 {name=p641 lab=VSS}
+T {shorts RHYST once released} 7690 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 7600 200 0 0 {name=MXC L='guard_nmos_lc' W='guard_nmos_wc' nf=1 mult=1
+ad='guard_nmos_wc*0.29' pd='2*(guard_nmos_wc+0.29)' as='guard_nmos_wc*0.29' ps='2*(guard_nmos_wc+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 7620 170 0 1 {name=p642 lab=RX}
+C {lab_pin.sym} 7580 200 0 0 {name=p643 lab=GC}
+C {lab_pin.sym} 7620 230 0 1 {name=p644 lab=XM}
+C {lab_pin.sym} 7620 200 0 1 {name=p645 lab=VSS}
+T {NMOS output unit / 8, MC} 7690 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 7600 360 0 0 {name=MXB L='guard_nmos_lb' W='guard_nmos_wb' nf=1 mult=1
+ad='guard_nmos_wb*0.29' pd='2*(guard_nmos_wb+0.29)' as='guard_nmos_wb*0.29' ps='2*(guard_nmos_wb+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 7620 330 0 1 {name=p646 lab=XM}
+C {lab_pin.sym} 7580 360 0 0 {name=p647 lab=GB}
+C {lab_pin.sym} 7620 390 0 1 {name=p648 lab=VSS}
+C {lab_pin.sym} 7620 360 0 1 {name=p649 lab=VSS}
+T {NMOS output unit / 8, MB} 7690 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 7600 520 0 0 {name=MKR L=1 W=0.42 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 7620 490 0 1 {name=p650 lab=VDD}
+C {lab_pin.sym} 7580 520 0 0 {name=p651 lab=PDB}
+C {lab_pin.sym} 7620 550 0 1 {name=p652 lab=R}
+C {lab_pin.sym} 7620 520 0 1 {name=p653 lab=VDD}
+T {clamp, R to VDD in PD} 7690 500 0 0 0.2 0.2 {}
+T {Replica against the short branch} 8260 -720 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 8300 -600 0 0 {name=MQB L='guard_pmos_lb' W='guard_pmos_wb' nf=1 mult=1
+ad='guard_pmos_wb*0.29' pd='2*(guard_pmos_wb+0.29)' as='guard_pmos_wb*0.29' ps='2*(guard_pmos_wb+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 8320 -630 0 1 {name=p654 lab=VDD}
+C {lab_pin.sym} 8280 -600 0 0 {name=p655 lab=R}
+C {lab_pin.sym} 8320 -570 0 1 {name=p656 lab=QM}
+C {lab_pin.sym} 8320 -600 0 1 {name=p657 lab=VDD}
+T {replica copy into Q, as MRB} 8390 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 8300 -440 0 0 {name=MQC L='guard_pmos_lc' W='guard_pmos_wc' nf=1 mult=1
+ad='guard_pmos_wc*0.29' pd='2*(guard_pmos_wc+0.29)' as='guard_pmos_wc*0.29' ps='2*(guard_pmos_wc+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 8320 -470 0 1 {name=p658 lab=QM}
+C {lab_pin.sym} 8280 -440 0 0 {name=p659 lab=R}
+C {lab_pin.sym} 8320 -410 0 1 {name=p660 lab=Q}
+C {lab_pin.sym} 8320 -440 0 1 {name=p661 lab=VDD}
+T {replica copy cascode, as MRC} 8390 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 8300 -280 0 0 {name=MYC L='guard_nmos_lc' W='guard_trip*guard_nmos_wc' nf=1 mult=1
+ad='guard_trip*guard_nmos_wc*0.29' pd='2*(guard_trip*guard_nmos_wc+0.29)' as='guard_trip*guard_nmos_wc*0.29' ps='2*(guard_trip*guard_nmos_wc+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 8320 -310 0 1 {name=p662 lab=Q}
+C {lab_pin.sym} 8280 -280 0 0 {name=p663 lab=GC}
+C {lab_pin.sym} 8320 -250 0 1 {name=p664 lab=YM}
+C {lab_pin.sym} 8320 -280 0 1 {name=p665 lab=VSS}
+T {short branch, trip share of MXC} 8390 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 8300 -120 0 0 {name=MYB L='guard_nmos_lb' W='guard_trip*guard_nmos_wb' nf=1 mult=1
+ad='guard_trip*guard_nmos_wb*0.29' pd='2*(guard_trip*guard_nmos_wb+0.29)' as='guard_trip*guard_nmos_wb*0.29' ps='2*(guard_trip*guard_nmos_wb+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 8320 -150 0 1 {name=p666 lab=YM}
+C {lab_pin.sym} 8280 -120 0 0 {name=p667 lab=GB}
+C {lab_pin.sym} 8320 -90 0 1 {name=p668 lab=VSS}
+C {lab_pin.sym} 8320 -120 0 1 {name=p669 lab=VSS}
+T {short branch, trip share of MXB} 8390 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 8300 40 0 0 {name=MQDP L=1 W=0.42 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 8320 10 0 1 {name=p670 lab=VDD}
+C {lab_pin.sym} 8280 40 0 0 {name=p671 lab=QB}
+C {lab_pin.sym} 8320 70 0 1 {name=p672 lab=QD}
+C {lab_pin.sym} 8320 40 0 1 {name=p673 lab=VDD}
+T {hysteresis driver} 8390 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 8300 200 0 0 {name=MQDN L=1 W=0.42 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 8320 170 0 1 {name=p674 lab=QD}
+C {lab_pin.sym} 8280 200 0 0 {name=p675 lab=QB}
+C {lab_pin.sym} 8320 230 0 1 {name=p676 lab=VSS}
+C {lab_pin.sym} 8320 200 0 1 {name=p677 lab=VSS}
+T {hysteresis driver} 8390 180 0 0 0.2 0.2 {}
+T {Floor against a VGS} 8960 -720 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 9000 -600 0 0 {name=MFIN L=2 W=4 nf=1 mult=1
+ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 9020 -630 0 1 {name=p678 lab=VDD}
+C {lab_pin.sym} 8980 -600 0 0 {name=p679 lab=MONN}
+C {lab_pin.sym} 9020 -570 0 1 {name=p680 lab=FX}
+C {lab_pin.sym} 9020 -600 0 1 {name=p681 lab=VDD}
+T {floor copy, MONN / 4} 9090 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 9000 -440 0 0 {name=RFLOOR W=0.35 L='guard_floor_l' model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 9000 -470 0 1 {name=p682 lab=FX}
+C {lab_pin.sym} 9000 -410 0 1 {name=p683 lab=VSS}
+C {lab_pin.sym} 8980 -440 0 0 {name=p684 lab=VSS}
+T {FX = I RFLOOR / 4 against the VGS of MF} 9090 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 9000 -280 0 0 {name=MF L=2 W=1 nf=1 mult=1
+ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 9020 -310 0 1 {name=p685 lab=F}
+C {lab_pin.sym} 8980 -280 0 0 {name=p686 lab=FX}
+C {lab_pin.sym} 9020 -250 0 1 {name=p687 lab=VSS}
+C {lab_pin.sym} 9020 -280 0 1 {name=p688 lab=VSS}
+T {conducts once the master is above the floor} 9090 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 9000 -120 0 0 {name=MFP L=8 W=2 nf=1 mult=1
+ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 9020 -150 0 1 {name=p689 lab=VDD}
+C {lab_pin.sym} 8980 -120 0 0 {name=p690 lab=MONN}
+C {lab_pin.sym} 9020 -90 0 1 {name=p691 lab=F}
+C {lab_pin.sym} 9020 -120 0 1 {name=p692 lab=VDD}
+T {floor load, MONN / 32} 9090 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 9000 40 0 0 {name=MFQ L=0.5 W=0.42 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 9020 10 0 1 {name=p693 lab=Q}
+C {lab_pin.sym} 8980 40 0 0 {name=p694 lab=F}
+C {lab_pin.sym} 9020 70 0 1 {name=p695 lab=VSS}
+C {lab_pin.sym} 9020 40 0 1 {name=p696 lab=VSS}
+T {holds Q low below the floor} 9090 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 9000 200 0 0 {name=MKFX L=1 W=0.42 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 9020 170 0 1 {name=p697 lab=FX}
+C {lab_pin.sym} 8980 200 0 0 {name=p698 lab=PDI}
+C {lab_pin.sym} 9020 230 0 1 {name=p699 lab=VSS}
+C {lab_pin.sym} 9020 200 0 1 {name=p700 lab=VSS}
+T {clamp, FX to VSS in PD} 9090 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 9000 360 0 0 {name=MKF L=1 W=0.42 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 9020 330 0 1 {name=p701 lab=VDD}
+C {lab_pin.sym} 8980 360 0 0 {name=p702 lab=PDB}
+C {lab_pin.sym} 9020 390 0 1 {name=p703 lab=F}
+C {lab_pin.sym} 9020 360 0 1 {name=p704 lab=VDD}
+T {clamp, F to VDD in PD, below the floor} 9090 340 0 0 0.2 0.2 {}
