@@ -14,7 +14,7 @@
 *   3   PD released at 80% of a 1 ms ramp
 *   4   READY high, supply dips to 1.2 V for 20 us and recovers
 *   5   supply held at 1.3 V for 100 us on a 1 ms power-up ramp
-*   6   slow triangle from 1.4 V to 1.7 V and back, for the guard trips
+*   6   slow triangle from 1.45 V to 1.65 V and back, for the guard trips
 .param case = 1
 
 * Supply of the held run, zero for the event run
@@ -28,11 +28,11 @@
 .param edge      = 1u
 .param plateau   = 1.3
 .param plateau_t = {tramp * plateau / vdd}
-.param sweep_low = 1.4
-.param sweep_top = 1.7
-.param sweep_t   = 3m
+.param sweep_low = 1.45
+.param sweep_top = 1.65
+.param sweep_t   = 5m
 
-* The triangle moves 0.1 V/ms, slow enough that the ramp sense stays off.
+* The triangle moves 0.04 V/ms, slow enough that the ramp sense stays off.
 .param stop_time = {held > 0 ? 60u : case <= 3 ? tramp + 1m : case == 4 ? dip_start + dip_width + 1m
 +                   : case == 5 ? tramp + 1.1m : 2 * sweep_t + 20u}
 .param step_cap  = {held > 0 ? 50n : case == 4 ? 100n : case == 6 ? 2u : 1u}

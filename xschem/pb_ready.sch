@@ -497,8 +497,8 @@ T {Level guard sizes} 6160 -720 0 0 0.3 0.3 {}
 C {devices/code_shown.sym} 6200 -640 0 0 {name=SIZES only_toplevel=false value="
 * Replica of the tallest branch at one eighth of the master, sized like
 * a PMOS mirror unit over an NMOS mirror unit at their current density.
-.param guard_pmos_wb    = 5
-.param guard_pmos_wc    = 10
+.param guard_pmos_wb    = 10
+.param guard_pmos_wc    = 20
 .param guard_pmos_lb    = 2
 .param guard_pmos_lc    = 0.5
 .param guard_nmos_wb    = 6.75
@@ -509,8 +509,8 @@ C {devices/code_shown.sym} 6200 -640 0 0 {name=SIZES only_toplevel=false value="
 * Short branch at the trip share of the replica current
 .param guard_trip       = 0.92
 * Margin Vm and its switched part, res_high_po 0.35 um wide
-.param guard_margin_l   = 300
-.param guard_hyst_l     = 12
+.param guard_margin_l   = 370
+.param guard_hyst_l     = 11
 * Floor, a quarter of the master against a VGS
 .param guard_floor_l    = 340
 "}
