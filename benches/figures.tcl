@@ -540,9 +540,15 @@ proc figures::supply_trips {table} {
     foreach name [concat $sinks $sources] {
         set current [output_current $table $name]
         set reference [measure::value_at $time $current $reference_time]
-        set crossed [measure::first_crossing_after $time $current \
-            [expr {$reference * (1.0 - $band)}] fall $reference_time]
-        set need_time [expr {min($need_time, $crossed)}]
+        foreach crossed [measure::crossings $time $current [expr {$reference * (1.0 - $band)}] fall] {
+            if {$crossed > $reference_time} {
+                set need_time [expr {min($need_time, $crossed)}]
+                break
+            }
+        }
+    }
+    if {$need_time == Inf} {
+        error "no output fell [expr {100 * $band}]% below its value at $need_reference V"
     }
     set need_v [measure::value_at $time $vdd $need_time]
 
