@@ -22,26 +22,87 @@ against a set current of 11 nA to 33 nA, which fixes the slowest ramp covered. O
 stops, POR decays through MPORD until MGS sinks less than the set current, and the timer then
 runs for about 1 us.
 
-## 2 Trip against need
+## 2 Level guard and trip against need
 
-The need is the supply above which every output stays within 1% of its value at 1.6 V, and it
-includes the master's line change over that span. The trip of a ramp guard is a ramp rate,
-so the table gives the slowest ramp from 0 V to the corner supply that still held READY until
-the supply stopped, and the first that did not. The last column is the supply at which READY
-rose on the 1 ms ramp of row startup_ready.
+The ramp sense of section 1 is now a second holder. The timer is held by a level guard that
+runs at all times and is armed from PD release. A replica of the tallest branch, one eighth of
+a PMOS mirror input unit (pfet_01v8 MB 10/2 under MC 20/0.5, gates on their drain R) above an
+NMOS stack at the NMOS mirror's current density (nfet_01v8 MB 6.75/5.4 under nfet_01v8_lvt MC
+10/1), carries one eighth of the master through the res_high_po margin RMARGIN in series. The
+NMOS gate lines come from a local Rc-form input unit fed by a MONN copy. A PMOS copy of the
+replica drives the reset node Q against a short branch of the same NMOS stack at 92% width, so
+Q falls once the replica is 8% short. RHYST, a short part of the margin, is shorted by MHYST
+while Q is high and sets the hysteresis. A floor compares a quarter of MONN through RFLOOR
+with the VGS of MF and holds Q low below it. Every size sits in the parameter block of the
+schematic.
 
-| Corner | Need | Outputs within 10% | Slowest ramp held | First ramp missed | READY supply on 1 ms |
+The need is the supply where the first output falls 1% below its value at 1.6 V, read on
+the falling side of a slow triangle from 1.45 V to 1.65 V and back at 0.04 V/ms. The same
+run gives the supply where Q rises above half the supply (rising trip) and where it falls
+(falling trip). The next table gives the nominal figures (schematic, mirrors extracted), each
+from `signoff sim signoff/pintail_bias.toml supply --corner CORNER --at temp=TEMP --at case=6
+--samples 0`.
+
+| Corner | Need | Rising trip | Falling trip | Falling trip less need | Hysteresis |
 |---|---|---|---|---|---|
-| slow, -40 C | 1.540 V | 1.456 V | 10 ms, 0.16 V/ms | 50 ms, none tried between | 1.60 V |
-| slow_lowr, 125 C | 1.543 V | 1.445 V | 5 ms, 0.32 V/ms | 7 ms | 1.60 V |
-| fast, 125 C | 1.523 V | 1.412 V | 4 ms, 0.50 V/ms | 5 ms | 1.98 V |
+| slow, -40 C | 1.542 V | 1.515 V | 1.504 V | -37 mV | 11 mV |
+| slow_lowr, -40 C | 1.565 V | 1.565 V | 1.554 V | -12 mV | 11 mV |
+| slow_lowr, 125 C | 1.544 V | 1.574 V | 1.558 V | +14 mV | 16 mV |
+| fast, 125 C | 1.524 V | 1.543 V | 1.527 V | +4 mV | 16 mV |
 
-The slowest ramp held is at least four times slower than the 1 ms ramp of the specification
-at each of the three corners. On every ramp it covers, READY rises at the final supply, above
-the need. The set currents of section 1 were read with the core of the third attempt, and the
-slowest ramps held at slow_lowr and fast, 125 C were the same with that core.
+The rising trip stays at 1.59 V or less at the four corners. The falling trip misses the need
+by 37 mV at slow, -40 C and by 12 mV at slow transistors with low RS, -40 C. The 30-sample
+mean and three sigma of the trips were not run.
 
-## 3 Start-up figures
+The need is set by the core, not by the mirror stacks. On the falling triangle the master
+falls 1% at the same supply as the sinks, and a replica of the PMOS input stack over the NMOS
+cascoded stack, with no margin, reaches 92% of its current about 0.25 V to 0.4 V below the
+need. The margin is therefore about 0.3 V, not 85 mV, and its I RM grows faster with
+temperature than the need does, so the trip against need spreads by about 50 mV over the four
+corners. A replica at the pfet_01v8 density of a PMOS input unit (MB 5/4) spread by about
+85 mV, and MB at 5/1 lowered the trips at every corner by 30 mV to 90 mV.
+
+## 3 Supply events
+
+The supply bench releases PD at 30%, 50% and 80% of a 1 ms ramp, dips the supply to 1.2 V for
+20 us with READY high, and holds a 1.3 V plateau for 100 us during power-up. The next table
+gives its figures at tt, from `signoff sim signoff/pintail_bias.toml supply --corner tt
+--samples 0 -j 2 --out build/sim/supply` (schematic, mirrors extracted).
+
+| Case | Temp | Output error at READY rise | Supply at READY rise | READY late in the dip | READY on the plateau |
+|---|---|---|---|---|---|
+| PD at 30% | -40 C | 0.001% | 1.800 V | | |
+| PD at 30% | 125 C | 0.002% | 1.800 V | | |
+| PD at 50% | -40 C | 0.001% | 1.800 V | | |
+| PD at 50% | 125 C | 0.002% | 1.800 V | | |
+| PD at 80% | -40 C | 0.43% | 1.517 V | | |
+| PD at 80% | 125 C | 0.16% | 1.509 V | | |
+| Dip | -40 C | 0.37% | 1.8 V | 0.36 us | |
+| Dip | 125 C | 0.035% | 1.8 V | 3.93 us | |
+| Plateau | -40 C | 0.001% | 1.8 V | | 0.000001% |
+| Plateau | 125 C | 0.003% | 1.8 V | | 0.0003% |
+
+Rows supply_ready and supply_plateau are met at tt. Row supply_dip misses at tt, 125 C, with
+READY high for 3.93 us after the outputs left their band. There the dipped core still gives
+6.8 uA, and the replica at that current fits under 1.2 V because its margin falls with the
+current. The floor holds only below about 3.5 uA when hot, because the VGS of MF falls with
+temperature while the master rises. On a PD release at 80% of the ramp READY rose at 1.51 V
+to 1.52 V, below the need at tt.
+
+On ramps of 10 ms and 50 ms READY rises at 1.50 V to 1.51 V during the ramp, so row
+startup_ready, judged against the value at the end of the ramp, reads the line change of the
+outputs up to 1.8 V and misses. The next table gives both rows at tt, from `signoff sim
+signoff/pintail_bias.toml startup --corner tt --at temp=-40,125 --at tramp=1e-2,5e-2
+--samples 0 -j 2`.
+
+| Temp | Ramp | READY supply | startup_ready | startup_held |
+|---|---|---|---|---|
+| -40 C | 10 ms | 1.509 V | 4.41% | 0.044% |
+| -40 C | 50 ms | 1.507 V | 4.60% | 0.010% |
+| 125 C | 10 ms | 1.504 V | 2.28% | 0.017% |
+| 125 C | 50 ms | 1.502 V | 2.33% | 0.003% |
+
+## 4 Start-up figures
 
 The next table gives both start-up rows at every corner and both temperature ends. Row
 startup_ready takes the output at READY against its value at the end of the run, and row
@@ -80,7 +141,7 @@ fall of 3.0 ns to 4.2 ns and a supply current of 65.6 uA at 27 C, and an output 
 of at most 0.039% over 30 mismatch samples at slow, -40 C. The README's results table holds
 these rows with the fourth core.
 
-## 4 Release delay
+## 5 Release delay
 
 After the supply stops, POR decays along the subthreshold curve of MPORD, so the timer starts
 after about C n Vt times 32 over the set current. This is one twentieth to one thirtieth of
@@ -88,7 +149,7 @@ the slowest ramp covered, and it cannot be shortened without lowering that ramp.
 420 us after a 1 us ramp. The startup deck therefore runs 1 ms past the ramp, with its step
 capped at a thousandth of the ramp and at least 50 ns.
 
-## 5 Failures met
+## 6 Failures met
 
 With MKHOLD drawn as pfet_01v8_lvt, ramps of 2 ms and slower latched READY high below 0.4 V at
 fast, 125 C, and READY then crossed half the supply at 0.99 V with outputs 69% low. There the
@@ -106,7 +167,7 @@ hot corners, as the first cut did (fast, 125 C, 5 ms ramp, 1.06 V and 52% low). 
 startup_held passes such a ramp at 0.02%, because a starved output is also settled at that
 supply, so only row startup_ready judges a starved macro.
 
-## 6 Runs
+## 7 Runs
 
 Every figure comes from `signoff sim` or `signoff run` of the startup and top benches on the
 schematic netlists of pb_core, pb_startup, pb_clamp and pb_ready, with the two mirrors from
