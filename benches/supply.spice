@@ -20,6 +20,7 @@
 * Supply of the held run, zero for the event run
 .param held = 0
 
+.param full      = {vdd}
 .param tramp     = 1m
 .param release   = {case == 1 ? 0.3 : case == 2 ? 0.5 : 0.8}
 .param dip_level = 1.2
@@ -27,7 +28,7 @@
 .param dip_width = 20u
 .param edge      = 1u
 .param plateau   = 1.3
-.param plateau_t = {tramp * plateau / vdd}
+.param plateau_t = {tramp * plateau / full}
 .param sweep_low = 1.45
 .param sweep_top = 1.65
 .param sweep_t   = 5m
@@ -44,23 +45,23 @@
 * Supply points, one set for each event
 * ----------------------------------------------------------------------------
 .param t1 = {held > 0 ? 10u : case <= 3 ? tramp : case == 4 ? edge : case == 5 ? plateau_t : 10u}
-.param v1 = {held > 0 ? held : case <= 3 ? vdd : case == 4 ? vdd : case == 5 ? plateau : sweep_low}
+.param v1 = {held > 0 ? held : case <= 3 ? full : case == 4 ? full : case == 5 ? plateau : sweep_low}
 .param t2 = {held > 0 ? 20u : case <= 3 ? tramp + 1u : case == 4 ? dip_start : case == 5 ? plateau_t + 100u
 +            : 10u + sweep_t}
-.param v2 = {held > 0 ? held : case <= 3 ? vdd : case == 4 ? vdd : case == 5 ? plateau : sweep_top}
+.param v2 = {held > 0 ? held : case <= 3 ? full : case == 4 ? full : case == 5 ? plateau : sweep_top}
 .param t3 = {held > 0 ? 30u : case <= 3 ? tramp + 2u : case == 4 ? dip_start + edge
 +            : case == 5 ? tramp + 100u : 10u + 2 * sweep_t}
-.param v3 = {held > 0 ? held : case <= 3 ? vdd : case == 4 ? dip_level : case == 5 ? vdd : sweep_low}
+.param v3 = {held > 0 ? held : case <= 3 ? full : case == 4 ? dip_level : case == 5 ? full : sweep_low}
 .param t4 = {held > 0 ? 40u : case == 4 ? dip_start + dip_width : t3 + 1u}
 .param v4 = {held > 0 ? held : case == 4 ? dip_level : v3}
 .param t5 = {held > 0 ? 50u : case == 4 ? dip_start + dip_width + edge : t4 + 1u}
-.param v5 = {held > 0 ? held : case == 4 ? vdd : v4}
+.param v5 = {held > 0 ? held : case == 4 ? full : v4}
 
 * PD follows the supply while high and is released with a 1 ns edge
 .param pd_hold  = {held > 0 || case >= 5 ? 0 : 1}
 .param pd_a     = {case <= 3 ? release * tramp - 1n : edge}
 .param pd_b     = {case <= 3 ? release * tramp : case == 4 ? 10u : 2 * edge}
-.param pd_level = {pd_hold * (case <= 3 ? release * vdd : vdd)}
+.param pd_level = {pd_hold * (case <= 3 ? release * full : full)}
 
 * ----------------------------------------------------------------------------
 * Supplies and power-down

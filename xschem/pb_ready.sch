@@ -278,22 +278,22 @@ C {lab_pin.sym} 2780 680 0 0 {name=p193 lab=Q}
 C {lab_pin.sym} 2820 710 0 1 {name=p194 lab=OUT2}
 C {lab_pin.sym} 2820 680 0 1 {name=p195 lab=VDD}
 T {clamp, OUT2 high during reset and PD, L=2 as MQIP} 2890 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3500 -600 0 0 {name=MQIP L=2 W=0.42 nf=1 mult=1
-ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3500 -600 0 0 {name=MQIP L=0.5 W=1 nf=1 mult=1
+ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3520 -630 0 1 {name=p200 lab=VDD}
 C {lab_pin.sym} 3480 -600 0 0 {name=p201 lab=Q}
 C {lab_pin.sym} 3520 -570 0 1 {name=p202 lab=QB}
 C {lab_pin.sym} 3520 -600 0 1 {name=p203 lab=VDD}
-T {reset inverter, L=2 because Q sits up to 0.2 V below VDD in operation} 3590 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3500 -440 0 0 {name=MQIN L=0.5 W=1 nf=1 mult=1
-ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+T {reset inverter, strong pull-up for a high threshold, Q sits 0.13 V below VDD when released} 3590 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 -440 0 0 {name=MQIN L=2 W=0.42 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3520 -470 0 1 {name=p204 lab=QB}
 C {lab_pin.sym} 3480 -440 0 0 {name=p205 lab=Q}
 C {lab_pin.sym} 3520 -410 0 1 {name=p206 lab=VSS}
 C {lab_pin.sym} 3520 -440 0 1 {name=p207 lab=VSS}
-T {reset inverter, strong pull-down for a low threshold} 3590 -460 0 0 0.2 0.2 {}
+T {reset inverter, weak pull-down, so that a falling Q resets within 0.5 V of VDD} 3590 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3500 -280 0 0 {name=MSP1 L=1 W=0.42 nf=1 mult=1
 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
@@ -509,10 +509,11 @@ C {devices/code_shown.sym} 6200 -640 0 0 {name=SIZES only_toplevel=false value="
 * Short branch at the trip share of the replica current
 .param guard_trip       = 0.92
 * Margin Vm and its switched part, res_high_po 0.35 um wide
-.param guard_margin_l   = 370
-.param guard_hyst_l     = 11
-* Floor, a quarter of the master against a VGS
-.param guard_floor_l    = 340
+.param guard_margin_l   = 334
+.param guard_hyst_l     = 10
+* Floor current, the VGS of MA1 across RA, and its share into the input
+.param guard_floor_l    = 700
+.param guard_floor_w    = 0.6
 "}
 T {Level guard input} 6860 -720 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 6900 -600 0 0 {name=MGIN0 L=4 W=4 nf=1 mult=1
@@ -668,57 +669,73 @@ C {lab_pin.sym} 8280 200 0 0 {name=p675 lab=QB}
 C {lab_pin.sym} 8320 230 0 1 {name=p676 lab=VSS}
 C {lab_pin.sym} 8320 200 0 1 {name=p677 lab=VSS}
 T {hysteresis driver} 8390 180 0 0 0.2 0.2 {}
-T {Floor against a VGS} 8960 -720 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 9000 -600 0 0 {name=MFIN L=2 W=4 nf=1 mult=1
+T {Floor, a VGS across a res_high_po} 8960 -720 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 9000 -600 0 0 {name=MA1 L=4 W=2 nf=1 mult=1
+ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 9020 -630 0 1 {name=p701 lab=FLOOR_DRIVE}
+C {lab_pin.sym} 8980 -600 0 0 {name=p702 lab=FLOOR_REF}
+C {lab_pin.sym} 9020 -570 0 1 {name=p703 lab=VSS}
+C {lab_pin.sym} 9020 -600 0 1 {name=p704 lab=VSS}
+T {VGS across RA sets the floor current} 9090 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 9000 -440 0 0 {name=RA W=0.35 L='guard_floor_l' model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 9000 -470 0 1 {name=p705 lab=FLOOR_REF}
+C {lab_pin.sym} 9000 -410 0 1 {name=p706 lab=VSS}
+C {lab_pin.sym} 8980 -440 0 0 {name=p707 lab=VSS}
+T {RA, the floor current is VGS of MA1 over RA} 9090 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 9000 -280 0 0 {name=MA2 L=2 W=2 nf=1 mult=1
+ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 9020 -310 0 1 {name=p708 lab=FLOOR_LINE}
+C {lab_pin.sym} 8980 -280 0 0 {name=p709 lab=FLOOR_DRIVE}
+C {lab_pin.sym} 9020 -250 0 1 {name=p710 lab=FLOOR_REF}
+C {lab_pin.sym} 9020 -280 0 1 {name=p711 lab=VSS}
+T {follower, holds A at the VGS of MA1} 9090 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 9000 -120 0 0 {name=MPA L=8 W=4 nf=1 mult=1
 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 9020 -630 0 1 {name=p678 lab=VDD}
-C {lab_pin.sym} 8980 -600 0 0 {name=p679 lab=MONN}
-C {lab_pin.sym} 9020 -570 0 1 {name=p680 lab=FX}
-C {lab_pin.sym} 9020 -600 0 1 {name=p681 lab=VDD}
-T {floor copy, MONN / 4} 9090 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 9000 -440 0 0 {name=RFLOOR W=0.35 L='guard_floor_l' model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 9000 -470 0 1 {name=p682 lab=FX}
-C {lab_pin.sym} 9000 -410 0 1 {name=p683 lab=VSS}
-C {lab_pin.sym} 8980 -440 0 0 {name=p684 lab=VSS}
-T {FX = I RFLOOR / 4 against the VGS of MF} 9090 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 9000 -280 0 0 {name=MF L=2 W=1 nf=1 mult=1
-ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 9020 -310 0 1 {name=p685 lab=F}
-C {lab_pin.sym} 8980 -280 0 0 {name=p686 lab=FX}
-C {lab_pin.sym} 9020 -250 0 1 {name=p687 lab=VSS}
-C {lab_pin.sym} 9020 -280 0 1 {name=p688 lab=VSS}
-T {conducts once the master is above the floor} 9090 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 9000 -120 0 0 {name=MFP L=8 W=2 nf=1 mult=1
-ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+C {lab_pin.sym} 9020 -150 0 1 {name=p712 lab=VDD}
+C {lab_pin.sym} 8980 -120 0 0 {name=p713 lab=FLOOR_LINE}
+C {lab_pin.sym} 9020 -90 0 1 {name=p714 lab=FLOOR_LINE}
+C {lab_pin.sym} 9020 -120 0 1 {name=p715 lab=VDD}
+T {floor mirror input} 9090 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 9000 40 0 0 {name=MPB L=8 W=4 nf=1 mult=1
+ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 9020 -150 0 1 {name=p689 lab=VDD}
-C {lab_pin.sym} 8980 -120 0 0 {name=p690 lab=MONN}
-C {lab_pin.sym} 9020 -90 0 1 {name=p691 lab=F}
-C {lab_pin.sym} 9020 -120 0 1 {name=p692 lab=VDD}
-T {floor load, MONN / 32} 9090 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 9000 40 0 0 {name=MFQ L=0.5 W=0.42 nf=1 mult=1
-ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 9020 10 0 1 {name=p693 lab=Q}
-C {lab_pin.sym} 8980 40 0 0 {name=p694 lab=F}
-C {lab_pin.sym} 9020 70 0 1 {name=p695 lab=VSS}
-C {lab_pin.sym} 9020 40 0 1 {name=p696 lab=VSS}
-T {holds Q low below the floor} 9090 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 9000 200 0 0 {name=MKFX L=1 W=0.42 nf=1 mult=1
-ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 9020 170 0 1 {name=p697 lab=FX}
-C {lab_pin.sym} 8980 200 0 0 {name=p698 lab=PDI}
-C {lab_pin.sym} 9020 230 0 1 {name=p699 lab=VSS}
-C {lab_pin.sym} 9020 200 0 1 {name=p700 lab=VSS}
-T {clamp, FX to VSS in PD} 9090 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 9000 360 0 0 {name=MKF L=1 W=0.42 nf=1 mult=1
+C {lab_pin.sym} 9020 10 0 1 {name=p716 lab=VDD}
+C {lab_pin.sym} 8980 40 0 0 {name=p717 lab=FLOOR_LINE}
+C {lab_pin.sym} 9020 70 0 1 {name=p718 lab=FLOOR_DRIVE}
+C {lab_pin.sym} 9020 40 0 1 {name=p719 lab=VDD}
+T {floor mirror into MA1} 9090 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 9000 200 0 0 {name=MPF L=8 W='guard_floor_w' nf=1 mult=1
+ad='guard_floor_w*0.29' pd='2*(guard_floor_w+0.29)' as='guard_floor_w*0.29' ps='2*(guard_floor_w+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 9020 170 0 1 {name=p720 lab=VDD}
+C {lab_pin.sym} 8980 200 0 0 {name=p721 lab=FLOOR_LINE}
+C {lab_pin.sym} 9020 230 0 1 {name=p722 lab=GC}
+C {lab_pin.sym} 9020 200 0 1 {name=p723 lab=VDD}
+T {floor share into the guard input} 9090 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 9000 360 0 0 {name=MAST L=8 W=0.42 nf=1 mult=1
 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 9020 330 0 1 {name=p701 lab=VDD}
-C {lab_pin.sym} 8980 360 0 0 {name=p702 lab=PDB}
-C {lab_pin.sym} 9020 390 0 1 {name=p703 lab=F}
-C {lab_pin.sym} 9020 360 0 1 {name=p704 lab=VDD}
-T {clamp, F to VDD in PD, below the floor} 9090 340 0 0 0.2 0.2 {}
+C {lab_pin.sym} 9020 330 0 1 {name=p724 lab=VDD}
+C {lab_pin.sym} 8980 360 0 0 {name=p725 lab=MONN}
+C {lab_pin.sym} 9020 390 0 1 {name=p726 lab=FLOOR_DRIVE}
+C {lab_pin.sym} 9020 360 0 1 {name=p727 lab=VDD}
+T {start-up, MONN / 150} 9090 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 9000 520 0 0 {name=MKC L=1 W=0.42 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 9020 490 0 1 {name=p728 lab=VDD}
+C {lab_pin.sym} 8980 520 0 0 {name=p729 lab=PDB}
+C {lab_pin.sym} 9020 550 0 1 {name=p730 lab=FLOOR_LINE}
+C {lab_pin.sym} 9020 520 0 1 {name=p731 lab=VDD}
+T {clamp, FLOOR_LINE to VDD in PD} 9090 500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 9000 680 0 0 {name=MKB L=1 W=0.42 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 9020 650 0 1 {name=p732 lab=FLOOR_DRIVE}
+C {lab_pin.sym} 8980 680 0 0 {name=p733 lab=PDI}
+C {lab_pin.sym} 9020 710 0 1 {name=p734 lab=VSS}
+C {lab_pin.sym} 9020 680 0 1 {name=p735 lab=VSS}
+T {clamp, FLOOR_DRIVE to VSS in PD} 9090 660 0 0 0.2 0.2 {}
