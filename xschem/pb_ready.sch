@@ -197,10 +197,10 @@ C {lab_pin.sym} 2080 360 0 0 {name=p145 lab=QB}
 C {lab_pin.sym} 2120 390 0 1 {name=p146 lab=VSS}
 C {lab_pin.sym} 2120 360 0 1 {name=p147 lab=VSS}
 T {timer reset while the replica starves} 2190 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 520 0 0 {name=CT model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 520 0 0 {name=CT model=cap_mim_m3_1 W=14.2 L=14.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2100 490 0 1 {name=p148 lab=CAP}
 C {lab_pin.sym} 2100 550 0 1 {name=p149 lab=VSS}
-T {timer cap, 0.6 pF, bottom plate on VSS} 2190 500 0 0 0.2 0.2 {}
+T {timer cap, 0.42 pF, bottom plate on VSS, sized with the guard release so that the wake-up stays at 2.72 us at slow -40 C} 2190 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2100 680 0 0 {name=RTRIP W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 650 0 1 {name=p150 lab=TRIP}
 C {lab_pin.sym} 2100 710 0 1 {name=p151 lab=VSS}
@@ -278,22 +278,22 @@ C {lab_pin.sym} 2780 680 0 0 {name=p193 lab=Q}
 C {lab_pin.sym} 2820 710 0 1 {name=p194 lab=OUT2}
 C {lab_pin.sym} 2820 680 0 1 {name=p195 lab=VDD}
 T {clamp, OUT2 high during reset and PD, L=2 as MQIP} 2890 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3500 -600 0 0 {name=MQIP L=0.5 W=1 nf=1 mult=1
-ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3500 -600 0 0 {name=MQIP L=2 W=0.42 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3520 -630 0 1 {name=p200 lab=VDD}
 C {lab_pin.sym} 3480 -600 0 0 {name=p201 lab=Q}
 C {lab_pin.sym} 3520 -570 0 1 {name=p202 lab=QB}
 C {lab_pin.sym} 3520 -600 0 1 {name=p203 lab=VDD}
-T {reset inverter, strong pull-up for a high threshold, Q sits 0.13 V below VDD when released} 3590 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3500 -440 0 0 {name=MQIN L=2 W=0.42 nf=1 mult=1
-ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
+T {reset inverter, L=2 because Q sits up to 0.2 V below VDD in operation} 3590 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 -440 0 0 {name=MQIN L=0.5 W=1 nf=1 mult=1
+ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3520 -470 0 1 {name=p204 lab=QB}
 C {lab_pin.sym} 3480 -440 0 0 {name=p205 lab=Q}
 C {lab_pin.sym} 3520 -410 0 1 {name=p206 lab=VSS}
 C {lab_pin.sym} 3520 -440 0 1 {name=p207 lab=VSS}
-T {reset inverter, weak pull-down, so that a falling Q resets within 0.5 V of VDD} 3590 -460 0 0 0.2 0.2 {}
+T {reset inverter, strong pull-down for a low threshold} 3590 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3500 -280 0 0 {name=MSP1 L=1 W=0.42 nf=1 mult=1
 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
