@@ -169,3 +169,15 @@ fails supply.release_no_held {supply_text [file join $scratch release.dat]} "nee
 set expressions [lreplace $expressions 5 5 9]
 write_table [file join $scratch release_unknown.dat] 0 1.5e-3 1e-6 $names $expressions
 fails supply.unknown_event {supply_text [file join $scratch release_unknown.dat]} "unknown supply event"
+
+# Run folder as the bench leaves it, without the held table of a release
+set run_folder [file join $scratch supply_run]
+file delete -force $run_folder
+file mkdir $run_folder
+file copy [file join $scratch release.dat] [file join $run_folder supply.dat]
+fails supply.main_no_held {
+    capture {figures::main [list supply $run_folder]}
+} "needs its held run"
+file copy [file join $scratch release_held.dat] [file join $run_folder supply_held.dat]
+set text [capture {figures::main [list supply $run_folder]}]
+near supply.main_release_pct {figure $text supply_ready_pct} 1.0 1e-6

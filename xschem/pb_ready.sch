@@ -197,10 +197,10 @@ C {lab_pin.sym} 2080 360 0 0 {name=p145 lab=QB}
 C {lab_pin.sym} 2120 390 0 1 {name=p146 lab=VSS}
 C {lab_pin.sym} 2120 360 0 1 {name=p147 lab=VSS}
 T {timer reset while the replica starves} 2190 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 520 0 0 {name=CT model=cap_mim_m3_1 W=14.2 L=14.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 520 0 0 {name=CT model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2100 490 0 1 {name=p148 lab=CAP}
 C {lab_pin.sym} 2100 550 0 1 {name=p149 lab=VSS}
-T {timer cap, 0.42 pF, bottom plate on VSS, sized with the guard release so that the wake-up stays at 2.72 us at slow -40 C} 2190 500 0 0 0.2 0.2 {}
+T {timer cap, 0.6 pF, bottom plate on VSS} 2190 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2100 680 0 0 {name=RTRIP W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 650 0 1 {name=p150 lab=TRIP}
 C {lab_pin.sym} 2100 710 0 1 {name=p151 lab=VSS}
@@ -274,10 +274,10 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 680 0 0 {name=MKOUT2 L=2 W=0.42 nf=1 mul
 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2820 650 0 1 {name=p192 lab=VDD}
-C {lab_pin.sym} 2780 680 0 0 {name=p193 lab=Q}
+C {lab_pin.sym} 2780 680 0 0 {name=p193 lab=QD}
 C {lab_pin.sym} 2820 710 0 1 {name=p194 lab=OUT2}
 C {lab_pin.sym} 2820 680 0 1 {name=p195 lab=VDD}
-T {clamp, OUT2 high during reset and PD, L=2 as MQIP} 2890 660 0 0 0.2 0.2 {}
+T {clamp, OUT2 high during reset and PD, on QD to keep Q light} 2890 660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3500 -600 0 0 {name=MQIP L=2 W=0.42 nf=1 mult=1
 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
@@ -497,8 +497,8 @@ T {Level guard sizes} 6160 -720 0 0 0.3 0.3 {}
 C {devices/code_shown.sym} 6200 -640 0 0 {name=SIZES only_toplevel=false value="
 * Replica of the tallest branch at one eighth of the master, sized like
 * a PMOS mirror unit over an NMOS mirror unit at their current density.
-.param guard_pmos_wb    = 10
-.param guard_pmos_wc    = 20
+.param guard_pmos_wb = 10
+.param guard_pmos_wc = 20
 .param guard_pmos_lb    = 2
 .param guard_pmos_lc    = 0.5
 .param guard_nmos_wb    = 6.75
@@ -509,8 +509,8 @@ C {devices/code_shown.sym} 6200 -640 0 0 {name=SIZES only_toplevel=false value="
 * Short branch at the trip share of the replica current
 .param guard_trip       = 0.92
 * Margin Vm and its switched part, res_high_po 0.35 um wide
-.param guard_margin_l   = 334
-.param guard_hyst_l     = 10
+.param guard_margin_l = 310
+.param guard_hyst_l = 9
 * Floor current, the VGS of MA1 across RA, and its share into the input
 .param guard_floor_l    = 700
 .param guard_floor_w    = 0.6
@@ -629,22 +629,22 @@ C {lab_pin.sym} 8280 -600 0 0 {name=p655 lab=R}
 C {lab_pin.sym} 8320 -570 0 1 {name=p656 lab=QM}
 C {lab_pin.sym} 8320 -600 0 1 {name=p657 lab=VDD}
 T {replica copy into Q, as MRB} 8390 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 8300 -440 0 0 {name=MQC L='guard_pmos_lc' W='guard_pmos_wc' nf=1 mult=1
-ad='guard_pmos_wc*0.29' pd='2*(guard_pmos_wc+0.29)' as='guard_pmos_wc*0.29' ps='2*(guard_pmos_wc+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0
+C {sky130_fd_pr/pfet_01v8.sym} 8300 -440 0 0 {name=MQC L='guard_pmos_lc' W='guard_pmos_wc' nf=2 mult=1
+ad='guard_pmos_wc/2*0.29' pd='2*(guard_pmos_wc/2+0.29)' as='guard_pmos_wc*0.29' ps='4*(guard_pmos_wc/2+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 8320 -470 0 1 {name=p658 lab=QM}
 C {lab_pin.sym} 8280 -440 0 0 {name=p659 lab=R}
 C {lab_pin.sym} 8320 -410 0 1 {name=p660 lab=Q}
 C {lab_pin.sym} 8320 -440 0 1 {name=p661 lab=VDD}
-T {replica copy cascode, as MRC} 8390 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 8300 -280 0 0 {name=MYC L='guard_nmos_lc' W='guard_trip*guard_nmos_wc' nf=1 mult=1
-ad='guard_trip*guard_nmos_wc*0.29' pd='2*(guard_trip*guard_nmos_wc+0.29)' as='guard_trip*guard_nmos_wc*0.29' ps='2*(guard_trip*guard_nmos_wc+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0
+T {replica copy cascode, as MRC, two fingers for a small drain on Q} 8390 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 8300 -280 0 0 {name=MYC L='guard_nmos_lc' W='guard_trip*guard_nmos_wc' nf=2 mult=1
+ad='guard_trip*guard_nmos_wc/2*0.29' pd='2*(guard_trip*guard_nmos_wc/2+0.29)' as='guard_trip*guard_nmos_wc*0.29' ps='4*(guard_trip*guard_nmos_wc/2+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 8320 -310 0 1 {name=p662 lab=Q}
 C {lab_pin.sym} 8280 -280 0 0 {name=p663 lab=GC}
 C {lab_pin.sym} 8320 -250 0 1 {name=p664 lab=YM}
 C {lab_pin.sym} 8320 -280 0 1 {name=p665 lab=VSS}
-T {short branch, trip share of MXC} 8390 -300 0 0 0.2 0.2 {}
+T {short branch, trip share of MXC, two fingers for a small drain on Q} 8390 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 8300 -120 0 0 {name=MYB L='guard_nmos_lb' W='guard_trip*guard_nmos_wb' nf=1 mult=1
 ad='guard_trip*guard_nmos_wb*0.29' pd='2*(guard_trip*guard_nmos_wb+0.29)' as='guard_trip*guard_nmos_wb*0.29' ps='2*(guard_trip*guard_nmos_wb+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
