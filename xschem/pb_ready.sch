@@ -495,10 +495,12 @@ C {lab_pin.sym} 5580 680 0 1 {name=p435 lab=VDD}
 T {set current, three of three} 5650 660 0 0 0.2 0.2 {}
 T {Level guard sizes} 6160 -720 0 0 0.3 0.3 {}
 C {devices/code_shown.sym} 6200 -640 0 0 {name=SIZES only_toplevel=false value="
-* Replica of the tallest branch at one eighth of the master, sized like
-* a PMOS mirror unit over an NMOS mirror unit at their current density.
-.param guard_pmos_wb = 10
-.param guard_pmos_wc = 20
+* Replica of the tallest branch at one eighth of the master. The NMOS stack
+* is an NMOS mirror unit at its current density. The PMOS stack is a PMOS
+* input unit at half its density and L of 2 um, where the trips follow the
+* core's need closest and R slews fast enough for the wake-up.
+.param guard_pmos_wb    = 10
+.param guard_pmos_wc    = 20
 .param guard_pmos_lb    = 2
 .param guard_pmos_lc    = 0.5
 .param guard_nmos_wb    = 6.75
@@ -508,9 +510,9 @@ C {devices/code_shown.sym} 6200 -640 0 0 {name=SIZES only_toplevel=false value="
 .param guard_input_rc_l = 33.5
 * Short branch at the trip share of the replica current
 .param guard_trip       = 0.92
-* Margin Vm and its switched part, res_high_po 0.35 um wide
-.param guard_margin_l = 310
-.param guard_hyst_l = 9
+* Margin Vm at the PMOS sources and its switched part, res_high_po 0.35 um wide
+.param guard_margin_l = 255
+.param guard_hyst_l     = 9
 * Floor current, the VGS of MA1 across RA, and its share into the input
 .param guard_floor_l    = 700
 .param guard_floor_w    = 0.6
@@ -565,11 +567,11 @@ T {Replica of the tallest branch} 7560 -720 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 7600 -600 0 0 {name=MRB L='guard_pmos_lb' W='guard_pmos_wb' nf=1 mult=1
 ad='guard_pmos_wb*0.29' pd='2*(guard_pmos_wb+0.29)' as='guard_pmos_wb*0.29' ps='2*(guard_pmos_wb+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 7620 -630 0 1 {name=p624 lab=VDD}
+C {lab_pin.sym} 7620 -630 0 1 {name=p624 lab=RTOP}
 C {lab_pin.sym} 7580 -600 0 0 {name=p625 lab=R}
 C {lab_pin.sym} 7620 -570 0 1 {name=p626 lab=RM}
 C {lab_pin.sym} 7620 -600 0 1 {name=p627 lab=VDD}
-T {PMOS input unit / 8, MB} 7690 -620 0 0 0.2 0.2 {}
+T {PMOS input unit MB, W/L 5 at I / 8} 7690 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 7600 -440 0 0 {name=MRC L='guard_pmos_lc' W='guard_pmos_wc' nf=1 mult=1
 ad='guard_pmos_wc*0.29' pd='2*(guard_pmos_wc+0.29)' as='guard_pmos_wc*0.29' ps='2*(guard_pmos_wc+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
@@ -577,21 +579,22 @@ C {lab_pin.sym} 7620 -470 0 1 {name=p628 lab=RM}
 C {lab_pin.sym} 7580 -440 0 0 {name=p629 lab=R}
 C {lab_pin.sym} 7620 -410 0 1 {name=p630 lab=R}
 C {lab_pin.sym} 7620 -440 0 1 {name=p631 lab=VDD}
-T {PMOS input unit / 8, MC} 7690 -460 0 0 0.2 0.2 {}
+T {PMOS input unit MC, W/L 40 at I / 8} 7690 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 7600 -280 0 0 {name=RMARGIN W=0.35 L='guard_margin_l' model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 7600 -310 0 1 {name=p632 lab=R}
-C {lab_pin.sym} 7600 -250 0 1 {name=p633 lab=RH}
+C {lab_pin.sym} 7600 -310 0 1 {name=p632 lab=VDD}
+C {lab_pin.sym} 7600 -250 0 1 {name=p633 lab=RTOP}
 C {lab_pin.sym} 7580 -280 0 0 {name=p634 lab=VSS}
-T {margin Vm, I RM tracks I RS} 7690 -300 0 0 0.2 0.2 {}
+T {margin Vm at the source of MRB, about 0.3 V.
+As degeneration it also cuts the mismatch of MRB against MQB.} 7690 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 7600 -120 0 0 {name=RHYST W=0.35 L='guard_hyst_l' model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 7600 -150 0 1 {name=p635 lab=RH}
+C {lab_pin.sym} 7600 -150 0 1 {name=p635 lab=R}
 C {lab_pin.sym} 7600 -90 0 1 {name=p636 lab=RX}
 C {lab_pin.sym} 7580 -120 0 0 {name=p637 lab=VSS}
-T {switched part of Vm, 12 mV of hysteresis} 7690 -140 0 0 0.2 0.2 {}
+T {switched part of Vm, 10 mV to 15 mV of hysteresis} 7690 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 7600 40 0 0 {name=MHYST L=0.15 W=2 nf=1 mult=1
 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 7620 10 0 1 {name=p638 lab=RH}
+C {lab_pin.sym} 7620 10 0 1 {name=p638 lab=R}
 C {lab_pin.sym} 7580 40 0 0 {name=p639 lab=QD}
 C {lab_pin.sym} 7620 70 0 1 {name=p640 lab=RX}
 C {lab_pin.sym} 7620 40 0 1 {name=p641 lab=VSS}
@@ -624,11 +627,16 @@ T {Replica against the short branch} 8260 -720 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 8300 -600 0 0 {name=MQB L='guard_pmos_lb' W='guard_pmos_wb' nf=1 mult=1
 ad='guard_pmos_wb*0.29' pd='2*(guard_pmos_wb+0.29)' as='guard_pmos_wb*0.29' ps='2*(guard_pmos_wb+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 8320 -630 0 1 {name=p654 lab=VDD}
+C {lab_pin.sym} 8320 -630 0 1 {name=p654 lab=QTOP}
 C {lab_pin.sym} 8280 -600 0 0 {name=p655 lab=R}
 C {lab_pin.sym} 8320 -570 0 1 {name=p656 lab=QM}
 C {lab_pin.sym} 8320 -600 0 1 {name=p657 lab=VDD}
 T {replica copy into Q, as MRB} 8390 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 8700 -600 0 0 {name=RMCOPY W=0.35 L='guard_margin_l' model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 8700 -630 0 1 {name=p790 lab=VDD}
+C {lab_pin.sym} 8700 -570 0 1 {name=p791 lab=QTOP}
+C {lab_pin.sym} 8680 -600 0 0 {name=p792 lab=VSS}
+T {copy of RMARGIN, degenerates MQB alike} 8790 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 8300 -440 0 0 {name=MQC L='guard_pmos_lc' W='guard_pmos_wc' nf=2 mult=1
 ad='guard_pmos_wc/2*0.29' pd='2*(guard_pmos_wc/2+0.29)' as='guard_pmos_wc*0.29' ps='4*(guard_pmos_wc/2+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
@@ -690,7 +698,7 @@ C {lab_pin.sym} 9020 -310 0 1 {name=p708 lab=FLOOR_LINE}
 C {lab_pin.sym} 8980 -280 0 0 {name=p709 lab=FLOOR_DRIVE}
 C {lab_pin.sym} 9020 -250 0 1 {name=p710 lab=FLOOR_REF}
 C {lab_pin.sym} 9020 -280 0 1 {name=p711 lab=VSS}
-T {follower, holds A at the VGS of MA1} 9090 -300 0 0 0.2 0.2 {}
+T {follower, holds FLOOR_REF at the VGS of MA1} 9090 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 9000 -120 0 0 {name=MPA L=8 W=4 nf=1 mult=1
 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
@@ -714,7 +722,7 @@ C {lab_pin.sym} 9020 170 0 1 {name=p720 lab=VDD}
 C {lab_pin.sym} 8980 200 0 0 {name=p721 lab=FLOOR_LINE}
 C {lab_pin.sym} 9020 230 0 1 {name=p722 lab=GC}
 C {lab_pin.sym} 9020 200 0 1 {name=p723 lab=VDD}
-T {floor share into the guard input} 9090 180 0 0 0.2 0.2 {}
+T {floor share into the guard input, keeps the margin up in a starved core} 9090 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 9000 360 0 0 {name=MAST L=8 W=0.42 nf=1 mult=1
 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
