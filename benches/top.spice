@@ -41,6 +41,7 @@ save
 + v(xdut.xready.out1) v(xdut.xready.out2) v(xdut.xready.q) v(xdut.xready.qb) v(xdut.xready.sch) v(xdut.xready.por)
 + v(xdut.xready.hold) v(xdut.xready.holdb) v(xdut.xready.gc) v(xdut.xready.gb) v(xdut.xready.qd)
 + v(xdut.xready.floor_ref) v(xdut.xready.floor_drive) v(xdut.xready.floor_line)
++ v(xdut.xready.floor_sense) v(xdut.xready.floor_low)
 tran 1n 30u 0 10n
 
 let idd = -i(vsupply)
@@ -59,6 +60,7 @@ wrdata top.dat v(vdd) v(pd) v(ready) idd imaster
 + v(xdut.xready.out1) v(xdut.xready.out2) v(xdut.xready.q) v(xdut.xready.qb) v(xdut.xready.sch) v(xdut.xready.por)
 + v(xdut.xready.hold) v(xdut.xready.holdb) v(xdut.xready.gc) v(xdut.xready.gb) v(xdut.xready.qd)
 + v(xdut.xready.floor_ref) v(xdut.xready.floor_drive) v(xdut.xready.floor_line)
++ v(xdut.xready.floor_sense) v(xdut.xready.floor_low)
 .endc
 
 .end

@@ -499,9 +499,9 @@ C {devices/code_shown.sym} 6200 -640 0 0 {name=SIZES only_toplevel=false value="
 * is an NMOS mirror unit at its current density. The PMOS stack is a PMOS
 * input unit at half its density and L of 2 um, where the trips follow the
 * core's need closest and R slews fast enough for the wake-up.
-.param guard_pmos_wb    = 10
+.param guard_pmos_wb = 5
 .param guard_pmos_wc    = 20
-.param guard_pmos_lb    = 2
+.param guard_pmos_lb = 1
 .param guard_pmos_lc    = 0.5
 .param guard_nmos_wb    = 6.75
 .param guard_nmos_lb    = 5.4
@@ -511,11 +511,13 @@ C {devices/code_shown.sym} 6200 -640 0 0 {name=SIZES only_toplevel=false value="
 * Short branch at the trip share of the replica current
 .param guard_trip       = 0.92
 * Margin Vm at the PMOS sources and its switched part, res_high_po 0.35 um wide
-.param guard_margin_l = 255
+.param guard_margin_l = 275
 .param guard_hyst_l     = 9
 * Floor current, the VGS of MA1 across RA, and its share into the input
 .param guard_floor_l    = 700
 .param guard_floor_w    = 0.6
+* Starved-master sense, RSENSE length
+.param guard_sense_l    = 950
 "}
 T {Level guard input} 6860 -720 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 6900 -600 0 0 {name=MGIN0 L=4 W=4 nf=1 mult=1
@@ -747,3 +749,57 @@ C {lab_pin.sym} 8980 680 0 0 {name=p733 lab=PDI}
 C {lab_pin.sym} 9020 710 0 1 {name=p734 lab=VSS}
 C {lab_pin.sym} 9020 680 0 1 {name=p735 lab=VSS}
 T {clamp, FLOOR_DRIVE to VSS in PD} 9090 660 0 0 0.2 0.2 {}
+T {Starved master against a VGS} 9660 -720 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 9700 -600 0 0 {name=MFX L=4 W=4 nf=1 mult=1
+ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 9720 -630 0 1 {name=p801 lab=VDD}
+C {lab_pin.sym} 9680 -600 0 0 {name=p802 lab=MONN}
+C {lab_pin.sym} 9720 -570 0 1 {name=p803 lab=FLOOR_SENSE}
+C {lab_pin.sym} 9720 -600 0 1 {name=p804 lab=VDD}
+T {MONN / 8 into RSENSE} 9790 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 9700 -440 0 0 {name=RSENSE W=0.35 L='guard_sense_l' model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 9700 -470 0 1 {name=p805 lab=FLOOR_SENSE}
+C {lab_pin.sym} 9700 -410 0 1 {name=p806 lab=VSS}
+C {lab_pin.sym} 9680 -440 0 0 {name=p807 lab=VSS}
+T {FLOOR_SENSE = I RSENSE / 8 against the VGS of MF} 9790 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 9700 -280 0 0 {name=MF L=2 W=1 nf=1 mult=1
+ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 9720 -310 0 1 {name=p808 lab=FLOOR_LOW}
+C {lab_pin.sym} 9680 -280 0 0 {name=p809 lab=FLOOR_SENSE}
+C {lab_pin.sym} 9720 -250 0 1 {name=p810 lab=VSS}
+C {lab_pin.sym} 9720 -280 0 1 {name=p811 lab=VSS}
+T {conducts while the master is above about 4.5 uA at -40 C} 9790 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 9700 -120 0 0 {name=MFP L=8 W=2 nf=1 mult=1
+ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 9720 -150 0 1 {name=p812 lab=VDD}
+C {lab_pin.sym} 9680 -120 0 0 {name=p813 lab=MONN}
+C {lab_pin.sym} 9720 -90 0 1 {name=p814 lab=FLOOR_LOW}
+C {lab_pin.sym} 9720 -120 0 1 {name=p815 lab=VDD}
+T {load, MONN / 32} 9790 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 9700 40 0 0 {name=MFQ L=0.5 W=0.42 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 9720 10 0 1 {name=p816 lab=Q}
+C {lab_pin.sym} 9680 40 0 0 {name=p817 lab=FLOOR_LOW}
+C {lab_pin.sym} 9720 70 0 1 {name=p818 lab=VSS}
+C {lab_pin.sym} 9720 40 0 1 {name=p819 lab=VSS}
+T {holds Q low while the master is starved} 9790 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 9700 200 0 0 {name=MKFS L=1 W=0.42 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 9720 170 0 1 {name=p820 lab=FLOOR_SENSE}
+C {lab_pin.sym} 9680 200 0 0 {name=p821 lab=PDI}
+C {lab_pin.sym} 9720 230 0 1 {name=p822 lab=VSS}
+C {lab_pin.sym} 9720 200 0 1 {name=p823 lab=VSS}
+T {clamp, FLOOR_SENSE to VSS in PD} 9790 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 9700 360 0 0 {name=MKFL L=1 W=0.42 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 9720 330 0 1 {name=p824 lab=VDD}
+C {lab_pin.sym} 9680 360 0 0 {name=p825 lab=PDB}
+C {lab_pin.sym} 9720 390 0 1 {name=p826 lab=FLOOR_LOW}
+C {lab_pin.sym} 9720 360 0 1 {name=p827 lab=VDD}
+T {clamp, FLOOR_LOW to VDD in PD} 9790 340 0 0 0.2 0.2 {}
