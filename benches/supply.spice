@@ -14,7 +14,7 @@
 *   3   PD released at 80% of a 1 ms ramp
 *   4   READY high, supply dips to 1.2 V for 20 us and recovers
 *   5   supply held at 1.3 V for 100 us on a 1 ms power-up ramp
-*   6   slow triangle from 1.45 V to 1.65 V and back, for the guard trips
+*   6   slow triangle from 1.35 V to 1.65 V and back, for the guard trips
 .param case = 1
 
 * Supply of the held run, zero for the event run
@@ -29,9 +29,9 @@
 .param edge      = 1u
 .param plateau   = 1.3
 .param plateau_t = {tramp * plateau / full}
-.param sweep_low = 1.45
+.param sweep_low = 1.35
 .param sweep_top = 1.65
-.param sweep_t   = 5m
+.param sweep_t   = 7.5m
 
 * The triangle moves 0.04 V/ms, slow enough that the ramp sense stays off.
 .param stop_time = {held > 0 ? 60u : case <= 3 ? tramp + 1m : case == 4 ? dip_start + dip_width + 1m

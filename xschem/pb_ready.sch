@@ -497,11 +497,11 @@ T {Level guard sizes} 6160 -720 0 0 0.3 0.3 {}
 C {devices/code_shown.sym} 6200 -640 0 0 {name=SIZES only_toplevel=false value="
 * Replica of the tallest branch at one eighth of the master. The NMOS stack
 * is an NMOS mirror unit at its current density. The PMOS stack is a PMOS
-* input unit at half its density and L of 2 um, where the trips follow the
-* core's need closest and R slews fast enough for the wake-up.
-.param guard_pmos_wb = 5
+* input unit at half its density and L of 1 um, so that R slews within the
+* wake-up, and RMARGIN at its source makes it about 0.3 V taller.
+.param guard_pmos_wb    = 5
 .param guard_pmos_wc    = 20
-.param guard_pmos_lb = 1
+.param guard_pmos_lb    = 1
 .param guard_pmos_lc    = 0.5
 .param guard_nmos_wb    = 6.75
 .param guard_nmos_lb    = 5.4
@@ -511,7 +511,7 @@ C {devices/code_shown.sym} 6200 -640 0 0 {name=SIZES only_toplevel=false value="
 * Short branch at the trip share of the replica current
 .param guard_trip       = 0.92
 * Margin Vm at the PMOS sources and its switched part, res_high_po 0.35 um wide
-.param guard_margin_l = 275
+.param guard_margin_l   = 275
 .param guard_hyst_l     = 9
 * Floor current, the VGS of MA1 across RA, and its share into the input
 .param guard_floor_l    = 700

@@ -4,8 +4,10 @@
 
 On a 1 ms supply ramp with PD low, the first cut raised READY at a supply of 0.8 V to 1.12 V,
 with outputs 16% to 84% from their settled values. Its replica check compared currents of the
-macro itself, which a starved macro scales alike. pb_ready now holds the timer in reset with a
-supply guard that senses the ramp rate, and READY rises only after the supply has stopped.
+macro itself, which a starved macro scales alike. pb_ready then held the timer in reset with a
+supply guard that senses the ramp rate, so that READY rose only after the supply had stopped.
+That ramp sense, described in this section, is now a second holder behind the level guard of
+section 2, and no row depends on it.
 
 CPOR, a 2 pF cap_mim_m3_1 of 31 um by 31 um with its bottom plate on VDD, drives C dVDD/dt into
 the diode MPORD (nfet_01v8, 1/1). MGS, 32 times MPORD, copies that current and pulls the net
@@ -24,17 +26,19 @@ runs for about 1 us.
 
 ## 2 Level guard and trip against need
 
-The ramp sense of section 1 is now a second holder. The timer is held by a level guard that
-runs at all times and is armed from PD release. A replica of the tallest branch, one eighth of
-a PMOS mirror input unit (pfet_01v8 MB 10/2 under MC 20/0.5, gates on their drain R) above an
-NMOS stack at the NMOS mirror's current density (nfet_01v8 MB 6.75/5.4 under nfet_01v8_lvt MC
-10/1), carries one eighth of the master through the res_high_po margin RMARGIN in series. The
-NMOS gate lines come from a local Rc-form input unit fed by a MONN copy. A PMOS copy of the
-replica drives the reset node Q against a short branch of the same NMOS stack at 92% width, so
-Q falls once the replica is 8% short. RHYST, a short part of the margin, is shorted by MHYST
-while Q is high and sets the hysteresis. A floor compares a quarter of MONN through RFLOOR
-with the VGS of MF and holds Q low below it. Every size sits in the parameter block of the
-schematic.
+The level guard runs at all times and is armed from PD release. A replica of the tallest
+branch carries one eighth of the master. Its PMOS stack is a PMOS input unit (pfet_01v8 MB 5/1
+under MC 20/0.5, gates on their drain R) and its NMOS stack an NMOS mirror unit at the
+mirror's current density (nfet_01v8 MB 6.75/5.4 under nfet_01v8_lvt MC 10/1), whose gate lines
+come from a local Rc-form input unit fed by a MONN copy. RMARGIN, a res_high_po of about 0.3 V
+at the source of MB, makes the replica taller than the branch it copies. A PMOS copy of the
+replica, with the same resistor RMCOPY at its source, drives the reset node Q against a short
+branch of the NMOS stack at 92% width, so Q falls once the replica is 8% short. RHYST, below
+R, is shorted by MHYST while Q is high and sets the hysteresis. The VGS of MA1 across RA sets
+a floor current, of which 0.15 adds to the guard input, and a starved-master sense holds Q low
+while one eighth of MONN across RSENSE stays under the VGS of MF. Every size of the guard sits
+in the parameter block of the schematic. The guard draws about 4 uA at tt, 27 C (row
+supply_current, 61.1 uA against 57.1 uA before).
 
 The need is the supply where the first output falls 1% below its value at 1.6 V, read on
 the falling side of a slow triangle from 1.45 V to 1.65 V and back at 0.04 V/ms. The same
@@ -45,22 +49,21 @@ from `signoff sim signoff/pintail_bias.toml supply --corner CORNER --at temp=TEM
 
 | Corner | Need | Rising trip | Falling trip | Falling trip less need | Hysteresis |
 |---|---|---|---|---|---|
-| slow, -40 C | 1.542 V | 1.515 V | 1.504 V | -37 mV | 11 mV |
-| slow_lowr, -40 C | 1.565 V | 1.565 V | 1.554 V | -12 mV | 11 mV |
-| slow_lowr, 125 C | 1.544 V | 1.574 V | 1.558 V | +14 mV | 16 mV |
-| fast, 125 C | 1.524 V | 1.543 V | 1.527 V | +4 mV | 16 mV |
+| tt, 27 C | 1.528 V | 1.493 V | 1.480 V | -48 mV | 13 mV |
+| slow, -40 C | 1.542 V | 1.519 V | 1.509 V | -32 mV | 10 mV |
+| slow_lowr, -40 C | 1.565 V | 1.568 V | 1.557 V | -8 mV | 10 mV |
+| slow_lowr, 125 C | 1.544 V | 1.565 V | 1.551 V | +6 mV | 14 mV |
+| fast, 125 C | 1.524 V | 1.530 V | 1.515 V | -8 mV | 15 mV |
 
-The rising trip stays at 1.59 V or less at the four corners. The falling trip misses the need
-by 37 mV at slow, -40 C and by 12 mV at slow transistors with low RS, -40 C. The 30-sample
-mean and three sigma of the trips were not run.
+MC_TABLE
 
-The need is set by the core, not by the mirror stacks. On the falling triangle the master
-falls 1% at the same supply as the sinks, and a replica of the PMOS input stack over the NMOS
-cascoded stack, with no margin, reaches 92% of its current about 0.25 V to 0.4 V below the
-need. The margin is therefore about 0.3 V, not 85 mV, and its I RM grows faster with
-temperature than the need does, so the trip against need spreads by about 50 mV over the four
-corners. A replica at the pfet_01v8 density of a PMOS input unit (MB 5/4) spread by about
-85 mV, and MB at 5/1 lowered the trips at every corner by 30 mV to 90 mV.
+The need is set by the core, not by the mirror stacks, and the margin that brings the trips
+to it is about 0.3 V, not 85 mV. Its I RM part rises with temperature and with low RS faster
+than the need does, and the guard trips about 48 mV later at slow_lowr, -40 C than at slow,
+-40 C, where the need moves 24 mV. The rising trip is held about 30 mV under 1.6 V at
+slow_lowr, -40 C, so that READY rises at 1.6 V with room for mismatch, and the falling trip
+then misses the need at every corner but slow_lowr, 125 C. The note READY level guard gives
+the attempts.
 
 ## 3 Supply events
 
@@ -72,22 +75,24 @@ gives its figures at tt, from `signoff sim signoff/pintail_bias.toml supply --co
 | Case | Temp | Output error at READY rise | Supply at READY rise | READY late in the dip | READY on the plateau |
 |---|---|---|---|---|---|
 | PD at 30% | -40 C | 0.001% | 1.800 V | | |
-| PD at 30% | 125 C | 0.002% | 1.800 V | | |
-| PD at 50% | -40 C | 0.001% | 1.800 V | | |
-| PD at 50% | 125 C | 0.002% | 1.800 V | | |
-| PD at 80% | -40 C | 0.43% | 1.517 V | | |
-| PD at 80% | 125 C | 0.16% | 1.509 V | | |
-| Dip | -40 C | 0.37% | 1.8 V | 0.36 us | |
-| Dip | 125 C | 0.035% | 1.8 V | 3.93 us | |
-| Plateau | -40 C | 0.001% | 1.8 V | | 0.000001% |
-| Plateau | 125 C | 0.003% | 1.8 V | | 0.0003% |
+| PD at 30% | 125 C | 0.001% | 1.800 V | | |
+| PD at 50% | -40 C | 0.002% | 1.800 V | | |
+| PD at 50% | 125 C | 0.001% | 1.800 V | | |
+| PD at 80% | -40 C | 0.39% | 1.523 V | | |
+| PD at 80% | 125 C | 0.18% | 1.501 V | | |
+| Dip | -40 C | 0.67% | 1.800 V | 0.59 us | |
+| Dip | 125 C | 0.048% | 1.800 V | 2.94 us | |
+| Plateau | -40 C | 0.001% | 1.800 V | | 0.000001% |
+| Plateau | 125 C | 0.002% | 1.800 V | | 0.0003% |
 
 Rows supply_ready and supply_plateau are met at tt. Row supply_dip misses at tt, 125 C, with
-READY high for 3.93 us after the outputs left their band. There the dipped core still gives
-6.8 uA, and the replica at that current fits under 1.2 V because its margin falls with the
-current. The floor holds only below about 3.5 uA when hot, because the VGS of MF falls with
-temperature while the master rises. On a PD release at 80% of the ramp READY rose at 1.51 V
-to 1.52 V, below the need at tt.
+READY high for 2.94 us after the outputs left their band. There the dipped core still gives
+6.8 uA, 45% low, which the starved-master sense does not reach when hot, and the replica at
+that current is only a few percent short of the trip. On a PD release at 80% of the ramp READY
+rose at 1.50 V to 1.52 V, below the need at tt, with the outputs within 0.4% of their values
+settled there.
+
+CORNER_TEXT
 
 On ramps of 10 ms and 50 ms READY rises at 1.50 V to 1.51 V during the ramp, so row
 startup_ready, judged against the value at the end of the ramp, reads the line change of the
