@@ -21,10 +21,10 @@ namespace eval figures {
     variable held_supply   5e-3
 
     # Supply events of the supply deck
-    variable plateau_level 1.3
-    variable plateau_band  5e-3
-    variable sweep_start   0.02
-    variable need_reference 1.6
+    variable plateau_level   1.3
+    variable plateau_band    5e-3
+    variable sweep_start     0.02
+    variable need_reference  1.6
 
     # Compliance windows, distance of the pin from its rail
     variable swing_low     0.4
@@ -422,7 +422,7 @@ proc figures::rise_errors {table held level} {
     return [list [measure::worst_abs $errors] [measure::smallest $supplies]]
 }
 
-# READY high once it stands above half the present supply
+# READY as a share of the present supply
 proc figures::ready_share {table} {
     set shares {}
     foreach v [measure::column $table v(vdd)] r [measure::column $table v(ready)] {
@@ -438,7 +438,6 @@ proc figures::supply {table held} {
     variable plateau_level
     variable plateau_band
     variable sweep_start
-    variable need_reference
 
     set time  [measure::column $table time]
     set vdd   [measure::column $table v(vdd)]

@@ -107,9 +107,10 @@ signoff/pintail_bias.toml startup --corner tt --at temp=-40,125 --at tramp=1e-2,
 | 125 C | 10 ms | 1.504 V | 2.28% | 0.017% |
 | 125 C | 50 ms | 1.502 V | 2.33% | 0.003% |
 
-## 4 Start-up figures
+## 4 Start-up figures of the ramp sense
 
-The next table gives both start-up rows at every corner and both temperature ends. Row
+The next table gives both start-up rows at every corner and both temperature ends, from the
+whole sign-off run of the ramp-sense design before the level guard was added. Row
 startup_ready takes the output at READY against its value at the end of the run, and row
 startup_held against its value settled at the supply present when READY rises.
 
@@ -154,7 +155,7 @@ the slowest ramp covered, and it cannot be shortened without lowering that ramp.
 420 us after a 1 us ramp. The startup deck therefore runs 1 ms past the ramp, with its step
 capped at a thousandth of the ramp and at least 50 ns.
 
-## 6 Failures met
+## 6 Failures met with the ramp sense
 
 With MKHOLD drawn as pfet_01v8_lvt, ramps of 2 ms and slower latched READY high below 0.4 V at
 fast, 125 C, and READY then crossed half the supply at 0.99 V with outputs 69% low. There the
@@ -174,19 +175,23 @@ supply, so only row startup_ready judges a starved macro.
 
 ## 7 Runs
 
-Every figure comes from `signoff sim` or `signoff run` of the startup and top benches on the
-schematic netlists of pb_core, pb_startup, pb_clamp and pb_ready, with the two mirrors from
+Every figure comes from `signoff sim` or `signoff run` of the supply, startup and top benches on
+the schematic netlists of pb_core, pb_startup, pb_clamp and pb_ready, with the two mirrors from
 their extracted layouts. The runs are listed below.
 
 | Figures | Command |
 |---|---|
-| Start-up rows, every corner | the whole `signoff run signoff/pintail_bias.toml` of `make test` whose tables stand in the README, fourth core |
-| Slowest ramp held and need | `signoff sim signoff/pintail_bias.toml startup --corner slow --at temp=-40 --at tramp=2e-3,3e-3,4e-3,5e-3,7e-3,1e-2,5e-2`, and the same at slow_lowr, 125 C and fast, 125 C, fourth core |
-| Set currents, failures of section 5, top bench figures of section 3 | `signoff sim` runs of the startup and top benches with the third core |
+| Guard trips and need, section 2 | `signoff sim signoff/pintail_bias.toml supply --corner CORNER --at temp=TEMP --at case=6 --samples 0`, and the same with `--samples 30 -j 2` for the mismatch table |
+| Supply events, section 3 | `signoff sim signoff/pintail_bias.toml supply --corner tt --samples 0 -j 2 --out build/sim/supply` |
+| Slow ramps, section 3 | `signoff sim signoff/pintail_bias.toml startup --corner tt,slow,fast --at temp=-40,125 --at tramp=1e-2,5e-2 --samples 0 -j 2` |
+| Start-up rows of the ramp sense, section 4 | the whole `signoff run signoff/pintail_bias.toml` of `make test` whose tables stood in the README before the level guard, fourth core |
+| Slowest ramp held by the ramp sense | `signoff sim signoff/pintail_bias.toml startup --corner slow --at temp=-40 --at tramp=2e-3,3e-3,4e-3,5e-3,7e-3,1e-2,5e-2`, and the same at slow_lowr, 125 C and fast, 125 C, fourth core |
+| Set currents, failures of section 6, top bench figures of section 4 | `signoff sim` runs of the startup and top benches with the third core |
 
-The need was read from the output tables of the 50 ms ramps by a short script run outside
-the project and not kept. The set currents were read from
-the current of MGR3 in copies of the 1 us run decks with that current saved, which are not
-kept. The MKHOLD failure was found the same way on a copy of the 3 ms run deck at fast, 125 C.
-On a copy of the 1 us run deck at tt, 125 C, a supply step from 1.6 V to 1.98 V in 100 ns,
-400 us after the ramp, pulled HOLD low and left READY high.
+The need of section 2 is the figure need_v of the supply bench. The mean and sigma of the
+mismatch table were taken over the 30 samples that each run wrote in its post logs, by a short
+script run outside the project and not kept. The set currents were read from the current of
+MGR3 in copies of the 1 us run decks with that current saved, which are not kept. The MKHOLD
+failure was found the same way on a copy of the 3 ms run deck at fast, 125 C. On a copy of the
+1 us run deck at tt, 125 C, a supply step from 1.6 V to 1.98 V in 100 ns, 400 us after the
+ramp, pulled HOLD low and left READY high.
