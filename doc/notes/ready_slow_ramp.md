@@ -55,7 +55,24 @@ from `signoff sim signoff/pintail_bias.toml supply --corner CORNER --at temp=TEM
 | slow_lowr, 125 C | 1.544 V | 1.565 V | 1.551 V | +6 mV | 14 mV |
 | fast, 125 C | 1.524 V | 1.530 V | 1.515 V | -8 mV | 15 mV |
 
-MC_TABLE
+The next table gives the trips over 30 fixed-seed mismatch samples at each corner, mean and
+three sigma, from the same command with `--samples 30 -j 2`. The need moves by 1 mV to 2 mV
+sigma only.
+
+| Corner | Need, mean | Rising trip, mean | Rising, mean + 3 sigma | Falling trip, mean | Falling, mean - 3 sigma | Hysteresis, mean |
+|---|---|---|---|---|---|---|
+| slow, -40 C | 1.541 V | 1.513 V | 1.583 V | 1.501 V | 1.421 V | 12 mV |
+| slow_lowr, -40 C | 1.565 V | 1.561 V | 1.634 V | 1.549 V | 1.468 V | 12 mV |
+| slow_lowr, 125 C | 1.544 V | 1.560 V | 1.616 V | 1.546 V | 1.488 V | 14 mV |
+| fast, 125 C | 1.523 V | 1.526 V | 1.579 V | 1.511 V | 1.456 V | 15 mV |
+
+The trips move with a sigma of 18 mV to 27 mV. Most of it is the margin, whose current comes
+through the copy MGIN0 of the small MONN diode (two lvt halves of 4/1), about 7% of current
+sigma on a 0.3 V drop. The rising trip at mean plus three sigma passes 1.59 V at both
+slow_lowr corners, reaching 1.634 V at -40 C, where a part would then hold READY low at
+1.6 V. The falling trip at mean less three sigma lies 54 mV to 120 mV below the need. At
+slow, -40 C the starved-master sense sets the rise in the samples whose replica releases
+lowest, so there the hysteresis ranges from 0.5 mV to 35 mV.
 
 The need is set by the core, not by the mirror stacks, and the margin that brings the trips
 to it is about 0.3 V, not 85 mV. Its I RM part rises with temperature and with low RS faster
