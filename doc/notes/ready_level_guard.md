@@ -77,3 +77,14 @@ after the edge, so Q falls only 2.9 us to 3.0 us after the outputs leave their b
 the 2 us of row supply_dip. An NMOS replica stack at three times the current density brought
 this to 2.07 us but raised the rising trip at slow_lowr, -40 C to 1.602 V. This row is not met
 (section 3 of the note READY on a slow supply ramp).
+
+## 7 Trip spread under mismatch
+
+Over 30 samples the trips move with a sigma of 18 mV to 27 mV (note READY on a slow supply
+ramp, section 2), mostly through the margin current, which the copy MGIN0 takes from the MONN
+diode of two lvt halves of 4/1. MONN diode halves of 8/2 with MGIN0 at 8/8 cut that pair's
+sigma by half, but the longer diode moved the ratio of every MONN copy, the timer's included.
+The rising trip at slow_lowr, -40 C rose from 1.568 V to 1.606 V and the wake-up at slow,
+-40 C from 2.67 us to 2.76 us (`supply --corner slow_lowr --at temp=-40 --at case=6` and
+`top --corner slow --at temp=-40`), so the change was not kept. A larger diode at L of 1 um,
+with the guard's input copy alone moved to it, would keep the timer's ratios.
