@@ -109,20 +109,47 @@ that current is only a few percent short of the trip. On a PD release at 80% of 
 rose at 1.50 V to 1.52 V, below the need at tt, with the outputs within 0.4% of their values
 settled there.
 
-CORNER_TEXT
+The next table gives the three rows of the supply bench at the other corners, from `signoff
+sim signoff/pintail_bias.toml supply --corner slow,fast,slow_lowr,fast_highr --samples 0 -j 2`.
 
-On ramps of 10 ms and 50 ms READY rises at 1.50 V to 1.51 V during the ramp, so row
-startup_ready, judged against the value at the end of the ramp, reads the line change of the
-outputs up to 1.8 V and misses. The next table gives both rows at tt, from `signoff sim
-signoff/pintail_bias.toml startup --corner tt --at temp=-40,125 --at tramp=1e-2,5e-2
---samples 0 -j 2`.
+| Corner | supply_ready, worst | Where | supply_dip, -40 C | supply_dip, 125 C | supply_plateau, worst |
+|---|---|---|---|---|---|
+| slow | 0.33% | PD at 80%, -40 C | 0.36 us | 2.86 us | 0.00006% |
+| fast | 2.70% | dip, -40 C | 0.69 us | 2.69 us | 0.0014% |
+| slow_lowr | 0.44% | dip, 125 C | 0.37 us | 2.63 us | 0.00006% |
+| fast_highr | 0.69% | dip, -40 C | 0.74 us | 2.92 us | 0.0014% |
 
-| Temp | Ramp | READY supply | startup_ready | startup_held |
-|---|---|---|---|---|
-| -40 C | 10 ms | 1.509 V | 4.41% | 0.044% |
-| -40 C | 50 ms | 1.507 V | 4.60% | 0.010% |
-| 125 C | 10 ms | 1.504 V | 2.28% | 0.017% |
-| 125 C | 50 ms | 1.502 V | 2.33% | 0.003% |
+Row supply_dip misses at 125 C at every corner, and row supply_ready misses at fast, -40 C,
+where READY rises again 2.70% from the settled value after the dip. There the guard releases
+as soon as the supply is back, and the timer, which at wake-up starts only once MONP flows,
+starts at once while the outputs still settle from the overshoot of the recovery edge.
+
+On ramps of 10 ms and 50 ms READY rises at 1.48 V to 1.53 V during the ramp, above the
+rising trip and within 0.05% of the outputs settled there, so row startup_held is met. Row
+startup_ready, judged against the value at the end of the ramp, then reads the line change of
+the outputs up to the full supply and misses by up to 5.7%. Only at slow, 10 ms, where the
+ramp ends at 1.6 V, does READY rise at the end of the ramp. The next table gives both rows,
+from `signoff sim signoff/pintail_bias.toml startup --corner tt,slow,fast --at temp=-40,125
+--at tramp=1e-2,5e-2 --samples 0 -j 2`.
+
+| Corner | Temp | Ramp | READY supply | startup_ready | startup_held |
+|---|---|---|---|---|---|
+| tt | -40 C | 10 ms | 1.517 V | 3.93% | 0.041% |
+| tt | -40 C | 50 ms | 1.516 V | 4.03% | 0.009% |
+| tt | 125 C | 10 ms | 1.494 V | 2.47% | 0.020% |
+| tt | 125 C | 50 ms | 1.493 V | 2.51% | 0.004% |
+| slow | -40 C | 10 ms | 1.600 V | 0.0004% | 0.0004% |
+| slow | -40 C | 50 ms | 1.519 V | 1.73% | 0.007% |
+| slow | 125 C | 10 ms | 1.600 V | 0.00002% | 0.00002% |
+| slow | 125 C | 50 ms | 1.478 V | 1.35% | 0.004% |
+| fast | -40 C | 10 ms | 1.523 V | 5.52% | 0.043% |
+| fast | -40 C | 50 ms | 1.520 V | 5.73% | 0.009% |
+| fast | 125 C | 10 ms | 1.530 V | 3.07% | 0.018% |
+| fast | 125 C | 50 ms | 1.530 V | 3.09% | 0.004% |
+
+A level guard whose rising trip lies below 1.6 V cannot hold READY to the end of a slow ramp
+to 1.8 V or 1.98 V, so row startup_ready on ramps of 10 ms and 50 ms stays unmet with this
+design, and the sources' line change is its largest term.
 
 ## 4 Start-up figures of the ramp sense
 
