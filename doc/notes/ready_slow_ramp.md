@@ -41,11 +41,12 @@ in the parameter block of the schematic. The guard draws about 4 uA at tt, 27 C 
 supply_current, 61.1 uA against 57.1 uA before).
 
 The need is the supply where the first output falls 1% below its value at 1.6 V, read on
-the falling side of a slow triangle from 1.45 V to 1.65 V and back at 0.04 V/ms. The same
+the falling side of a slow triangle from 1.35 V to 1.65 V and back at 0.04 V/ms. The same
 run gives the supply where Q rises above half the supply (rising trip) and where it falls
 (falling trip). The next table gives the nominal figures (schematic, mirrors extracted), each
 from `signoff sim signoff/pintail_bias.toml supply --corner CORNER --at temp=TEMP --at case=6
---samples 0`.
+--samples 0`. The tt row was taken while the triangle still started at 1.45 V, below its trips,
+and the other rows are the same on both triangles.
 
 | Corner | Need | Rising trip | Falling trip | Falling trip less need | Hysteresis |
 |---|---|---|---|---|---|
