@@ -4,8 +4,10 @@
 
 On a 1 ms supply ramp with PD low, the first cut raised READY at a supply of 0.8 V to 1.12 V,
 with outputs 16% to 84% from their settled values. Its replica check compared currents of the
-macro itself, which a starved macro scales alike. pb_ready now holds the timer in reset with a
-supply guard that senses the ramp rate, and READY rises only after the supply has stopped.
+macro itself, which a starved macro scales alike. pb_ready then held the timer in reset with a
+supply guard that senses the ramp rate, so that READY rose only after the supply had stopped.
+That ramp sense, described in this section, is now a second holder behind the level guard of
+section 2, and no row depends on it.
 
 CPOR, a 2 pF cap_mim_m3_1 of 31 um by 31 um with its bottom plate on VDD, drives C dVDD/dt into
 the diode MPORD (nfet_01v8, 1/1). MGS, 32 times MPORD, copies that current and pulls the net
@@ -22,28 +24,138 @@ against a set current of 11 nA to 33 nA, which fixes the slowest ramp covered. O
 stops, POR decays through MPORD until MGS sinks less than the set current, and the timer then
 runs for about 1 us.
 
-## 2 Trip against need
+## 2 Level guard and trip against need
 
-The need is the supply above which every output stays within 1% of its value at 1.6 V, and it
-includes the master's line change over that span. The trip of a ramp guard is a ramp rate,
-so the table gives the slowest ramp from 0 V to the corner supply that still held READY until
-the supply stopped, and the first that did not. The last column is the supply at which READY
-rose on the 1 ms ramp of row startup_ready.
+The level guard runs at all times and is armed from PD release. A replica of the tallest
+branch carries one eighth of the master. Its PMOS stack is a PMOS input unit (pfet_01v8 MB 5/1
+under MC 20/0.5, gates on their drain R) and its NMOS stack an NMOS mirror unit at the
+mirror's current density (nfet_01v8 MB 6.75/5.4 under nfet_01v8_lvt MC 10/1), whose gate lines
+come from a local Rc-form input unit fed by a MONN copy. RMARGIN, a res_high_po of about 0.3 V
+at the source of MB, makes the replica taller than the branch it copies. A PMOS copy of the
+replica, with the same resistor RMCOPY at its source, drives the reset node Q against a short
+branch of the NMOS stack at 92% width, so Q falls once the replica is 8% short. RHYST, below
+R, is shorted by MHYST while Q is high and sets the hysteresis. The VGS of MA1 across RA sets
+a floor current, of which 0.15 adds to the guard input, and a starved-master sense holds Q low
+while one eighth of MONN across RSENSE stays under the VGS of MF. Every size of the guard sits
+in the parameter block of the schematic. The guard draws about 4 uA at tt, 27 C (row
+supply_current, 61.1 uA against 57.1 uA before).
 
-| Corner | Need | Outputs within 10% | Slowest ramp held | First ramp missed | READY supply on 1 ms |
+The need is the supply where the first output falls 1% below its value at 1.6 V, read on
+the falling side of a slow triangle from 1.35 V to 1.65 V and back at 0.04 V/ms. The same
+run gives the supply where Q rises above half the supply (rising trip) and where it falls
+(falling trip). The next table gives the nominal figures (schematic, mirrors extracted), each
+from `signoff sim signoff/pintail_bias.toml supply --corner CORNER --at temp=TEMP --at case=6
+--samples 0`. The tt row was taken while the triangle still started at 1.45 V, below its trips,
+and the other rows are the same on both triangles.
+
+| Corner | Need | Rising trip | Falling trip | Falling trip less need | Hysteresis |
 |---|---|---|---|---|---|
-| slow, -40 C | 1.540 V | 1.456 V | 10 ms, 0.16 V/ms | 50 ms, none tried between | 1.60 V |
-| slow_lowr, 125 C | 1.543 V | 1.445 V | 5 ms, 0.32 V/ms | 7 ms | 1.60 V |
-| fast, 125 C | 1.523 V | 1.412 V | 4 ms, 0.50 V/ms | 5 ms | 1.98 V |
+| tt, 27 C | 1.528 V | 1.493 V | 1.480 V | -48 mV | 13 mV |
+| slow, -40 C | 1.542 V | 1.519 V | 1.509 V | -32 mV | 10 mV |
+| slow_lowr, -40 C | 1.565 V | 1.568 V | 1.557 V | -8 mV | 10 mV |
+| slow_lowr, 125 C | 1.544 V | 1.565 V | 1.551 V | +6 mV | 14 mV |
+| fast, 125 C | 1.524 V | 1.530 V | 1.515 V | -8 mV | 15 mV |
 
-The slowest ramp held is at least four times slower than the 1 ms ramp of the specification
-at each of the three corners. On every ramp it covers, READY rises at the final supply, above
-the need. The set currents of section 1 were read with the core of the third attempt, and the
-slowest ramps held at slow_lowr and fast, 125 C were the same with that core.
+The next table gives the trips over 30 fixed-seed mismatch samples at each corner, mean and
+three sigma, from the same command with `--samples 30 -j 2`. The need moves by 1 mV to 2 mV
+sigma only.
 
-## 3 Start-up figures
+| Corner | Need, mean | Rising trip, mean | Rising, mean + 3 sigma | Falling trip, mean | Falling, mean - 3 sigma | Hysteresis, mean |
+|---|---|---|---|---|---|---|
+| slow, -40 C | 1.541 V | 1.513 V | 1.583 V | 1.501 V | 1.421 V | 12 mV |
+| slow_lowr, -40 C | 1.565 V | 1.561 V | 1.634 V | 1.549 V | 1.468 V | 12 mV |
+| slow_lowr, 125 C | 1.544 V | 1.560 V | 1.616 V | 1.546 V | 1.488 V | 14 mV |
+| fast, 125 C | 1.523 V | 1.526 V | 1.579 V | 1.511 V | 1.456 V | 15 mV |
 
-The next table gives both start-up rows at every corner and both temperature ends. Row
+The trips move with a sigma of 18 mV to 27 mV. Most of it is the margin, whose current comes
+through the copy MGIN0 of the small MONN diode (two lvt halves of 4/1), about 7% of current
+sigma on a 0.3 V drop. The rising trip at mean plus three sigma passes 1.59 V at both
+slow_lowr corners, reaching 1.634 V at -40 C, where a part would then hold READY low at
+1.6 V. The falling trip at mean less three sigma lies 54 mV to 120 mV below the need. At
+slow, -40 C the starved-master sense sets the rise in the samples whose replica releases
+lowest, so there the hysteresis ranges from 0.5 mV to 35 mV.
+
+The need is set by the core, not by the mirror stacks, and the margin that brings the trips
+to it is about 0.3 V, not 85 mV. Its I RM part rises with temperature and with low RS faster
+than the need does, and the guard trips about 48 mV later at slow_lowr, -40 C than at slow,
+-40 C, where the need moves 24 mV. The rising trip is held about 30 mV under 1.6 V at
+slow_lowr, -40 C, so that READY rises at 1.6 V with room for mismatch, and the falling trip
+then misses the need at every corner but slow_lowr, 125 C. The note READY level guard gives
+the attempts.
+
+## 3 Supply events
+
+The supply bench releases PD at 30%, 50% and 80% of a 1 ms ramp, dips the supply to 1.2 V for
+20 us with READY high, and holds a 1.3 V plateau for 100 us during power-up. The next table
+gives its figures at tt, from `signoff sim signoff/pintail_bias.toml supply --corner tt
+--samples 0 -j 2 --out build/sim/supply` (schematic, mirrors extracted).
+
+| Case | Temp | Output error at READY rise | Supply at READY rise | READY late in the dip | READY on the plateau |
+|---|---|---|---|---|---|
+| PD at 30% | -40 C | 0.001% | 1.800 V | | |
+| PD at 30% | 125 C | 0.001% | 1.800 V | | |
+| PD at 50% | -40 C | 0.002% | 1.800 V | | |
+| PD at 50% | 125 C | 0.001% | 1.800 V | | |
+| PD at 80% | -40 C | 0.39% | 1.523 V | | |
+| PD at 80% | 125 C | 0.18% | 1.501 V | | |
+| Dip | -40 C | 0.67% | 1.800 V | 0.59 us | |
+| Dip | 125 C | 0.048% | 1.800 V | 2.94 us | |
+| Plateau | -40 C | 0.001% | 1.800 V | | 0.000001% |
+| Plateau | 125 C | 0.002% | 1.800 V | | 0.0003% |
+
+Rows supply_ready and supply_plateau are met at tt. Row supply_dip misses at tt, 125 C, with
+READY high for 2.94 us after the outputs left their band. There the dipped core still gives
+6.8 uA, 45% low, which the starved-master sense does not reach when hot, and the replica at
+that current is only a few percent short of the trip. On a PD release at 80% of the ramp READY
+rose at 1.50 V to 1.52 V, below the need at tt, with the outputs within 0.4% of their values
+settled there.
+
+The next table gives the three rows of the supply bench at the other corners, from `signoff
+sim signoff/pintail_bias.toml supply --corner slow,fast,slow_lowr,fast_highr --samples 0 -j 2`.
+
+| Corner | supply_ready, worst | Where | supply_dip, -40 C | supply_dip, 125 C | supply_plateau, worst |
+|---|---|---|---|---|---|
+| slow | 0.33% | PD at 80%, -40 C | 0.36 us | 2.86 us | 0.00006% |
+| fast | 2.70% | dip, -40 C | 0.69 us | 2.69 us | 0.0014% |
+| slow_lowr | 0.44% | dip, 125 C | 0.37 us | 2.63 us | 0.00006% |
+| fast_highr | 0.69% | dip, -40 C | 0.74 us | 2.92 us | 0.0014% |
+
+Row supply_dip misses at 125 C at every corner, and row supply_ready misses at fast, -40 C,
+where READY rises again 2.70% from the settled value after the dip. There the guard releases
+as soon as the supply is back, and the timer, which at wake-up starts only once MONP flows,
+starts at once while the outputs still settle from the overshoot of the recovery edge.
+
+On ramps of 10 ms and 50 ms READY rises at 1.48 V to 1.53 V during the ramp, above the
+rising trip and within 0.05% of the outputs settled there, so row startup_held is met. Row
+startup_ready, judged against the value at the end of the ramp, then reads the line change of
+the outputs up to the full supply and misses by up to 5.7%. Only at slow, 10 ms, where the
+ramp ends at 1.6 V, does READY rise at the end of the ramp. The next table gives both rows,
+from `signoff sim signoff/pintail_bias.toml startup --corner tt,slow,fast --at temp=-40,125
+--at tramp=1e-2,5e-2 --samples 0 -j 2`.
+
+| Corner | Temp | Ramp | READY supply | startup_ready | startup_held |
+|---|---|---|---|---|---|
+| tt | -40 C | 10 ms | 1.517 V | 3.93% | 0.041% |
+| tt | -40 C | 50 ms | 1.516 V | 4.03% | 0.009% |
+| tt | 125 C | 10 ms | 1.494 V | 2.47% | 0.020% |
+| tt | 125 C | 50 ms | 1.493 V | 2.51% | 0.004% |
+| slow | -40 C | 10 ms | 1.600 V | 0.0004% | 0.0004% |
+| slow | -40 C | 50 ms | 1.519 V | 1.73% | 0.007% |
+| slow | 125 C | 10 ms | 1.600 V | 0.00002% | 0.00002% |
+| slow | 125 C | 50 ms | 1.478 V | 1.35% | 0.004% |
+| fast | -40 C | 10 ms | 1.523 V | 5.52% | 0.043% |
+| fast | -40 C | 50 ms | 1.520 V | 5.73% | 0.009% |
+| fast | 125 C | 10 ms | 1.530 V | 3.07% | 0.018% |
+| fast | 125 C | 50 ms | 1.530 V | 3.09% | 0.004% |
+
+A level guard whose rising trip lies below 1.6 V cannot hold READY to the end of a slow ramp
+to 1.8 V or 1.98 V, so row startup_ready on ramps of 10 ms and 50 ms stays unmet with this
+design, and the sources' line change is its largest term.
+
+## 4 Start-up figures of the ramp sense
+
+The next table gives both start-up rows at every corner and both temperature ends, from the
+whole sign-off run of the ramp-sense design before the level guard was added. Row
 startup_ready takes the output at READY against its value at the end of the run, and row
 startup_held against its value settled at the supply present when READY rises.
 
@@ -80,7 +192,7 @@ fall of 3.0 ns to 4.2 ns and a supply current of 65.6 uA at 27 C, and an output 
 of at most 0.039% over 30 mismatch samples at slow, -40 C. The README's results table holds
 these rows with the fourth core.
 
-## 4 Release delay
+## 5 Release delay
 
 After the supply stops, POR decays along the subthreshold curve of MPORD, so the timer starts
 after about C n Vt times 32 over the set current. This is one twentieth to one thirtieth of
@@ -88,7 +200,7 @@ the slowest ramp covered, and it cannot be shortened without lowering that ramp.
 420 us after a 1 us ramp. The startup deck therefore runs 1 ms past the ramp, with its step
 capped at a thousandth of the ramp and at least 50 ns.
 
-## 5 Failures met
+## 6 Failures met with the ramp sense
 
 With MKHOLD drawn as pfet_01v8_lvt, ramps of 2 ms and slower latched READY high below 0.4 V at
 fast, 125 C, and READY then crossed half the supply at 0.99 V with outputs 69% low. There the
@@ -106,21 +218,25 @@ hot corners, as the first cut did (fast, 125 C, 5 ms ramp, 1.06 V and 52% low). 
 startup_held passes such a ramp at 0.02%, because a starved output is also settled at that
 supply, so only row startup_ready judges a starved macro.
 
-## 6 Runs
+## 7 Runs
 
-Every figure comes from `signoff sim` or `signoff run` of the startup and top benches on the
-schematic netlists of pb_core, pb_startup, pb_clamp and pb_ready, with the two mirrors from
+Every figure comes from `signoff sim` or `signoff run` of the supply, startup and top benches on
+the schematic netlists of pb_core, pb_startup, pb_clamp and pb_ready, with the two mirrors from
 their extracted layouts. The runs are listed below.
 
 | Figures | Command |
 |---|---|
-| Start-up rows, every corner | the whole `signoff run signoff/pintail_bias.toml` of `make test` whose tables stand in the README, fourth core |
-| Slowest ramp held and need | `signoff sim signoff/pintail_bias.toml startup --corner slow --at temp=-40 --at tramp=2e-3,3e-3,4e-3,5e-3,7e-3,1e-2,5e-2`, and the same at slow_lowr, 125 C and fast, 125 C, fourth core |
-| Set currents, failures of section 5, top bench figures of section 3 | `signoff sim` runs of the startup and top benches with the third core |
+| Guard trips and need, section 2 | `signoff sim signoff/pintail_bias.toml supply --corner CORNER --at temp=TEMP --at case=6 --samples 0`, and the same with `--samples 30 -j 2` for the mismatch table |
+| Supply events, section 3 | `signoff sim signoff/pintail_bias.toml supply --corner tt --samples 0 -j 2 --out build/sim/supply` |
+| Slow ramps, section 3 | `signoff sim signoff/pintail_bias.toml startup --corner tt,slow,fast --at temp=-40,125 --at tramp=1e-2,5e-2 --samples 0 -j 2` |
+| Start-up rows of the ramp sense, section 4 | the whole `signoff run signoff/pintail_bias.toml` of `make test` whose tables stood in the README before the level guard, fourth core |
+| Slowest ramp held by the ramp sense | `signoff sim signoff/pintail_bias.toml startup --corner slow --at temp=-40 --at tramp=2e-3,3e-3,4e-3,5e-3,7e-3,1e-2,5e-2`, and the same at slow_lowr, 125 C and fast, 125 C, fourth core |
+| Set currents, failures of section 6, top bench figures of section 4 | `signoff sim` runs of the startup and top benches with the third core |
 
-The need was read from the output tables of the 50 ms ramps by a short script run outside
-the project and not kept. The set currents were read from
-the current of MGR3 in copies of the 1 us run decks with that current saved, which are not
-kept. The MKHOLD failure was found the same way on a copy of the 3 ms run deck at fast, 125 C.
-On a copy of the 1 us run deck at tt, 125 C, a supply step from 1.6 V to 1.98 V in 100 ns,
-400 us after the ramp, pulled HOLD low and left READY high.
+The need of section 2 is the figure need_v of the supply bench. The mean and sigma of the
+mismatch table were taken over the 30 samples that each run wrote in its post logs, by a short
+script run outside the project and not kept. The set currents were read from the current of
+MGR3 in copies of the 1 us run decks with that current saved, which are not kept. The MKHOLD
+failure was found the same way on a copy of the 3 ms run deck at fast, 125 C. On a copy of the
+1 us run deck at tt, 125 C, a supply step from 1.6 V to 1.98 V in 100 ns, 400 us after the
+ramp, pulled HOLD low and left READY high.
