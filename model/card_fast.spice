@@ -10,46 +10,46 @@
 + gmr0          = 8.0927362
 + gmr_tc1       = -0.000544467464
 + gmr_tc2       = 1.83686545e-06
-+ idd_pd        = 7.74349876e-08
-+ idd_ratio     = 5.67711452
++ idd_pd        = 1.02364964e-07
++ idd_ratio     = 7.0482568
 + knee_snk      = 0.066106395
-+ knee_src      = 0.0819970311
++ knee_src      = 0.0808381867
 + lambda_snk    = 0.00205262036
-+ lambda_src    = 0.00297190347
++ lambda_src    = 0.00123250458
 + line          = 0.03553424
-+ line_snk      = -0.000535659417
-+ line_snk_tc   = -2.74772091e-06
-+ line_src      = 0.0350231181
-+ line_src_tc   = -0.000101412862
++ line_snk      = -0.000535659452
++ line_snk_tc   = -2.74772175e-06
++ line_src      = 0.00206552352
++ line_src_tc   = -3.78699569e-06
 + line_tc       = -6.14272759e-05
-+ onset_snk     = 0.607196478
-+ onset_src     = 0.938214001
-+ power_snk     = 3.35
++ onset_snk     = 0.890839826
++ onset_src     = 0.997230673
++ power_snk     = 4
 + power_src     = 0.65
 + ratio_snk0    = 1.00111629
 + ratio_snk1    = 1.00111629
 + ratio_snk2    = 1.00111629
 + ratio_snk3    = 1.00111629
 + ratio_snk_tc  = 2.77973111e-06
-+ ratio_src0    = 1.00171993
-+ ratio_src1    = 1.00171993
-+ ratio_src2    = 1.00171993
-+ ratio_src3    = 1.00171993
-+ ratio_src_tc  = 3.11183691e-05
++ ratio_src0    = 1.00056418
++ ratio_src1    = 1.00056418
++ ratio_src2    = 1.00056418
++ ratio_src3    = 1.00056418
++ ratio_src_tc  = 7.5049642e-06
 + ready_trip    = 0.5
-+ ready_width   = 0.000175030412
++ ready_width   = 0.000150320987
 + rs0           = 74436.5159
 + rs_tc1        = 0.000507465331
 + rs_tc2        = 1.22079703e-06
-+ slew_snk      = 0.942138393
-+ slew_src      = 0.291233818
-+ start_snk     = 0.581956596
-+ start_src     = 0.816641858
-+ step_snk      = 0.38
++ slew_snk      = 43.7149932
++ slew_src      = 1000
++ start_snk     = 0.880632415
++ start_src     = 0.993707348
++ step_snk      = 0.16
 + step_src      = 0.79
-+ tau_ready     = 2.23544637e-06
-+ tau_snk       = 1.67103097e-07
-+ tau_src       = 1.45793748e-07
++ tau_ready     = 2.4817895e-06
++ tau_snk       = 1.5651624e-07
++ tau_src       = 1.53354284e-07
 + tnom          = 27
 + vdd_min       = 1.32909516
 + vdd_min_tc    = -0.000714476115

@@ -10,46 +10,46 @@
 + gmr0          = 8.911941
 + gmr_tc1       = -0.000361578181
 + gmr_tc2       = 1.44659664e-06
-+ idd_pd        = 3.95324474e-09
-+ idd_ratio     = 5.81042233
++ idd_pd        = 3.95585263e-09
++ idd_ratio     = 7.22503255
 + knee_snk      = 0.058708349
-+ knee_src      = 0.0719700475
-+ lambda_snk    = 0.00200974869
-+ lambda_src    = 0.00233421777
++ knee_src      = 0.0707763925
++ lambda_snk    = 0.0020097487
++ lambda_src    = 0.00105997559
 + line          = 0.0336901039
-+ line_snk      = -0.000390630189
-+ line_snk_tc   = -1.65555218e-06
-+ line_src      = 0.0370820171
-+ line_src_tc   = -0.000118058958
++ line_snk      = -0.000390630216
++ line_snk_tc   = -1.65555195e-06
++ line_src      = 0.00208162951
++ line_src_tc   = -3.72242869e-06
 + line_tc       = -6.80224991e-05
-+ onset_snk     = 0.179885178
-+ onset_src     = 0.995272514
-+ power_snk     = 1.45
-+ power_src     = 1.6
++ onset_snk     = 0.393811783
++ onset_src     = 0.99999763
++ power_snk     = 2.05
++ power_src     = 0.7
 + ratio_snk0    = 1.00108282
 + ratio_snk1    = 1.00108282
 + ratio_snk2    = 1.00108282
 + ratio_snk3    = 1.00108282
-+ ratio_snk_tc  = 2.22256079e-06
-+ ratio_src0    = 1.0044489
-+ ratio_src1    = 1.0044489
-+ ratio_src2    = 1.0044489
-+ ratio_src3    = 1.0044489
-+ ratio_src_tc  = 3.27404483e-05
++ ratio_snk_tc  = 2.22256076e-06
++ ratio_src0    = 1.00067102
++ ratio_src1    = 1.00067102
++ ratio_src2    = 1.00067102
++ ratio_src3    = 1.00067102
++ ratio_src_tc  = 6.9008828e-06
 + ready_trip    = 0.5
-+ ready_width   = 3.42927968e-05
++ ready_width   = 1.55355769e-05
 + rs0           = 99417.056
 + rs_tc1        = 0.000508340748
 + rs_tc2        = 1.22176916e-06
-+ slew_snk      = 0.155012274
-+ slew_src      = 0.212082683
-+ start_snk     = 0.179885178
-+ start_src     = 0.992018452
-+ step_snk      = 0.59
-+ step_src      = 0.28
-+ tau_ready     = 3.31400056e-06
-+ tau_snk       = 1.19758843e-07
-+ tau_src       = 1.01459907e-07
++ slew_snk      = 0.453105072
++ slew_src      = 1000
++ start_snk     = 0.376788017
++ start_src     = 0.999991732
++ step_snk      = 0.28
++ step_src      = 0.79
++ tau_ready     = 3.51342927e-06
++ tau_snk       = 1.79763971e-07
++ tau_src       = 9.31540307e-08
 + tnom          = 27
 + vdd_min       = 1.28468783
 + vdd_min_tc    = -0.000870468938

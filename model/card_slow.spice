@@ -10,46 +10,46 @@
 + gmr0          = 8.72337192
 + gmr_tc1       = -0.000355800692
 + gmr_tc2       = 1.36773145e-06
-+ idd_pd        = 2.42972108e-09
-+ idd_ratio     = 5.63963435
++ idd_pd        = 2.43114261e-09
++ idd_ratio     = 7.16091767
 + knee_snk      = 0.0593390882
-+ knee_src      = 0.0726986245
-+ lambda_snk    = 0.00239808392
-+ lambda_src    = 0.00353590973
++ knee_src      = 0.0718073449
++ lambda_snk    = 0.00239808393
++ lambda_src    = 0.00168594752
 + line          = 0.0354539185
-+ line_snk      = -0.000432090665
-+ line_snk_tc   = -1.86888009e-06
-+ line_src      = 0.0378263586
-+ line_src_tc   = -0.000121384023
++ line_snk      = -0.000432090643
++ line_snk_tc   = -1.86888035e-06
++ line_src      = 0.00255800865
++ line_src_tc   = -3.71594412e-06
 + line_tc       = -7.32433019e-05
-+ onset_snk     = 0.870758742
-+ onset_src     = 0.994893174
-+ power_snk     = 2.9
-+ power_src     = 1.6
++ onset_snk     = 0.985031973
++ onset_src     = 0.999999999
++ power_snk     = 0.85
++ power_src     = 0.75
 + ratio_snk0    = 1.00132104
 + ratio_snk1    = 1.00132104
 + ratio_snk2    = 1.00132104
 + ratio_snk3    = 1.00132104
-+ ratio_snk_tc  = 3.35932201e-06
-+ ratio_src0    = 0.988181515
-+ ratio_src1    = 0.988181515
-+ ratio_src2    = 0.988181515
-+ ratio_src3    = 0.988181515
-+ ratio_src_tc  = 8.7986132e-05
++ ratio_snk_tc  = 3.359322e-06
++ ratio_src0    = 0.999540711
++ ratio_src1    = 0.999540711
++ ratio_src2    = 0.999540711
++ ratio_src3    = 0.999540711
++ ratio_src_tc  = 1.0683963e-05
 + ready_trip    = 0.5
-+ ready_width   = 0.000101063227
++ ready_width   = 2.66448949e-05
 + rs0           = 97264.6314
 + rs_tc1        = 0.000503152951
 + rs_tc2        = 1.06063486e-06
 + slew_snk      = 1000
-+ slew_src      = 0.105487353
-+ start_snk     = 0.847850633
-+ start_src     = 0.991710269
-+ step_snk      = 0.28
-+ step_src      = 0.28
-+ tau_ready     = 3.90847283e-06
-+ tau_snk       = 2.21835857e-07
-+ tau_src       = 1.0011425e-07
++ slew_src      = 1000
++ start_snk     = 0.961415623
++ start_src     = 0.999999995
++ step_snk      = 0.34
++ step_src      = 0.79
++ tau_ready     = 4.19929634e-06
++ tau_snk       = 2.14670506e-07
++ tau_src       = 8.04387186e-08
 + tnom          = 27
 + vdd_min       = 1.31075815
 + vdd_min_tc    = -0.000843837205

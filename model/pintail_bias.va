@@ -42,10 +42,10 @@ module pintail_bias(VDD, VSS, PD, READY, ISNK0, ISNK1, ISNK2, ISNK3,
     // ------------------------------------------------------------------------
     parameter real line         = 0.0352248755;
     parameter real line_tc      = -6.83058667e-05;
-    parameter real line_snk     = -0.000469392471;
-    parameter real line_snk_tc  = -2.18251507e-06;
-    parameter real line_src     = 0.036372885;
-    parameter real line_src_tc  = -0.00011230639;
+    parameter real line_snk     = -0.000469392483;
+    parameter real line_snk_tc  = -2.1825149e-06;
+    parameter real line_src     = 0.00230303249;
+    parameter real line_src_tc  = -3.68948874e-06;
     parameter real vdd_min      = 1.31689979        from (0:inf);
     parameter real vdd_min_tc   = -0.00079397203;
     parameter real vdd_width    = 0.117460619       from (0:inf);
@@ -58,44 +58,44 @@ module pintail_bias(VDD, VSS, PD, READY, ISNK0, ISNK1, ISNK2, ISNK3,
     parameter real ratio_snk1   = 1.00119601;
     parameter real ratio_snk2   = 1.00119601;
     parameter real ratio_snk3   = 1.00119601;
-    parameter real ratio_src0   = 0.996325708;
-    parameter real ratio_src1   = 0.996325708;
-    parameter real ratio_src2   = 0.996325708;
-    parameter real ratio_src3   = 0.996325708;
-    parameter real ratio_snk_tc = 2.94440636e-06;
-    parameter real ratio_src_tc = 5.50353356e-05;
+    parameter real ratio_src0   = 1.00017594;
+    parameter real ratio_src1   = 1.00017594;
+    parameter real ratio_src2   = 1.00017594;
+    parameter real ratio_src3   = 1.00017594;
+    parameter real ratio_snk_tc = 2.94440624e-06;
+    parameter real ratio_src_tc = 8.33690852e-06;
     parameter real vref_snk     = 0.9;
     parameter real vref_src     = 0.9;
-    parameter real lambda_snk   = 0.00221156065;
-    parameter real lambda_src   = 0.00300695391;
+    parameter real lambda_snk   = 0.00221156064;
+    parameter real lambda_src   = 0.00129194563;
     parameter real knee_snk     = 0.0621465196      from (0:inf);
-    parameter real knee_src     = 0.0766317381      from (0:inf);
+    parameter real knee_src     = 0.0755779324      from (0:inf);
 
     // ------------------------------------------------------------------------
     // Wake-up, each side a slewing state with a two-stage turn-on
     // ------------------------------------------------------------------------
-    parameter real tau_snk      = 1.77462127e-07    from (0:inf);
-    parameter real slew_snk     = 0.870224793       from (0:inf);
-    parameter real start_snk    = 0.607813391       from [0:1);
-    parameter real onset_snk    = 0.650879261       from [0:1);
-    parameter real step_snk     = 0.36              from [0:1);
-    parameter real power_snk    = 4                 from (0:inf);
-    parameter real tau_src      = 1.0581081e-07     from (0:inf);
-    parameter real slew_src     = 0.119080372       from (0:inf);
-    parameter real start_src    = 0.853433567       from [0:1);
-    parameter real onset_src    = 0.95544763        from [0:1);
+    parameter real tau_snk      = 1.62460845e-07    from (0:inf);
+    parameter real slew_snk     = 0.45127815        from (0:inf);
+    parameter real start_snk    = 0.669908176       from [0:1);
+    parameter real onset_snk    = 0.813988881       from [0:1);
+    parameter real step_snk     = 0.19              from [0:1);
+    parameter real power_snk    = 1.6               from (0:inf);
+    parameter real tau_src      = 1.11359038e-07    from (0:inf);
+    parameter real slew_src     = 1000              from (0:inf);
+    parameter real start_src    = 0.999939153       from [0:1);
+    parameter real onset_src    = 0.999978201       from [0:1);
     parameter real step_src     = 0.79              from [0:1);
-    parameter real power_src    = 0.7               from (0:inf);
+    parameter real power_src    = 0.6               from (0:inf);
     parameter real tau_off      = 20e-9             from (0:inf);
 
     // ------------------------------------------------------------------------
     // Supply current and READY
     // ------------------------------------------------------------------------
-    parameter real idd_ratio    = 5.66909202        from [0:inf);
-    parameter real idd_pd       = 3.555389e-09      from [0:inf);
-    parameter real tau_ready    = 2.94896068e-06    from (0:inf);
+    parameter real idd_ratio    = 7.07852046        from [0:inf);
+    parameter real idd_pd       = 3.58607083e-09    from [0:inf);
+    parameter real tau_ready    = 3.14893949e-06    from (0:inf);
     parameter real ready_trip   = 0.5               from (0:1);
-    parameter real ready_width  = 3.46492314e-05    from (0:inf);
+    parameter real ready_width  = 8.49844761e-05    from (0:inf);
     parameter real r_ready      = 1e3               from (0:inf);
 
     // ------------------------------------------------------------------------
