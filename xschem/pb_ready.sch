@@ -511,7 +511,7 @@ C {devices/code_shown.sym} 6200 -640 0 0 {name=SIZES only_toplevel=false value="
 * Short branch at the trip share of the replica current
 .param guard_trip       = 0.92
 * Margin Vm at the PMOS sources and its switched part, res_high_po 0.35 um wide
-.param guard_margin_l   = 275
+.param guard_margin_l   = 250
 .param guard_hyst_l     = 9
 * Floor current, the VGS of MA1 across RA, and its share into the input
 .param guard_floor_l    = 700
