@@ -438,7 +438,9 @@ proc curves::mismatch {folder work} {
     variable sources
     variable source_text
 
-    set expected {}
+    # The run also holds the nominal runs of row systematic at its three
+    # temperatures, which the curve does not draw.
+    set expected {tt_temp_-40 tt_temp_27 tt_temp_125}
     for {set n 1} {$n <= $samples} {incr n} {
         lappend expected tt_sample_$n
     }

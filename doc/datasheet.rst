@@ -22,14 +22,15 @@ The block diagram below shows the six leaf cells and the lines between them.
     VDD ──┬──────────────┬──────────────────┬─────────────────────┬──────────
           │         ┌────┴─────┐  NBIAS  ┌──┴──────────┐ ISNK0..3 (sink)
     PD ──►│pb_clamp │ pb_core  ├────────►│ pb_nmirror  ├──►
-          │ buffer  │ beta-mult│         └──────┬──────┘ MONN
-          │ clamps  │ KM=128,RS│  PBIAS  ┌──────┴──────┐ ISRC0..3 (source)
-          │         │ MP3, MN3 ├────────►│ pb_pmirror  ├──►
-          └─┬──┬────┤ NG  PG   │         └──────┬──────┘ MONP
-        PDI │  │PDB └──┬───────┘         ┌──────┴──────┐
-            │  │   ┌───┴───────┐   PG    │  pb_ready   ├──► READY
-            │  └──►│ pb_startup├──(sink) │ MIM timer,  │
-            └─────►└───────────┘         │ trip copy   │
+          │ buffer  │ beta-mult│         │ FEED0, FEED1├──┐ MONN
+          │ clamps  │ KM=128,RS│         └──────┬──────┘  │ PBIAS
+          │         │ MP3      │         ┌──────┴──────┐◄─┘ ISRC0..3 (source)
+          └─┬──┬────┤ NG  PG   │         │ pb_pmirror  ├──►
+        PDI │  │PDB └──┬───────┘         └──────┬──────┘ MONP
+            │  │   ┌───┴───────┐   PG    ┌──────┴──────┐
+            │  └──►│ pb_startup├──(sink) │  pb_ready   ├──► READY
+            └─────►└───────────┘         │ timer, level│
+                                         │ guard       │
     VSS ───────────────────────────────────────────────────────────────────
 
 The cells are listed below with their function.
@@ -41,17 +42,20 @@ The cells are listed below with their function.
    * - Cell
      - Function
    * - pb_core
-     - Constant-gm beta multiplier, K = 32, M = 4, res_high_po RS, master copies MP3 and MN3
+     - Constant-gm beta multiplier, K = 32, M = 4, res_high_po RS, master copy MP3 into NBIAS
    * - pb_startup
      - Injector that sinks current from PG until the core conducts
    * - pb_nmirror
-     - NMOS self-biased wide-swing cascode mirror in the Rc form, four sinks and a monitor, drawn
+     - NMOS self-biased wide-swing cascode mirror in the Rc form, four sinks, a monitor and two
+       outputs that feed PBIAS, drawn
    * - pb_pmirror
-     - PMOS self-biased wide-swing cascode mirror, four sources and a monitor, drawn
+     - PMOS self-biased wide-swing cascode mirror in the Rc form, two input units, four sources
+       and a monitor, drawn
    * - pb_clamp
      - PD buffer and the clamps of NG, PG, NBIAS and PBIAS
    * - pb_ready
-     - MIM timer with a trip level set by a resistor copy of the master, and a supply ramp guard
+     - MIM timer with a trip level set by a resistor copy of the master, a level guard on a
+       replica of the tallest branch, and a supply ramp guard
 
 pb_nmirror and pb_pmirror are drawn in layout, and every bench simulates them extracted from
 that layout with capacitance only. The other four cells are schematics. Each figure below
@@ -534,6 +538,51 @@ that worst lies, the sign-off's status and the source of the figure.
 
 .. electrical characteristics end
 
+The outputs follow the supply through the master's line change and their own. The table below
+gives the change of the outputs from 1.6 V to 1.98 V, per volt, from the macro supply sweeps
+that the model bench runs in ``make cards`` (``signoff sim signoff/pintail_bias.toml model
+--corner tt,slow,fast,slow_lowr,fast_highr --samples 0 -j 2 --out build/cards``), with every
+sink held at 0.9 V and every source at 0.9 V below VDD, extracted mirrors and schematic other
+cells. The four outputs of one side agree within 0.01% per V in this run, which has no
+mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Corner
+     - Sinks, -40 C
+     - Sinks, 125 C
+     - Sources, -40 C
+     - Sources, 125 C
+   * - tt
+     - 4.16 %/V
+     - 2.90 %/V
+     - 4.46 %/V
+     - 3.17 %/V
+   * - slow
+     - 4.17 %/V
+     - 2.85 %/V
+     - 4.50 %/V
+     - 3.14 %/V
+   * - fast
+     - 4.21 %/V
+     - 3.03 %/V
+     - 4.49 %/V
+     - 3.29 %/V
+   * - slow_lowr
+     - 4.69 %/V
+     - 3.35 %/V
+     - 5.03 %/V
+     - 3.68 %/V
+   * - fast_highr
+     - 3.98 %/V
+     - 2.74 %/V
+     - 4.25 %/V
+     - 2.98 %/V
+
+At 27 C the outputs move by 3.31 %/V (sinks, fast_highr) to 4.26 %/V (sources, slow_lowr).
+
 5 Typical curves
 ----------------
 
@@ -570,7 +619,7 @@ The compliance bench sweeps the four sinks from 0.35 V to 1.45 V, then the four 
 0.35 V to 1.45 V below VDD, over 20 us each. Only these rising sweeps are drawn, and only they
 count in the compliance rows, because the fast slews to the sweep start and back drive the pin
 capacitance (note Pin capacitance in the compliance figures). From 0.4 V to
-1.4 V ISNK0 rises from 10.08 uA to 10.10 uA and ISRC0 from 10.02 uA to 10.06 uA. The other
+1.4 V ISNK0 rises from 10.08 uA to 10.10 uA and ISRC0 from 10.07 uA to 10.08 uA. The other
 outputs differ from these by less than 0.01% in this run, which has no mismatch.
 
 5.3 Wake-up
@@ -583,8 +632,8 @@ outputs differ from these by less than 0.01% in this run, which has no mismatch.
    0``, extracted mirrors and schematic other cells.
 
 The injector starts the master about 0.2 us after the release, the sinks follow at once and
-the sources about 0.7 us later. READY rises 2.05 us after the release, with every output
-within 0.046% of its final value.
+the sources about 0.6 us later, once PBIAS has risen. READY rises 2.18 us after the release,
+with every output within 0.02% of its final value.
 
 5.4 Ratio error under mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -596,9 +645,10 @@ within 0.046% of its final value.
    mirrors and schematic other cells.
 
 Each column holds the 30 samples of one output, and the bar beside it their mean and one
-sample sigma. The sigma is 0.56% to 0.64% for the sinks and 0.71% to 0.83% for the sources,
-the figures of rows ratio_sigma_snk0 to ratio_sigma_src3. The sinks read 0.15% to 0.29% above
-the master on average and the sources 0.39% to 0.51% below it.
+sample sigma. The sigma is 0.64% to 0.72% for the sinks and 0.81% to 0.90% for the sources,
+the figures of rows ratio_sigma_snk0 to ratio_sigma_src3. The sinks read 0.23% to 0.40% above
+the master on average and the sources 0.22% to 0.38% above it, where they read 0.39% to 0.51%
+below it while MN3 of the core fed PBIAS.
 
 5.5 Master current against temperature
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -625,8 +675,8 @@ at ISNK0, -40 C.
 With PD high the clamps hold NG, PG, NBIAS, PBIAS and every other gate net at its rail, the
 outputs are off and READY is low. When PD falls the injector starts the core, the mirrors
 follow, and the timer of pb_ready runs against a trip level set by a resistor copy of the
-master. READY rises when the timer trips, and falls within a few nanoseconds when PD rises
-again.
+master. READY rises when the timer trips, once the level guard of section 6.2 has released,
+and falls within a few nanoseconds when PD rises again.
 
 The figures below come from the whole ``signoff run signoff/pintail_bias.toml`` of
 ``make test`` whose results stand in the README, section 3, with extracted mirrors and
@@ -641,23 +691,27 @@ schematic other cells.
      - Limit
      - Where worst
    * - PD release to every output within 1% of final and READY high
-     - 1.55 us to 2.72 us
+     - 1.72 us to 2.85 us
      - at most 3 us
      - slow, -40 C
    * - Worst output distance from its final value when READY rises
-     - at most 0.82%
+     - at most 0.39%
      - at most 1%
      - slow_lowr, 125 C
    * - The same, every one of 30 mismatch samples at slow and slow_lowr
-     - at most 0.985%
+     - at most 0.55%
      - at most 1%
-     - slow_lowr, sample 30
+     - slow_lowr, sample 18
+   * - The same, mean plus three sigma of 30 samples
+     - at most 0.63%
+     - at most 1%
+     - slow_lowr
    * - READY fall after PD rises
-     - 2.2 ns to 5.8 ns
+     - 2.3 ns to 5.9 ns
      - at most 100 ns
      - slow_lowr, 125 C
    * - Power-down supply current
-     - 0.078 uA
+     - 0.11 uA
      - at most 1 uA
      - fast, 125 C
    * - Worst bias line distance from its rail in power-down
@@ -665,74 +719,120 @@ schematic other cells.
      - at most 100 mV
      - fast_highr, 125 C
 
-The note Core wake-up at high K M gives the same 2.72 us at slow, -40 C from ``signoff sim
-signoff/pintail_bias.toml top --corner tt,slow --at temp=27,-40 -j 2``, with extracted mirrors
-and schematic other cells.
+6.2 Level guard and supply events
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-6.2 Supply ramps
-~~~~~~~~~~~~~~~~
+READY is a bias-good flag. A level guard in pb_ready, armed from PD release and running at all
+times, compares a replica of the tallest branch at one eighth of the master, made taller by a
+res_high_po margin, with a short-branch copy of the same current. While the replica falls
+short the guard holds the timer in reset and pulls READY low, and a floor sense does the same
+while the master is starved. The hysteresis is set in volts by switching part of the margin.
+A ramp sense, a MIM capacitor on VDD, still holds the timer while the supply ramps fast.
 
-With PD low during a supply ramp, a ramp guard in pb_ready holds the timer in reset while the
-supply rises, so READY rises only after the supply has stopped. A 2 pF MIM capacitor senses
-the ramp rate, and the guard holds while the copied ramp current exceeds a set current drawn
-from the monitor. The timer then starts after a release delay, and READY rises 110 us to
-420 us after a 1 us ramp. Once READY rises every output is within 0.023% of its settled value,
-against 1% in rows startup_ready and startup_held. These figures come from the whole sign-off
-run of section 6.1, and the note READY on a slow supply ramp, section 3, tabulates them.
-
-The guard trips on a ramp rate, so it covers ramps up to a slowest one at each corner. The
-table below gives it for the three corners of the note READY on a slow supply ramp, section 2,
-from ``signoff sim signoff/pintail_bias.toml startup --corner slow --at temp=-40 --at
-tramp=2e-3,3e-3,4e-3,5e-3,7e-3,1e-2,5e-2`` and the same at slow_lowr, 125 C and fast, 125 C,
-with the fourth core, extracted mirrors and schematic other cells.
+The table below gives the guard's trips against the need, the supply where the first output
+falls 1% below its value at 1.6 V, from a slow supply triangle of the supply bench
+(``signoff sim signoff/pintail_bias.toml supply --corner slow_lowr,slow,fast,tt --at
+temp=-40,125 --at case=6 --samples 0 -j 8``, extracted mirrors and schematic other cells).
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 36 36
+   :widths: 24 19 19 19 19
 
    * - Corner
-     - Slowest ramp held, 0 V to the corner supply
-     - First ramp missed
+     - Need
+     - Rising trip
+     - Falling trip
+     - Hysteresis
+   * - tt, -40 C
+     - 1.529 V
+     - 1.477 V
+     - 1.454 V
+     - 23 mV
+   * - tt, 125 C
+     - 1.485 V
+     - 1.443 V
+     - 1.422 V
+     - 22 mV
    * - slow, -40 C
-     - 10 ms, 0.16 V/ms
-     - 50 ms, none tried between
+     - 1.525 V
+     - 1.484 V
+     - 1.467 V
+     - 17 mV
+   * - slow, 125 C
+     - 1.471 V
+     - 1.430 V
+     - 1.411 V
+     - 19 mV
+   * - slow_lowr, -40 C
+     - 1.559 V
+     - 1.530 V
+     - 1.511 V
+     - 19 mV
    * - slow_lowr, 125 C
-     - 5 ms, 0.32 V/ms
-     - 7 ms
+     - 1.536 V
+     - 1.512 V
+     - 1.491 V
+     - 21 mV
+   * - fast, -40 C
+     - 1.538 V
+     - 1.473 V
+     - 1.432 V
+     - 40 mV
    * - fast, 125 C
-     - 4 ms, 0.50 V/ms
-     - 5 ms
+     - 1.509 V
+     - 1.477 V
+     - 1.456 V
+     - 22 mV
 
-Each slowest ramp held is at least four times slower than the 1 ms ramp of the specification.
-A slower ramp can latch READY high near the bottom of the ramp at the hot corners. The same
-note gives a 5 ms ramp at fast, 125 C that raised READY at 1.06 V with the outputs 52% low,
-from its ``signoff sim`` runs of the startup bench with the third core. A system whose supply
-may ramp more slowly than 4 ms from 0 V holds PD high until the supply has settled, and READY
-then follows the wake-up of section 6.1.
+Every rising trip lies below 1.6 V, so READY rises at the lowest supply of every corner, also
+in every one of 30 mismatch samples at slow and slow_lowr. The falling trip lies 44 mV to
+106 mV below the need, so on a supply that falls slowly READY stays high while the outputs are
+up to a few percent low, down to the falling trip. The trips move with a sigma of 18 mV to
+27 mV under mismatch (note READY on a slow supply ramp, section 2, taken with the earlier
+margin).
 
-READY does not fall on a supply disturbance in operation. On a copy of the 1 us run deck at
-tt, 125 C that the same note names, a supply step from 1.6 V to 1.98 V in 100 ns, 400 us
-after the ramp, left READY high. The master moves by at most 0.0012% peak-to-peak from 2 us to
-5 us after such a step (row loop_stability, slow, in the whole sign-off run).
+The supply bench releases PD at 30%, 50% and 80% of a 1 ms ramp, dips the supply to 1.2 V for
+20 us with READY high, and holds a 1.3 V plateau for 100 us during power-up. In the whole
+sign-off run of section 6.1, at every corner and at -40 C and 125 C, every READY rise after a
+late release or a plateau finds the outputs within 0.91% of their values settled at that
+supply, and READY stays low through the plateau. In the dip READY falls 0.32 us to 0.74 us
+after an output leaves its 1% band at -40 C, but only 2.7 us to 4.3 us after it at 125 C,
+against 2 us, and on the recovery at fast, -40 C READY rises with the outputs 3.67% from their
+settled value, against 1%. On 10 ms and 50 ms ramps READY rises during the ramp, near the
+rising trip, with every output within 0.04% of its value settled there (row startup_held),
+but up to 10.8% from its value at the end of the ramp (row startup_ready_slow), because the
+outputs follow the supply as section 4 gives. These three rows are not met (section 8).
+
+A system that needs the outputs within 1% of their final value on a slow supply ramp holds PD
+high until the supply has settled, and READY then follows the wake-up of section 6.1. The
+loop stays stable after a supply step: the master moves by at most 0.0010% peak-to-peak from
+2 us to 5 us after a step from 1.6 V to 1.98 V in 100 ns (row loop_stability), and the core's
+loop gain, broken at MP2's drains, is at most 0.365 over frequency at every corner and
+temperature (row loop_gain).
 
 7 Layout
 --------
 
 pb_nmirror and pb_pmirror are drawn by Magic Tcl scripts from the same unit sizes as their
-schematics. Each mirror places its input, four output and monitor units as halves in one row,
-in common-centroid order with a dummy at each end, and its cascodes in a matching row. The
-pictures below are drawn from the layouts by ``make pictures``.
+schematics. Each mirror places its units as halves in one row, in common-centroid order with
+a dummy at each end, and its cascodes in a matching row. pb_nmirror holds the input, four
+sinks, the monitor and the two feed units FEED0 and FEED1, and pb_pmirror the two input
+units, four sources and the monitor. Every half returns its source through a six-cut via stack
+to a metal4 strap over the whole row, which meets the rail at one stack at the row centre, and
+a rail-tied shield track lies between every two metal3 tracks. RC sits at one end of each row
+between two dummy segments. The pictures below are drawn from the layouts by ``make pictures``.
 
 .. figure:: layout/pb_nmirror.png
 
    pb_nmirror, NMOS mirror in the Rc form. The MB halves of nfet_01v8 27/5.4 sit along the
    VSS rail, the MC halves of nfet_01v8_lvt 40/1 above them, and RC of res_high_po 1.41/16.9
-   at the right end.
+   at the end of the row.
 
 .. figure:: layout/pb_pmirror.png
 
-   pb_pmirror, PMOS mirror. The MB halves of pfet_01v8 40/4 sit along the VDD rail and the
-   MC halves of pfet_01v8 40/0.5 below them.
+   pb_pmirror, PMOS mirror in the Rc form. The MB halves of pfet_01v8 40/4 sit along the VDD
+   rail, the MC halves of pfet_01v8 40/0.5 below them, and RC of res_high_po 1.41/8 at the end
+   of the row.
 
 The cell sizes below were read with KLayout from the GDS that ``make layout`` writes.
 
@@ -744,58 +844,88 @@ The cell sizes below were read with KLayout from the GDS that ``make layout`` wr
      - Width
      - Height
    * - pb_nmirror
-     - 108.5 um
-     - 77.9 um
+     - 144.7 um
+     - 85.4 um
    * - pb_pmirror
-     - 86.5 um
-     - 91.2 um
+     - 108.1 um
+     - 96.7 um
 
-The note First drawn mirrors and their DRC records that both mirrors passed DRC with the
-KLayout deck and Magic and matched in LVS with netgen, in the sign-off runs of their own
-configurations, once RC was drawn at 1.41 um. In those runs of the same ``make test`` as the
-README, section 3, on the extracted layout of each mirror alone, every sink and the monitor
-stay within 0.25% of the input (worst at fast) and every source and the monitor within 0.22%
-(worst at slow), against 1%.
+Each layout script prints the drop from every half's source to the star point at 25 uA a
+half, from its drawn widths and the kit's sheet and cut resistances. The drops differ by at
+most 2.91 uV in pb_nmirror and 1.56 uV in pb_pmirror against 10 uV (rows nmirror_return and
+pmirror_return). Every via on a current path has two cuts or more. The note Mirror layouts,
+source return and matching gives the drop tables, the via counts and the coupling table. Both
+mirrors pass DRC with the KLayout deck and Magic and match in LVS with netgen in the sign-off
+runs of their own configurations, and a check reads each row's column order back from the
+extraction and holds its symmetry about the row centre.
+
+A step of 1 V in 10 ns on one output kicks the other outputs of the same mirror by up to
+3.65% in pb_nmirror and 1.30% in pb_pmirror (slow), for about 200 ns, against the 1% of rows
+nmirror_kick and pmirror_kick, which are not met (section 8). A load that steps its bias pin
+this fast sees the other outputs of the mirror move together for that time.
 
 8 Unmet rows
 ------------
 
-In the whole sign-off run of section 4 every binding row of the specification and every
-project row is met, and the run ends in SIGNOFF PASS. The stretch rows and the design target
-below are not met, each with its best figure from that run. Stretch rows gate nothing.
+In the whole sign-off run of section 4 every binding row of the specification is met. The
+project rows below are not met, and each stands in signoff/pending with its figure, so the
+configurations end in SIGNOFF OPEN. The stretch rows and the design target below are not met
+either, each with its figure from that run. Stretch rows gate nothing.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 16 22 22
+   :widths: 34 16 26 24
 
    * - Row
      - Limit
-     - Best figure
+     - Figure
      - Status
-   * - ratio_sigma_src0_stretch
+   * - startup_ready_slow
+     - at most 1%
+     - 10.8%, fast, -40 C, 50 ms ramp
+     - missed, pending
+   * - supply_ready_dip
+     - at most 1%
+     - 3.67%, fast, -40 C
+     - missed, pending
+   * - supply_dip
+     - at most 2 us
+     - 4.29 us, tt, 125 C
+     - missed, pending
+   * - model_wake_agreement
+     - at most 10%
+     - 10.99%, fast_highr
+     - missed, pending
+   * - nmirror_kick, pb_nmirror alone
+     - at most 1%
+     - 3.65%, slow
+     - missed, pending
+   * - pmirror_kick, pb_pmirror alone
+     - at most 1%
+     - 1.30%, slow
+     - missed, pending
+   * - Guard falling trip at or above the need
+     - 0 mV
+     - 44 mV to 106 mV below
+     - missed, pending as ready_guard_trips
+   * - ratio_sigma_snk2_stretch
      - at most 0.7%
-     - 0.761%, tt
+     - 0.716%, tt
      - missed, stretch
-   * - ratio_sigma_src1_stretch
+   * - ratio_sigma_src0_stretch to ratio_sigma_src3_stretch
      - at most 0.7%
-     - 0.768%, tt
-     - missed, stretch
-   * - ratio_sigma_src2_stretch
-     - at most 0.7%
-     - 0.713%, tt
-     - missed, stretch
-   * - ratio_sigma_src3_stretch
-     - at most 0.7%
-     - 0.835%, tt
+     - 0.806% to 0.896%, tt
      - missed, stretch
    * - Master current change from 1.6 V to 1.98 V, design target
      - 1.5%
      - 1.80%, slow_lowr, -40 C
      - row master_line met at 2%, target not reached
 
-The four sink stretch rows are met at 0.56% to 0.64%, and the stretch row gmr_drift at
+The other three sink stretch rows are met at 0.64% to 0.66%, and the stretch row gmr_drift at
 3.67% at tt. The mismatch figures come from the extracted mirrors with the other cells
-schematic, and gm RS from the schematic core as fitted into the model.
+schematic, and gm RS from the schematic core as fitted into the model. The notes READY on a
+slow supply ramp, READY level guard, Output steps kick the other outputs and Model wake-up give
+the cause of each miss and the attempts made.
 
 9 Behavioural model
 -------------------

@@ -17,9 +17,9 @@ The macro pins are listed below.
 |---|---|---|---|
 | VDD, VSS | supply | 1.6 V to 1.98 V | one supply domain |
 | PD | input | CMOS, VDD | high powers down |
-| READY | output | CMOS, VDD | high once every output is within 1% of final, low in PD |
-| ISNK0 to ISNK3 | output | 0.4 V to VDD at every corner and temperature | sink 10 uA at 27 C |
-| ISRC0 to ISRC3 | output | 0 V to VDD - 0.4 V at every corner and temperature | source 10 uA at 27 C |
+| READY | output | CMOS, VDD | high once every output is within 1% of its settled value, low in PD |
+| ISNK0 to ISNK3 | output | current judged from 0.4 V to 1.4 V, conducting to VDD | sink 10 uA at 27 C |
+| ISRC0 to ISRC3 | output | current judged from VDD - 1.4 V to VDD - 0.4 V, conducting to 0 V | source 10 uA at 27 C |
 
 ## 2 Block diagram
 
@@ -27,14 +27,15 @@ The macro pins are listed below.
  VDD ──┬──────────────┬──────────────────┬─────────────────────┬──────────
        │         ┌────┴─────┐  NBIAS  ┌──┴──────────┐ ISNK0..3 (sink)
  PD ──►│pb_clamp │ pb_core  ├────────►│ pb_nmirror  ├──►
-       │ buffer  │ beta-mult│         └──────┬──────┘ MONN
-       │ clamps  │ KM=128,RS│  PBIAS  ┌──────┴──────┐ ISRC0..3 (source)
-       │         │ MP3, MN3 ├────────►│ pb_pmirror  ├──►
-       └─┬──┬────┤ NG  PG   │         └──────┬──────┘ MONP
-     PDI │  │PDB └──┬───────┘         ┌──────┴──────┐
-         │  │   ┌───┴───────┐   PG    │  pb_ready   ├──► READY
-         │  └──►│ pb_startup├──(sink) │ MIM timer,  │
-         └─────►└───────────┘         │ trip copy   │
+       │ buffer  │ beta-mult│         │ FEED0, FEED1├──┐ MONN
+       │ clamps  │ KM=128,RS│         └──────┬──────┘  │ PBIAS
+       │         │ MP3      │         ┌──────┴──────┐◄─┘ ISRC0..3 (source)
+       └─┬──┬────┤ NG  PG   │         │ pb_pmirror  ├──►
+     PDI │  │PDB └──┬───────┘         └──────┬──────┘ MONP
+         │  │   ┌───┴───────┐   PG    ┌──────┴──────┐
+         │  └──►│ pb_startup├──(sink) │  pb_ready   ├──► READY
+         └─────►└───────────┘         │ timer, level│
+                                      │ guard       │
  VSS ───────────────────────────────────────────────────────────────────
 ```
 
@@ -44,12 +45,12 @@ scripts in `layout/`, and every bench simulates them extracted from that layout.
 
 | Cell | Function |
 |---|---|
-| `pb_core` | Constant-gm beta multiplier, K = 32, M = 4, `res_high_po` RS, master copies MP3 and MN3 |
+| `pb_core` | Constant-gm beta multiplier, K = 32, M = 4, `res_high_po` RS, master copy MP3 into NBIAS |
 | `pb_startup` | Injector that sinks current from PG until the core conducts |
-| `pb_nmirror` | NMOS self-biased wide-swing cascode mirror in the Rc form, four sinks and a monitor, drawn |
-| `pb_pmirror` | PMOS self-biased wide-swing cascode mirror, four sources and a monitor, drawn |
+| `pb_nmirror` | NMOS self-biased wide-swing cascode mirror in the Rc form, four sinks, a monitor and two outputs that feed PBIAS, drawn |
+| `pb_pmirror` | PMOS self-biased wide-swing cascode mirror in the Rc form, two input units, four sources and a monitor, drawn |
 | `pb_clamp` | PD buffer and the clamps of NG, PG, NBIAS and PBIAS |
-| `pb_ready` | MIM timer with a trip level set by a resistor copy of the master, and a supply ramp guard |
+| `pb_ready` | MIM timer with a trip level set by a resistor copy of the master, a level guard on a replica of the tallest branch, and a supply ramp guard |
 
 ## 3 Results
 
@@ -215,25 +216,36 @@ SIGNOFF PASS pb_pmirror: 5 passed; not applicable: lef, rebuilt, goals, faults
 ## 6 Status
 
 pb_nmirror and pb_pmirror are drawn and extracted, and the other four cells are schematics.
-In the run of section 3 every binding row of the specification and every project row is met,
-and `signoff/pending` is empty. The Verilog-A model, fitted at each corner, agrees with the
-macro (extracted mirrors, schematic other cells) within 1.01% over -40 C to 125 C at every
-corner (fast_highr worst, against 2%). gm RS of the reference device in the schematic core,
-as fitted into the model, moves by at most 4.47% (fast) against the 10% of the stretch row
-gmr_drift, which the project also holds at every corner as row gmr_drift_all. Every planted fault is caught. A
-missing cascode gate via in pb_nmirror's layout fails lvs, PMOS cascodes 4 um wide fail
-source_compliance, and low-threshold reference units MN2 fail gmr_drift_all at tt, fast and
-fast_highr (11.49% at fast, in that fault's rerun of the row within the same sign-off run).
+In the run of section 3 every binding row of the specification is met. PBIAS is fed by two
+cascoded outputs of pb_nmirror in place of the core's MN3, so the settled systematic error of
+every output is at most 0.25% (row systematic, fast, 125 C), where the sources read up to
+2.39% low when cold before. Both mirrors return their sources through a strap to one stack at
+the row centre, with drops that differ by under 3 uV between units, two cuts on every
+current-path via and a shield between every two tracks. READY is held by a level guard on a
+replica of the tallest branch. The core's loop gain is at most 0.365 (row loop_gain), and the
+master is 10.07 uA at tt, 27 C (row master_nominal). The Verilog-A model agrees with the
+macro within 1.01% over temperature and 1.14% over supply at every corner, and its READY
+settles rail to rail.
 
-The core moves the master by at most 1.80% from 1.6 V to 1.98 V (slow_lowr, -40 C) against
-2%, short of the 1.5% design target. The least margins are the output error when READY rises
-at slow_lowr, 125 C (0.82%, and 0.985% in the worst of 30 mismatch samples, against 1%) and
-the wake-up at slow, -40 C (2.72 us against 3 us). The sources read up to 2.39% below the
-master when cold, inside the 4% of row function. The four source stretch rows of mismatch
-miss 0.7% at tt with 0.71% to 0.83%. The compliance figures are taken on the rising sweep
-only since this run (note Pin capacitance in the compliance figures), so they read lower
-than in earlier runs. `doc/datasheet.rst` is the datasheet, and `doc/notes/` holds each
-design failure with its cause and fix.
+Seven items stand in `signoff/pending`, each with its figure and the notes that hold the
+attempts, so each configuration ends in SIGNOFF OPEN. The guard misses three rows of the
+supply events: READY falls 4.29 us after an output leaves its band in a dip at tt, 125 C
+(supply_dip, 2 us), rises 3.67% off after the dip at fast, -40 C (supply_ready_dip, 1%), and
+its falling trip lies 44 mV to 106 mV below the need. On 10 ms and 50 ms ramps READY rises
+during the ramp with the outputs settled there, but up to 10.8% from their value at the end
+of the ramp (startup_ready_slow, 1%), which no READY that rises before the ramp ends can meet.
+A 1 V step in 10 ns on one output kicks the other outputs of its mirror by up to 3.65% in
+pb_nmirror and 1.30% in pb_pmirror (rows nmirror_kick and pmirror_kick, 1%). The model's
+wake-up misses the sinks' start-up spike at fast_highr by 10.99% against 10%.
+
+The least margins of the met rows are the wake-up at slow, -40 C (2.85 us against 3 us), the
+PBIAS feed cascode's headroom at slow_lowr, -40 C (0.109 V against 0.1 V) and the supply
+events' READY error after a late PD release at tt, 125 C (0.91% against 1%). The core moves
+the master by at most 1.80% from 1.6 V to 1.98 V against 2%, short of the 1.5% design
+target, and the source stretch rows of mismatch miss 0.7% at tt with 0.81% to 0.90%. Every
+planted fault listed in the configurations is caught in the run of section 3.
+`doc/datasheet.rst` is the datasheet, and `doc/notes/` holds each design failure with its
+cause and fix.
 
 ## 7 Files
 

@@ -88,3 +88,15 @@ The rising trip at slow_lowr, -40 C rose from 1.568 V to 1.606 V and the wake-up
 -40 C from 2.67 us to 2.76 us (`supply --corner slow_lowr --at temp=-40 --at case=6` and
 `top --corner slow --at temp=-40`), so the change was not kept. A larger diode at L of 1 um,
 with the guard's input copy alone moved to it, would keep the timer's ratios.
+
+## 8 Margin on the circuit with the PBIAS feed
+
+Once PBIAS was fed by pb_nmirror the need fell, while the rising trip stayed at 1.568 V at
+slow_lowr, -40 C. In the whole sign-off run 4 of the 30 mismatch samples at slow_lowr then
+never raised READY at 1.6 V, so row ready_under_mismatch read no value. RMARGIN and RMCOPY
+were shortened from 275 um to 250 um, which put every rising trip at 1.53 V or less and raised
+READY in all 60 samples at slow and slow_lowr. 240 um let the falling trip collapse by 145 mV
+at slow_lowr, -40 C, and 258 um left the rising trip there at 1.544 V, too close to 1.6 V for
+a trip sigma of 18 mV to 27 mV. The lower margin holds READY to a lower supply, so the dip
+figure at tt, 125 C grew from 2.95 us to 4.29 us and READY after the dip at fast, -40 C from
+2.81% to 3.67% off (note READY on a slow supply ramp, section 7). Both rows stay unmet.

@@ -218,7 +218,57 @@ hot corners, as the first cut did (fast, 125 C, 5 ms ramp, 1.06 V and 52% low). 
 startup_held passes such a ramp at 0.02%, because a starved output is also settled at that
 supply, so only row startup_ready judges a starved macro.
 
-## 7 Runs
+## 7 With the PBIAS feed
+
+Sections 2 and 3 were taken while MN3 of the core still fed PBIAS. With PBIAS fed by the
+cascoded outputs of pb_nmirror (note Sources fed from a cascoded NMOS output) the sources no
+longer starve before the core, and the need falls by 10 mV to 20 mV. With the 0.3 V margin
+(RMARGIN of 275 um) the nominal rising trip was 1.568 V at slow_lowr, -40 C and 1.565 V at
+125 C, and in the whole sign-off run 4 of the 30 mismatch samples at slow_lowr never raised
+READY at 1.6 V, so row ready_under_mismatch could not be read. RMARGIN is now 250 um. The
+next table gives the trips, from `signoff sim signoff/pintail_bias.toml supply --corner
+slow_lowr,slow,fast,tt --at temp=-40,125 --at case=6 --samples 0 -j 8` (schematic, mirrors
+extracted). At 240 um the falling trip collapsed by 145 mV at slow_lowr, -40 C, and at 258 um
+the rising trip there was 1.544 V.
+
+| Corner | Need | Rising trip | Falling trip | Falling trip less need | Hysteresis |
+|---|---|---|---|---|---|
+| tt, -40 C | 1.529 V | 1.477 V | 1.454 V | -75 mV | 23 mV |
+| tt, 125 C | 1.485 V | 1.443 V | 1.422 V | -64 mV | 22 mV |
+| slow, -40 C | 1.525 V | 1.484 V | 1.467 V | -57 mV | 17 mV |
+| slow, 125 C | 1.471 V | 1.430 V | 1.411 V | -61 mV | 19 mV |
+| slow_lowr, -40 C | 1.559 V | 1.530 V | 1.511 V | -49 mV | 19 mV |
+| slow_lowr, 125 C | 1.536 V | 1.512 V | 1.491 V | -44 mV | 21 mV |
+| fast, -40 C | 1.538 V | 1.473 V | 1.432 V | -106 mV | 40 mV |
+| fast, 125 C | 1.509 V | 1.477 V | 1.456 V | -53 mV | 22 mV |
+
+Every rising trip is at 1.53 V or less, and in `signoff sim signoff/pintail_bias.toml top
+--corner slow,slow_lowr --samples 30 -j 8` every sample raised READY: the worst output distance
+at READY is 0.55% (slow_lowr, sample 18), with a mean of 0.36% and a sigma of 0.088% there, so
+mean plus three sigma is 0.63%, and the worst wake-up is 2.85 us at slow, -40 C. The falling
+trip now lies 44 mV to 106 mV below the need at every corner. The trips under mismatch were
+not run again on this circuit.
+
+In the whole sign-off run of the README, section 3, the supply and start-up rows read as
+follows.
+
+| Row | Worst | Where | Limit |
+|---|---|---|---|
+| supply_ready, PD released at 30%, 50% and 80% and the plateau | 0.91% | tt, PD at 80%, 125 C | 1% |
+| supply_ready_dip | 3.67% | fast, -40 C | 1% |
+| supply_dip | 4.29 us | tt, 125 C | 2 us |
+| supply_plateau | 0.0014% | fast, 125 C | 10% |
+| startup_held, every ramp | 0.082% | fast, -40 C, 1 ms | 1% |
+| startup_ready_slow, 10 ms and 50 ms ramps | 10.8% | fast, -40 C, 50 ms | 1% |
+
+The lower margin moved every figure of the supply events the wrong way, because the guard now
+holds READY to a lower supply. With the 0.3 V margin the same rows read 2.81%, 2.98 us and
+3.87%. Row supply_dip misses at 125 C at every corner and is met at -40 C. Row
+startup_ready_slow misses wherever READY rises during the ramp. The outputs move by 3% to 5%
+per V of supply (datasheet, section 4), so no READY that rises before a slow ramp ends can
+hold them within 1% of their value at 1.98 V.
+
+## 8 Runs
 
 Every figure comes from `signoff sim` or `signoff run` of the supply, startup and top benches on
 the schematic netlists of pb_core, pb_startup, pb_clamp and pb_ready, with the two mirrors from
