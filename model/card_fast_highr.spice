@@ -10,19 +10,19 @@
 + gmr0          = 8.911941
 + gmr_tc1       = -0.000361578181
 + gmr_tc2       = 1.44659664e-06
-+ idd_pd        = 3.95585263e-09
-+ idd_ratio     = 7.22503255
++ idd_pd        = 3.95586267e-09
++ idd_ratio     = 7.22502027
 + knee_snk      = 0.058708349
 + knee_src      = 0.0707763925
 + lambda_snk    = 0.0020097487
 + lambda_src    = 0.00105997559
 + line          = 0.0336901039
-+ line_snk      = -0.000390630216
-+ line_snk_tc   = -1.65555195e-06
-+ line_src      = 0.00208162951
-+ line_src_tc   = -3.72242869e-06
++ line_snk      = -0.000390630215
++ line_snk_tc   = -1.65555219e-06
++ line_src      = 0.00208162948
++ line_src_tc   = -3.72242836e-06
 + line_tc       = -6.80224991e-05
-+ onset_snk     = 0.393811783
++ onset_snk     = 0.393811653
 + onset_src     = 0.99999763
 + power_snk     = 2.05
 + power_src     = 0.7
@@ -37,19 +37,19 @@
 + ratio_src3    = 1.00067102
 + ratio_src_tc  = 6.9008828e-06
 + ready_trip    = 0.5
-+ ready_width   = 1.55355769e-05
++ ready_width   = 1.77277939e-05
 + rs0           = 99417.056
 + rs_tc1        = 0.000508340748
 + rs_tc2        = 1.22176916e-06
-+ slew_snk      = 0.453105072
++ slew_snk      = 0.453104846
 + slew_src      = 1000
-+ start_snk     = 0.376788017
-+ start_src     = 0.999991732
++ start_snk     = 0.376787998
++ start_src     = 0.999991733
 + step_snk      = 0.28
 + step_src      = 0.79
-+ tau_ready     = 3.51342927e-06
-+ tau_snk       = 1.79763971e-07
-+ tau_src       = 9.31540307e-08
++ tau_ready     = 3.50298039e-06
++ tau_snk       = 1.7976394e-07
++ tau_src       = 9.31535403e-08
 + tnom          = 27
 + vdd_min       = 1.28468783
 + vdd_min_tc    = -0.000870468938

@@ -10,20 +10,20 @@
 + gmr0          = 7.91041308
 + gmr_tc1       = -0.000542058201
 + gmr_tc2       = 1.74998869e-06
-+ idd_pd        = 1.9822899e-08
-+ idd_ratio     = 6.99788276
++ idd_pd        = 1.98228987e-08
++ idd_ratio     = 6.99834355
 + knee_snk      = 0.0669146498
 + knee_src      = 0.0821089457
 + lambda_snk    = 0.00247976876
 + lambda_src    = 0.00188289659
 + line          = 0.0387891783
-+ line_snk      = -0.000603891632
-+ line_snk_tc   = -3.20364292e-06
-+ line_src      = 0.00259347395
-+ line_src_tc   = -3.79676244e-06
++ line_snk      = -0.000603891617
++ line_snk_tc   = -3.2036425e-06
++ line_src      = 0.00259347402
++ line_src_tc   = -3.79676258e-06
 + line_tc       = -6.70692607e-05
-+ onset_snk     = 0.857627435
-+ onset_src     = 0.99435797
++ onset_snk     = 0.857726147
++ onset_src     = 0.994348384
 + power_snk     = 0.6
 + power_src     = 0.5
 + ratio_snk0    = 1.00142249
@@ -37,19 +37,19 @@
 + ratio_src3    = 0.99935691
 + ratio_src_tc  = 1.15203786e-05
 + ready_trip    = 0.5
-+ ready_width   = 5.09808892e-05
++ ready_width   = 5.56147491e-05
 + rs0           = 72822.0926
 + rs_tc1        = 0.000503897934
 + rs_tc2        = 1.11027665e-06
-+ slew_snk      = 0.282128708
++ slew_snk      = 0.282493982
 + slew_src      = 1000
-+ start_snk     = 0.635634009
-+ start_src     = 0.990420208
++ start_snk     = 0.635816847
++ start_src     = 0.990406105
 + step_snk      = 0.79
 + step_src      = 0.79
-+ tau_ready     = 3.23145218e-06
-+ tau_snk       = 2.2454358e-07
-+ tau_src       = 2.43614526e-07
++ tau_ready     = 3.03570939e-06
++ tau_snk       = 2.24673652e-07
++ tau_src       = 2.4369219e-07
 + tnom          = 27
 + vdd_min       = 1.35679604
 + vdd_min_tc    = -0.000686778683

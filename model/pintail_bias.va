@@ -42,10 +42,10 @@ module pintail_bias(VDD, VSS, PD, READY, ISNK0, ISNK1, ISNK2, ISNK3,
     // ------------------------------------------------------------------------
     parameter real line         = 0.0352248755;
     parameter real line_tc      = -6.83058667e-05;
-    parameter real line_snk     = -0.000469392483;
-    parameter real line_snk_tc  = -2.1825149e-06;
-    parameter real line_src     = 0.00230303249;
-    parameter real line_src_tc  = -3.68948874e-06;
+    parameter real line_snk     = -0.000469392474;
+    parameter real line_snk_tc  = -2.18251502e-06;
+    parameter real line_src     = 0.00230303226;
+    parameter real line_src_tc  = -3.68948807e-06;
     parameter real vdd_min      = 1.31689979        from (0:inf);
     parameter real vdd_min_tc   = -0.00079397203;
     parameter real vdd_width    = 0.117460619       from (0:inf);
@@ -74,16 +74,16 @@ module pintail_bias(VDD, VSS, PD, READY, ISNK0, ISNK1, ISNK2, ISNK3,
     // ------------------------------------------------------------------------
     // Wake-up, each side a slewing state with a two-stage turn-on
     // ------------------------------------------------------------------------
-    parameter real tau_snk      = 1.62460845e-07    from (0:inf);
-    parameter real slew_snk     = 0.45127815        from (0:inf);
-    parameter real start_snk    = 0.669908176       from [0:1);
-    parameter real onset_snk    = 0.813988881       from [0:1);
+    parameter real tau_snk      = 1.6246079e-07     from (0:inf);
+    parameter real slew_snk     = 0.451277529       from (0:inf);
+    parameter real start_snk    = 0.669907943       from [0:1);
+    parameter real onset_snk    = 0.813988686       from [0:1);
     parameter real step_snk     = 0.19              from [0:1);
     parameter real power_snk    = 1.6               from (0:inf);
-    parameter real tau_src      = 1.11359038e-07    from (0:inf);
+    parameter real tau_src      = 1.11359363e-07    from (0:inf);
     parameter real slew_src     = 1000              from (0:inf);
-    parameter real start_src    = 0.999939153       from [0:1);
-    parameter real onset_src    = 0.999978201       from [0:1);
+    parameter real start_src    = 0.999939151       from [0:1);
+    parameter real onset_src    = 0.9999782         from [0:1);
     parameter real step_src     = 0.79              from [0:1);
     parameter real power_src    = 0.6               from (0:inf);
     parameter real tau_off      = 20e-9             from (0:inf);
@@ -91,11 +91,11 @@ module pintail_bias(VDD, VSS, PD, READY, ISNK0, ISNK1, ISNK2, ISNK3,
     // ------------------------------------------------------------------------
     // Supply current and READY
     // ------------------------------------------------------------------------
-    parameter real idd_ratio    = 7.07852046        from [0:inf);
-    parameter real idd_pd       = 3.58607083e-09    from [0:inf);
-    parameter real tau_ready    = 3.14893949e-06    from (0:inf);
+    parameter real idd_ratio    = 7.07838633        from [0:inf);
+    parameter real idd_pd       = 3.58607222e-09    from [0:inf);
+    parameter real tau_ready    = 3.13811148e-06    from (0:inf);
     parameter real ready_trip   = 0.5               from (0:1);
-    parameter real ready_width  = 8.49844761e-05    from (0:inf);
+    parameter real ready_width  = 8.23568062e-05    from (0:inf);
     parameter real r_ready      = 1e3               from (0:inf);
 
     // ------------------------------------------------------------------------
