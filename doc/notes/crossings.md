@@ -10,6 +10,12 @@ extracted layouts and the other cells from their schematic netlists. The top ben
 its 30 fixed-seed mismatch samples at every case, because the row ready_under_mismatch names
 samples. Every figure below comes from that run's log.
 
+These figures were taken while MN3 of the core fed PBIAS and before the level guard of
+pb_ready. `make crossings-run` has not been run again on the present circuit. Its crossing
+corners slow_lowr and fast_highr run every row of the configuration at -40 C and 125 C in the
+whole sign-off run of the README, but the case of fast transistors at 125 C with a 1.6 V
+supply has not been run on it.
+
 ## 2 Core
 
 The master bench gave the figures below. The headroom columns are the least VSD - VSDsat of
