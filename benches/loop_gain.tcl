@@ -117,44 +117,17 @@ proc loop_gain::figures {table} {
 # Run
 # ----------------------------------------------------------------------------
 
-proc loop_gain::environment {name} {
-    global env
-    if {![info exists env($name)] || $env($name) eq ""} {
-        error "$name is not set"
-    }
-    return $env($name)
-}
-
-proc loop_gain::write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 proc loop_gain::main {} {
     variable here
 
-    set folder [environment SIGNOFF_DIR]
-    set project [file dirname $here]
+    set folder [measure::environment SIGNOFF_DIR]
 
-    set channel [open [environment SIGNOFF_NETLIST] r]
+    set channel [open [measure::environment SIGNOFF_NETLIST] r]
     set netlist [read $channel]
     close $channel
-    write_file [file join $folder cells_open.spice] "[open_core $netlist]\n"
+    measure::write_file [file join $folder cells_open.spice] "[open_core $netlist]\n"
 
-    write_file [file join $folder .spiceinit] [join {
-        "set num_threads=1"
-        "set ng_nomodcheck"
-        "set ngbehavior=hsa"
-        ""
-    } "\n"]
-    write_file [file join $folder setup.spice] [join [list \
-        "* setup.spice    Models and cells, written by the loop-gain bench" \
-        ".include [environment SIGNOFF_HEADER]" \
-        ".include [file join $folder cells_open.spice]" \
-        ".include [file join $project spice pintail_bias.spice]" \
-        ".include [file join $project benches loads.spice]" \
-        ""] "\n"]
+    measure::write_setup $folder "loop-gain bench" [file join $folder cells_open.spice]
 
     file copy -force [file join $here loop_gain.spice] [file join $folder loop_gain.spice]
     if {[catch {exec sh -c "cd '$folder' && ngspice -b loop_gain.spice > loop_gain.log 2>&1"} message]} {

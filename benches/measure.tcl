@@ -2,7 +2,9 @@
 # measure.tcl    Waveform table reading and measurements
 # ============================================================================
 
-namespace eval measure {}
+namespace eval measure {
+    variable project [file dirname [file dirname [file normalize [info script]]]]
+}
 
 # A finite decimal number, so that nan and inf from a failed run are refused
 proc measure::number {text} {
@@ -255,4 +257,39 @@ proc measure::largest {values} {
 proc measure::smallest {values} {
     require_values $values
     return [tcl::mathfunc::min {*}$values]
+}
+
+# ----------------------------------------------------------------------------
+# Run folders of the command benches
+# ----------------------------------------------------------------------------
+
+proc measure::environment {name} {
+    global env
+    if {![info exists env($name)] || $env($name) eq ""} {
+        error "$name is not set"
+    }
+    return $env($name)
+}
+
+proc measure::write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# One ngspice thread, the kit's header, the cells, the top cell and the loads
+proc measure::write_setup {folder writer cells} {
+    write_file [file join $folder .spiceinit] [join {
+        "set num_threads=1"
+        "set ng_nomodcheck"
+        "set ngbehavior=hsa"
+        ""
+    } "\n"]
+    write_file [file join $folder setup.spice] [join [list \
+        "* setup.spice    Models and cells, written by the $writer" \
+        ".include [environment SIGNOFF_HEADER]" \
+        ".include $cells" \
+        ".include [file join $measure::project spice pintail_bias.spice]" \
+        ".include [file join $measure::project benches loads.spice]" \
+        ""] "\n"]
 }

@@ -49,14 +49,6 @@ proc bench::say {name value} {
     puts [format "%s = %.6g" $name $value]
 }
 
-proc bench::environment {name} {
-    global env
-    if {![info exists env($name)] || $env($name) eq ""} {
-        error "$name is not set"
-    }
-    return $env($name)
-}
-
 proc bench::output_column {table output} {
     return [measure::column $table "i(v.xloads.vm$output)"]
 }
@@ -65,33 +57,14 @@ proc bench::output_column {table output} {
 # Run folder
 # ----------------------------------------------------------------------------
 
-proc bench::write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 proc bench::prepare {folder} {
-    variable project
     variable decks
 
     # Conditions shared by the macro's decks and the model's
     foreach name {held released} {
         file copy -force [file join $decks $name.spice] [file join $folder $name.spice]
     }
-    write_file [file join $folder .spiceinit] [join {
-        "set num_threads=1"
-        "set ng_nomodcheck"
-        "set ngbehavior=hsa"
-        ""
-    } "\n"]
-    write_file [file join $folder setup.spice] [join [list \
-        "* setup.spice    Models and cells, written by the model bench" \
-        ".include [environment SIGNOFF_HEADER]" \
-        ".include [environment SIGNOFF_NETLIST]" \
-        ".include [file join $project spice pintail_bias.spice]" \
-        ".include [file join $project benches loads.spice]" \
-        ""] "\n"]
+    measure::write_setup $folder "model bench" [measure::environment SIGNOFF_NETLIST]
 }
 
 # One function of temperature for each named table
@@ -104,7 +77,7 @@ proc bench::write_tables {folder temperatures tables} {
         }
         lappend lines ".func ${name}() {pwl(temper, [join $points {, }])}"
     }
-    write_file [file join $folder tables.spice] "[join $lines \n]\n"
+    measure::write_file [file join $folder tables.spice] "[join $lines \n]\n"
 }
 
 proc bench::require_sweep {what values expected} {
@@ -501,7 +474,7 @@ proc bench::write_model_card {folder corner parameters} {
     foreach name [lsort [dict keys $parameters]] {
         lappend lines [format "+ %-13s = %.9g" $name [dict get $parameters $name]]
     }
-    write_file [file join $folder card.spice] "[join $lines \n]\n"
+    measure::write_file [file join $folder card.spice] "[join $lines \n]\n"
 }
 
 proc bench::compile_model {folder} {
@@ -655,7 +628,7 @@ proc bench::write_temperature_table {folder macro model} {
         }
         lappend lines [join $row " "]
     }
-    write_file [file join $folder temperature.dat] "[join $lines \n]\n"
+    measure::write_file [file join $folder temperature.dat] "[join $lines \n]\n"
 }
 
 # ----------------------------------------------------------------------------
@@ -668,9 +641,9 @@ proc bench::main {} {
     variable sinks
     variable sources
 
-    set folder [environment SIGNOFF_DIR]
-    set vdd [environment SIGNOFF_VDD]
-    set corner [environment SIGNOFF_CORNER]
+    set folder [measure::environment SIGNOFF_DIR]
+    set vdd [measure::environment SIGNOFF_VDD]
+    set corner [measure::environment SIGNOFF_CORNER]
 
     # Blocks, then the macro against supply and released from PD
     set blocks [block_runs $folder $vdd]
