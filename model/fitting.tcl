@@ -38,55 +38,16 @@ proc fitting::polynomial {xs ys degree} {
     set size [expr {$degree + 1}]
     require_pairs polynomial $xs $ys [expr {$size + 1}]
 
-    # Normal equations
-    for {set i 0} {$i < $size} {incr i} {
-        for {set j 0} {$j <= $size} {incr j} {
-            set a($i,$j) 0.0
-        }
-    }
-    foreach x $xs y $ys {
+    set rows {}
+    foreach x $xs {
+        set row {}
         for {set i 0} {$i < $size} {incr i} {
-            for {set j 0} {$j < $size} {incr j} {
-                set a($i,$j) [expr {$a($i,$j) + pow($x, $i + $j)}]
-            }
-            set a($i,$size) [expr {$a($i,$size) + $y * pow($x, $i)}]
+            lappend row [expr {pow($x, $i)}]
         }
+        lappend rows $row
     }
-
-    # Gaussian elimination with partial pivoting
-    for {set k 0} {$k < $size} {incr k} {
-        set pivot $k
-        for {set i [expr {$k + 1}]} {$i < $size} {incr i} {
-            if {abs($a($i,$k)) > abs($a($pivot,$k))} {
-                set pivot $i
-            }
-        }
-        if {abs($a($pivot,$k)) < 1e-300} {
-            error "polynomial: singular system, the x values do not spread"
-        }
-        for {set j 0} {$j <= $size} {incr j} {
-            set swap $a($k,$j)
-            set a($k,$j) $a($pivot,$j)
-            set a($pivot,$j) $swap
-        }
-        for {set i [expr {$k + 1}]} {$i < $size} {incr i} {
-            set factor [expr {$a($i,$k) / $a($k,$k)}]
-            for {set j $k} {$j <= $size} {incr j} {
-                set a($i,$j) [expr {$a($i,$j) - $factor * $a($k,$j)}]
-            }
-        }
-    }
-    for {set i [expr {$size - 1}]} {$i >= 0} {incr i -1} {
-        set sum $a($i,$size)
-        for {set j [expr {$i + 1}]} {$j < $size} {incr j} {
-            set sum [expr {$sum - $a($i,$j) * $c($j)}]
-        }
-        set c($i) [expr {$sum / $a($i,$i)}]
-    }
-
-    set coefficients {}
-    for {set i 0} {$i < $size} {incr i} {
-        lappend coefficients $c($i)
+    if {[catch {least_squares $rows $ys} coefficients]} {
+        error "polynomial: $coefficients, the x values do not spread"
     }
     return $coefficients
 }
@@ -211,6 +172,7 @@ proc fitting::wake_times {tau slew start onset step power shares} {
     return $times
 }
 
+# Normal equations, solved by Gaussian elimination with partial pivoting
 proc fitting::least_squares {rows values} {
     set size [llength [lindex $rows 0]]
     for {set i 0} {$i < $size} {incr i} {
