@@ -927,6 +927,12 @@ schematic, and gm RS from the schematic core as fitted into the model. The notes
 slow supply ramp, READY level guard, Output steps kick the other outputs and Model wake-up give
 the cause of each miss and the attempts made.
 
+One planted fault is not counted as caught. Low-threshold reference units MN2 hold READY low at
+1.6 V at slow and slow_lowr, so the model bench cannot fit there and the fault's rerun of row
+gmr_drift_all reads no value at those corners, although gm RS drifts by more than 10% at the
+other three. The same slip is caught by row master_nominal, and the fault stands in
+signoff/pending.
+
 9 Behavioural model
 -------------------
 

@@ -49,11 +49,18 @@ proc cells {line} {
     return $out
 }
 
-# The model rows judge the Verilog-A model, and gm*R comes from the core
-# fitted into it, so their source differs from the macro's.
+# The model rows judge the Verilog-A model, gm*R comes from the core fitted
+# into it, and the return drops from the drawn geometry, so their source
+# differs from the macro's.
 proc source_of {row default} {
     if {[string match "Model against*" $row]} {
         return "Verilog-A model fitted at the corner, against $default"
+    }
+    if {[string match "Model *" $row]} {
+        return "Verilog-A model fitted at the corner from $default"
+    }
+    if {[string match "Largest difference of the source drops*" $row]} {
+        return "drawn layout, its widths and the kit's sheet and cut resistances"
     }
     if {[string match "*gm\\*R*" $row]} {
         return "schematic core, fitted into the Verilog-A model"

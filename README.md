@@ -185,7 +185,10 @@ judges every row of the specification over the corners. Only a `signoff run` who
 is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in
 `signoff/pending`, which is the one list of what is not met.
 
-`make test` runs three configurations. `signoff/pintail_bias.toml` holds the macro's rows, and
+`make test` runs three configurations. `signoff/pintail_bias.toml` holds the macro's rows, from
+the benches top, master, compliance, mismatch, startup, loop (a supply step), loop_gain (the
+core's loop broken at MP2's drains, `benches/loop_gain.tcl`), supply (late PD release, dip and
+plateau of the supply) and model, and
 `signoff/pb_nmirror.toml` and `signoff/pb_pmirror.toml` each check one drawn mirror (DRC with
 the KLayout deck and Magic, LVS with netgen, extraction and a block bench). Corner sets are
 make targets (`make typical`, `slow`, `fast`, `crossings`, `mc`, `temp`), each a `signoff sim`
@@ -194,8 +197,9 @@ of the benches at those corners. `make layout` draws both mirrors under `build/l
 master bench at the slow, fast and crossing corners, and `make crossings-run` runs each
 block's shortest bench at the crossings, outside the sign-off. `make datasheet` runs the
 benches of the datasheet's typical curves under `build/datasheet/` and draws the curves in
-`doc/` with gnuplot. `make readme` copies the results tables of the last whole run into
-section 3 and into the datasheet. `make release` runs every configuration with `--release`.
+`doc/` with gnuplot. `make cards` refits the model at every corner and rewrites its cards and
+defaults. `make readme` copies the results tables of the last whole run into section 3 and into
+the datasheet. `make release` runs every configuration with `--release`.
 
 `.ci/run` installs the Debian packages it needs, fails with a message where a tool of the
 machine is missing, and runs `make test`. On a clean clone with an empty HOME on 8 cores its
@@ -203,14 +207,8 @@ machine is missing, and runs `make test`. On a clean clone with an empty HOME on
 ended in SIGNOFF PASS.
 
 <!-- release begin -->
-`make release` was run once on the same clean clone after that `make test`, in 87 s. Each
-configuration's last line was SIGNOFF PASS with `--release`, as printed below.
-
-```
-SIGNOFF PASS pintail_bias: 4 passed; not applicable: logic, liberty, arcs, reference, goals
-SIGNOFF PASS pb_nmirror: 6 passed; not applicable: lef, rebuilt, goals
-SIGNOFF PASS pb_pmirror: 5 passed; not applicable: lef, rebuilt, goals, faults
-```
+`make release` was not run on this revision. Its bars leave nothing open, and eight items
+stand in `signoff/pending`.
 <!-- release end -->
 
 ## 6 Status
@@ -227,7 +225,7 @@ master is 10.07 uA at tt, 27 C (row master_nominal). The Verilog-A model agrees 
 macro within 1.01% over temperature and 1.14% over supply at every corner, and its READY
 settles rail to rail.
 
-Seven items stand in `signoff/pending`, each with its figure and the notes that hold the
+Eight items stand in `signoff/pending`, each with its figure and the notes that hold the
 attempts, so each configuration ends in SIGNOFF OPEN. The guard misses three rows of the
 supply events: READY falls 4.29 us after an output leaves its band in a dip at tt, 125 C
 (supply_dip, 2 us), rises 3.67% off after the dip at fast, -40 C (supply_ready_dip, 1%), and
@@ -242,8 +240,17 @@ The least margins of the met rows are the wake-up at slow, -40 C (2.85 us agains
 PBIAS feed cascode's headroom at slow_lowr, -40 C (0.109 V against 0.1 V) and the supply
 events' READY error after a late PD release at tt, 125 C (0.91% against 1%). The core moves
 the master by at most 1.80% from 1.6 V to 1.98 V against 2%, short of the 1.5% design
-target, and the source stretch rows of mismatch miss 0.7% at tt with 0.81% to 0.90%. Every
-planted fault listed in the configurations is caught in the run of section 3.
+target, and the source stretch rows of mismatch miss 0.7% at tt with 0.81% to 0.90%.
+
+Every planted fault but one is caught in the run of section 3. The low-threshold reference
+units MN2 raise the master about 55% at slow, -40 C, where the level guard then holds READY
+low at 1.6 V, so the model bench cannot fit at slow and slow_lowr and the fault's rerun of row
+gmr_drift_all counts no catch, although gm RS drifts 10.56% to 11.49% at tt, fast and
+fast_highr. The same slip is caught by row master_nominal (16.1 uA), and the fault stands in
+`signoff/pending`. A sign slip of the model's resistor coefficient fails model_agreement, PMOS
+cascodes 4 um wide fail source_compliance, a missing cascode gate via fails lvs, the order
+ABCDEF ABCDEF fails the column order check, and a missing via at the top of RC in pb_pmirror
+fails lvs.
 `doc/datasheet.rst` is the datasheet, and `doc/notes/` holds each design failure with its
 cause and fix.
 
@@ -254,7 +261,7 @@ The folders hold one view each.
 | Path | Holds |
 |---|---|
 | `xschem/` | leaf schematics, the two mirror sheets written by `mirror_schematics.tcl` from `mirror_sizes.tcl` |
-| `layout/` | Magic Tcl scripts that draw both mirrors under `build/layout/` |
+| `layout/` | Magic Tcl scripts that draw both mirrors under `build/layout/`, and the column order check `order.tcl` |
 | `spice/` | hand-written top cell |
 | `model/` | Verilog-A model, its check deck, and the model bench's script and fits |
 | `benches/` | ngspice decks, their loads, the Tcl figures they print, and the model bench's decks in `benches/model/` |
