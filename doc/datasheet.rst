@@ -237,55 +237,55 @@ that worst lies, the sign-off's status and the source of the figure.
      - Source
    * - ISNK0 to master ratio mismatch, 1 sigma
      - at most 1.5 %
-     - 0.60268 %
+     - 0.64534 %
      - tt, sigma of 30 samples
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - ISNK1 to master ratio mismatch, 1 sigma
      - at most 1.5 %
-     - 0.56401 %
+     - 0.63665 %
      - tt, sigma of 30 samples
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - ISNK2 to master ratio mismatch, 1 sigma
      - at most 1.5 %
-     - 0.58791 %
+     - 0.7156 %
      - tt, sigma of 30 samples
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - ISNK3 to master ratio mismatch, 1 sigma
      - at most 1.5 %
-     - 0.64136 %
+     - 0.65642 %
      - tt, sigma of 30 samples
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - ISRC0 to master ratio mismatch, 1 sigma
      - at most 1.5 %
-     - 0.76072 %
+     - 0.8959 %
      - tt, sigma of 30 samples
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - ISRC1 to master ratio mismatch, 1 sigma
      - at most 1.5 %
-     - 0.76756 %
+     - 0.85128 %
      - tt, sigma of 30 samples
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - ISRC2 to master ratio mismatch, 1 sigma
      - at most 1.5 %
-     - 0.71327 %
+     - 0.86512 %
      - tt, sigma of 30 samples
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - ISRC3 to master ratio mismatch, 1 sigma
      - at most 1.5 %
-     - 0.83489 %
+     - 0.80613 %
      - tt, sigma of 30 samples
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - Worst sink current change, output swept 0.4 V to 1.4 V
      - at most 1 %
-     - 0.22235 %
+     - 0.22208 %
      - slow
      - met on the schematic
      - extracted mirrors, schematic other cells
@@ -297,49 +297,49 @@ that worst lies, the sign-off's status and the source of the figure.
      - extracted mirrors, schematic other cells
    * - Master current change, supply 1.6 V to 1.98 V
      - at most 2 %
-     - 1.7982 %
+     - 1.7984 %
      - slow_lowr temp=-40
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - Worst output-to-master ratio error, at READY rise and settled, typical
      - at most 2 %
-     - 0.32323 %
+     - 0.16283 %
      - tt temp=27
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - Worst output-to-master ratio error, at READY rise and settled
      - at most 4 %
-     - 2.3891 %
-     - slow_lowr temp=-40
+     - 0.37005 %
+     - slow_lowr temp=27
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - PD release to every output within 1% of final and READY high
      - at most 3 us
-     - 2.7179 us
+     - 2.8507 us
      - slow temp=-40
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - Worst output distance from its final value when READY rises
      - at most 1 %
-     - 0.82478 %
+     - 0.38562 %
      - slow_lowr temp=125
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - Power-down supply current
      - at most 1 uA
-     - 0.07831 uA
+     - 0.10627 uA
      - fast temp=125
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - Worst bias line distance from its rail in power-down
      - at most 100 mV
-     - 1.2848 mV
+     - 1.2849 mV
      - fast_highr temp=125
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - Supply current less delivered output currents
      - at most 90 uA
-     - 57.085 uA
+     - 71.275 uA
      - tt temp=27
      - met on the schematic
      - extracted mirrors, schematic other cells
@@ -357,7 +357,7 @@ that worst lies, the sign-off's status and the source of the figure.
      - extracted mirrors, schematic other cells
    * - Master current peak-to-peak 2 us to 5 us after a supply step
      - at most 0.5 %
-     - 0.0011853 %
+     - 0.001022 %
      - slow
      - met on the schematic
      - extracted mirrors, schematic other cells
@@ -369,49 +369,49 @@ that worst lies, the sign-off's status and the source of the figure.
      - Verilog-A model fitted at the corner, against extracted mirrors, schematic other cells
    * - ISNK0 ratio mismatch, stretch
      - at most 0.7 %
-     - 0.60268 %
+     - 0.64534 %
      - tt, sigma of 30 samples
      - met on the schematic (stretch)
      - extracted mirrors, schematic other cells
    * - ISNK1 ratio mismatch, stretch
      - at most 0.7 %
-     - 0.56401 %
+     - 0.63665 %
      - tt, sigma of 30 samples
      - met on the schematic (stretch)
      - extracted mirrors, schematic other cells
    * - ISNK2 ratio mismatch, stretch
      - at most 0.7 %
-     - 0.58791 %
+     - 0.7156 %
      - tt, sigma of 30 samples
-     - met on the schematic (stretch)
+     - missed on the schematic (stretch)
      - extracted mirrors, schematic other cells
    * - ISNK3 ratio mismatch, stretch
      - at most 0.7 %
-     - 0.64136 %
+     - 0.65642 %
      - tt, sigma of 30 samples
      - met on the schematic (stretch)
      - extracted mirrors, schematic other cells
    * - ISRC0 ratio mismatch, stretch
      - at most 0.7 %
-     - 0.76072 %
+     - 0.8959 %
      - tt, sigma of 30 samples
      - missed on the schematic (stretch)
      - extracted mirrors, schematic other cells
    * - ISRC1 ratio mismatch, stretch
      - at most 0.7 %
-     - 0.76756 %
+     - 0.85128 %
      - tt, sigma of 30 samples
      - missed on the schematic (stretch)
      - extracted mirrors, schematic other cells
    * - ISRC2 ratio mismatch, stretch
      - at most 0.7 %
-     - 0.71327 %
+     - 0.86512 %
      - tt, sigma of 30 samples
      - missed on the schematic (stretch)
      - extracted mirrors, schematic other cells
    * - ISRC3 ratio mismatch, stretch
      - at most 0.7 %
-     - 0.83489 %
+     - 0.80613 %
      - tt, sigma of 30 samples
      - missed on the schematic (stretch)
      - extracted mirrors, schematic other cells
@@ -429,56 +429,122 @@ that worst lies, the sign-off's status and the source of the figure.
      - extracted mirrors, schematic other cells
    * - Least source pin distance below VDD with its next-stage load, settled
      - at least 0.4 V
-     - 0.81492 V
+     - 0.81363 V
      - slow_lowr temp=125
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - Worst source current change, output swept VDD - 1.4 V to VDD - 0.4 V
      - at most 1 %
-     - 0.60037 %
-     - slow_lowr temp=-40
+     - 0.44542 %
+     - slow temp=-40
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - Worst sink current change, output swept 0.4 V to 1.4 V, every corner
      - at most 1 %
-     - 0.24956 %
+     - 0.2491 %
      - slow_lowr temp=125
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - Least VSD - VSDsat of MP2 in the core, supply 1.6 V to 1.98 V
      - at least 0.1 V
-     - 0.5727 V
+     - 0.57268 V
      - slow_lowr temp=125
      - met on the schematic
      - extracted mirrors, schematic other cells
-   * - Least VDS - VDSsat of MN3 in the core, supply 1.6 V to 1.98 V
+   * - Least VDS - VDSsat of the PBIAS feed cascode in pb_nmirror, supply 1.6 V to 1.98 V
      - at least 0.1 V
-     - 0.19729 V
+     - 0.10931 V
      - slow_lowr temp=-40
+     - met on the schematic
+     - extracted mirrors, schematic other cells
+   * - Worst settled output-to-master ratio error, no mismatch
+     - at most 1 %
+     - 0.25491 %
+     - fast temp=125
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - READY fall after PD rises
      - at most 100 ns
-     - 5.7963 ns
+     - 5.932 ns
      - slow_lowr temp=125
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - Worst output distance from its settled value when READY rises after a supply ramp
      - at most 1 %
-     - 0.023178 %
-     - tt temp=-40 tramp=0.001
+     - 0.082365 %
+     - fast temp=-40 tramp=0.001
      - met on the schematic
+     - extracted mirrors, schematic other cells
+   * - Worst output distance from its settled value when READY rises after a 10 ms or 50 ms supply ramp
+     - at most 1 %
+     - 10.827 %
+     - fast temp=-40 tramp=0.05
+     - missed on the schematic
      - extracted mirrors, schematic other cells
    * - Worst output distance when READY rises after a supply ramp from its value settled at that supply
      - at most 1 %
-     - 0.023178 %
-     - tt temp=-40 tramp=0.001
+     - 0.082365 %
+     - fast temp=-40 tramp=0.001
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - Worst output distance from its final value when READY rises, every one of 30 mismatch samples
      - at most 1 %
-     - 0.9847 %
-     - slow_lowr sample 30
+     - 0.55103 %
+     - slow_lowr sample 18
+     - met on the schematic
+     - extracted mirrors, schematic other cells
+   * - Largest core loop gain over frequency, loop broken at MP2's drains
+     - at most 0.9 
+     - 0.36456 
+     - slow_lowr temp=125
+     - met on the schematic
+     - extracted mirrors, schematic other cells
+   * - Master current at typical, 1.8 V, 27 C, within 5% of 10 uA
+     - at least 9.5, at most 10.5 uA
+     - 10.069 uA
+     - tt
+     - met on the schematic
+     - extracted mirrors, schematic other cells
+   * - Output distance from its final value when READY rises, mean plus three sigma of 30 mismatch samples
+     - at most 1 %
+     - 0.62658 %
+     - slow_lowr, 3sigma of 30 samples
+     - met on the schematic
+     - extracted mirrors, schematic other cells
+   * - Output distance from its final value when READY rises, mean of 30 mismatch samples
+     - at most 1 %
+     - 0.36127 %
+     - slow_lowr, mean of 30 samples
+     - met on the schematic
+     - extracted mirrors, schematic other cells
+   * - Output distance from its final value when READY rises, sigma of 30 mismatch samples
+     - at most 1 %
+     - 0.088436 %
+     - slow_lowr, sigma of 30 samples
+     - met on the schematic
+     - extracted mirrors, schematic other cells
+   * - Worst output distance at any READY rise under supply events from its value settled at the supply then
+     - at most 1 %
+     - 0.90816 %
+     - tt case=3 temp=125
+     - met on the schematic
+     - extracted mirrors, schematic other cells
+   * - Worst output distance at the READY rise after a supply dip to 1.2 V from its value settled at full supply
+     - at most 1 %
+     - 3.6654 %
+     - fast case=4 temp=-40
+     - missed on the schematic
+     - extracted mirrors, schematic other cells
+   * - Time READY stays high once an output leaves its 1% band in a supply dip to 1.2 V
+     - at most 2 us
+     - 4.2945 us
+     - tt case=4 temp=125
+     - missed on the schematic
+     - extracted mirrors, schematic other cells
+   * - Highest READY level during a 100 us plateau at 1.3 V on power-up, share of the supply
+     - at most 10 %
+     - 0.0013788 %
+     - fast case=5 temp=125
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - Reference device gm*RS change from its 27 C value, -40 C to 125 C, every corner
@@ -489,52 +555,70 @@ that worst lies, the sign-off's status and the source of the figure.
      - schematic core, fitted into the Verilog-A model
    * - ISNK0 to master ratio mismatch, 1 sigma, slow -40 C
      - at most 1.5 %
-     - 0.78054 %
+     - 0.84144 %
      - slow, sigma of 30 samples
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - ISNK1 to master ratio mismatch, 1 sigma, slow -40 C
      - at most 1.5 %
-     - 0.73693 %
+     - 0.82953 %
      - slow, sigma of 30 samples
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - ISNK2 to master ratio mismatch, 1 sigma, slow -40 C
      - at most 1.5 %
-     - 0.76604 %
+     - 0.92992 %
      - slow, sigma of 30 samples
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - ISNK3 to master ratio mismatch, 1 sigma, slow -40 C
      - at most 1.5 %
-     - 0.83583 %
+     - 0.85351 %
      - slow, sigma of 30 samples
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - ISRC0 to master ratio mismatch, 1 sigma, slow -40 C
      - at most 1.5 %
-     - 1.0024 %
+     - 1.1677 %
      - slow, sigma of 30 samples
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - ISRC1 to master ratio mismatch, 1 sigma, slow -40 C
      - at most 1.5 %
-     - 1.0132 %
+     - 1.1122 %
      - slow, sigma of 30 samples
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - ISRC2 to master ratio mismatch, 1 sigma, slow -40 C
      - at most 1.5 %
-     - 0.94322 %
+     - 1.131 %
      - slow, sigma of 30 samples
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - ISRC3 to master ratio mismatch, 1 sigma, slow -40 C
      - at most 1.5 %
-     - 1.0996 %
+     - 1.0583 %
      - slow, sigma of 30 samples
      - met on the schematic
      - extracted mirrors, schematic other cells
+   * - Model against transistors, output current over supply 1.6 V to 1.98 V at -40 C, 27 C and 125 C
+     - at most 2 %
+     - 1.1382 %
+     - slow_lowr
+     - met on the schematic
+     - Verilog-A model fitted at the corner, against extracted mirrors, schematic other cells
+   * - Model against transistors, worst output current error from PD release, share of final current
+     - at most 10 %
+     - 10.995 %
+     - fast_highr
+     - missed on the schematic
+     - Verilog-A model fitted at the corner, against extracted mirrors, schematic other cells
+   * - Model READY settled high level, share of VDD
+     - at least 95 %
+     - 99.993 %
+     - slow_lowr
+     - met on the schematic
+     - Verilog-A model fitted at the corner from extracted mirrors, schematic other cells
 
 .. electrical characteristics end
 
@@ -796,7 +880,7 @@ The supply bench releases PD at 30%, 50% and 80% of a 1 ms ramp, dips the supply
 sign-off run of section 6.1, at every corner and at -40 C and 125 C, every READY rise after a
 late release or a plateau finds the outputs within 0.91% of their values settled at that
 supply, and READY stays low through the plateau. In the dip READY falls 0.32 us to 0.74 us
-after an output leaves its 1% band at -40 C, but only 2.7 us to 4.3 us after it at 125 C,
+after an output leaves its 1% band at -40 C, but only 3.9 us to 4.3 us after it at 125 C,
 against 2 us, and on the recovery at fast, -40 C READY rises with the outputs 3.67% from their
 settled value, against 1%. On 10 ms and 50 ms ramps READY rises during the ramp, near the
 rising trip, with every output within 0.04% of its value settled there (row startup_held),

@@ -59,68 +59,86 @@ The table below, copied here by `make readme`, is the results table of the whole
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| ISNK0 to master ratio mismatch, 1 sigma | at most 1.5 | 0.60268 | % | tt, sigma of 30 samples | 0.60268 | 0.60268 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| ISNK1 to master ratio mismatch, 1 sigma | at most 1.5 | 0.56401 | % | tt, sigma of 30 samples | 0.56401 | 0.56401 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| ISNK2 to master ratio mismatch, 1 sigma | at most 1.5 | 0.58791 | % | tt, sigma of 30 samples | 0.58791 | 0.58791 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| ISNK3 to master ratio mismatch, 1 sigma | at most 1.5 | 0.64136 | % | tt, sigma of 30 samples | 0.64136 | 0.64136 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| ISRC0 to master ratio mismatch, 1 sigma | at most 1.5 | 0.76072 | % | tt, sigma of 30 samples | 0.76072 | 0.76072 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| ISRC1 to master ratio mismatch, 1 sigma | at most 1.5 | 0.76756 | % | tt, sigma of 30 samples | 0.76756 | 0.76756 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| ISRC2 to master ratio mismatch, 1 sigma | at most 1.5 | 0.71327 | % | tt, sigma of 30 samples | 0.71327 | 0.71327 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| ISRC3 to master ratio mismatch, 1 sigma | at most 1.5 | 0.83489 | % | tt, sigma of 30 samples | 0.83489 | 0.83489 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| Worst sink current change, output swept 0.4 V to 1.4 V | at most 1 | 0.22235 | % | slow | 0.22235 | 0.22235 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| ISNK0 to master ratio mismatch, 1 sigma | at most 1.5 | 0.64534 | % | tt, sigma of 30 samples | 0.64534 | 0.64534 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| ISNK1 to master ratio mismatch, 1 sigma | at most 1.5 | 0.63665 | % | tt, sigma of 30 samples | 0.63665 | 0.63665 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| ISNK2 to master ratio mismatch, 1 sigma | at most 1.5 | 0.7156 | % | tt, sigma of 30 samples | 0.7156 | 0.7156 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| ISNK3 to master ratio mismatch, 1 sigma | at most 1.5 | 0.65642 | % | tt, sigma of 30 samples | 0.65642 | 0.65642 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| ISRC0 to master ratio mismatch, 1 sigma | at most 1.5 | 0.8959 | % | tt, sigma of 30 samples | 0.8959 | 0.8959 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| ISRC1 to master ratio mismatch, 1 sigma | at most 1.5 | 0.85128 | % | tt, sigma of 30 samples | 0.85128 | 0.85128 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| ISRC2 to master ratio mismatch, 1 sigma | at most 1.5 | 0.86512 | % | tt, sigma of 30 samples | 0.86512 | 0.86512 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| ISRC3 to master ratio mismatch, 1 sigma | at most 1.5 | 0.80613 | % | tt, sigma of 30 samples | 0.80613 | 0.80613 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Worst sink current change, output swept 0.4 V to 1.4 V | at most 1 | 0.22208 | % | slow | 0.22208 | 0.22208 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
 | Master current, 1.6 V to 1.98 V, -40 C to 125 C | at least 4, at most 25 | 6.9257 | uA | fast_highr temp=-40 | 6.9257 | 15.7 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| Master current change, supply 1.6 V to 1.98 V | at most 2 | 1.7982 | % | slow_lowr temp=-40 | 1.0647 | 1.7982 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| Worst output-to-master ratio error, at READY rise and settled, typical | at most 2 | 0.32323 | % | tt temp=27 | 0.32323 | 0.32323 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| Worst output-to-master ratio error, at READY rise and settled | at most 4 | 2.3891 | % | slow_lowr temp=-40 | 0.16841 | 2.3891 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| PD release to every output within 1% of final and READY high | at most 3 | 2.7179 | us | slow temp=-40 | 1.5499 | 2.7179 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| Worst output distance from its final value when READY rises | at most 1 | 0.82478 | % | slow_lowr temp=125 | 0.014506 | 0.82478 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| Power-down supply current | at most 1 | 0.07831 | uA | fast temp=125 | 0.07831 | 0.07831 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| Worst bias line distance from its rail in power-down | at most 100 | 1.2848 | mV | fast_highr temp=125 | 0.022243 | 1.2848 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| Supply current less delivered output currents | at most 90 | 57.085 | uA | tt temp=27 | 57.085 | 57.085 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Master current change, supply 1.6 V to 1.98 V | at most 2 | 1.7984 | % | slow_lowr temp=-40 | 1.0647 | 1.7984 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Worst output-to-master ratio error, at READY rise and settled, typical | at most 2 | 0.16283 | % | tt temp=27 | 0.16283 | 0.16283 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Worst output-to-master ratio error, at READY rise and settled | at most 4 | 0.37005 | % | slow_lowr temp=27 | 0.11802 | 0.37005 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| PD release to every output within 1% of final and READY high | at most 3 | 2.8507 | us | slow temp=-40 | 1.7174 | 2.8507 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Worst output distance from its final value when READY rises | at most 1 | 0.38562 | % | slow_lowr temp=125 | 0.011545 | 0.38562 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Power-down supply current | at most 1 | 0.10627 | uA | fast temp=125 | 0.10627 | 0.10627 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Worst bias line distance from its rail in power-down | at most 100 | 1.2849 | mV | fast_highr temp=125 | 0.022846 | 1.2849 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Supply current less delivered output currents | at most 90 | 71.275 | uA | tt temp=27 | 71.275 | 71.275 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
 | Master current after slow and fast supply ramps | at least 4 | 7.0312 | uA | fast_highr temp=-40 tramp=1e-06 | 7.0312 | 15.497 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
 | Start-up injector current after start, share of master | at most 0.2 | 0.00018892 | % | fast_highr temp=125 tramp=1e-06 | 1.4839e-09 | 0.00018892 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| Master current peak-to-peak 2 us to 5 us after a supply step | at most 0.5 | 0.0011853 | % | slow | 0.00029104 | 0.0011853 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| Model against extracted transistors, output current over -40 C to 125 C | at most 2 | 1.0063 | % | fast_highr | 0.88072 | 1.0063 | met on the schematic | Verilog-A model fitted at the corner, against extracted mirrors, schematic core, start-up, clamp and READY |
-| ISNK0 ratio mismatch, stretch | at most 0.7 | 0.60268 | % | tt, sigma of 30 samples | 0.60268 | 0.60268 | met on the schematic (stretch) | extracted mirrors, schematic core, start-up, clamp and READY |
-| ISNK1 ratio mismatch, stretch | at most 0.7 | 0.56401 | % | tt, sigma of 30 samples | 0.56401 | 0.56401 | met on the schematic (stretch) | extracted mirrors, schematic core, start-up, clamp and READY |
-| ISNK2 ratio mismatch, stretch | at most 0.7 | 0.58791 | % | tt, sigma of 30 samples | 0.58791 | 0.58791 | met on the schematic (stretch) | extracted mirrors, schematic core, start-up, clamp and READY |
-| ISNK3 ratio mismatch, stretch | at most 0.7 | 0.64136 | % | tt, sigma of 30 samples | 0.64136 | 0.64136 | met on the schematic (stretch) | extracted mirrors, schematic core, start-up, clamp and READY |
-| ISRC0 ratio mismatch, stretch | at most 0.7 | 0.76072 | % | tt, sigma of 30 samples | 0.76072 | 0.76072 | missed on the schematic (stretch) | extracted mirrors, schematic core, start-up, clamp and READY |
-| ISRC1 ratio mismatch, stretch | at most 0.7 | 0.76756 | % | tt, sigma of 30 samples | 0.76756 | 0.76756 | missed on the schematic (stretch) | extracted mirrors, schematic core, start-up, clamp and READY |
-| ISRC2 ratio mismatch, stretch | at most 0.7 | 0.71327 | % | tt, sigma of 30 samples | 0.71327 | 0.71327 | missed on the schematic (stretch) | extracted mirrors, schematic core, start-up, clamp and READY |
-| ISRC3 ratio mismatch, stretch | at most 0.7 | 0.83489 | % | tt, sigma of 30 samples | 0.83489 | 0.83489 | missed on the schematic (stretch) | extracted mirrors, schematic core, start-up, clamp and READY |
+| Master current peak-to-peak 2 us to 5 us after a supply step | at most 0.5 | 0.001022 | % | slow | 0.00023964 | 0.001022 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Model against extracted transistors, output current over -40 C to 125 C | at most 2 | 1.0063 | % | fast_highr | 0.91203 | 1.0063 | met on the schematic | Verilog-A model fitted at the corner, against extracted mirrors, schematic core, start-up, clamp and READY |
+| ISNK0 ratio mismatch, stretch | at most 0.7 | 0.64534 | % | tt, sigma of 30 samples | 0.64534 | 0.64534 | met on the schematic (stretch) | extracted mirrors, schematic core, start-up, clamp and READY |
+| ISNK1 ratio mismatch, stretch | at most 0.7 | 0.63665 | % | tt, sigma of 30 samples | 0.63665 | 0.63665 | met on the schematic (stretch) | extracted mirrors, schematic core, start-up, clamp and READY |
+| ISNK2 ratio mismatch, stretch | at most 0.7 | 0.7156 | % | tt, sigma of 30 samples | 0.7156 | 0.7156 | missed on the schematic (stretch) | extracted mirrors, schematic core, start-up, clamp and READY |
+| ISNK3 ratio mismatch, stretch | at most 0.7 | 0.65642 | % | tt, sigma of 30 samples | 0.65642 | 0.65642 | met on the schematic (stretch) | extracted mirrors, schematic core, start-up, clamp and READY |
+| ISRC0 ratio mismatch, stretch | at most 0.7 | 0.8959 | % | tt, sigma of 30 samples | 0.8959 | 0.8959 | missed on the schematic (stretch) | extracted mirrors, schematic core, start-up, clamp and READY |
+| ISRC1 ratio mismatch, stretch | at most 0.7 | 0.85128 | % | tt, sigma of 30 samples | 0.85128 | 0.85128 | missed on the schematic (stretch) | extracted mirrors, schematic core, start-up, clamp and READY |
+| ISRC2 ratio mismatch, stretch | at most 0.7 | 0.86512 | % | tt, sigma of 30 samples | 0.86512 | 0.86512 | missed on the schematic (stretch) | extracted mirrors, schematic core, start-up, clamp and READY |
+| ISRC3 ratio mismatch, stretch | at most 0.7 | 0.80613 | % | tt, sigma of 30 samples | 0.80613 | 0.80613 | missed on the schematic (stretch) | extracted mirrors, schematic core, start-up, clamp and READY |
 | Reference device gm*R change from its 27 C value, -40 C to 125 C | at most 10 | 3.6706 | % | tt | 3.6706 | 3.6706 | met on the schematic (stretch) | schematic core, fitted into the Verilog-A model |
 | Lowest sink pin voltage with its next-stage load, settled | at least 0.4 | 0.73125 | V | slow_lowr temp=-40 | 0.73125 | 1.5074 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| Least source pin distance below VDD with its next-stage load, settled | at least 0.4 | 0.81492 | V | slow_lowr temp=125 | 0.81492 | 1.2816 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| Worst source current change, output swept VDD - 1.4 V to VDD - 0.4 V | at most 1 | 0.60037 | % | slow_lowr temp=-40 | 0.20593 | 0.60037 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| Worst sink current change, output swept 0.4 V to 1.4 V, every corner | at most 1 | 0.24956 | % | slow_lowr temp=125 | 0.17252 | 0.24956 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| Least VSD - VSDsat of MP2 in the core, supply 1.6 V to 1.98 V | at least 0.1 | 0.5727 | V | slow_lowr temp=125 | 0.5727 | 0.76317 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| Least VDS - VDSsat of MN3 in the core, supply 1.6 V to 1.98 V | at least 0.1 | 0.19729 | V | slow_lowr temp=-40 | 0.19729 | 0.37658 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| READY fall after PD rises | at most 100 | 5.7963 | ns | slow_lowr temp=125 | 2.2128 | 5.7963 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| Worst output distance from its settled value when READY rises after a supply ramp | at most 1 | 0.023178 | % | tt temp=-40 tramp=0.001 | 0.0001752 | 0.023178 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| Worst output distance when READY rises after a supply ramp from its value settled at that supply | at most 1 | 0.023178 | % | tt temp=-40 tramp=0.001 | 0.00017487 | 0.023178 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| Worst output distance from its final value when READY rises, every one of 30 mismatch samples | at most 1 | 0.9847 | % | slow_lowr sample 30 | 0.0090827 | 0.9847 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Least source pin distance below VDD with its next-stage load, settled | at least 0.4 | 0.81363 | V | slow_lowr temp=125 | 0.81363 | 1.2824 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Worst source current change, output swept VDD - 1.4 V to VDD - 0.4 V | at most 1 | 0.44542 | % | slow temp=-40 | 0.25914 | 0.44542 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Worst sink current change, output swept 0.4 V to 1.4 V, every corner | at most 1 | 0.2491 | % | slow_lowr temp=125 | 0.17215 | 0.2491 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Least VSD - VSDsat of MP2 in the core, supply 1.6 V to 1.98 V | at least 0.1 | 0.57268 | V | slow_lowr temp=125 | 0.57268 | 0.76316 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Least VDS - VDSsat of the PBIAS feed cascode in pb_nmirror, supply 1.6 V to 1.98 V | at least 0.1 | 0.10931 | V | slow_lowr temp=-40 | 0.10931 | 0.28652 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Worst settled output-to-master ratio error, no mismatch | at most 1 | 0.25491 | % | fast temp=125 | 0.11599 | 0.25491 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| READY fall after PD rises | at most 100 | 5.932 | ns | slow_lowr temp=125 | 2.3119 | 5.932 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Worst output distance from its settled value when READY rises after a supply ramp | at most 1 | 0.082365 | % | fast temp=-40 tramp=0.001 | 0.00063138 | 0.082365 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Worst output distance from its settled value when READY rises after a 10 ms or 50 ms supply ramp | at most 1 | 10.827 | % | fast temp=-40 tramp=0.05 | 1.2697e-05 | 10.827 | missed on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Worst output distance when READY rises after a supply ramp from its value settled at that supply | at most 1 | 0.082365 | % | fast temp=-40 tramp=0.001 | 1.2603e-05 | 0.082365 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Worst output distance from its final value when READY rises, every one of 30 mismatch samples | at most 1 | 0.55103 | % | slow_lowr sample 18 | 0.0051275 | 0.55103 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Largest core loop gain over frequency, loop broken at MP2's drains | at most 0.9 | 0.36456 |  | slow_lowr temp=125 | 0.30324 | 0.36456 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Master current at typical, 1.8 V, 27 C, within 5% of 10 uA | at least 9.5, at most 10.5 | 10.069 | uA | tt | 10.069 | 10.069 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Output distance from its final value when READY rises, mean plus three sigma of 30 mismatch samples | at most 1 | 0.62658 | % | slow_lowr, 3sigma of 30 samples | -0.0083294 | 0.62658 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Output distance from its final value when READY rises, mean of 30 mismatch samples | at most 1 | 0.36127 | % | slow_lowr, mean of 30 samples | 0.019923 | 0.36127 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Output distance from its final value when READY rises, sigma of 30 mismatch samples | at most 1 | 0.088436 | % | slow_lowr, sigma of 30 samples | 0.0094175 | 0.088436 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Worst output distance at any READY rise under supply events from its value settled at the supply then | at most 1 | 0.90816 | % | tt case=3 temp=125 | 0.00010598 | 0.90816 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Worst output distance at the READY rise after a supply dip to 1.2 V from its value settled at full supply | at most 1 | 3.6654 | % | fast case=4 temp=-40 | 0.012457 | 3.6654 | missed on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Time READY stays high once an output leaves its 1% band in a supply dip to 1.2 V | at most 2 | 4.2945 | us | tt case=4 temp=125 | 0.31797 | 4.2945 | missed on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Highest READY level during a 100 us plateau at 1.3 V on power-up, share of the supply | at most 10 | 0.0013788 | % | fast case=5 temp=125 | 1.4284e-06 | 0.0013788 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
 | Reference device gm*RS change from its 27 C value, -40 C to 125 C, every corner | at most 10 | 4.4725 | % | fast | 2.9978 | 4.4725 | met on the schematic | schematic core, fitted into the Verilog-A model |
-| ISNK0 to master ratio mismatch, 1 sigma, slow -40 C | at most 1.5 | 0.78054 | % | slow, sigma of 30 samples | 0.78054 | 0.78054 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| ISNK1 to master ratio mismatch, 1 sigma, slow -40 C | at most 1.5 | 0.73693 | % | slow, sigma of 30 samples | 0.73693 | 0.73693 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| ISNK2 to master ratio mismatch, 1 sigma, slow -40 C | at most 1.5 | 0.76604 | % | slow, sigma of 30 samples | 0.76604 | 0.76604 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| ISNK3 to master ratio mismatch, 1 sigma, slow -40 C | at most 1.5 | 0.83583 | % | slow, sigma of 30 samples | 0.83583 | 0.83583 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| ISRC0 to master ratio mismatch, 1 sigma, slow -40 C | at most 1.5 | 1.0024 | % | slow, sigma of 30 samples | 1.0024 | 1.0024 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| ISRC1 to master ratio mismatch, 1 sigma, slow -40 C | at most 1.5 | 1.0132 | % | slow, sigma of 30 samples | 1.0132 | 1.0132 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| ISRC2 to master ratio mismatch, 1 sigma, slow -40 C | at most 1.5 | 0.94322 | % | slow, sigma of 30 samples | 0.94322 | 0.94322 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| ISRC3 to master ratio mismatch, 1 sigma, slow -40 C | at most 1.5 | 1.0996 | % | slow, sigma of 30 samples | 1.0996 | 1.0996 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| ISNK0 to master ratio mismatch, 1 sigma, slow -40 C | at most 1.5 | 0.84144 | % | slow, sigma of 30 samples | 0.84144 | 0.84144 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| ISNK1 to master ratio mismatch, 1 sigma, slow -40 C | at most 1.5 | 0.82953 | % | slow, sigma of 30 samples | 0.82953 | 0.82953 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| ISNK2 to master ratio mismatch, 1 sigma, slow -40 C | at most 1.5 | 0.92992 | % | slow, sigma of 30 samples | 0.92992 | 0.92992 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| ISNK3 to master ratio mismatch, 1 sigma, slow -40 C | at most 1.5 | 0.85351 | % | slow, sigma of 30 samples | 0.85351 | 0.85351 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| ISRC0 to master ratio mismatch, 1 sigma, slow -40 C | at most 1.5 | 1.1677 | % | slow, sigma of 30 samples | 1.1677 | 1.1677 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| ISRC1 to master ratio mismatch, 1 sigma, slow -40 C | at most 1.5 | 1.1122 | % | slow, sigma of 30 samples | 1.1122 | 1.1122 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| ISRC2 to master ratio mismatch, 1 sigma, slow -40 C | at most 1.5 | 1.131 | % | slow, sigma of 30 samples | 1.131 | 1.131 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| ISRC3 to master ratio mismatch, 1 sigma, slow -40 C | at most 1.5 | 1.0583 | % | slow, sigma of 30 samples | 1.0583 | 1.0583 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Model against transistors, output current over supply 1.6 V to 1.98 V at -40 C, 27 C and 125 C | at most 2 | 1.1382 | % | slow_lowr | 0.91408 | 1.1382 | met on the schematic | Verilog-A model fitted at the corner, against extracted mirrors, schematic core, start-up, clamp and READY |
+| Model against transistors, worst output current error from PD release, share of final current | at most 10 | 10.995 | % | fast_highr | 7.5076 | 10.995 | missed on the schematic | Verilog-A model fitted at the corner, against extracted mirrors, schematic core, start-up, clamp and READY |
+| Model READY settled high level, share of VDD | at least 95 | 99.993 | % | slow_lowr | 99.993 | 99.998 | met on the schematic | Verilog-A model fitted at the corner from extracted mirrors, schematic core, start-up, clamp and READY |
 
 The next table comes from the run of `signoff/pb_nmirror.toml` in the same `make test`, on the extracted layout of pb_nmirror alone.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| Worst sink and monitor current against the input, settled | at most 1 | 0.2457 | % | fast | 0.016578 | 0.2457 | met | extracted layout |
+| Worst sink and monitor current against the input, settled | at most 1 | 0.24566 | % | fast | 0.08946 | 0.24566 | met | extracted layout |
+| Worst transient error of the other outputs while one output steps 1 V in 10 ns | at most 1 | 3.6453 | % | slow | 2.9341 | 3.6453 | missed | extracted layout |
+| Largest difference of the source drops to the star point, 25 uA a half | at most 10 | 2.909 | uV | tt | 2.909 | 2.909 | met | drawn layout, its widths and the kit's sheet and cut resistances |
 
 The next table comes from the run of `signoff/pb_pmirror.toml` in the same `make test`, on the extracted layout of pb_pmirror alone.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| Worst source and monitor current against the input, settled | at most 1 | 0.22087 | % | slow | 0.021192 | 0.22087 | met | extracted layout |
+| Worst source and monitor current against the input, settled | at most 1 | 0.082477 | % | slow | 0.0086001 | 0.082477 | met | extracted layout |
+| Worst transient error of the other outputs while one output steps 1 V in 10 ns | at most 1 | 1.2955 | % | slow | 0.90191 | 1.2955 | missed | extracted layout |
+| Largest difference of the source drops to the star point, 25 uA a half | at most 10 | 1.557 | uV | tt | 1.557 | 1.557 | met | drawn layout, its widths and the kit's sheet and cut resistances |
 <!-- results end -->
 
 ## 4 Behavioural model
@@ -203,8 +221,9 @@ the datasheet. `make release` runs every configuration with `--release`.
 
 `.ci/run` installs the Debian packages it needs, fails with a message where a tool of the
 machine is missing, and runs `make test`. On a clean clone with an empty HOME on 8 cores its
-`make test` took 88 s, in the run whose tables stand in section 3, and every configuration
-ended in SIGNOFF PASS.
+`make test` took 376 s and the whole `.ci/run` 6 min 16 s, in the run whose tables stand in
+section 3. Every configuration ended in SIGNOFF OPEN, with exactly the items of
+`signoff/pending` open, and the measurement tests gave 313 passed, 0 failed.
 
 <!-- release begin -->
 `make release` was not run on this revision. Its bars leave nothing open, and eight items
