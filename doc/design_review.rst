@@ -292,9 +292,9 @@ the other cells on their schematic netlists, unless the entry names another run.
      - serious
      - The level guard of R16 runs at all times, with hysteresis switched in the margin.
      - Rows supply_plateau (met), startup_held on 10 ms and 50 ms ramps (met), supply_dip and
-       supply_ready_dip (not met, best 2.98 us and 2.81%), and startup_ready_slow (not met,
-       best 3.87%, out of reach of any READY that rises before the ramp ends), all listed in
-       signoff/pending.
+       supply_ready_dip (not met, 4.29 us and 3.67%, and 2.98 us and 2.81% with the earlier
+       margin), and startup_ready_slow (not met, 10.8%, out of reach of any READY that rises
+       before the ramp ends), all listed in signoff/pending.
    * - R18
      - ready_under_mismatch at slow_lowr, 125 C had a mean of 0.800% and a sigma of 0.081%, so
        mean plus three sigma was 1.04%.
@@ -374,7 +374,9 @@ the other cells on their schematic netlists, unless the entry names another run.
      - Project row master_nominal, and the model fault model_rs_tc_sign, a sign slip of the
        resistor's first temperature coefficient.
      - Row master_nominal (10.07 uA at tt), the faults reference_units_lvt_nominal and
-       model_rs_tc_sign of the sign-off run.
+       model_rs_tc_sign of the sign-off run. The fault reference_units_lvt against row
+       gmr_drift_all is no longer counted as caught (note Reference fault under the level
+       guard), and stands in signoff/pending.
    * - R29
      - No loop gain of the core was shown.
      - minor
@@ -425,10 +427,10 @@ partly to later work, the whole macro drawn and the programmable ratios, and say
      - A replica taller by a res_high_po margin, with a coarse threshold at 92% of the short
        branch and hysteresis in volts. The margin reached about 0.3 V, because the core, not
        the mirror stack, sets the need.
-     - Trip table of the note READY on a slow supply ramp, section 2. The nominal rising trip
-       is 1.57 V or less, but the falling trip lies below the need at three corners, and under
-       mismatch the rising trip reaches 1.634 V at slow_lowr, -40 C (listed in signoff/pending
-       as ready_guard_trips).
+     - Trip tables of the note READY on a slow supply ramp, sections 2 and 7. The rising trip is
+       1.53 V or less and every mismatch sample at slow and slow_lowr raises READY, but the
+       falling trip lies 44 mV to 106 mV below the need (listed in signoff/pending as
+       ready_guard_trips).
    * - R34
      - Every route to a 1% systematic error breaks another row.
      - serious
