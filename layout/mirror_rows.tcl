@@ -205,12 +205,7 @@ proc rows::net_label {name layer x1 u1 x2 u2} {
 }
 
 proc rows::port_label {name layer x1 u1 x2 u2 index} {
-    variable sign
-    set y1 [expr {$sign * $u1}]
-    set y2 [expr {$sign * $u2}]
-    box [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
-        [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
-    label $name c $layer
+    net_label $name $layer $x1 $u1 $x2 $u2
     port make $index
 }
 
