@@ -51,23 +51,13 @@ proc figures::output_current {table name} {
 # ----------------------------------------------------------------------------
 
 proc figures::read_pd_nets {path} {
-    if {![file readable $path]} {
-        error "no gate-net list at $path"
-    }
-    set channel [open $path r]
     set nets {}
-    foreach line [split [read $channel] "\n"] {
-        set line [string trim [regsub {#.*} $line ""]]
-        if {$line eq ""} {
-            continue
-        }
+    foreach line [measure::listing $path "gate-net list"] {
         if {[llength $line] != 2 || [lindex $line 1] ni {VDD VSS}} {
-            close $channel
             error "$path: unparsed line: $line"
         }
         lappend nets [lindex $line 0] [lindex $line 1]
     }
-    close $channel
     if {[llength $nets] == 0} {
         error "$path: no nets"
     }

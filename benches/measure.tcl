@@ -260,6 +260,28 @@ proc measure::smallest {values} {
 }
 
 # ----------------------------------------------------------------------------
+# Listing files
+# ----------------------------------------------------------------------------
+
+# Lines of a listing with comments and blank lines dropped
+proc measure::listing {path what} {
+    if {![file readable $path]} {
+        error "no $what at $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set lines {}
+    foreach line [split $text "\n"] {
+        set line [string trim [regsub {#.*} $line ""]]
+        if {$line ne ""} {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
+# ----------------------------------------------------------------------------
 # Run folders of the command benches
 # ----------------------------------------------------------------------------
 

@@ -16,6 +16,8 @@ namespace eval order {
     variable tolerance 2
 }
 
+source [file join [file dirname $order::here] benches measure.tcl]
+
 # ----------------------------------------------------------------------------
 # Extraction reading
 # ----------------------------------------------------------------------------
@@ -127,25 +129,15 @@ proc order::check {columns} {
 
 # The order that the layout script wrote, as output nets
 proc order::written {path} {
-    if {![file readable $path]} {
-        error "no written order at $path"
-    }
-    set channel [open $path r]
     set nets {}
-    foreach line [split [read $channel] "\n"] {
-        set line [string trim [regsub {#.*} $line ""]]
-        if {$line eq ""} {
-            continue
-        }
+    foreach line [measure::listing $path "written order"] {
         if {[llength $line] != 5} {
-            close $channel
             error "$path: unparsed line: $line"
         }
         if {[lindex $line 2] ne "dummy"} {
             lappend nets [lindex $line 4]
         }
     }
-    close $channel
     return $nets
 }
 
