@@ -937,14 +937,15 @@ The cell sizes below were read with KLayout from the GDS that ``make layout`` wr
 Each layout script prints the drop from every half's source to the star point at 25 uA a
 half, from its drawn widths and the kit's sheet and cut resistances. The drops differ by at
 most 2.91 uV in pb_nmirror and 1.56 uV in pb_pmirror against 10 uV (rows nmirror_return and
-pmirror_return). Every via on a current path has two cuts or more. The note Mirror layouts,
+pmirror_return of the mirrors' own configurations, computed from the drawn geometry). Every via on a current path has two cuts or more. The note Mirror layouts,
 source return and matching gives the drop tables, the via counts and the coupling table. Both
 mirrors pass DRC with the KLayout deck and Magic and match in LVS with netgen in the sign-off
 runs of their own configurations, and a check reads each row's column order back from the
 extraction and holds its symmetry about the row centre.
 
-A step of 1 V in 10 ns on one output kicks the other outputs of the same mirror by up to
-3.65% in pb_nmirror and 1.30% in pb_pmirror (slow), for about 200 ns, against the 1% of rows
+In the runs of the mirrors' own configurations in the ``make test`` of section 4, each mirror
+extracted alone, a step of 1 V in 10 ns on one output kicks the other outputs of the same
+mirror by up to 3.65% in pb_nmirror and 1.30% in pb_pmirror (slow), for about 200 ns, against the 1% of rows
 nmirror_kick and pmirror_kick, which are not met (section 8). A load that steps its bias pin
 this fast sees the other outputs of the mirror move together for that time.
 
@@ -1013,8 +1014,8 @@ the cause of each miss and the attempts made.
 
 One planted fault is not counted as caught. Low-threshold reference units MN2 hold READY low at
 1.6 V at slow and slow_lowr, so the model bench cannot fit there and the fault's rerun of row
-gmr_drift_all reads no value at those corners, although gm RS drifts by more than 10% at the
-other three. The same slip is caught by row master_nominal, and the fault stands in
+gmr_drift_all reads no value at those corners, although gm RS drifts by 10.56% to 11.49% at
+the other three, in that fault's rerun within the run of section 4. The same slip is caught by row master_nominal, and the fault stands in
 signoff/pending.
 
 9 Behavioural model

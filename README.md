@@ -265,8 +265,8 @@ Every planted fault but one is caught in the run of section 3. The low-threshold
 units MN2 raise the master about 55% at slow, -40 C, where the level guard then holds READY
 low at 1.6 V, so the model bench cannot fit at slow and slow_lowr and the fault's rerun of row
 gmr_drift_all counts no catch, although gm RS drifts 10.56% to 11.49% at tt, fast and
-fast_highr. The same slip is caught by row master_nominal (16.1 uA), and the fault stands in
-`signoff/pending`. A sign slip of the model's resistor coefficient fails model_agreement, PMOS
+fast_highr in that rerun. The same slip is caught by row master_nominal, 16.1 uA in the rerun
+of the fault reference_units_lvt_nominal, and the fault stands in `signoff/pending`. A sign slip of the model's resistor coefficient fails model_agreement, PMOS
 cascodes 4 um wide fail source_compliance, a missing cascode gate via fails lvs, the order
 ABCDEF ABCDEF fails the column order check, and a missing via at the top of RC in pb_pmirror
 fails lvs.

@@ -14,7 +14,8 @@ error, and signoff counts a fault whose row reads no value at some corner as not
 other corners gm RS drifts by 10.86% (tt), 11.49% (fast) and 10.56% (fast_highr) against 10%,
 from `signoff sim signoff/pintail_bias.toml model --corner slow,slow_lowr,tt,fast,fast_highr
 --samples 0 -j 5` on a copy of the project with the patch applied, extracted mirrors and
-schematic other cells.
+schematic other cells, and the same figures in the fault's rerun within the whole sign-off run
+of the README, section 3.
 
 A second entry, reference_units_lvt_nominal, plants the same patch against row
 master_nominal, which reads 16.1 uA against 9.5 uA to 10.5 uA and catches it. Eight of the 32
