@@ -12,19 +12,19 @@ C {iopin.sym} -380 -535 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -380 -510 0 0 {name=p3 lab=NG}
 C {iopin.sym} -380 -485 0 0 {name=p4 lab=PG}
 C {iopin.sym} -380 -460 0 0 {name=p5 lab=NBIAS}
-T {PMOS units, pfet_01v8 8/4, gds/I 0.008 /V at slow -40 C, lowest of the wide kit bins} 0 -1280 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -1160 0 0 {name=MP1 L=4 W=8 nf=1 mult=1
-ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
-model=pfet_01v8 spiceprefix=X}
+T {PMOS units, pfet_01v8_lvt 4/8, VSG 0.27 V below pfet_01v8 8/4 at equal area, gds/I 0.012 /V at slow -40 C} 0 -1280 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -1160 0 0 {name=MP1 L=8 W=4 nf=1 mult=1
+ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -1190 0 1 {name=p7 lab=VDD}
 C {lab_pin.sym} -20 -1160 0 0 {name=p8 lab=PG}
 C {lab_pin.sym} 20 -1130 0 1 {name=p9 lab=PG}
 C {lab_pin.sym} 20 -1160 0 1 {name=p10 lab=VDD}
 T {RS branch diode,
 one unit} -20 -1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 -1160 0 0 {name=MP2A L=4 W=8 nf=1 mult=1
-ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
-model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 -1160 0 0 {name=MP2A L=8 W=4 nf=1 mult=1
+ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 280 -1190 0 1 {name=p11 lab=VDD}
 C {lab_pin.sym} 240 -1160 0 0 {name=p12 lab=PG}
 C {lab_pin.sym} 280 -1130 0 1 {name=p13 lab=NG}
@@ -32,58 +32,58 @@ C {lab_pin.sym} 280 -1160 0 1 {name=p14 lab=VDD}
 T {feeds MN1, M = 4,
 K M = 128 for line,
 L 4 kept: L 5.4 gives 2.46% line} 240 -1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 -1160 0 0 {name=MP2B L=4 W=8 nf=1 mult=1
-ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
-model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 -1160 0 0 {name=MP2B L=8 W=4 nf=1 mult=1
+ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 540 -1190 0 1 {name=p15 lab=VDD}
 C {lab_pin.sym} 500 -1160 0 0 {name=p16 lab=PG}
 C {lab_pin.sym} 540 -1130 0 1 {name=p17 lab=NG}
 C {lab_pin.sym} 540 -1160 0 1 {name=p18 lab=VDD}
 T {MP2 unit 2 of 4} 500 -1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 780 -1160 0 0 {name=MP2C L=4 W=8 nf=1 mult=1
-ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
-model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 -1160 0 0 {name=MP2C L=8 W=4 nf=1 mult=1
+ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 800 -1190 0 1 {name=p19 lab=VDD}
 C {lab_pin.sym} 760 -1160 0 0 {name=p20 lab=PG}
 C {lab_pin.sym} 800 -1130 0 1 {name=p21 lab=NG}
 C {lab_pin.sym} 800 -1160 0 1 {name=p22 lab=VDD}
 T {MP2 unit 3 of 4} 760 -1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 -1160 0 0 {name=MP2D L=4 W=8 nf=1 mult=1
-ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
-model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 -1160 0 0 {name=MP2D L=8 W=4 nf=1 mult=1
+ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1060 -1190 0 1 {name=p23 lab=VDD}
 C {lab_pin.sym} 1020 -1160 0 0 {name=p24 lab=PG}
 C {lab_pin.sym} 1060 -1130 0 1 {name=p25 lab=NG}
 C {lab_pin.sym} 1060 -1160 0 1 {name=p26 lab=VDD}
 T {MP2 unit 4 of 4} 1020 -1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 -860 0 0 {name=MP3A L=4 W=8 nf=1 mult=1
-ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
-model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 -860 0 0 {name=MP3A L=8 W=4 nf=1 mult=1
+ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 280 -890 0 1 {name=p27 lab=VDD}
 C {lab_pin.sym} 240 -860 0 0 {name=p28 lab=PG}
 C {lab_pin.sym} 280 -830 0 1 {name=p29 lab=NBIAS}
 C {lab_pin.sym} 280 -860 0 1 {name=p30 lab=VDD}
 T {master copy into NBIAS,
 units as MP2, pair of every output} 240 -800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 -860 0 0 {name=MP3B L=4 W=8 nf=1 mult=1
-ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
-model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 -860 0 0 {name=MP3B L=8 W=4 nf=1 mult=1
+ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 540 -890 0 1 {name=p31 lab=VDD}
 C {lab_pin.sym} 500 -860 0 0 {name=p32 lab=PG}
 C {lab_pin.sym} 540 -830 0 1 {name=p33 lab=NBIAS}
 C {lab_pin.sym} 540 -860 0 1 {name=p34 lab=VDD}
 T {MP3 unit 2 of 4} 500 -800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 780 -860 0 0 {name=MP3C L=4 W=8 nf=1 mult=1
-ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
-model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 -860 0 0 {name=MP3C L=8 W=4 nf=1 mult=1
+ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 800 -890 0 1 {name=p35 lab=VDD}
 C {lab_pin.sym} 760 -860 0 0 {name=p36 lab=PG}
 C {lab_pin.sym} 800 -830 0 1 {name=p37 lab=NBIAS}
 C {lab_pin.sym} 800 -860 0 1 {name=p38 lab=VDD}
 T {MP3 unit 3 of 4} 760 -800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 -860 0 0 {name=MP3D L=4 W=8 nf=1 mult=1
-ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
-model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 -860 0 0 {name=MP3D L=8 W=4 nf=1 mult=1
+ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1060 -890 0 1 {name=p39 lab=VDD}
 C {lab_pin.sym} 1020 -860 0 0 {name=p40 lab=PG}
 C {lab_pin.sym} 1060 -830 0 1 {name=p41 lab=NBIAS}
