@@ -27,3 +27,13 @@ signoff/pb_pmirror.toml`, the first ones from `signoff sim signoff/pb_nmirror.to
 --corner tt` and its pmirror twin before the shields, and the schematic ones from the same with
 `--schematic`. The line voltages come from a copy of the schematic run's deck with more nodes
 saved, run outside the project.
+
+Both mirror configurations integrated with the trapezoidal rule while the macro's used gear,
+and the kick moves with the method. With `method=gear` in both, the kick reads as in the next
+table, from `signoff sim signoff/pb_nmirror.toml nmirror --corner slow,fast,tt -j 2` and its
+pmirror twin (extracted layouts). Both rows stay unmet at slow and tt.
+
+| Mirror, gear | tt | slow | fast |
+|---|---|---|---|
+| pb_nmirror, extracted | 3.39% | 4.11% | 3.42% |
+| pb_pmirror, extracted | 1.08% | 1.12% | 0.998% |
