@@ -37,15 +37,15 @@ xfeed         feed_drain  feed_gate  feed_source  0  sky130_fd_pr__nfet_01v8_lvt
 .control
 set num_threads=1
 save v(vdd) @m.xdut.xcore.xmn1.msky130_fd_pr__nfet_01v8[id]
-save @m.xdut.xcore.xmp2a.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xmp2a.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xcore.xmp2a.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xmp2a.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xfeed.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xfeed.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 
 * The table starts on the 1.6 V plateau, after start-up.
 tran 10n 80u 19.9u 100n
 
 let imaster    = @m.xdut.xcore.xmn1.msky130_fd_pr__nfet_01v8[id]
-let mp2_vds    = @m.xdut.xcore.xmp2a.msky130_fd_pr__pfet_01v8[vds]
-let mp2_vdsat  = @m.xdut.xcore.xmp2a.msky130_fd_pr__pfet_01v8[vdsat]
+let mp2_vds    = @m.xdut.xcore.xmp2a.msky130_fd_pr__pfet_01v8_lvt[vds]
+let mp2_vdsat  = @m.xdut.xcore.xmp2a.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let feed_vds   = @m.xfeed.msky130_fd_pr__nfet_01v8_lvt[vds]
 let feed_vdsat = @m.xfeed.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 set wr_singlescale

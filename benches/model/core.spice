@@ -44,13 +44,13 @@ if @m.xcore.xmn1.msky130_fd_pr__nfet_01v8[id] < 1e-6
 end
 
 save @m.xcore.xmn1.msky130_fd_pr__nfet_01v8[id] @m.xcore.xmn1.msky130_fd_pr__nfet_01v8[gm]
-save @m.xcore.xmp1.msky130_fd_pr__pfet_01v8[id] v(xcore.src) i(vsense_nbias)
+save @m.xcore.xmp1.msky130_fd_pr__pfet_01v8_lvt[id] v(xcore.src) i(vsense_nbias)
 
 * Temperature at the corner supply
 dc temp -40 125 5
 let imaster = @m.xcore.xmn1.msky130_fd_pr__nfet_01v8[id]
 let gm      = @m.xcore.xmn1.msky130_fd_pr__nfet_01v8[gm]
-let irs     = @m.xcore.xmp1.msky130_fd_pr__pfet_01v8[id]
+let irs     = @m.xcore.xmp1.msky130_fd_pr__pfet_01v8_lvt[id]
 let vrs     = v(xcore.src)
 let inbias  = i(vsense_nbias)
 wrdata core.dat imaster gm irs vrs inbias
