@@ -38,10 +38,11 @@ save
 + v(xdut.pg) v(xdut.xstart.kick) v(xdut.nbias)
 + v(xdut.pbias) v(xdut.xnmirror.bottom_gate) v(xdut.xpmirror.bottom_gate) v(xdut.monn) v(xdut.monp) v(xdut.xready.r)
 + v(xdut.xready.vcas) v(xdut.xready.cap) v(xdut.xready.trip) v(xdut.xready.ld) v(xdut.xready.nb)
-+ v(xdut.xready.out1) v(xdut.xready.out2) v(xdut.xready.q) v(xdut.xready.qb) v(xdut.xready.sch) v(xdut.xready.por)
-+ v(xdut.xready.hold) v(xdut.xready.holdb) v(xdut.xready.gc) v(xdut.xready.gb) v(xdut.xready.qd)
++ v(xdut.xready.out1) v(xdut.xready.out2) v(xdut.xready.q) v(xdut.xready.qb) v(xdut.xready.sch)
++ v(xdut.xready.gc) v(xdut.xready.gb) v(xdut.xready.qd)
 + v(xdut.xready.floor_ref) v(xdut.xready.floor_drive) v(xdut.xready.floor_line)
 + v(xdut.xready.floor_sense) v(xdut.xready.floor_low)
++ v(xdut.xready.det) v(xdut.xready.dbias) v(xdut.xready.rh) v(xdut.xready.lat) v(xdut.xready.latb)
 tran 1n 30u 0 10n
 
 let idd = -i(vsupply)
@@ -57,10 +58,11 @@ wrdata top.dat v(vdd) v(pd) v(ready) idd imaster
 + v(xdut.pg) v(xdut.xstart.kick) v(xdut.nbias)
 + v(xdut.pbias) v(xdut.xnmirror.bottom_gate) v(xdut.xpmirror.bottom_gate) v(xdut.monn) v(xdut.monp) v(xdut.xready.r)
 + v(xdut.xready.vcas) v(xdut.xready.cap) v(xdut.xready.trip) v(xdut.xready.ld) v(xdut.xready.nb)
-+ v(xdut.xready.out1) v(xdut.xready.out2) v(xdut.xready.q) v(xdut.xready.qb) v(xdut.xready.sch) v(xdut.xready.por)
-+ v(xdut.xready.hold) v(xdut.xready.holdb) v(xdut.xready.gc) v(xdut.xready.gb) v(xdut.xready.qd)
++ v(xdut.xready.out1) v(xdut.xready.out2) v(xdut.xready.q) v(xdut.xready.qb) v(xdut.xready.sch)
++ v(xdut.xready.gc) v(xdut.xready.gb) v(xdut.xready.qd)
 + v(xdut.xready.floor_ref) v(xdut.xready.floor_drive) v(xdut.xready.floor_line)
 + v(xdut.xready.floor_sense) v(xdut.xready.floor_low)
++ v(xdut.xready.det) v(xdut.xready.dbias) v(xdut.xready.rh) v(xdut.xready.lat) v(xdut.xready.latb)
 .endc
 
 .end

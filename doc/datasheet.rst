@@ -55,7 +55,7 @@ The cells are listed below with their function.
      - PD buffer and the clamps of NG, PG, NBIAS and PBIAS
    * - pb_ready
      - MIM timer with a trip level set by a resistor copy of the master, a level guard on a
-       replica of the tallest branch, and a supply ramp guard
+       replica of the tallest branch, a supply edge detector and a post-dip latch
 
 pb_nmirror and pb_pmirror are drawn in layout, and every bench simulates them extracted from
 that layout with capacitance only. The other four cells are schematics. Each figure below
@@ -811,7 +811,10 @@ times, compares a replica of the tallest branch at one eighth of the master, mad
 res_high_po margin, with a short-branch copy of the same current. While the replica falls
 short the guard holds the timer in reset and pulls READY low, and a floor sense does the same
 while the master is starved. The hysteresis is set in volts by switching part of the margin.
-A ramp sense, a MIM capacitor on VDD, still holds the timer while the supply ramps fast.
+An edge detector, a MIM capacitor from VDD into a node held at VSS by a res_high_po, pulls the
+reset node low on a fast supply fall and holds it low for about a microsecond after a fast rise.
+A latch set when the guard falls with READY high, and cleared in PD, adds MIM to the timer, so
+READY waits longer after a dip only.
 
 The table below gives the guard's trips against the need, the supply where the first output
 falls 1% below its value at 1.6 V, from a slow supply triangle of the supply bench

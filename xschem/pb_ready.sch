@@ -390,109 +390,173 @@ C {lab_pin.sym} 4180 200 0 0 {name=p261 lab=NB}
 C {lab_pin.sym} 4220 230 0 1 {name=p262 lab=VSS}
 C {lab_pin.sym} 4220 200 0 1 {name=p263 lab=VSS}
 T {READY pull-down} 4290 180 0 0 0.2 0.2 {}
-T {Power-on hold} 4860 -720 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4900 -600 0 0 {name=CPOR model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
-C {lab_pin.sym} 4900 -630 0 1 {name=p270 lab=POR}
-C {lab_pin.sym} 4900 -570 0 1 {name=p271 lab=VDD}
-T {Ramp sense cap, 2 pF, bottom plate on VDD. A 1 ms ramp drives 3.6 nA into MPORD, a 1 us ramp 3.6 uA.} 4990 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4900 -440 0 0 {name=MPORD L=1 W=1 nf=1 mult=1
+T {Falling-edge detector} 4860 -720 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4900 -600 0 0 {name=CDET model=cap_mim_m3_1 W='detector_cap_w' L='detector_cap_w' MF=1 spiceprefix=X}
+C {lab_pin.sym} 4900 -630 0 1 {name=p901 lab=DET}
+C {lab_pin.sym} 4900 -570 0 1 {name=p902 lab=VDD}
+T {edge cap, bottom plate on VDD, C dVDD/dt into DET} 4990 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4900 -440 0 0 {name=RDET W=0.35 L='detector_res_l' model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 4900 -470 0 1 {name=p903 lab=VSS}
+C {lab_pin.sym} 4900 -410 0 1 {name=p904 lab=DET}
+C {lab_pin.sym} 4880 -440 0 0 {name=p905 lab=VSS}
+T {holds DET at VSS, RDET CDET of about 1 us forgets the supply history} 4990 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4900 -280 0 0 {name=MKDET L=0.5 W=1 nf=1 mult=1
 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4920 -470 0 1 {name=p272 lab=POR}
-C {lab_pin.sym} 4880 -440 0 0 {name=p273 lab=POR}
-C {lab_pin.sym} 4920 -410 0 1 {name=p274 lab=VSS}
-C {lab_pin.sym} 4920 -440 0 1 {name=p275 lab=VSS}
-T {POR diode, takes the ramp current and drains POR once VDD stops} 4990 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4900 -280 0 0 {name=MPORQ L=1 W=1 nf=1 mult=1
+C {lab_pin.sym} 4920 -310 0 1 {name=p906 lab=DET}
+C {lab_pin.sym} 4880 -280 0 0 {name=p907 lab=PDI}
+C {lab_pin.sym} 4920 -250 0 1 {name=p908 lab=VSS}
+C {lab_pin.sym} 4920 -280 0 1 {name=p909 lab=VSS}
+T {clamp, DET to VSS in PD, so that a ramp in PD leaves no charge on CDET} 4990 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4900 -120 0 0 {name=MDS L=8 W=0.42 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4920 -150 0 1 {name=p910 lab=VDD}
+C {lab_pin.sym} 4880 -120 0 0 {name=p911 lab=MONN}
+C {lab_pin.sym} 4920 -90 0 1 {name=p912 lab=DBIAS}
+C {lab_pin.sym} 4920 -120 0 1 {name=p913 lab=VDD}
+T {bias source, MONN / 150, a long narrow copy} 4990 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4900 40 0 0 {name=MDB L=1 W='detector_bias_w' nf=1 mult=1
+ad='detector_bias_w*0.29' pd='2*(detector_bias_w+0.29)' as='detector_bias_w*0.29' ps='2*(detector_bias_w+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4920 10 0 1 {name=p914 lab=DBIAS}
+C {lab_pin.sym} 4880 40 0 0 {name=p915 lab=DBIAS}
+C {lab_pin.sym} 4920 70 0 1 {name=p916 lab=VSS}
+C {lab_pin.sym} 4920 40 0 1 {name=p917 lab=VSS}
+T {bias diode, detector_bias_w / 0.42 times MDF for a few nA standing in MDF} 4990 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4900 200 0 0 {name=MDF L=1 W=0.42 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4920 170 0 1 {name=p918 lab=Q}
+C {lab_pin.sym} 4880 200 0 0 {name=p919 lab=DBIAS}
+C {lab_pin.sym} 4920 230 0 1 {name=p920 lab=DET}
+C {lab_pin.sym} 4920 200 0 1 {name=p921 lab=VSS}
+T {falling edge, conducts once DET falls a few n Vt below VSS} 4990 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4900 360 0 0 {name=MKDB L=1 W=0.42 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4920 330 0 1 {name=p922 lab=DBIAS}
+C {lab_pin.sym} 4880 360 0 0 {name=p923 lab=PDI}
+C {lab_pin.sym} 4920 390 0 1 {name=p924 lab=VSS}
+C {lab_pin.sym} 4920 360 0 1 {name=p925 lab=VSS}
+T {clamp, DBIAS to VSS in PD} 4990 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4900 520 0 0 {name=MDR L=0.5 W=1 nf=1 mult=1
 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4920 -310 0 1 {name=p276 lab=Q}
-C {lab_pin.sym} 4880 -280 0 0 {name=p277 lab=POR}
-C {lab_pin.sym} 4920 -250 0 1 {name=p278 lab=VSS}
-C {lab_pin.sym} 4920 -280 0 1 {name=p279 lab=VSS}
-T {Holds Q low while VDD ramps. Well junctions couple Q and OUT1 up by several nA on a
-fast ramp, more than the subthreshold monitor copies, which released the reset and fired READY.} 4990 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4900 -120 0 0 {name=MKPOR L=1 W=0.42 nf=1 mult=1
-ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4920 -150 0 1 {name=p280 lab=POR}
-C {lab_pin.sym} 4880 -120 0 0 {name=p281 lab=PDI}
-C {lab_pin.sym} 4920 -90 0 1 {name=p282 lab=VSS}
-C {lab_pin.sym} 4920 -120 0 1 {name=p283 lab=VSS}
-T {clamp, POR to VSS in PD, where MPORD alone leaves it near 0.4 V} 4990 -140 0 0 0.2 0.2 {}
-T {Ramp guard} 5520 -720 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5560 -600 0 0 {name=MGS L=1 W=32 nf=1 mult=1
-ad=9.28 pd=64.58 as=9.28 ps=64.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5580 -630 0 1 {name=p400 lab=HOLD}
-C {lab_pin.sym} 5540 -600 0 0 {name=p401 lab=POR}
-C {lab_pin.sym} 5580 -570 0 1 {name=p402 lab=VSS}
-C {lab_pin.sym} 5580 -600 0 1 {name=p403 lab=VSS}
-T {ramp copy, 32 times MPORD, sinks 115 nA on a 1 ms ramp to 1.8 V} 5650 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 5560 -440 0 0 {name=MGR1 L=8 W=0.42 nf=1 mult=1
-ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 5580 -470 0 1 {name=p404 lab=VDD}
-C {lab_pin.sym} 5540 -440 0 0 {name=p405 lab=MONN}
-C {lab_pin.sym} 5580 -410 0 1 {name=p406 lab=GM1}
-C {lab_pin.sym} 5580 -440 0 1 {name=p407 lab=VDD}
-T {set current, MONN over 460 through three in series, 11 nA to 33 nA} 5650 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 5560 -280 0 0 {name=MGR2 L=8 W=0.42 nf=1 mult=1
-ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 5580 -310 0 1 {name=p408 lab=GM1}
-C {lab_pin.sym} 5540 -280 0 0 {name=p409 lab=MONN}
-C {lab_pin.sym} 5580 -250 0 1 {name=p410 lab=GM2}
-C {lab_pin.sym} 5580 -280 0 1 {name=p411 lab=VDD}
-T {set current, two of three} 5650 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 5560 -120 0 0 {name=MKHOLD L=1 W=0.42 nf=1 mult=1
+C {lab_pin.sym} 4920 490 0 1 {name=p926 lab=Q}
+C {lab_pin.sym} 4880 520 0 0 {name=p927 lab=DET}
+C {lab_pin.sym} 4920 550 0 1 {name=p928 lab=VSS}
+C {lab_pin.sym} 4920 520 0 1 {name=p929 lab=VSS}
+T {rising edge, holds Q low while DET sits above a VT after a fast ramp} 4990 500 0 0 0.2 0.2 {}
+T {Post-dip latch} 5520 -720 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5560 -600 0 0 {name=MRHP L=0.5 W=0.42 nf=1 mult=1
 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5580 -150 0 1 {name=p412 lab=VDD}
-C {lab_pin.sym} 5540 -120 0 0 {name=p413 lab=PDB}
-C {lab_pin.sym} 5580 -90 0 1 {name=p414 lab=HOLD}
-C {lab_pin.sym} 5580 -120 0 1 {name=p415 lab=VDD}
-T {clamp, HOLD to VDD in PD. Regular VT, because an lvt leaks more than MGS sinks below 0.4 V when hot and lets READY latch high} 5650 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 5560 40 0 0 {name=MGIP L=1 W=0.42 nf=1 mult=1
+C {lab_pin.sym} 5580 -630 0 1 {name=p930 lab=VDD}
+C {lab_pin.sym} 5540 -600 0 0 {name=p931 lab=NB}
+C {lab_pin.sym} 5580 -570 0 1 {name=p932 lab=RH}
+C {lab_pin.sym} 5580 -600 0 1 {name=p933 lab=VDD}
+T {READY held, charged at once while READY is high, regular VT for its leakage when hot} 5650 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5560 -440 0 0 {name=MRHN L='latch_hold_l' W=0.42 nf=1 mult=1
 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5580 -470 0 1 {name=p934 lab=RH}
+C {lab_pin.sym} 5540 -440 0 0 {name=p935 lab=QB}
+C {lab_pin.sym} 5580 -410 0 1 {name=p936 lab=VSS}
+C {lab_pin.sym} 5580 -440 0 1 {name=p937 lab=VSS}
+T {READY held, drained once the guard falls, long so that RH outlasts READY by some 100 ns. On QB, since its gate on NB slowed NB and fired READY on a fast ramp.} 5650 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5560 -280 0 0 {name=CRH model=cap_mim_m3_1 W='latch_hold_w' L='latch_hold_w' MF=1 spiceprefix=X}
+C {lab_pin.sym} 5560 -310 0 1 {name=p938 lab=RH}
+C {lab_pin.sym} 5560 -250 0 1 {name=p939 lab=VSS}
+T {READY held, sets the time with MRHN} 5650 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5560 -120 0 0 {name=MLS1 L=0.15 W=1 nf=1 mult=1
+ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5580 -150 0 1 {name=p940 lab=LATB}
+C {lab_pin.sym} 5540 -120 0 0 {name=p941 lab=RH}
+C {lab_pin.sym} 5580 -90 0 1 {name=p942 lab=LS1}
+C {lab_pin.sym} 5580 -120 0 1 {name=p943 lab=VSS}
+T {set, READY high lately, on top so that the stack nodes below rest at VSS} 5650 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5560 40 0 0 {name=MLS2 L=0.15 W=1 nf=1 mult=1
+ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5580 10 0 1 {name=p944 lab=LS1}
+C {lab_pin.sym} 5540 40 0 0 {name=p945 lab=QB}
+C {lab_pin.sym} 5580 70 0 1 {name=p946 lab=LS2}
+C {lab_pin.sym} 5580 40 0 1 {name=p947 lab=VSS}
+T {set, guard fallen} 5650 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5560 200 0 0 {name=MLS3 L=0.15 W=1 nf=1 mult=1
+ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5580 170 0 1 {name=p948 lab=LS2}
+C {lab_pin.sym} 5540 200 0 0 {name=p949 lab=PDB}
+C {lab_pin.sym} 5580 230 0 1 {name=p950 lab=VSS}
+C {lab_pin.sym} 5580 200 0 1 {name=p951 lab=VSS}
+T {set, out of PD only, so the clear always wins} 5650 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5560 360 0 0 {name=MKLAT L=0.5 W=1 nf=1 mult=1
+ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 5580 10 0 1 {name=p416 lab=VDD}
-C {lab_pin.sym} 5540 40 0 0 {name=p417 lab=HOLD}
-C {lab_pin.sym} 5580 70 0 1 {name=p418 lab=HOLDB}
-C {lab_pin.sym} 5580 40 0 1 {name=p419 lab=VDD}
-T {guard inverter} 5650 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5560 200 0 0 {name=MGIN L=1 W=0.42 nf=1 mult=1
+C {lab_pin.sym} 5580 330 0 1 {name=p952 lab=VDD}
+C {lab_pin.sym} 5540 360 0 0 {name=p953 lab=PDB}
+C {lab_pin.sym} 5580 390 0 1 {name=p954 lab=LATB}
+C {lab_pin.sym} 5580 360 0 1 {name=p955 lab=VDD}
+T {clear in PD} 5650 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5560 520 0 0 {name=MLAP L=0.5 W=0.42 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5580 490 0 1 {name=p956 lab=VDD}
+C {lab_pin.sym} 5540 520 0 0 {name=p957 lab=LATB}
+C {lab_pin.sym} 5580 550 0 1 {name=p958 lab=LAT}
+C {lab_pin.sym} 5580 520 0 1 {name=p959 lab=VDD}
+T {latch output inverter} 5650 500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5560 680 0 0 {name=MLAN L=0.5 W=0.42 nf=1 mult=1
 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5580 170 0 1 {name=p420 lab=HOLDB}
-C {lab_pin.sym} 5540 200 0 0 {name=p421 lab=HOLD}
-C {lab_pin.sym} 5580 230 0 1 {name=p422 lab=VSS}
-C {lab_pin.sym} 5580 200 0 1 {name=p423 lab=VSS}
-T {guard inverter} 5650 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5560 360 0 0 {name=MGQ L=0.5 W=0.42 nf=1 mult=1
+C {lab_pin.sym} 5580 650 0 1 {name=p960 lab=LAT}
+C {lab_pin.sym} 5540 680 0 0 {name=p961 lab=LATB}
+C {lab_pin.sym} 5580 710 0 1 {name=p962 lab=VSS}
+C {lab_pin.sym} 5580 680 0 1 {name=p963 lab=VSS}
+T {latch output inverter} 5650 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5560 840 0 0 {name=MKEEPP L=8 W=0.42 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5580 810 0 1 {name=p964 lab=VDD}
+C {lab_pin.sym} 5540 840 0 0 {name=p965 lab=LAT}
+C {lab_pin.sym} 5580 870 0 1 {name=p966 lab=LATB}
+C {lab_pin.sym} 5580 840 0 1 {name=p967 lab=VDD}
+T {weak keeper, with CLB slow enough that the latch never rests half way} 5650 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5560 1000 0 0 {name=MKEEPN L=8 W=0.42 nf=1 mult=1
 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5580 330 0 1 {name=p424 lab=Q}
-C {lab_pin.sym} 5540 360 0 0 {name=p425 lab=HOLDB}
-C {lab_pin.sym} 5580 390 0 1 {name=p426 lab=GQ}
-C {lab_pin.sym} 5580 360 0 1 {name=p427 lab=VSS}
-T {holds Q low while the ramp current exceeds the set current} 5650 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5560 520 0 0 {name=MGQE L=0.5 W=0.42 nf=1 mult=1
+C {lab_pin.sym} 5580 970 0 1 {name=p968 lab=LATB}
+C {lab_pin.sym} 5540 1000 0 0 {name=p969 lab=LAT}
+C {lab_pin.sym} 5580 1030 0 1 {name=p970 lab=VSS}
+C {lab_pin.sym} 5580 1000 0 1 {name=p971 lab=VSS}
+T {weak keeper, holds the set state} 5650 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5560 1160 0 0 {name=CLB model=cap_mim_m3_1 W='latch_start_w' L='latch_start_w' MF=1 spiceprefix=X}
+C {lab_pin.sym} 5560 1130 0 1 {name=p972 lab=LATB}
+C {lab_pin.sym} 5560 1190 0 1 {name=p973 lab=VDD}
+T {LATB follows VDD on power-up, so the latch starts clear} 5650 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5560 1320 0 0 {name=MSW L=0.5 W=1 nf=1 mult=1
+ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5580 1290 0 1 {name=p974 lab=CX}
+C {lab_pin.sym} 5540 1320 0 0 {name=p975 lab=LAT}
+C {lab_pin.sym} 5580 1350 0 1 {name=p976 lab=CAP}
+C {lab_pin.sym} 5580 1320 0 1 {name=p977 lab=VSS}
+T {switches CX onto the timer after a dip} 5650 1300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5560 1480 0 0 {name=MKCX L=1 W=0.42 nf=1 mult=1
 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5580 490 0 1 {name=p428 lab=GQ}
-C {lab_pin.sym} 5540 520 0 0 {name=p429 lab=NB}
-C {lab_pin.sym} 5580 550 0 1 {name=p430 lab=VSS}
-C {lab_pin.sym} 5580 520 0 1 {name=p431 lab=VSS}
-T {guard acts only while READY is low, so ripple cannot drop READY} 5650 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 5560 680 0 0 {name=MGR3 L=8 W=0.42 nf=1 mult=1
-ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 5580 650 0 1 {name=p432 lab=GM2}
-C {lab_pin.sym} 5540 680 0 0 {name=p433 lab=MONN}
-C {lab_pin.sym} 5580 710 0 1 {name=p434 lab=HOLD}
-C {lab_pin.sym} 5580 680 0 1 {name=p435 lab=VDD}
-T {set current, three of three} 5650 660 0 0 0.2 0.2 {}
+C {lab_pin.sym} 5580 1450 0 1 {name=p978 lab=CX}
+C {lab_pin.sym} 5540 1480 0 0 {name=p979 lab=LATB}
+C {lab_pin.sym} 5580 1510 0 1 {name=p980 lab=VSS}
+C {lab_pin.sym} 5580 1480 0 1 {name=p981 lab=VSS}
+T {holds CX discharged while the latch is clear} 5650 1460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5560 1640 0 0 {name=CX model=cap_mim_m3_1 W='latch_cap_w' L='latch_cap_w' MF=1 spiceprefix=X}
+C {lab_pin.sym} 5560 1610 0 1 {name=p982 lab=CX}
+C {lab_pin.sym} 5560 1670 0 1 {name=p983 lab=VSS}
+T {timer cap after a dip, bottom plate on VSS} 5650 1620 0 0 0.2 0.2 {}
 T {Level guard sizes} 6160 -720 0 0 0.3 0.3 {}
 C {devices/code_shown.sym} 6200 -640 0 0 {name=SIZES only_toplevel=false value="
 * Replica of the tallest branch at one eighth of the master. The NMOS stack
@@ -518,6 +582,17 @@ C {devices/code_shown.sym} 6200 -640 0 0 {name=SIZES only_toplevel=false value="
 .param guard_floor_w    = 0.6
 * Starved-master sense, RSENSE length
 .param guard_sense_l    = 950
+* Falling-edge detector, CDET of about 2 pF against RDET of 500 kohm, and
+* the bias diode at detector_bias_w / 0.42 times MDF
+.param detector_cap_w   = 31
+.param detector_res_l   = 500
+.param detector_bias_w  = 8.4
+* Post-dip latch, CX of about 1.15 pF, the power-up cap of LATB and the
+* READY hold that outlasts the fall of READY
+.param latch_cap_w      = 24
+.param latch_start_w    = 10
+.param latch_hold_l     = 8
+.param latch_hold_w     = 14
 "}
 T {Level guard input} 6860 -720 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 6900 -600 0 0 {name=MGIN0 L=4 W=4 nf=1 mult=1

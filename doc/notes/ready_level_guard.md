@@ -100,3 +100,141 @@ at slow_lowr, -40 C, and 258 um left the rising trip there at 1.544 V, too close
 a trip sigma of 18 mV to 27 mV. The lower margin holds READY to a lower supply, so the dip
 figure at tt, 125 C grew from 2.95 us to 4.29 us and READY after the dip at fast, -40 C from
 2.81% to 3.67% off (note READY on a slow supply ramp, section 7). Both rows stay unmet.
+
+## 9 Ramp sense removed
+
+After a 1 ms ramp with PD released half-way, the ramp sense of the note READY on a slow supply
+ramp (section 1) held READY 166 us to 212 us after the supply reached its final value, because
+POR decays along the subthreshold curve of MPORD. The level guard already holds READY below its
+rising trip, so CPOR, MPORD, MPORQ, MKPOR, MGS, MGR1 to MGR3, MKHOLD, MGIP, MGIN, MGQ and MGQE
+were taken out, with the nets POR, HOLD and HOLDB. On a 1 ms ramp with PD released at half of
+it, READY then rose during the ramp at the rising trip (820.9 us and 1.477 V at tt, 27 C,
+968.9 us and 1.550 V at slow_lowr, -40 C, 956.0 us and 1.529 V at slow_lowr, 125 C), from a
+trial deck of that ramp under build/ on the netlists of this section, with the mirrors
+extracted. The lag is gone. In the supply bench with PD released at 30%, 50% and 80% of the
+ramp (cases 1 to 3, `signoff sim signoff/pintail_bias.toml supply --corner tt,slow_lowr --at
+temp=-40,125 --at case=1,2,3 --samples 0 -j 2`) READY rose at 1.465 V to 1.550 V with every
+output within 0.050% of its value settled at that supply.
+
+Without MPORQ a 1 us ramp with PD low fired READY at 0.90 V to 0.95 V at tt, slow and slow_lowr,
+-40 C, with the outputs 99% low (startup_held 1289% at tt, -40 C), since the logic of pb_ready
+is undefined near a VT of supply and the well junctions couple Q up. The rising-edge hold MDR
+of section 10 holds Q there. A first MDR in series with a device on NB did not help, because
+NB itself lags the supply at 0.9 V, and the READY hold MRHN of section 11, first drawn with its
+gate on NB, slowed NB enough to fire READY at 0.6 us. MRHN now takes its gate from QB.
+
+The rows of the startup bench read as follows, from `signoff sim signoff/pintail_bias.toml
+startup --corner tt,slow,fast,slow_lowr,fast_highr --at temp=-40,125 --at tramp=1e-6,1e-3
+--samples 0 -j 2` on the schematic with the mirrors extracted.
+
+| Ramp | READY supply | startup_held, worst | startup_ready, worst |
+|---|---|---|---|
+| 1 us | the full supply at every corner | 1.16%, slow_lowr, 125 C | 1.16%, slow_lowr, 125 C |
+| 1 ms | 1.43 V to 1.55 V, during the ramp | 0.059%, fast_highr, -40 C | 2.29%, fast_highr, -40 C |
+
+startup_held is met at 1 ms and missed at slow_lowr, 125 C at 1 us (1.16%), where the timer is
+the short one of the wake-up (ready_err_pct 0.89% in the top bench there). On a 1 ms ramp READY
+now rises at the rising trip, during the ramp, with the outputs within 0.06% of their values
+settled at that supply, so startup_ready, which judges the output at READY against its value at
+the end of the ramp, reads the line slope from the trip to the full supply and misses at every
+corner that ends above 1.6 V (1.34% to 2.29%). This is the figure that startup_ready_slow reads on
+10 ms and 50 ms ramps, and no READY that rises before the ramp ends can meet it.
+
+## 10 Falling-edge detector
+
+The guard alone leaves READY high in a fast dip while the starved core nearly fits the dipped
+supply. CDET, a cap_mim_m3_1 of 31 um by 31 um (about 2 pF) with its bottom plate on VDD, drives
+C dVDD/dt into DET, which RDET (res_high_po, 500 kohm) holds at VSS, so DET has a memory of
+about 1 us and forgets the supply's history. MDF (nfet_01v8_lvt 0.42/1) has its drain on Q and
+its source on DET, and its gate on DBIAS, the diode MDB of 8.4/1 fed with one 150th of MONN
+through MDS. MDF therefore carries about 3 nA at rest and sinks a multiple of Q's net pull-up,
+the 8% difference between the replica copy and the short branch (80 nA to 130 nA), once DET
+falls some n Vt ln(100) below VSS. A 1 us edge of 0.4 V brings DET to about -0.25 V
+(-0.19 V when Q falls at tt, 125 C). A gate on VSS alone does not do, because at slow, -40 C
+an nfet_01v8_lvt 1/0.5 carries only 0.07 nA at a VGS of 0.25 V, where at fast, 125 C it
+carries 66 nA. MKDET clamps DET in PD, because a ramp in PD left DET 77 mV up at PD release at
+fast_highr, 125 C and raised the PD current to 0.45 uA.
+
+On a rising edge DET goes positive, and MDR (nfet_01v8 1/0.5, gate on DET) holds Q low while
+DET stays above a VT, which covers a 1 us ramp and about 1 us after it. A ripple of 50 mV moves
+DET by about 30 mV, far from either device's threshold, and a ramp of 1 ms moves it by under
+2 mV. A step from 1.6 V to 1.98 V in 100 ns lifts DET by about 0.38 V and may hold Q low for
+a few hundred ns at 125 C, and a fall from 1.98 V to 1.6 V in 100 ns drops READY, which the
+design accepts. The cases with ripple, PD pulses, a dip with PD low since power-up and slow
+ramps were not run.
+
+The next table gives the dip to 1.2 V with READY high (case 4), from `signoff sim
+signoff/pintail_bias.toml supply --corner tt,slow,fast,slow_lowr,fast_highr --at temp=-40,125
+--at case=4 --samples 0 -j 2` on the schematic with the mirrors extracted. The first columns
+come from the circuit with the ramp sense removed and no detector, the last two from the
+circuit of sections 10 and 11.
+
+| Corner | Temp | dip_late_us, no detector | supply_ready_pct, no detector | dip_late_us | supply_ready_pct |
+|---|---|---|---|---|---|
+| tt | -40 C | 0.61 | 3.58% | 0.23 | 0.037% |
+| tt | 125 C | 0.71 | 3.18% | 0.31 | 0.34% |
+| slow | -40 C | 0.46 | 0.52% | 0.32 | 0.038% |
+| slow | 125 C | 0.62 | 0.99% | 0.42 | 0.24% |
+| fast | -40 C | 0.78 | 8.65% | 0.18 | 0.34% |
+| fast | 125 C | 0.71 | 6.23% | 0.20 | 0.38% |
+| slow_lowr | -40 C | 0.29 | 0.42% | 0.24 | 0.13% |
+| slow_lowr | 125 C | 0.36 | 1.02% | 0.29 | 0.96% |
+| fast_highr | -40 C | 0.88 | 5.26% | 0.20 | 0.21% |
+| fast_highr | 125 C | 0.87 | 4.26% | 0.16 | 0.089% |
+
+READY now falls 0.16 us to 0.42 us after the first output leaves its band, against the 2 us of
+supply_dip. At slow_lowr, 125 C the worst READY rise of the run is the wake-up after PD
+release, not the rise after the dip.
+
+## 11 Post-dip latch
+
+Without the ramp sense the timer ran from the guard's release on the recovery edge while the
+outputs still settled from their overshoot, and READY rose 3.2% to 8.7% off (section 10). A
+latch now adds CX, a cap_mim_m3_1 of 24 um by 24 um (about 1.15 pF), to the 0.6 pF timer once
+the guard has fallen with READY high. The set stack MLS1 to MLS3 (nfet_01v8 1/0.15) pulls LATB
+low while RH, QB and PDB are high. RH is READY held: MRHP charges it while READY is high and
+MRHN (0.42/8, gate on QB) drains its 0.4 pF in some 100 ns after the guard falls, so the set
+does not race the fall of READY. MKLAT clears the latch in PD, and CLB (10 um by 10 um, about
+0.2 pF, to VDD) makes LATB follow the supply on power-up so that the latch starts clear. MSW
+switches CX onto CAP and MKCX holds CX at VSS while the latch is clear.
+
+About 0.3 pF was the first estimate. With 0.6 pF READY rose at fast, -40 C 0.1 us before the
+last output entered its band (1.41%), so CX is 1.15 pF.
+
+Three latch forms failed before this one. PMOS set stacks of pfet_01v8_lvt 2/0.35 on NB, QD and
+PDI leaked 54 nA into LAT at slow, 125 C. Two cross-coupled inverters of equal strength set at
+wake-up or rested half way (LAT and LATB both at 0.91 V at fast, -40 C, 0.77 V and 0.91 V at
+tt, 125 C) in the supply bench, whose step cap in case 4 is 100 ns, while a copy of the deck
+with a 5 ns cap stayed clear. A regenerative loop much faster than the step is damped by the
+gear integrator, so the bench can hold the unstable balance. The latch now keeps its state
+through weak keepers (MKEEPP and MKEEPN, 0.42/8) on a LATB of about 0.2 pF, whose loop is slow
+enough for that step, and a set stack gated by SCH raced the fall of READY and missed the set
+in the bench while the 5 ns copy set it, which RH removed.
+
+## 12 Trip window and timer
+
+The trips on the slow triangle are given in the note READY on a slow supply ramp, section 9.
+The hysteresis is 8.6 mV to 13.5 mV, under 15 mV. The replica was not moved to an output unit
+of its own, the diode and MGIN0 were not enlarged, and the trips under mismatch and the timer
+under mismatch (`top --corner slow,slow_lowr --samples 30`) were not run on this circuit. The
+timer is the one of section 4. At slow_lowr, 125 C ready_err_pct reads 0.89% and startup at
+1 us 1.16%, so the timer must be lengthened within the 0.48 us that the wake-up at slow, -40 C
+leaves (2.52 us against 3 us).
+
+## 13 Runs of sections 9 to 12
+
+Every figure of sections 9 to 12 comes from the schematic netlists of pb_ready, pb_core,
+pb_startup and pb_clamp, with both mirrors extracted, through the commands below.
+
+| Figures | Command |
+|---|---|
+| Top bench, every corner | `signoff sim signoff/pintail_bias.toml top --corner tt,slow,fast,slow_lowr,fast_highr --samples 0 -j 2` |
+| Dip, case 4 | `signoff sim signoff/pintail_bias.toml supply --corner tt,slow,fast,slow_lowr,fast_highr --at temp=-40,125 --at case=4 --samples 0 -j 2` |
+| Trips, case 6 | `signoff sim signoff/pintail_bias.toml supply --corner tt,slow,fast,slow_lowr --at temp=-40,125 --at case=6 --samples 0 -j 2` |
+| Start-up | `signoff sim signoff/pintail_bias.toml startup --corner tt,slow,fast,slow_lowr,fast_highr --at temp=-40,125 --at tramp=1e-6,1e-3 --samples 0 -j 2` |
+| Lag after a 1 ms ramp, latch and detector nodes | trial decks under build/ that include spice/pintail_bias.spice and benches/loads.spice and load the kit as `signoff sim` does, not kept |
+
+The top bench meets every row at every corner and temperature. The worst figures are a wake-up
+of 2.52 us (slow, -40 C), ready_err_pct 0.89% (slow_lowr, 125 C), 0.109 uA in PD (fast,
+125 C), 1.28 mV of line distance in PD (fast_highr, 125 C), 72.0 uA of supply current at tt,
+27 C and a READY fall of 5.99 ns (slow_lowr, 125 C).

@@ -6,8 +6,8 @@ On a 1 ms supply ramp with PD low, the first cut raised READY at a supply of 0.8
 with outputs 16% to 84% from their settled values. Its replica check compared currents of the
 macro itself, which a starved macro scales alike. pb_ready then held the timer in reset with a
 supply guard that senses the ramp rate, so that READY rose only after the supply had stopped.
-That ramp sense, described in this section, is now a second holder behind the level guard of
-section 2, and no row depends on it.
+That ramp sense, described in this section, was later a second holder behind the level guard of
+section 2, and it has since been removed (section 9).
 
 CPOR, a 2 pF cap_mim_m3_1 of 31 um by 31 um with its bottom plate on VDD, drives C dVDD/dt into
 the diode MPORD (nfet_01v8, 1/1). MGS, 32 times MPORD, copies that current and pulls the net
@@ -290,3 +290,32 @@ MGR3 in copies of the 1 us run decks with that current saved, which are not kept
 failure was found the same way on a copy of the 3 ms run deck at fast, 125 C. On a copy of the
 1 us run deck at tt, 125 C, a supply step from 1.6 V to 1.98 V in 100 ns, 400 us after the
 ramp, pulled HOLD low and left READY high.
+
+## 9 Trips with the lvt core, without the ramp sense
+
+With the core PMOS at pfet_01v8_lvt 4/8 the need fell to 1.405 V to 1.472 V, while the guard
+was left unchanged. The ramp sense was then removed and the falling-edge detector and post-dip
+latch added (note READY level guard, sections 9 to 11), which move no trip by more than 4 mV.
+The next table gives the trips, from `signoff sim signoff/pintail_bias.toml supply --corner
+CORNER --at temp=-40,125 --at case=6 --samples 0 -j 2` at tt, slow, fast and slow_lowr
+(schematic, mirrors extracted).
+
+| Corner | Need | Rising trip | Falling trip | Falling trip less need | Hysteresis |
+|---|---|---|---|---|---|
+| tt, -40 C | 1.450 V | 1.499 V | 1.490 V | +40 mV | 8.6 mV |
+| tt, 125 C | 1.417 V | 1.461 V | 1.448 V | +31 mV | 12.8 mV |
+| slow, -40 C | 1.449 V | 1.499 V | 1.490 V | +42 mV | 8.9 mV |
+| slow, 125 C | 1.405 V | 1.444 V | 1.431 V | +26 mV | 12.4 mV |
+| slow_lowr, -40 C | 1.472 V | 1.546 V | 1.536 V | +64 mV | 9.3 mV |
+| slow_lowr, 125 C | 1.469 V | 1.525 V | 1.512 V | +43 mV | 13.1 mV |
+| fast, -40 C | 1.455 V | 1.507 V | 1.498 V | +43 mV | 8.8 mV |
+| fast, 125 C | 1.445 V | 1.496 V | 1.483 V | +38 mV | 13.5 mV |
+
+Every falling trip now lies above the need, by 26 mV to 64 mV, and every hysteresis is under
+15 mV. The corner spread of the falling trip less the need is 38 mV, against the 30 mV goal,
+widest between slow, 125 C and slow_lowr, -40 C, since the replica still copies the MONN diode
+through MGIN0 and not the branch that sets the need. The window from the need to 1.6 V is
+128 mV at slow_lowr, -40 C, where the rising trip leaves 54 mV to 1.6 V. With the earlier trip
+sigma of 18 mV to 27 mV, three sigma does not fit that room, so the trips under mismatch, which
+were not run on this circuit, are expected to miss the goal at slow_lowr until the trip sigma is
+cut.
