@@ -18,9 +18,10 @@ space    := $(empty) $(empty)
 comma    := ,
 BENCHES  := top master compliance startup loop loop_gain supply
 CORNERS  := tt slow fast slow_lowr fast_highr
+TRIANGLE := 6
 
 .PHONY: all netlist layout model model-check cards pictures test measure signoff release typical \
-        slow fast crossings mc temp sweep crossings-run datasheet readme clean
+        slow fast crossings mc temp sweep trips crossings-run datasheet readme clean
 
 all: netlist layout model typical
 
@@ -140,6 +141,12 @@ temp: netlist layout
 
 sweep: netlist layout
 	$(SIM) master --corner slow,fast,slow_lowr,fast_highr
+
+# The READY guard's trips over 30 mismatch samples on the slow triangle,
+# judged by the rows of benches/trips.toml; about 180 runs, outside CI.
+trips: netlist layout
+	-signoff sim benches/trips.toml supply --corner slow,slow_lowr,fast --at temp=-40,125 \
+	    --at case=$(TRIANGLE) --samples 30 -j 8 --out build/trips
 
 # The master bench ramps its own supply, so it takes no vdd at fast, 125 C.
 # Rows held at one corner are judged at these corners too and miss, so every
