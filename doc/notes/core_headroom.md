@@ -165,9 +165,9 @@ the hot need with a lower VSG of MP1 or a lower I RS.
 The master bench reads MP2A through the device name sky130_fd_pr__pfet_01v8, which the lvt units
 no longer carry, so on the lvt core it stops with no such vector mp2_vds at every corner, and
 rows master_range, master_line, mp2_headroom and feed_headroom are not measured. The core deck
-of the model bench reads MP1 the same way. The fix is the name sky130_fd_pr__pfet_01v8_lvt in
-both decks. The figures of sections 3 to 6 and of section 9 that come from these benches were
-run in a copy of the project with that fix and no other change.
+of the model bench reads MP1 the same way. Both decks now name sky130_fd_pr__pfet_01v8_lvt. The
+figures of sections 3 to 6 and of section 9 that come from these benches were run in a copy of
+the project with that fix alone, before it was made in the project.
 
 ## 9 Planted fault
 
