@@ -29,6 +29,13 @@ namespace eval figures {
     variable plateau_band    5e-3
     variable sweep_start     0.02
     variable need_reference  1.6
+    variable ready_floor     0.8
+    variable arrival_band    1e-5
+    variable settled_top     1e-3
+
+    # Figures of a READY that never rises
+    variable never_pct       100.0
+    variable never_us        1000.0
 
     # Compliance windows, distance of the pin from its rail
     variable swing_low     0.4
@@ -374,52 +381,91 @@ proc figures::startup {table held} {
 }
 
 # ----------------------------------------------------------------------------
-# supply: READY under late release, dip, plateau and a slow triangle
+# supply: READY against the output band under supply events
 # ----------------------------------------------------------------------------
 
-# Output error at every READY rise against the value settled at the supply
-# present then, from the held run where it stopped there, or from the end of
-# the event run where READY rose at the final supply.
-proc figures::rise_errors {table held level} {
+# Settled outputs against supply, in ascending supply, from the falling ramp
+# of the settled run that starts at the last sample at its top
+proc figures::settled_curves {settled} {
     variable sinks
     variable sources
-    variable held_supply
+    variable settled_top
 
-    set time  [measure::column $table time]
-    set vdd   [measure::column $table v(vdd)]
-    set ready [measure::column $table v(ready)]
-    set rises [measure::crossings $time $ready $level rise]
-    if {[llength $rises] == 0} {
-        error "READY never rises"
-    }
-    set final_supply [lindex $vdd end]
-    if {$held ne ""} {
-        set held_supply_v [lindex [measure::column $held v(vdd)] end]
+    set supply [measure::column $settled v(vdd)]
+    set top [measure::largest $supply]
+    set first 0
+    set index 0
+    foreach v $supply {
+        if {$v >= $top - $settled_top} {
+            set first $index
+        }
+        incr index
     }
 
-    set errors {}
-    set supplies {}
-    foreach rise $rises {
-        set supply_now [measure::value_at $time $vdd $rise]
-        lappend supplies $supply_now
-        if {$held ne "" && abs($supply_now - $held_supply_v) <= $held_supply} {
-            set settled_table $held
-        } elseif {abs($supply_now - $final_supply) <= $held_supply} {
-            set settled_table $table
-        } else {
-            error [format "no settled value at %.4f V, the supply of the READY rise at %.4g s" \
-                $supply_now $rise]
+    # The drop across the supply resistor moves the pin by microvolts as the
+    # current changes, so a sample that does not fall below every earlier
+    # one is skipped, and only a rise of more than 1 mV is an error.
+    set kept {}
+    set lowest Inf
+    set index $first
+    foreach v [lrange $supply $first end] {
+        if {$v > $lowest + $settled_top} {
+            error [format "settled run: supply rises at %.4f V" $v]
         }
-        foreach name [concat $sinks $sources] {
-            set settled [lindex [output_current $settled_table $name] end]
-            if {$settled == 0} {
-                error "$name carries no current at the end of a run"
-            }
-            set at_rise [measure::value_at $time [output_current $table $name] $rise]
-            lappend errors [expr {100.0 * ($at_rise / $settled - 1.0)}]
+        if {$v < $lowest} {
+            lappend kept $index
+            set lowest $v
         }
+        incr index
     }
-    return [list [measure::worst_abs $errors] [measure::smallest $supplies]]
+    if {[llength $kept] < 2} {
+        error "settled run: no falling supply"
+    }
+
+    set curves [dict create]
+    foreach name [concat supply $sinks $sources] {
+        set column [expr {$name eq "supply" ? $supply : [output_current $settled $name]}]
+        set values {}
+        foreach index [lreverse $kept] {
+            lappend values [lindex $column $index]
+        }
+        dict set curves $name $values
+    }
+    return $curves
+}
+
+proc figures::settled_at {curves supply} {
+    variable sinks
+    variable sources
+
+    lassign [measure::bracket [dict get $curves supply] $supply] index share
+    set values {}
+    foreach name [concat $sinks $sources] {
+        set column [dict get $curves $name]
+        set low [lindex $column $index]
+        set high [lindex $column [expr {$index + 1}]]
+        lappend values [expr {$low + $share * ($high - $low)}]
+    }
+    return $values
+}
+
+# Worst share by which the outputs stand off their band at one supply: the
+# error against the value settled at that supply or the shortfall against
+# the value settled at 1.6 V, whichever is larger. A supply outside the
+# settled run, or a settled value that is not positive, reads 100%.
+proc figures::band_error {curves reference supply currents} {
+    if {[catch {settled_at $curves $supply} settled]} {
+        return 1.0
+    }
+    set worst 0.0
+    foreach current $currents here $settled there $reference {
+        if {$here <= 0 || $there <= 0} {
+            return 1.0
+        }
+        set error [expr {max(abs($current / $here - 1.0), 1.0 - $current / $there)}]
+        set worst [expr {max($worst, $error)}]
+    }
+    return $worst
 }
 
 # READY as a share of the present supply
@@ -431,55 +477,132 @@ proc figures::ready_share {table} {
     return $shares
 }
 
-proc figures::supply {table held} {
+# READY and PD are read against half the present supply. Below 0.8 V,
+# half the lowest corner supply, READY counts as low as in the startup
+# bench, because its own stages cannot pull it low there.
+proc figures::supply {table settled} {
     variable sinks
     variable sources
     variable band
+    variable margin
+    variable need_reference
+    variable ready_floor
+    variable arrival_band
+    variable never_pct
+    variable never_us
     variable plateau_level
     variable plateau_band
-    variable sweep_start
 
     set time  [measure::column $table time]
     set vdd   [measure::column $table v(vdd)]
+    set pd    [measure::column $table v(pd)]
     set ready [measure::column $table v(ready)]
-    set event [expr {int(round([lindex [measure::column $table case_code] 0]))}]
-    set level [expr {[lindex $vdd end] / 2.0}]
+    set base  [measure::column $table v(supply_base)]
+    set kind  [expr {int(round([lindex [measure::column $table case_kind] 0]))}]
+    if {$kind ni {0 1 2}} {
+        error "unknown case kind $kind"
+    }
+    set currents {}
+    foreach name [concat $sinks $sources] {
+        lappend currents [output_current $table $name]
+    }
+    set curves [settled_curves $settled]
+    if {[catch {settled_at $curves $need_reference} reference]} {
+        error "settled run does not reach $need_reference V"
+    }
+    set start [lindex $time 0]
+    set end   [lindex $time end]
 
-    switch -- $event {
-        1 - 2 - 3 {
-            if {$held eq ""} {
-                error "event $event needs its held run"
-            }
-            lassign [rise_errors $table $held $level] worst supply_low
-            say supply_ready_pct $worst
-            say ready_supply_v   $supply_low
+    # READY high and outputs out of band, each above zero when true
+    set ready_margin {}
+    set pd_margin {}
+    set out_margin {}
+    set index 0
+    foreach v $vdd r $ready p $pd {
+        lappend ready_margin [expr {$v >= $ready_floor ? $r - $v / 2.0 : -1.0}]
+        lappend pd_margin [expr {$p - $v / 2.0}]
+        set now {}
+        foreach column $currents {
+            lappend now [lindex $column $index]
         }
-        4 {
-            # The dip starts where the supply leaves its final value after
-            # READY first rose, and each output's band is about its value there.
-            set first_rise [measure::first_crossing_after $time $ready $level rise [lindex $time 0]]
-            set final_supply [lindex $vdd end]
-            set dip [measure::first_crossing_after $time $vdd [expr {$final_supply - $sweep_start}] fall $first_rise]
-            set exit Inf
-            foreach name [concat $sinks $sources] {
-                set current [output_current $table $name]
-                set before [measure::value_at $time $current $dip]
-                foreach t $time i $current {
-                    if {$t > $dip && abs($i / $before - 1.0) > $band} {
-                        set exit [expr {min($exit, $t)}]
-                        break
-                    }
-                }
-            }
-            if {$exit == Inf} {
-                error "no output left its band in the dip"
-            }
-            set fall [measure::first_crossing_after $time $ready $level fall $first_rise]
-            lassign [rise_errors $table "" $level] worst supply_low
-            say supply_ready_pct $worst
-            say dip_late_us      [expr {1e6 * max(0.0, $fall - $exit)}]
+        lappend out_margin [expr {[band_error $curves $reference $v $now] - $band}]
+        incr index
+    }
+
+    # Every READY rise
+    set rises [measure::crossings $time $ready_margin 0 rise]
+    set rise_errors {}
+    set rise_supplies {}
+    foreach rise $rises {
+        set supply_now [measure::value_at $time $vdd $rise]
+        set now {}
+        foreach column $currents {
+            lappend now [measure::value_at $time $column $rise]
         }
-        5 {
+        lappend rise_errors [band_error $curves $reference $supply_now $now]
+        lappend rise_supplies $supply_now
+    }
+
+    # Later of the last PD release and the supply's arrival at its end value
+    if {[lindex $pd_margin end] > 0} {
+        error "PD is high at the end of the run"
+    }
+    set release $start
+    set releases [measure::crossings $time $pd_margin 0 fall]
+    if {[llength $releases] > 0} {
+        set release [lindex $releases end]
+    }
+    set final [lindex $base end]
+    if {$final <= 0} {
+        error "the supply ends at $final V"
+    }
+    set arrival [measure::last_exit $time $base $start $end $final $arrival_band]
+    set settle_from [expr {max($release, $arrival)}]
+
+    # Lag and hold from there
+    set hold_from {}
+    set lag $never_us
+    if {[measure::value_at $time $ready_margin $settle_from] > 0} {
+        set hold_from $settle_from
+        set lag 0.0
+    } else {
+        foreach rise $rises {
+            if {$rise > $settle_from} {
+                set hold_from $rise
+                set lag [expr {1e6 * ($rise - $settle_from)}]
+                break
+            }
+        }
+    }
+    set hold 0.0
+    if {$hold_from ne "" && $hold_from + $margin < $end} {
+        lassign [measure::extremes $time [ready_share $table] [expr {$hold_from + $margin}] $end] hold
+    }
+
+    # Outputs settled at the end against the settled run
+    set end_errors {}
+    set now {}
+    foreach column $currents {
+        lappend now [lindex $column end]
+    }
+    foreach current $now settled_value [settled_at $curves [lindex $vdd end]] {
+        lappend end_errors [expr {100.0 * ($current / $settled_value - 1.0)}]
+    }
+
+    if {[llength $rises] > 0} {
+        say supply_ready_pct [expr {100.0 * [measure::largest $rise_errors]}]
+        say ready_supply_v   [measure::smallest $rise_supplies]
+    } else {
+        say supply_ready_pct $never_pct
+        say ready_supply_v   0.0
+    }
+    say ready_out_us    [expr {1e6 * [measure::longest_both $time $ready_margin $out_margin]}]
+    say ready_lag_us    $lag
+    say ready_hold_pct  [expr {100.0 * $hold}]
+    say settled_end_pct [measure::worst_abs $end_errors]
+
+    switch -- $kind {
+        1 {
             set shares {}
             foreach v $vdd share [ready_share $table] {
                 if {abs($v - $plateau_level) <= $plateau_band} {
@@ -489,15 +612,10 @@ proc figures::supply {table held} {
             if {[llength $shares] < 2} {
                 error "no plateau at $plateau_level V"
             }
-            lassign [rise_errors $table "" $level] worst supply_low
-            say supply_ready_pct   $worst
-            say plateau_ready_pct  [expr {100.0 * [measure::largest $shares]}]
+            say plateau_ready_pct [expr {100.0 * [measure::largest $shares]}]
         }
-        6 {
+        2 {
             supply_trips $table
-        }
-        default {
-            error "unknown supply event $event"
         }
     }
 }
@@ -727,13 +845,7 @@ proc figures::main {arguments} {
             kick [measure::read_table [file join $folder step.dat]]
         }
         supply {
-            # Only the PD release events leave a held table.
-            set held_path [file join $folder supply_held.dat]
-            set held {}
-            if {[file exists $held_path]} {
-                set held [measure::read_table $held_path]
-            }
-            supply $table $held
+            supply $table [measure::read_table [file join $folder supply_settled.dat]]
         }
         default {
             $bench $table

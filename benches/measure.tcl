@@ -142,6 +142,46 @@ proc measure::extremes {times values start stop} {
     return [list $low $high]
 }
 
+# Index of the lower point and the share of the way to the next one, in a
+# table of ascending abscissae
+proc measure::bracket {xs x} {
+    set last [expr {[llength $xs] - 1}]
+    if {$last < 1} {
+        error "fewer than two points to interpolate in"
+    }
+    set low  [lindex $xs 0]
+    set high [lindex $xs end]
+    if {!($x >= $low && $x <= $high)} {
+        error "$x outside the table ($low to $high)"
+    }
+    set lower 0
+    set upper $last
+    while {$upper - $lower > 1} {
+        set middle [expr {($lower + $upper) / 2}]
+        if {[lindex $xs $middle] <= $x} {
+            set lower $middle
+        } else {
+            set upper $middle
+        }
+    }
+    set x0 [lindex $xs $lower]
+    set x1 [lindex $xs $upper]
+    if {$x1 <= $x0} {
+        error "abscissae do not ascend at $x0"
+    }
+    return [list $lower [expr {($x - $x0) / double($x1 - $x0)}]]
+}
+
+proc measure::interpolate {xs ys x} {
+    if {[llength $ys] != [llength $xs]} {
+        error "[llength $xs] abscissae against [llength $ys] values"
+    }
+    lassign [bracket $xs $x] index share
+    set y0 [lindex $ys $index]
+    set y1 [lindex $ys [expr {$index + 1}]]
+    return [expr {$y0 + $share * ($y1 - $y0)}]
+}
+
 # ----------------------------------------------------------------------------
 # Crossings
 # ----------------------------------------------------------------------------
@@ -179,10 +219,55 @@ proc measure::first_crossing_after {times values level direction after} {
     error "no $direction crossing of $level after $after"
 }
 
+# Longest time over which two signals both lie above zero. An entry is
+# taken at the later crossing of the signals that rose in that step and an
+# exit at the earlier crossing of those that fell.
+proc measure::longest_both {times first second} {
+    set count [llength $times]
+    if {[llength $first] != $count || [llength $second] != $count} {
+        error "signals of [llength $first] and [llength $second] samples against $count times"
+    }
+    set longest 0.0
+    set previous_t [lindex $times 0]
+    set previous_a [lindex $first 0]
+    set previous_b [lindex $second 0]
+    set inside [expr {$previous_a > 0 && $previous_b > 0}]
+    set since $previous_t
+    foreach t [lrange $times 1 end] a [lrange $first 1 end] b [lrange $second 1 end] {
+        set now_inside [expr {$a > 0 && $b > 0}]
+        set step [expr {$t - $previous_t}]
+        if {!$inside && $now_inside} {
+            set since $previous_t
+            foreach {before after} [list $previous_a $a $previous_b $b] {
+                if {$before <= 0} {
+                    set crossing [expr {$previous_t - $before / double($after - $before) * $step}]
+                    set since [expr {max($since, $crossing)}]
+                }
+            }
+        } elseif {$inside && !$now_inside} {
+            set until $t
+            foreach {before after} [list $previous_a $a $previous_b $b] {
+                if {$after <= 0} {
+                    set crossing [expr {$previous_t + $before / double($before - $after) * $step}]
+                    set until [expr {min($until, $crossing)}]
+                }
+            }
+            set longest [expr {max($longest, $until - $since)}]
+        }
+        set inside $now_inside
+        set previous_t $t
+        set previous_a $a
+        set previous_b $b
+    }
+    if {$inside} {
+        set longest [expr {max($longest, $previous_t - $since)}]
+    }
+    return $longest
+}
+
 # ----------------------------------------------------------------------------
 # Settling
 # ----------------------------------------------------------------------------
-
 # Last time in the window at which the signal lies outside a relative band
 # about final, or start when it never leaves. A signal still outside at the
 # end of the window has not settled, which is an error.
