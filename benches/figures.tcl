@@ -620,37 +620,22 @@ proc figures::supply {table settled} {
     }
 }
 
-# Guard trips on the slow triangle, read from the reset node Q against half
-# the present supply, and the need, where the first output falls 1% below
-# its value at 1.6 V on the falling side.
+# Need and guard trips on the slow triangle. The need is where the first
+# output falls 1% below its value at 1.6 V on the falling side, and where
+# none does, the bottom of the triangle bounds it. The trips are read from
+# the reset node Q against half the present supply. A guard that does not
+# trip leaves its figures out, so that the need is still printed.
 proc figures::supply_trips {table} {
     variable sinks
     variable sources
     variable band
-    variable sweep_start
     variable need_reference
 
     set time [measure::column $table time]
     set vdd  [measure::column $table v(vdd)]
+    set q    [measure::column $table v(xdut.xready.q)]
     set top_index [lsearch -exact $vdd [measure::largest $vdd]]
     set top_time [lindex $time $top_index]
-    set low [measure::smallest [lrange $vdd $top_index end]]
-    set start [measure::first_crossing_after $time $vdd [expr {$low + $sweep_start}] rise [lindex $time 0]]
-
-    set margin {}
-    foreach v $vdd q [measure::column $table v(xdut.xready.q)] {
-        lappend margin [expr {$q - $v / 2.0}]
-    }
-    if {[measure::value_at $time $margin $start] > 0} {
-        error "the guard was released below the triangle"
-    }
-    set rise_time [measure::first_crossing_after $time $margin 0 rise $start]
-    if {$rise_time > $top_time} {
-        error "the guard was not released on the rising side"
-    }
-    set fall_time [measure::first_crossing_after $time $margin 0 fall $top_time]
-    set rise_v [measure::value_at $time $vdd $rise_time]
-    set fall_v [measure::value_at $time $vdd $fall_time]
 
     set reference_time [measure::first_crossing_after $time $vdd $need_reference fall $top_time]
     set need_time Inf
@@ -665,15 +650,42 @@ proc figures::supply_trips {table} {
         }
     }
     if {$need_time == Inf} {
-        error "no output fell [expr {100 * $band}]% below its value at $need_reference V"
+        set need_v [measure::smallest [lrange $vdd $top_index end]]
+    } else {
+        set need_v [measure::value_at $time $vdd $need_time]
     }
-    set need_v [measure::value_at $time $vdd $need_time]
+    say need_v $need_v
 
-    say guard_rise_v       $rise_v
-    say guard_fall_v       $fall_v
-    say need_v             $need_v
-    say guard_margin_mv    [expr {1e3 * ($fall_v - $need_v)}]
+    set margin {}
+    foreach v $vdd level $q {
+        lappend margin [expr {$level - $v / 2.0}]
+    }
+    if {[catch {guard_trips $time $vdd $margin $top_index} trips]} {
+        puts stderr "figures: no guard trips: $trips"
+        return
+    }
+    lassign $trips rise_v fall_v
+    say guard_rise_v        $rise_v
+    say guard_fall_v        $fall_v
+    say guard_margin_mv     [expr {1e3 * ($fall_v - $need_v)}]
     say guard_hysteresis_mv [expr {1e3 * ($rise_v - $fall_v)}]
+}
+
+proc figures::guard_trips {time vdd margin top_index} {
+    variable sweep_start
+
+    set top_time [lindex $time $top_index]
+    set low [measure::smallest [lrange $vdd $top_index end]]
+    set start [measure::first_crossing_after $time $vdd [expr {$low + $sweep_start}] rise [lindex $time 0]]
+    if {[measure::value_at $time $margin $start] > 0} {
+        error "the guard was released below the triangle"
+    }
+    set rise_time [measure::first_crossing_after $time $margin 0 rise $start]
+    if {$rise_time > $top_time} {
+        error "the guard was not released on the rising side"
+    }
+    set fall_time [measure::first_crossing_after $time $margin 0 fall $top_time]
+    return [list [measure::value_at $time $vdd $rise_time] [measure::value_at $time $vdd $fall_time]]
 }
 
 # ----------------------------------------------------------------------------

@@ -215,6 +215,21 @@ triangle_table [file join $scratch triangle_swapped.dat] src1 snk0
 set text [supply_text [file join $scratch triangle_swapped.dat]]
 near supply.need_v_swapped      {figure $text need_v} 1.53 1e-4
 
+# A guard that never releases leaves the need printed and its trips out
+set table [table_of [file join $scratch triangle.dat]]
+set rows [llength [dict get $table time]]
+set text [supply_text [dict replace $table v(xdut.xready.q) [lrepeat $rows 0.0]]]
+near  supply.need_no_guard      {figure $text need_v} 1.53 1e-4
+fails supply.trips_no_guard     {figure $text guard_rise_v} "no figure guard_rise_v"
+
+# Where no output falls by 1%, the bottom of the triangle bounds the need
+set flat $table
+foreach name $outputs {
+    dict set flat "i(v.xloads.vm$name)" [lrepeat $rows 10e-6]
+}
+near  supply.need_below         {figure [supply_text $flat] need_v} 1.45 1e-6
+fails supply.triangle_no_q      {supply_text [dict remove $table v(xdut.xready.q)]} "no column v(xdut.xready.q)"
+
 # ----------------------------------------------------------------------------
 # Run folder as the bench leaves it
 # ----------------------------------------------------------------------------
