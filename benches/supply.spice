@@ -132,16 +132,16 @@ option numdgt=9
 * ----------------------------------------------------------------------------
 * Kind 1 marks the plateau and kind 2 the triangle, which print figures of
 * their own. The tails after a release, a dip or a ramp hold the READY rise
-* of a guard that waits up to about 300 us. Against caps two to eight times
+* of a guard that waits up to about 400 us. Against caps two to eight times
 * finer, each cap reads the band figures at slow, -40 C within 0.03%, the
 * need within 0.1 mV and every lag within 0.3%. The READY rise after a dip
 * needs 50 ns, because the outputs still move by several percent per
 * microsecond there and a 100 ns cap reads them about 0.06% low.
 *
-*  case           1     2     3     4     5      6     7     8     9    10    11    12    13     14     15    16
-compose stops values 1.5m  1.5m  1.5m  0.45m 1.6m  15.03m 0.45m 0.45m 0.6m  0.6m  0.6m  0.45m 4.5m  10.3m  50.3m  60u
-compose caps  values 2u    2u    2u    50n   2u    20u    50n   50n   50n   50n   50n   50n   2u    20u    40u    100n
-compose kinds values 0     0     0     0     1     2      0     0     0     0     0     0     0     0      0      0
+*  case              1      2      3      4      5      6      7      8      9      10     11     12     13     14     15     16
+compose stops values 1.5m   1.5m   1.5m   0.5m   1.6m   15.03m 0.5m   0.5m   0.7m   0.7m   0.7m   0.5m   4.5m   10.3m  50.3m  60u
+compose caps  values 2u     2u     2u     50n    2u     20u    50n    50n    50n    50n    50n    50n    2u     20u    40u    100n
+compose kinds values 0      0      0      0      1      2      0      0      0      0      0      0      0      0      0      0
 let stop = stops[$&event - 1]
 let cap  = caps[$&event - 1]
 let kind = kinds[$&event - 1]

@@ -268,7 +268,110 @@ startup_ready_slow misses wherever READY rises during the ramp. The outputs move
 per V of supply (datasheet, section 4), so no READY that rises before a slow ramp ends can
 hold them within 1% of their value at 1.98 V.
 
-## 8 Runs
+## 8 Supply events as a table of cases
+
+The supply bench runs one case at a time. Each case is one supply source and one PD source in
+`benches/supply.spice`, and every source of the other cases starts 1 s late, past the end of
+the longest run, so that it holds 0 V and sets no breakpoint. The supply reaches VDD through
+1 ohm and PD through 1 kohm with 1 ns edges. The cases are listed below, where the supply
+level of a dip, a sag or a ripple starts from the corner's supply.
+
+| Case | Event | Rows |
+|---|---|---|
+| 1, 2, 3 | PD released at 30%, 50% and 80% of a 1 ms ramp | supply_ready, supply_dip, ready_lag |
+| 4, 7, 8 | 20 us dip to 1.2 V, 1.4 V and 1.0 V with READY high, 1 us edges | supply_ready_dip, supply_dip, ready_lag |
+| 5 | 100 us plateau at 1.3 V on a 1 ms power-up ramp | supply_ready, supply_plateau, supply_dip, ready_lag |
+| 6 | triangle from 1.35 V to 1.65 V and back at 0.04 V/ms, PD low | need, at -40 C, 27 C and 125 C |
+| 9, 10, 11 | the dips of cases 7, 4 and 8, 200 us after a 1 us power-up with PD low | supply_ready_dip, supply_dip, ready_lag |
+| 12 | 20 us dip to 1.3 V with PD high for 1 us in it | supply_ready_dip, supply_dip, ready_lag |
+| 13 | sag to 1.2 V over 2 ms, 100 us there, back over 2 ms | supply_ready_dip, supply_dip, ready_lag |
+| 14, 15 | 10 ms and 50 ms ramps to 1.6 V, PD low | supply_ready, supply_dip, ready_lag |
+| 16 | 50 mV ripple at 1 MHz with 10 ns edges above the supply, READY high | supply_ready, supply_ripple, supply_dip, ready_lag |
+
+An output is in its band while it lies within 1% of its value settled at the supply present
+then and no more than 1% below its value settled at 1.6 V. The settled values come from a
+second run of every case deck with every case source off, in which the supply holds 2.1 V for
+50 us and then falls to 0.9 V at 0.5 V/ms with PD low. This ramp reads the outputs within
+0.03% of operating points above 1.3 V at tt, 27 C and costs about 1 s of CPU, where operating
+points in 10 mV steps need gmin stepping at most points and cost about 14 s. The figures
+interpolate it at the supply of each sample. READY and PD are read against half the present
+supply, and READY counts as low below 0.8 V, as in the startup bench. The figures of each case
+are listed below.
+
+| Figure | Meaning | Row, limit |
+|---|---|---|
+| supply_ready_pct | worst output distance from the band at any READY rise, 100% where READY never rises | supply_ready, supply_ready_dip, 1% |
+| ready_out_us | longest time that READY is high while any output is out of its band | supply_dip, 2 us |
+| ready_lag_us | READY rise after the later of the last PD release and the supply reaching its final value, 0 where READY is high then, 1000 us where it never rises | ready_lag, 5 us |
+| ready_hold_pct | lowest READY level from that rise to the end of the run, share of the supply | supply_ripple, at least 90% |
+| plateau_ready_pct | highest READY level on the plateau, share of the supply | supply_plateau, 10% |
+| need_v | supply where the first output falls 1% below its value at 1.6 V on the falling side of the triangle | need, 1.50 V |
+
+The next table gives the figures at tt, from `signoff sim signoff/pintail_bias.toml supply
+--corner tt --samples 0 -j 2 --out build/sim/supply_tt` (schematic, mirrors extracted).
+
+| Case | Event | Temp | supply_ready_pct | Supply at READY rise | ready_out_us | ready_lag_us |
+|---|---|---|---|---|---|---|
+| 1 | PD at 30% | -40 C | 0.0099% | 1.800 V | 0 us | 168 us |
+| 1 | PD at 30% | 125 C | 0.0071% | 1.800 V | 0 us | 210 us |
+| 2 | PD at 50% | -40 C | 0.0100% | 1.800 V | 0 us | 168 us |
+| 2 | PD at 50% | 125 C | 0.0070% | 1.800 V | 0 us | 210 us |
+| 3 | PD at 80% | -40 C | 0.48% | 1.500 V | 0 us | 0 us |
+| 3 | PD at 80% | 125 C | 0.64% | 1.463 V | 0 us | 0 us |
+| 5 | Plateau | -40 C | 0.0100% | 1.800 V | 0 us | 168 us |
+| 5 | Plateau | 125 C | 0.0071% | 1.800 V | 0 us | 210 us |
+| 14 | 10 ms ramp to 1.6 V | -40 C | 0.55% | 1.495 V | 0 us | 0 us |
+| 14 | 10 ms ramp to 1.6 V | 125 C | 0.70% | 1.457 V | 0 us | 0 us |
+| 15 | 50 ms ramp to 1.6 V | -40 C | 0.55% | 1.497 V | 0 us | 0 us |
+| 15 | 50 ms ramp to 1.6 V | 125 C | 0.71% | 1.457 V | 0 us | 0 us |
+| 16 | Ripple | -40 C | 0.017% | 1.800 V | 0.47 us | 1.85 us |
+| 16 | Ripple | 125 C | 0.33% | 1.800 V | 0.36 us | 1.93 us |
+| 4 | Dip to 1.2 V | -40 C | 3.33% | 1.800 V | 0.78 us | 0.47 us |
+| 4 | Dip to 1.2 V | 125 C | 0.33% | 1.800 V | 0.83 us | 227 us |
+| 7 | Dip to 1.4 V | -40 C | 4.86% | 1.800 V | 1.08 us | 0.24 us |
+| 7 | Dip to 1.4 V | 125 C | 4.30% | 1.800 V | 1.40 us | 0.17 us |
+| 8 | Dip to 1.0 V | -40 C | 3.74% | 1.800 V | 0.64 us | 0.62 us |
+| 8 | Dip to 1.0 V | 125 C | 0.33% | 1.800 V | 0.68 us | 239 us |
+| 9 | Dip to 1.4 V, PD low | -40 C | 4.86% | 1.800 V | 1.08 us | 0.24 us |
+| 9 | Dip to 1.4 V, PD low | 125 C | 4.30% | 1.800 V | 0.47 us | 0.17 us |
+| 10 | Dip to 1.2 V, PD low | -40 C | 3.37% | 1.800 V | 0.78 us | 0.47 us |
+| 10 | Dip to 1.2 V, PD low | 125 C | 0.0065% | 1.800 V | 0 us | 228 us |
+| 11 | Dip to 1.0 V, PD low | -40 C | 3.90% | 1.800 V | 0.65 us | 0.61 us |
+| 11 | Dip to 1.0 V, PD low | 125 C | 0.0061% | 1.800 V | 0 us | 239 us |
+| 12 | Dip to 1.3 V, PD pulse | -40 C | 0.016% | 1.800 V | 0.90 us | 156 us |
+| 12 | Dip to 1.3 V, PD pulse | 125 C | 0.33% | 1.800 V | 0.97 us | 238 us |
+| 13 | Sag to 1.2 V | -40 C | 0.53% | 1.498 V | 0 us | 0 us |
+| 13 | Sag to 1.2 V | 125 C | 0.70% | 1.458 V | 0 us | 0 us |
+
+READY stays at 99.9% of the supply or more through the ripple, and the plateau holds it at
+0.0003% of the supply or less. The need of the triangle is 1.450 V at -40 C, 1.416 V at 27 C
+and 1.417 V at 125 C, where the guard rises at 1.497 V, 1.469 V and 1.457 V and falls at
+1.488 V, 1.459 V and 1.444 V.
+
+At tt rows supply_ready, supply_dip, supply_plateau, supply_ripple and need are met, and rows
+supply_ready_dip (4.86% at the dip to 1.4 V, -40 C) and ready_lag (239 us at the dip to 1.0 V
+after a power-up with PD low, 125 C) miss. After a dip READY rises 0.17 us to 0.62 us after
+the supply returns, with the outputs still 3.3% to 4.9% off while they settle from the
+recovery edge. Wherever READY was low when the supply returned from a 1 us edge, the ramp
+sense holds it 156 us to 239 us, and it holds it 168 us to 210 us after a 1 ms ramp. At
+125 C the guard still holds READY low from the power-up of cases 10 and 11 when their dips
+start, so those two runs do not yet test a dip with READY high. Under the ripple the outputs
+leave their band by up to about 2% for 0.36 us to 0.47 us after each edge, with READY high.
+
+The figures agree with the waveforms of the same runs read by hand. In the dip to 1.2 V at
+-40 C the outputs leave their band about 25 ns after the supply starts to fall at 30 us, READY
+falls at 30.81 us, the supply is back at 51.0 us, and READY rises at 51.47 us with the worst
+output 3.3% off its band, back within it at 51.8 us. With PD released at 50% of the ramp at
+-40 C the outputs lie within 0.011% of their settled values when the ramp ends, and READY rises
+at 1168.28 us, 168.3 us after the ramp ends, with the outputs still within 0.011%.
+
+The deck caps the step at 2 us on the releases, the plateau and the sag, at 50 ns on the dips,
+at 100 ns under the ripple, and at 20 us and 40 us on the triangle and the slow ramps. Against
+caps two to eight times finer at slow, -40 C, every band figure moved by 0.03% or less, the
+need by 0.1 mV or less and every lag by 0.3% or less. A 100 ns cap read the READY rise after a
+dip about 0.06% low, and a 400 ns cap let READY chatter after the dip to 1.0 V with PD low.
+
+## 9 Runs
 
 Every figure comes from `signoff sim` or `signoff run` of the supply, startup and top benches on
 the schematic netlists of pb_core, pb_startup, pb_clamp and pb_ready, with the two mirrors from
@@ -278,12 +381,16 @@ their extracted layouts. The runs are listed below.
 |---|---|
 | Guard trips and need, section 2 | `signoff sim signoff/pintail_bias.toml supply --corner CORNER --at temp=TEMP --at case=6 --samples 0`, and the same with `--samples 30 -j 2` for the mismatch table |
 | Supply events, section 3 | `signoff sim signoff/pintail_bias.toml supply --corner tt --samples 0 -j 2 --out build/sim/supply` |
+| Supply events as cases, section 8 | `signoff sim signoff/pintail_bias.toml supply --corner tt --samples 0 -j 2 --out build/sim/supply_tt` |
+| Step caps and CPU time, section 8 | ngspice on copies of the run decks of `signoff sim signoff/pintail_bias.toml supply --corner slow --at temp=-40 --at case=N --samples 0`, with the caps scaled for the comparison |
 | Slow ramps, section 3 | `signoff sim signoff/pintail_bias.toml startup --corner tt,slow,fast --at temp=-40,125 --at tramp=1e-2,5e-2 --samples 0 -j 2` |
 | Start-up rows of the ramp sense, section 4 | the whole `signoff run signoff/pintail_bias.toml` of `make test` whose tables stood in the README before the level guard, fourth core |
 | Slowest ramp held by the ramp sense | `signoff sim signoff/pintail_bias.toml startup --corner slow --at temp=-40 --at tramp=2e-3,3e-3,4e-3,5e-3,7e-3,1e-2,5e-2`, and the same at slow_lowr, 125 C and fast, 125 C, fourth core |
 | Set currents, failures of section 6, top bench figures of section 4 | `signoff sim` runs of the startup and top benches with the third core |
 
-The need of section 2 is the figure need_v of the supply bench. The mean and sigma of the
+The need of section 2 is the figure need_v of the supply bench. The hand readings and the
+comparison of step caps in section 8 were made by short scripts run outside the project and
+not kept. The mean and sigma of the
 mismatch table were taken over the 30 samples that each run wrote in its post logs, by a short
 script run outside the project and not kept. The set currents were read from the current of
 MGR3 in copies of the 1 us run decks with that current saved, which are not kept. The MKHOLD
