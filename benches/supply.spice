@@ -131,16 +131,18 @@ option numdgt=9
 * Run length, step cap and kind of each case
 * ----------------------------------------------------------------------------
 * Kind 1 marks the plateau and kind 2 the triangle, which print figures of
-* their own. The tails after a release, a dip or a ramp hold the READY rise
-* of a guard that waits up to about 400 us. Against caps two to eight times
-* finer, each cap reads the band figures at slow, -40 C within 0.03%, the
-* need within 0.1 mV and every lag within 0.3%. The READY rise after a dip
-* needs 50 ns, because the outputs still move by several percent per
-* microsecond there and a 100 ns cap reads them about 0.06% low.
+* their own. Each run ends about 100 us after its last event, twenty times
+* the lag limit, so a READY that rises later reads as never. Against caps
+* two to eight times finer, each cap reads the band figures at slow, -40 C
+* within 0.03%, the need within 0.1 mV and every lag within 0.3%. The READY
+* rise after a dip needs 50 ns, because the outputs still move by several
+* percent per microsecond there and a 100 ns cap reads them about 0.06% low.
+* Cap the slow ramps at 2 us, since a 20 us step across the guard's release
+* left the post-dip latch at its midpoint at fast, 125 C and held READY low.
 *
 *  case              1      2      3      4      5      6      7      8      9      10     11     12     13     14     15     16
-compose stops values 1.5m   1.5m   1.5m   0.5m   1.6m   15.03m 0.5m   0.5m   0.7m   0.7m   0.7m   0.5m   4.5m   10.3m  50.3m  60u
-compose caps  values 2u     2u     2u     50n    2u     20u    50n    50n    50n    50n    50n    50n    2u     20u    40u    100n
+compose stops values 1.1m   1.1m   1.1m   0.15m  1.2m   15.03m 0.15m  0.15m  0.32m  0.32m  0.32m  0.15m  4.23m  10.1m  50.1m  60u
+compose caps  values 2u     2u     2u     50n    2u     20u    50n    50n    50n    50n    50n    50n    2u     2u     2u     100n
 compose kinds values 0      0      0      0      1      2      0      0      0      0      0      0      0      0      0      0
 let stop = stops[$&event - 1]
 let cap  = caps[$&event - 1]
