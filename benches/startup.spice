@@ -31,9 +31,8 @@ xdut    vdd 0 pd ready isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 isrc2 isrc3  pintail_
 xloads  isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 isrc2 isrc3 vload 0         bench_output_loads
 xlogic  ready vload 0                                                  bench_logic_load
 
-* Stop 1 ms after the ramp, because the ramp guard holds the timer for up
-* to 450 us after the supply stops.
-.tran {step_cap} {tramp+1m} 0 {step_cap}
+* Stop 100 us after the ramp, twenty times READY's lag limit
+.tran {step_cap} {tramp+100u} 0 {step_cap}
 
 .control
 set num_threads=1
