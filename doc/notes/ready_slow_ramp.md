@@ -370,33 +370,10 @@ at 100 ns under the ripple, and at 20 us and 40 us on the triangle and the slow 
 caps two to eight times finer at slow, -40 C, every band figure moved by 0.03% or less, the
 need by 0.1 mV or less and every lag by 0.3% or less. A 100 ns cap read the READY rise after a
 dip about 0.06% low, and a 400 ns cap let READY chatter after the dip to 1.0 V with PD low.
-
-## 9 Runs
-
-Every figure comes from `signoff sim` or `signoff run` of the supply, startup and top benches on
-the schematic netlists of pb_core, pb_startup, pb_clamp and pb_ready, with the two mirrors from
-their extracted layouts. The runs are listed below.
-
-| Figures | Command |
-|---|---|
-| Guard trips and need, section 2 | `signoff sim signoff/pintail_bias.toml supply --corner CORNER --at temp=TEMP --at case=6 --samples 0`, and the same with `--samples 30 -j 2` for the mismatch table |
-| Supply events, section 3 | `signoff sim signoff/pintail_bias.toml supply --corner tt --samples 0 -j 2 --out build/sim/supply` |
-| Supply events as cases, section 8 | `signoff sim signoff/pintail_bias.toml supply --corner tt --samples 0 -j 2 --out build/sim/supply_tt` |
-| Step caps and CPU time, section 8 | ngspice on copies of the run decks of `signoff sim signoff/pintail_bias.toml supply --corner slow --at temp=-40 --at case=N --samples 0`, with the caps scaled for the comparison |
-| Slow ramps, section 3 | `signoff sim signoff/pintail_bias.toml startup --corner tt,slow,fast --at temp=-40,125 --at tramp=1e-2,5e-2 --samples 0 -j 2` |
-| Start-up rows of the ramp sense, section 4 | the whole `signoff run signoff/pintail_bias.toml` of `make test` whose tables stood in the README before the level guard, fourth core |
-| Slowest ramp held by the ramp sense | `signoff sim signoff/pintail_bias.toml startup --corner slow --at temp=-40 --at tramp=2e-3,3e-3,4e-3,5e-3,7e-3,1e-2,5e-2`, and the same at slow_lowr, 125 C and fast, 125 C, fourth core |
-| Set currents, failures of section 6, top bench figures of section 4 | `signoff sim` runs of the startup and top benches with the third core |
-
-The need of section 2 is the figure need_v of the supply bench. The hand readings and the
-comparison of step caps in section 8 were made by short scripts run outside the project and
-not kept. The mean and sigma of the
-mismatch table were taken over the 30 samples that each run wrote in its post logs, by a short
-script run outside the project and not kept. The set currents were read from the current of
-MGR3 in copies of the 1 us run decks with that current saved, which are not kept. The MKHOLD
-failure was found the same way on a copy of the 3 ms run deck at fast, 125 C. On a copy of the
-1 us run deck at tt, 125 C, a supply step from 1.6 V to 1.98 V in 100 ns, 400 us after the
-ramp, pulled HOLD low and left READY high.
+The slow ramps were later capped at 2 us, after a 20 us step left the post-dip latch at its
+midpoint at fast, 125 C (note Post-dip latch held at its midpoint by a coarse step). Once the
+ramp sense was gone every case was cut to end about 100 us after its last event, and the
+startup deck to stop 100 us after its ramp, twenty times the 5 us lag limit of READY.
 
 ## 9 Trips with the lvt core, without the ramp sense
 
@@ -426,3 +403,30 @@ through MGIN0 and not the branch that sets the need. The window from the need to
 sigma of 18 mV to 27 mV, three sigma does not fit that room, so the trips under mismatch, which
 were not run on this circuit, are expected to miss the goal at slow_lowr until the trip sigma is
 cut.
+
+## 10 Runs
+
+Every figure comes from `signoff sim` or `signoff run` of the supply, startup and top benches on
+the schematic netlists of pb_core, pb_startup, pb_clamp and pb_ready, with the two mirrors from
+their extracted layouts. The runs are listed below.
+
+| Figures | Command |
+|---|---|
+| Guard trips and need, section 2 | `signoff sim signoff/pintail_bias.toml supply --corner CORNER --at temp=TEMP --at case=6 --samples 0`, and the same with `--samples 30 -j 2` for the mismatch table |
+| Supply events, section 3 | `signoff sim signoff/pintail_bias.toml supply --corner tt --samples 0 -j 2 --out build/sim/supply` |
+| Supply events as cases, section 8 | `signoff sim signoff/pintail_bias.toml supply --corner tt --samples 0 -j 2 --out build/sim/supply_tt` |
+| Step caps and CPU time, section 8 | ngspice on copies of the run decks of `signoff sim signoff/pintail_bias.toml supply --corner slow --at temp=-40 --at case=N --samples 0`, with the caps scaled for the comparison |
+| Slow ramps, section 3 | `signoff sim signoff/pintail_bias.toml startup --corner tt,slow,fast --at temp=-40,125 --at tramp=1e-2,5e-2 --samples 0 -j 2` |
+| Start-up rows of the ramp sense, section 4 | the whole `signoff run signoff/pintail_bias.toml` of `make test` whose tables stood in the README before the level guard, fourth core |
+| Slowest ramp held by the ramp sense | `signoff sim signoff/pintail_bias.toml startup --corner slow --at temp=-40 --at tramp=2e-3,3e-3,4e-3,5e-3,7e-3,1e-2,5e-2`, and the same at slow_lowr, 125 C and fast, 125 C, fourth core |
+| Set currents, failures of section 6, top bench figures of section 4 | `signoff sim` runs of the startup and top benches with the third core |
+
+The need of section 2 is the figure need_v of the supply bench. The hand readings and the
+comparison of step caps in section 8 were made by short scripts run outside the project and
+not kept. The mean and sigma of the
+mismatch table were taken over the 30 samples that each run wrote in its post logs, by a short
+script run outside the project and not kept. The set currents were read from the current of
+MGR3 in copies of the 1 us run decks with that current saved, which are not kept. The MKHOLD
+failure was found the same way on a copy of the 3 ms run deck at fast, 125 C. On a copy of the
+1 us run deck at tt, 125 C, a supply step from 1.6 V to 1.98 V in 100 ns, 400 us after the
+ramp, pulled HOLD low and left READY high.
