@@ -205,15 +205,19 @@ is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is lis
 
 `make test` runs three configurations. `signoff/pintail_bias.toml` holds the macro's rows, from
 the benches top, master, compliance, mismatch, startup, loop (a supply step), loop_gain (the
-core's loop broken at MP2's drains, `benches/loop_gain.tcl`), supply (late PD release, dip and
-plateau of the supply) and model, and
+core's loop broken at MP2's drains, `benches/loop_gain.tcl`), supply (sixteen supply events,
+one a run, judged against each output's band, and the slow triangle that gives the need) and
+model, and
 `signoff/pb_nmirror.toml` and `signoff/pb_pmirror.toml` each check one drawn mirror (DRC with
 the KLayout deck and Magic, LVS with netgen, extraction and a block bench). Corner sets are
 make targets (`make typical`, `slow`, `fast`, `crossings`, `mc`, `temp`), each a `signoff sim`
 of the benches at those corners. `make layout` draws both mirrors under `build/layout/`, and
 `make pictures` draws the layout pictures in `doc/layout/` from them. `make sweep` runs the
 master bench at the slow, fast and crossing corners, and `make crossings-run` runs each
-block's shortest bench at the crossings, outside the sign-off. `make datasheet` runs the
+block's shortest bench at the crossings, outside the sign-off. `make trips` runs the slow
+triangle of the supply bench over 30 mismatch samples at slow, slow_lowr and fast, -40 C and
+125 C, and judges the READY guard's trips against the window from the need to 1.6 V by the rows
+of `benches/trips.toml`, outside the sign-off, since its 180 runs do not fit in CI. `make datasheet` runs the
 benches of the datasheet's typical curves under `build/datasheet/` and draws the curves in
 `doc/` with gnuplot. `make cards` refits the model at every corner and rewrites its cards and
 defaults. `make readme` copies the results tables of the last whole run into section 3 and into
