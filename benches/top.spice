@@ -43,6 +43,7 @@ save
 + v(xdut.xready.floor_ref) v(xdut.xready.floor_drive) v(xdut.xready.floor_line)
 + v(xdut.xready.floor_sense) v(xdut.xready.floor_low)
 + v(xdut.xready.det) v(xdut.xready.dbias) v(xdut.xready.rh) v(xdut.xready.lat) v(xdut.xready.latb)
++ v(xdut.xready.rise) v(xdut.xready.rise_bias)
 tran 1n 30u 0 10n
 
 let idd = -i(vsupply)
@@ -63,6 +64,7 @@ wrdata top.dat v(vdd) v(pd) v(ready) idd imaster
 + v(xdut.xready.floor_ref) v(xdut.xready.floor_drive) v(xdut.xready.floor_line)
 + v(xdut.xready.floor_sense) v(xdut.xready.floor_low)
 + v(xdut.xready.det) v(xdut.xready.dbias) v(xdut.xready.rh) v(xdut.xready.lat) v(xdut.xready.latb)
++ v(xdut.xready.rise) v(xdut.xready.rise_bias)
 .endc
 
 .end
