@@ -307,58 +307,63 @@ are listed below.
 | plateau_ready_pct | highest READY level on the plateau, share of the supply | supply_plateau, 10% |
 | need_v | supply where the first output falls 1% below its value at 1.6 V on the falling side of the triangle | need, 1.50 V |
 
-The next table gives the figures at tt, from `signoff sim signoff/pintail_bias.toml supply
---corner tt --samples 0 -j 2 --out build/sim/supply_tt` (schematic, mirrors extracted).
+The next table gives the figures at tt on the circuit with the falling-edge detector, the
+post-dip latch and the rising-edge hold and without the ramp sense (note READY level guard,
+sections 9 to 14), from `signoff sim signoff/pintail_bias.toml supply --corner tt --samples 0
+-j 5 --out build/sim/supply_tt` (schematic, mirrors extracted).
 
 | Case | Event | Temp | supply_ready_pct | Supply at READY rise | ready_out_us | ready_lag_us |
 |---|---|---|---|---|---|---|
-| 1 | PD at 30% | -40 C | 0.0099% | 1.800 V | 0 us | 168 us |
-| 1 | PD at 30% | 125 C | 0.0071% | 1.800 V | 0 us | 210 us |
-| 2 | PD at 50% | -40 C | 0.0100% | 1.800 V | 0 us | 168 us |
-| 2 | PD at 50% | 125 C | 0.0070% | 1.800 V | 0 us | 210 us |
-| 3 | PD at 80% | -40 C | 0.48% | 1.500 V | 0 us | 0 us |
-| 3 | PD at 80% | 125 C | 0.64% | 1.463 V | 0 us | 0 us |
-| 5 | Plateau | -40 C | 0.0100% | 1.800 V | 0 us | 168 us |
-| 5 | Plateau | 125 C | 0.0071% | 1.800 V | 0 us | 210 us |
-| 14 | 10 ms ramp to 1.6 V | -40 C | 0.55% | 1.495 V | 0 us | 0 us |
-| 14 | 10 ms ramp to 1.6 V | 125 C | 0.70% | 1.457 V | 0 us | 0 us |
-| 15 | 50 ms ramp to 1.6 V | -40 C | 0.55% | 1.497 V | 0 us | 0 us |
-| 15 | 50 ms ramp to 1.6 V | 125 C | 0.71% | 1.457 V | 0 us | 0 us |
-| 16 | Ripple | -40 C | 0.017% | 1.800 V | 0.47 us | 1.85 us |
-| 16 | Ripple | 125 C | 0.33% | 1.800 V | 0.36 us | 1.93 us |
-| 4 | Dip to 1.2 V | -40 C | 3.33% | 1.800 V | 0.78 us | 0.47 us |
-| 4 | Dip to 1.2 V | 125 C | 0.33% | 1.800 V | 0.83 us | 227 us |
-| 7 | Dip to 1.4 V | -40 C | 4.86% | 1.800 V | 1.08 us | 0.24 us |
-| 7 | Dip to 1.4 V | 125 C | 4.30% | 1.800 V | 1.40 us | 0.17 us |
-| 8 | Dip to 1.0 V | -40 C | 3.74% | 1.800 V | 0.64 us | 0.62 us |
-| 8 | Dip to 1.0 V | 125 C | 0.33% | 1.800 V | 0.68 us | 239 us |
-| 9 | Dip to 1.4 V, PD low | -40 C | 4.86% | 1.800 V | 1.08 us | 0.24 us |
-| 9 | Dip to 1.4 V, PD low | 125 C | 4.30% | 1.800 V | 0.47 us | 0.17 us |
-| 10 | Dip to 1.2 V, PD low | -40 C | 3.37% | 1.800 V | 0.78 us | 0.47 us |
-| 10 | Dip to 1.2 V, PD low | 125 C | 0.0065% | 1.800 V | 0 us | 228 us |
-| 11 | Dip to 1.0 V, PD low | -40 C | 3.90% | 1.800 V | 0.65 us | 0.61 us |
-| 11 | Dip to 1.0 V, PD low | 125 C | 0.0061% | 1.800 V | 0 us | 239 us |
-| 12 | Dip to 1.3 V, PD pulse | -40 C | 0.016% | 1.800 V | 0.90 us | 156 us |
-| 12 | Dip to 1.3 V, PD pulse | 125 C | 0.33% | 1.800 V | 0.97 us | 238 us |
-| 13 | Sag to 1.2 V | -40 C | 0.53% | 1.498 V | 0 us | 0 us |
-| 13 | Sag to 1.2 V | 125 C | 0.70% | 1.458 V | 0 us | 0 us |
+| 1 | PD at 30% | -40 C | 0.50% | 1.500 V | 0.00 us | 0.00 us |
+| 1 | PD at 30% | 125 C | 0.69% | 1.459 V | 0.00 us | 0.00 us |
+| 2 | PD at 50% | -40 C | 0.51% | 1.498 V | 0.00 us | 0.00 us |
+| 2 | PD at 50% | 125 C | 0.71% | 1.455 V | 0.00 us | 0.00 us |
+| 3 | PD at 80% | -40 C | 0.50% | 1.501 V | 0.00 us | 0.00 us |
+| 3 | PD at 80% | 125 C | 0.68% | 1.460 V | 0.00 us | 0.00 us |
+| 5 | Plateau | -40 C | 0.51% | 1.499 V | 0.00 us | 0.00 us |
+| 5 | Plateau | 125 C | 0.68% | 1.460 V | 0.00 us | 0.00 us |
+| 14 | 10 ms ramp to 1.6 V | -40 C | 0.58% | 1.494 V | 0.00 us | 0.00 us |
+| 14 | 10 ms ramp to 1.6 V | 125 C | 0.75% | 1.453 V | 0.00 us | 0.00 us |
+| 15 | 50 ms ramp to 1.6 V | -40 C | 0.59% | 1.493 V | 0.00 us | 0.00 us |
+| 15 | 50 ms ramp to 1.6 V | 125 C | 0.77% | 1.453 V | 0.00 us | 0.00 us |
+| 16 | Ripple | -40 C | 0.13% | 1.800 V | 0.42 us | 1.86 us |
+| 16 | Ripple | 125 C | 0.046% | 1.800 V | 0.30 us | 1.90 us |
+| 4 | Dip to 1.2 V | -40 C | 0.14% | 1.800 V | 0.34 us | 2.47 us |
+| 4 | Dip to 1.2 V | 125 C | 0.043% | 1.800 V | 0.40 us | 2.47 us |
+| 7 | Dip to 1.4 V | -40 C | 0.14% | 1.800 V | 0.50 us | 2.22 us |
+| 7 | Dip to 1.4 V | 125 C | 0.043% | 1.800 V | 0.60 us | 2.11 us |
+| 8 | Dip to 1.0 V | -40 C | 0.14% | 1.800 V | 0.27 us | 2.59 us |
+| 8 | Dip to 1.0 V | 125 C | 0.043% | 1.800 V | 0.30 us | 2.67 us |
+| 9 | Dip to 1.4 V, PD low | -40 C | 0.018% | 1.800 V | 0.50 us | 2.22 us |
+| 9 | Dip to 1.4 V, PD low | 125 C | 0.031% | 1.800 V | 0.61 us | 2.11 us |
+| 10 | Dip to 1.2 V, PD low | -40 C | 0.018% | 1.800 V | 0.33 us | 2.48 us |
+| 10 | Dip to 1.2 V, PD low | 125 C | 0.031% | 1.800 V | 0.40 us | 2.47 us |
+| 11 | Dip to 1.0 V, PD low | -40 C | 0.018% | 1.800 V | 0.28 us | 2.59 us |
+| 11 | Dip to 1.0 V, PD low | 125 C | 0.031% | 1.800 V | 0.30 us | 2.67 us |
+| 12 | Dip to 1.3 V, PD pulse | -40 C | 0.14% | 1.800 V | 0.40 us | 1.24 us |
+| 12 | Dip to 1.3 V, PD pulse | 125 C | 0.15% | 1.800 V | 0.47 us | 1.15 us |
+| 13 | Sag to 1.2 V | -40 C | 0.57% | 1.495 V | 0.00 us | 0.00 us |
+| 13 | Sag to 1.2 V | 125 C | 0.75% | 1.454 V | 0.00 us | 0.00 us |
 
 READY stays at 99.9% of the supply or more through the ripple, and the plateau holds it at
-0.0003% of the supply or less. The need of the triangle is 1.450 V at -40 C, 1.416 V at 27 C
-and 1.417 V at 125 C, where the guard rises at 1.497 V, 1.469 V and 1.457 V and falls at
-1.488 V, 1.459 V and 1.444 V.
+0.0003% of the supply or less. The need of the triangle is 1.450 V at -40 C, 1.418 V at 27 C
+and 1.420 V at 125 C, where the guard rises at 1.493 V, 1.465 V and 1.453 V and falls at
+1.485 V, 1.456 V and 1.440 V.
 
-At tt rows supply_ready, supply_dip, supply_plateau, supply_ripple and need are met, and rows
-supply_ready_dip (4.86% at the dip to 1.4 V, -40 C) and ready_lag (239 us at the dip to 1.0 V
-after a power-up with PD low, 125 C) miss. After a dip READY rises 0.17 us to 0.62 us after
-the supply returns, with the outputs still 3.3% to 4.9% off while they settle from the
-recovery edge. Wherever READY was low when the supply returned from a 1 us edge, the ramp
-sense holds it 156 us to 239 us, and it holds it 168 us to 210 us after a 1 ms ramp. At
-125 C the guard still holds READY low from the power-up of cases 10 and 11 when their dips
-start, so those two runs do not yet test a dip with READY high. Under the ripple the outputs
-leave their band by up to about 2% for 0.36 us to 0.47 us after each edge, with READY high.
+Every row of the supply bench is met at tt. On every ramp, the plateau and the sag READY rises
+at the guard's trip during the ramp, with every output 0.50% to 0.77% from its band, and a lag
+of 0. After a dip READY rises 2.1 us to 2.7 us after the supply returns, with the outputs
+within 0.15% of their band, and it is high for at most 0.61 us while an output is out of band.
+Under the ripple the outputs leave their band by up to about 2% for 0.30 us to 0.42 us after
+each edge with READY high. The same command at slow, slow_lowr, fast and fast_highr meets
+every row too. Over the five corners the worst figures are 0.85% for supply_ready (fast_highr,
+125 C, 50 ms ramp), 0.83% for supply_ready_dip (fast_highr, 125 C, sag), 1.01 us for
+supply_dip (slow, 125 C, dip to 1.4 V), 4.03 us for ready_lag (fast_highr, 125 C, dip to
+1.0 V), 99.90% for supply_ripple (slow_lowr, 125 C) and a need of 1.390 V to 1.471 V (worst
+slow_lowr, -40 C).
 
-The figures agree with the waveforms of the same runs read by hand. In the dip to 1.2 V at
+On the earlier circuit, with the ramp sense, the figures agreed with the waveforms of the same
+runs read by hand. In the dip to 1.2 V at
 -40 C the outputs leave their band about 25 ns after the supply starts to fall at 30 us, READY
 falls at 30.81 us, the supply is back at 51.0 us, and READY rises at 51.47 us with the worst
 output 3.3% off its band, back within it at 51.8 us. With PD released at 50% of the ramp at
