@@ -39,7 +39,7 @@ save
 + v(xdut.pbias) v(xdut.xnmirror.bottom_gate) v(xdut.xpmirror.bottom_gate) v(xdut.monn) v(xdut.monp) v(xdut.xready.r)
 + v(xdut.xready.vcas) v(xdut.xready.cap) v(xdut.xready.trip) v(xdut.xready.ld) v(xdut.xready.nb)
 + v(xdut.xready.out1) v(xdut.xready.out2) v(xdut.xready.q) v(xdut.xready.qb) v(xdut.xready.sch)
-+ v(xdut.xready.gc) v(xdut.xready.gb) v(xdut.xready.qd)
++ v(xdut.xready.gb) v(xdut.xready.qd)
 + v(xdut.xready.floor_ref) v(xdut.xready.floor_drive) v(xdut.xready.floor_line)
 + v(xdut.xready.floor_sense) v(xdut.xready.floor_low)
 + v(xdut.xready.det) v(xdut.xready.dbias) v(xdut.xready.rh) v(xdut.xready.lat) v(xdut.xready.latb)
@@ -59,7 +59,7 @@ wrdata top.dat v(vdd) v(pd) v(ready) idd imaster
 + v(xdut.pbias) v(xdut.xnmirror.bottom_gate) v(xdut.xpmirror.bottom_gate) v(xdut.monn) v(xdut.monp) v(xdut.xready.r)
 + v(xdut.xready.vcas) v(xdut.xready.cap) v(xdut.xready.trip) v(xdut.xready.ld) v(xdut.xready.nb)
 + v(xdut.xready.out1) v(xdut.xready.out2) v(xdut.xready.q) v(xdut.xready.qb) v(xdut.xready.sch)
-+ v(xdut.xready.gc) v(xdut.xready.gb) v(xdut.xready.qd)
++ v(xdut.xready.gb) v(xdut.xready.qd)
 + v(xdut.xready.floor_ref) v(xdut.xready.floor_drive) v(xdut.xready.floor_line)
 + v(xdut.xready.floor_sense) v(xdut.xready.floor_low)
 + v(xdut.xready.det) v(xdut.xready.dbias) v(xdut.xready.rh) v(xdut.xready.lat) v(xdut.xready.latb)

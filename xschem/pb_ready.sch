@@ -37,22 +37,6 @@ C {lab_pin.sym} -20 -440 0 0 {name=p15 lab=MONN}
 C {lab_pin.sym} 20 -410 0 1 {name=p16 lab=MONN}
 C {lab_pin.sym} 20 -440 0 1 {name=p17 lab=VDD}
 T {MONN diode half} 90 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -280 0 0 {name=MMONP1 L=2 W=1 nf=1 mult=1
-ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -310 0 1 {name=p18 lab=MONP}
-C {lab_pin.sym} -20 -280 0 0 {name=p19 lab=MONP}
-C {lab_pin.sym} 20 -250 0 1 {name=p20 lab=VSS}
-C {lab_pin.sym} 20 -280 0 1 {name=p21 lab=VSS}
-T {MONP diode half, 10 uA per square as a core NMOS, pin 0.83 V to 0.98 V} 90 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -120 0 0 {name=MMONP2 L=2 W=1 nf=1 mult=1
-ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -150 0 1 {name=p22 lab=MONP}
-C {lab_pin.sym} -20 -120 0 0 {name=p23 lab=MONP}
-C {lab_pin.sym} 20 -90 0 1 {name=p24 lab=VSS}
-C {lab_pin.sym} 20 -120 0 1 {name=p25 lab=VSS}
-T {MONP diode half} 90 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 40 0 0 {name=MKMONN L=1 W=0.42 nf=1 mult=1
 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
@@ -141,14 +125,14 @@ C {lab_pin.sym} 1380 520 0 0 {name=p109 lab=PDI}
 C {lab_pin.sym} 1420 550 0 1 {name=p110 lab=VSS}
 C {lab_pin.sym} 1420 520 0 1 {name=p111 lab=VSS}
 T {clamp, Q low in PD holds the reset} 1490 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 -600 0 0 {name=MCASB L=16 W=0.42 nf=1 mult=1
-ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
+C {sky130_fd_pr/nfet_01v8.sym} 2100 -600 0 0 {name=MCASB L=1 W=1 nf=1 mult=1
+ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 -630 0 1 {name=p120 lab=VCAS}
-C {lab_pin.sym} 2080 -600 0 0 {name=p121 lab=MONP}
+C {lab_pin.sym} 2080 -600 0 0 {name=p121 lab=GB}
 C {lab_pin.sym} 2120 -570 0 1 {name=p122 lab=VSS}
 C {lab_pin.sym} 2120 -600 0 1 {name=p123 lab=VSS}
-T {MONP share of the charge path, sets VCAS} 2190 -620 0 0 0.2 0.2 {}
+T {copy of the guard input on GB, the MONP share of the charge path, sets VCAS} 2190 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 -440 0 0 {name=MCASD L=8 W=0.42 nf=1 mult=1
 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
@@ -559,27 +543,28 @@ C {lab_pin.sym} 5560 1670 0 1 {name=p983 lab=VSS}
 T {timer cap after a dip, bottom plate on VSS} 5650 1620 0 0 0.2 0.2 {}
 T {Level guard sizes} 6160 -720 0 0 0.3 0.3 {}
 C {devices/code_shown.sym} 6200 -640 0 0 {name=SIZES only_toplevel=false value="
-* Replica of the tallest branch at one eighth of the master. The NMOS stack
-* is an NMOS mirror unit at its current density. The PMOS stack is a PMOS
-* input unit at half its density and L of 1 um, so that R slews within the
-* wake-up, and RMARGIN at its source makes it about 0.3 V taller.
-.param guard_pmos_wb    = 5
+* Replica of the PBIAS feed at one quarter of the master. The NMOS stack
+* is an NMOS mirror output unit at its current density on the lines of the
+* guard's input unit, which MONP feeds. The PMOS stack is a PMOS input unit
+* at its density and L of 2 um, so that R slews within the wake-up, and
+* RMARGIN at its source makes it about 0.25 V taller.
+.param guard_pmos_wb    = 10
 .param guard_pmos_wc    = 20
-.param guard_pmos_lb    = 1
+.param guard_pmos_lb    = 2
 .param guard_pmos_lc    = 0.5
-.param guard_nmos_wb    = 6.75
+.param guard_nmos_wb    = 13.5
 .param guard_nmos_lb    = 5.4
-.param guard_nmos_wc    = 10
+.param guard_nmos_wc    = 20
 .param guard_nmos_lc    = 1
-.param guard_input_rc_l = 33.5
+.param guard_input_rc_l = 16.9
 * Short branch at the trip share of the replica current
-.param guard_trip       = 0.92
+.param guard_trip       = 0.82
 * Margin Vm at the PMOS sources and its switched part, res_high_po 0.35 um wide
-.param guard_margin_l   = 250
-.param guard_hyst_l     = 9
+.param guard_margin_l   = 112
+.param guard_hyst_l     = 4
 * Floor current, the VGS of MA1 across RA, and its share into the input
 .param guard_floor_l    = 700
-.param guard_floor_w    = 0.6
+.param guard_floor_w    = 4.8
 * Starved-master sense, RSENSE length
 .param guard_sense_l    = 950
 * Falling-edge detector, CDET of about 2 pF against RDET of 500 kohm, and
@@ -593,45 +578,32 @@ C {devices/code_shown.sym} 6200 -640 0 0 {name=SIZES only_toplevel=false value="
 .param latch_start_w    = 10
 .param latch_hold_l     = 8
 .param latch_hold_w     = 14
+* Guard input unit on MONP, an NMOS mirror input unit at the master
+.param guard_input_wb   = 54
+.param guard_input_wc   = 80
 "}
 T {Level guard input} 6860 -720 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 6900 -600 0 0 {name=MGIN0 L=4 W=4 nf=1 mult=1
-ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 6920 -630 0 1 {name=p601 lab=VDD}
-C {lab_pin.sym} 6880 -600 0 0 {name=p602 lab=MONN}
-C {lab_pin.sym} 6920 -570 0 1 {name=p603 lab=GC}
-C {lab_pin.sym} 6920 -600 0 1 {name=p604 lab=VDD}
-T {input copy, MONN / 8, area for a 2% pair} 6990 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 6900 -440 0 0 {name=RGC W=0.35 L='guard_input_rc_l' model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 6900 -470 0 1 {name=p605 lab=GC}
+C {sky130_fd_pr/res_high_po.sym} 6900 -440 0 0 {name=RGC W=1.41 L='guard_input_rc_l' model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 6900 -470 0 1 {name=p605 lab=MONP}
 C {lab_pin.sym} 6900 -410 0 1 {name=p606 lab=GB}
 C {lab_pin.sym} 6880 -440 0 0 {name=p607 lab=VSS}
-T {RC of the NMOS mirror scaled by 8, I RC alike} 6990 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 6900 -280 0 0 {name=MGINC L='guard_nmos_lc' W='guard_nmos_wc' nf=1 mult=1
-ad='guard_nmos_wc*0.29' pd='2*(guard_nmos_wc+0.29)' as='guard_nmos_wc*0.29' ps='2*(guard_nmos_wc+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0
+T {RC of an NMOS mirror input unit, MONP enters here} 6990 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 6900 -280 0 0 {name=MGINC L='guard_nmos_lc' W='guard_input_wc' nf=1 mult=1
+ad='guard_input_wc*0.29' pd='2*(guard_input_wc+0.29)' as='guard_input_wc*0.29' ps='2*(guard_input_wc+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 6920 -310 0 1 {name=p608 lab=GB}
-C {lab_pin.sym} 6880 -280 0 0 {name=p609 lab=GC}
+C {lab_pin.sym} 6880 -280 0 0 {name=p609 lab=MONP}
 C {lab_pin.sym} 6920 -250 0 1 {name=p610 lab=GINM}
 C {lab_pin.sym} 6920 -280 0 1 {name=p611 lab=VSS}
-T {input cascode, MC unit / 8} 6990 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 6900 -120 0 0 {name=MGINB L='guard_nmos_lb' W='guard_nmos_wb' nf=1 mult=1
-ad='guard_nmos_wb*0.29' pd='2*(guard_nmos_wb+0.29)' as='guard_nmos_wb*0.29' ps='2*(guard_nmos_wb+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0
+T {input cascode, an MC unit} 6990 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6900 -120 0 0 {name=MGINB L='guard_nmos_lb' W='guard_input_wb' nf=1 mult=1
+ad='guard_input_wb*0.29' pd='2*(guard_input_wb+0.29)' as='guard_input_wb*0.29' ps='2*(guard_input_wb+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6920 -150 0 1 {name=p612 lab=GINM}
 C {lab_pin.sym} 6880 -120 0 0 {name=p613 lab=GB}
 C {lab_pin.sym} 6920 -90 0 1 {name=p614 lab=VSS}
 C {lab_pin.sym} 6920 -120 0 1 {name=p615 lab=VSS}
-T {input bottom, MB unit / 8} 6990 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 6900 40 0 0 {name=MKGC L=1 W=0.42 nf=1 mult=1
-ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 6920 10 0 1 {name=p616 lab=GC}
-C {lab_pin.sym} 6880 40 0 0 {name=p617 lab=PDI}
-C {lab_pin.sym} 6920 70 0 1 {name=p618 lab=VSS}
-C {lab_pin.sym} 6920 40 0 1 {name=p619 lab=VSS}
-T {clamp, GC to VSS in PD} 6990 20 0 0 0.2 0.2 {}
+T {input bottom, an MB unit} 6990 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 6900 200 0 0 {name=MKGB L=1 W=0.42 nf=1 mult=1
 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
@@ -648,7 +620,7 @@ C {lab_pin.sym} 7620 -630 0 1 {name=p624 lab=RTOP}
 C {lab_pin.sym} 7580 -600 0 0 {name=p625 lab=R}
 C {lab_pin.sym} 7620 -570 0 1 {name=p626 lab=RM}
 C {lab_pin.sym} 7620 -600 0 1 {name=p627 lab=VDD}
-T {PMOS input unit MB, W/L 5 at I / 8} 7690 -620 0 0 0.2 0.2 {}
+T {PMOS input unit MB, W/L 5 at I / 4} 7690 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 7600 -440 0 0 {name=MRC L='guard_pmos_lc' W='guard_pmos_wc' nf=1 mult=1
 ad='guard_pmos_wc*0.29' pd='2*(guard_pmos_wc+0.29)' as='guard_pmos_wc*0.29' ps='2*(guard_pmos_wc+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
@@ -656,7 +628,7 @@ C {lab_pin.sym} 7620 -470 0 1 {name=p628 lab=RM}
 C {lab_pin.sym} 7580 -440 0 0 {name=p629 lab=R}
 C {lab_pin.sym} 7620 -410 0 1 {name=p630 lab=R}
 C {lab_pin.sym} 7620 -440 0 1 {name=p631 lab=VDD}
-T {PMOS input unit MC, W/L 40 at I / 8} 7690 -460 0 0 0.2 0.2 {}
+T {PMOS input unit MC, W/L 40 at I / 4} 7690 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 7600 -280 0 0 {name=RMARGIN W=0.35 L='guard_margin_l' model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 7600 -310 0 1 {name=p632 lab=VDD}
 C {lab_pin.sym} 7600 -250 0 1 {name=p633 lab=RTOP}
@@ -680,10 +652,10 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 7600 200 0 0 {name=MXC L='guard_nmos_lc' W='g
 ad='guard_nmos_wc*0.29' pd='2*(guard_nmos_wc+0.29)' as='guard_nmos_wc*0.29' ps='2*(guard_nmos_wc+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 7620 170 0 1 {name=p642 lab=RX}
-C {lab_pin.sym} 7580 200 0 0 {name=p643 lab=GC}
+C {lab_pin.sym} 7580 200 0 0 {name=p643 lab=MONP}
 C {lab_pin.sym} 7620 230 0 1 {name=p644 lab=XM}
 C {lab_pin.sym} 7620 200 0 1 {name=p645 lab=VSS}
-T {NMOS output unit / 8, MC} 7690 180 0 0 0.2 0.2 {}
+T {NMOS output unit / 4, MC} 7690 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 7600 360 0 0 {name=MXB L='guard_nmos_lb' W='guard_nmos_wb' nf=1 mult=1
 ad='guard_nmos_wb*0.29' pd='2*(guard_nmos_wb+0.29)' as='guard_nmos_wb*0.29' ps='2*(guard_nmos_wb+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
@@ -691,7 +663,7 @@ C {lab_pin.sym} 7620 330 0 1 {name=p646 lab=XM}
 C {lab_pin.sym} 7580 360 0 0 {name=p647 lab=GB}
 C {lab_pin.sym} 7620 390 0 1 {name=p648 lab=VSS}
 C {lab_pin.sym} 7620 360 0 1 {name=p649 lab=VSS}
-T {NMOS output unit / 8, MB} 7690 340 0 0 0.2 0.2 {}
+T {NMOS output unit / 4, MB} 7690 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 7600 520 0 0 {name=MKR L=1 W=0.42 nf=1 mult=1
 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
@@ -726,7 +698,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 8300 -280 0 0 {name=MYC L='guard_nmos_lc' W='
 ad='guard_trip*guard_nmos_wc/2*0.29' pd='2*(guard_trip*guard_nmos_wc/2+0.29)' as='guard_trip*guard_nmos_wc*0.29' ps='4*(guard_trip*guard_nmos_wc/2+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 8320 -310 0 1 {name=p662 lab=Q}
-C {lab_pin.sym} 8280 -280 0 0 {name=p663 lab=GC}
+C {lab_pin.sym} 8280 -280 0 0 {name=p663 lab=MONP}
 C {lab_pin.sym} 8320 -250 0 1 {name=p664 lab=YM}
 C {lab_pin.sym} 8320 -280 0 1 {name=p665 lab=VSS}
 T {short branch, trip share of MXC, two fingers for a small drain on Q} 8390 -300 0 0 0.2 0.2 {}
@@ -797,7 +769,7 @@ ad='guard_floor_w*0.29' pd='2*(guard_floor_w+0.29)' as='guard_floor_w*0.29' ps='
 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 9020 170 0 1 {name=p720 lab=VDD}
 C {lab_pin.sym} 8980 200 0 0 {name=p721 lab=FLOOR_LINE}
-C {lab_pin.sym} 9020 230 0 1 {name=p722 lab=GC}
+C {lab_pin.sym} 9020 230 0 1 {name=p722 lab=MONP}
 C {lab_pin.sym} 9020 200 0 1 {name=p723 lab=VDD}
 T {floor share into the guard input, keeps the margin up in a starved core} 9090 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 9000 360 0 0 {name=MAST L=8 W=0.42 nf=1 mult=1
