@@ -558,7 +558,7 @@ C {devices/code_shown.sym} 6200 -640 0 0 {name=SIZES only_toplevel=false value="
 .param guard_nmos_lc    = 1
 .param guard_input_rc_l = 16.9
 * Short branch at the trip share of the replica current
-.param guard_trip       = 0.82
+.param guard_trip       = 0.81
 * Margin Vm at the PMOS sources and its switched part, res_high_po 0.35 um wide
 .param guard_margin_l   = 112
 .param guard_hyst_l     = 4
