@@ -238,3 +238,139 @@ The top bench meets every row at every corner and temperature. The worst figures
 of 2.52 us (slow, -40 C), ready_err_pct 0.89% (slow_lowr, 125 C), 0.109 uA in PD (fast,
 125 C), 1.28 mV of line distance in PD (fast_highr, 125 C), 72.0 uA of supply current at tt,
 27 C and a READY fall of 5.99 ns (slow_lowr, 125 C).
+
+## 14 Trip window with the guard input on MONP
+
+The need now lies at 1.409 V to 1.471 V, so the window from the need to 1.6 V is 129 mV at its
+narrowest, at slow_lowr, -40 C. Before this section the trips run gave a trip sigma of 18 mV to
+21 mV at every corner, a rising trip plus three sigma of 1.6001 V at slow_lowr, -40 C, and a
+falling trip less three sigma 46.9 mV below the need at slow, 125 C. Every figure of this section
+comes from the schematic, with the mirrors extracted, through the runs listed at its end.
+
+### 14.1 Design
+
+The guard's input is now an NMOS mirror input unit of its own (MGINB 54/5.4 under MGINC 80/1,
+RGC 1.41/16.9), fed by MONP, the monitor output unit of pb_pmirror. It takes the place of the
+two MONP diodes and of MGIN0, which copied the small MONN diode. Its lines MONP and GB drive the
+replica's NMOS output unit (MXB 13.5/5.4 under MXC 20/1, a quarter of the master at the
+density of the PBIAS feed's units) and the short branch MYB and MYC. The replica's PMOS stack
+is a PMOS mirror input unit at its own density, MRB 10/2 under MRC 20/0.5, and RMARGIN and
+RMCOPY are 112 um long for about 0.25 V of margin. RHYST is 4 um and the floor share is 4.8 um
+wide, both scaled for the larger input current. GC and its clamp MKGC are gone, since MKMONP
+already clamps MONP in PD. MCASB of the timer's charge path copies GB at 1/1, which holds VCAS
+at 0.590 V at slow, -40 C against 0.579 V with the MONP diodes.
+
+The sigma of the previous guard was split by a DC copy of the trip, Q held at half the supply
+and QD at a rail, with a 2 mV gate offset on one device at a time and the offset scaled by each
+device's sigma of VT. At slow_lowr, -40 C the short-branch bottom MYB gave 10.4 mV, MGIN0 and the
+two MONN diode halves 8 mV each, MQB 5.3 mV and MGINB 5.0 mV, 19.3 mV in all against 20.8 mV
+over 30 mismatch samples. MYB weighs most because the replica's current falls only about 1%
+per 10 mV near the trip, so the trip moved 15 mV per mV of MYB offset at a share of 0.92. At
+a share of 0.82 the guard of this section moves 10 mV per mV, and its input on MONP removes the
+MGIN0 and diode terms. The copy and the splits were made by short scripts run outside the project and not
+kept.
+
+### 14.2 Attempts
+
+The unfinished change that preceded this section (guard input on MONP, input unit at the
+master, replica at a quarter of it with MRB 10/4) was run once at the trip corners and in the
+top bench at slow, -40 C. Its rising trips lay at 1.573 V to 1.639 V where the guard released,
+the guard never released on the triangle at slow_lowr, -40 C and 125 C, and at fast, 125 C, and
+the wake-up was 4.22 us, with Q rising 3.48 us after PD release.
+
+Attempt 1 kept that input and moved the PMOS stack to the pfet_01v8 input unit's density. With
+MRB 20/4 the falling trip less the need was flat over temperature, but R slewed for 0.35 us
+and the wake-up at slow, -40 C was 3.10 us. MRB 10/2 at a share of 0.92 gave 2.80 us, and a
+share of 0.85 gave 2.61 us, since the larger difference current charges Q sooner. A lower
+share moves the hot trips down more than the cold ones and a longer margin moves them up more,
+so the share was set to 0.82 with a margin of 112 um, which put the trips of the DC copy
+between the two three-sigma limits at every corner. The next table gives the trips of 30
+mismatch samples at each corner for attempt 1 (trips run of attempt 1).
+
+| Corner | Need | Rising trip | Sigma | Rising + 3 sigma | Falling trip | Sigma | Falling less need | Less 3 sigma | Hysteresis |
+|---|---|---|---|---|---|---|---|---|---|
+| slow, -40 C | 1.449 V | 1.5197 V | 9.5 mV | 1.5482 V | 1.5116 V | 9.3 mV | +62.1 mV | +35.6 mV | 8.1 mV |
+| slow, 125 C | 1.409 V | 1.4654 V | 9.5 mV | 1.4939 V | 1.4541 V | 9.3 mV | +44.9 mV | +19.1 mV | 11.4 mV |
+| slow_lowr, -40 C | 1.471 V | 1.5673 V | 9.5 mV | 1.5959 V | 1.5587 V | 9.3 mV | +87.3 mV | +61.8 mV | 8.5 mV |
+| slow_lowr, 125 C | 1.469 V | 1.5506 V | 9.7 mV | 1.5797 V | 1.5385 V | 9.5 mV | +69.5 mV | +44.9 mV | 12.1 mV |
+| fast, -40 C | 1.455 V | 1.5569 V | 9.1 mV | 1.5842 V | 1.5478 V | 8.8 mV | +92.6 mV | +67.9 mV | 9.0 mV |
+| fast, 125 C | 1.446 V | 1.5444 V | 9.5 mV | 1.5729 V | 1.5312 V | 9.3 mV | +84.7 mV | +59.7 mV | 13.2 mV |
+
+All three guard rows were met, guard_rise_3sigma with 1.5959 V at slow_lowr, -40 C,
+guard_fall_margin_3sigma with +19.1 mV at slow, 125 C and guard_hysteresis_mean with 13.2 mV at
+fast, 125 C. The rising side kept only 4 mV. The wake-up at slow, -40 C was 2.64 us.
+
+Attempt 2 lowers the share to 0.81, which moves the trips down by 6 mV at slow_lowr, -40 C and
+by 8 mV at slow, 125 C and balances the two three-sigma rows. The next table gives its trips
+(trips run of attempt 2).
+
+| Corner | Need | Rising trip | Sigma | Rising + 3 sigma | Falling trip | Sigma | Falling less need | Less 3 sigma | Hysteresis |
+|---|---|---|---|---|---|---|---|---|---|
+| slow, -40 C | 1.449 V | 1.5143 V | 9.4 mV | 1.5425 V | 1.5063 V | 9.2 mV | +56.8 mV | +30.6 mV | 8.0 mV |
+| slow, 125 C | 1.409 V | 1.4570 V | 9.4 mV | 1.4852 V | 1.4458 V | 9.2 mV | +36.6 mV | +11.1 mV | 11.2 mV |
+| slow_lowr, -40 C | 1.471 V | 1.5613 V | 9.4 mV | 1.5894 V | 1.5528 V | 9.2 mV | +81.3 mV | +56.1 mV | 8.5 mV |
+| slow_lowr, 125 C | 1.469 V | 1.5413 V | 9.5 mV | 1.5699 V | 1.5293 V | 9.3 mV | +60.3 mV | +36.0 mV | 12.0 mV |
+| fast, -40 C | 1.455 V | 1.5509 V | 9.0 mV | 1.5778 V | 1.5420 V | 8.7 mV | +86.8 mV | +62.5 mV | 8.9 mV |
+| fast, 125 C | 1.446 V | 1.5349 V | 9.4 mV | 1.5631 V | 1.5219 V | 9.1 mV | +75.5 mV | +50.9 mV | 12.9 mV |
+
+guard_rise_3sigma reads 1.5894 V at slow_lowr, -40 C, guard_fall_margin_3sigma +11.1 mV at
+slow, 125 C and guard_hysteresis_mean 12.9 mV at fast, 125 C, all met. The corner spread of the
+mean falling trip less the need is 50.1 mV, from +36.6 mV at slow, 125 C to +86.8 mV at fast,
+-40 C. The next table sums six sigma of the trip, the mean hysteresis and that spread at each
+corner against the window from the mean need to 1.6 V.
+
+| Corner | Window | Six sigma | Hysteresis | Spread | Sum | Left |
+|---|---|---|---|---|---|---|
+| slow, -40 C | 151 mV | 57 mV | 8.0 mV | 50 mV | 115 mV | +36 mV |
+| slow, 125 C | 191 mV | 56 mV | 11.2 mV | 50 mV | 118 mV | +73 mV |
+| slow_lowr, -40 C | 129 mV | 56 mV | 8.5 mV | 50 mV | 115 mV | +14 mV |
+| slow_lowr, 125 C | 131 mV | 57 mV | 12.0 mV | 50 mV | 119 mV | +12 mV |
+| fast, -40 C | 145 mV | 54 mV | 8.9 mV | 50 mV | 113 mV | +32 mV |
+| fast, 125 C | 154 mV | 56 mV | 12.9 mV | 50 mV | 120 mV | +34 mV |
+
+The sum fits the window at every corner, by 12 mV at least. The wake-up at slow, -40 C is
+2.63 us against 3 us (2.54 us before this section), because GB now waits for MONP, which
+reaches 90% of its current 1.40 us after PD release, and Q rises 1.80 us after it. In the top
+bench over 30 mismatch samples at slow and slow_lowr every sample raised READY, and
+ready_under_mismatch reads 0.376% at worst (slow_lowr, sample 25), with a mean of 0.318%, a
+sigma of 0.021% and a mean plus three sigma of 0.381% against 1%. The supply bench at tt meets
+every row but supply_ready_dip in case 12 (3.43% at -40 C and 3.17% at 125 C, the PD pulse in a
+dip), and READY stays high out of band for 0.78 us at most. The supply current at tt, 27 C is
+73.6 uA against 70.9 uA before, within the 90 uA row.
+
+### 14.3 Open points
+
+The spread of 50 mV misses the 30 mV goal. The falling trip less the need is about 25 mV lower
+at slow, whose resistors are high, than at slow_lowr and fast, and about 20 mV lower hot than
+cold at slow and slow_lowr. The replica's margin I RM and the need move differently with the
+master, which the resistor corner sets. A PMOS stack of 20/4 and a floor share of 12 um each
+left the resistor term near 30 mV in nominal DC copies, so the spread is left for a margin that
+does not scale with the replica current.
+
+The trip sigma is 9.0 mV to 9.7 mV. With pb_ready's own mismatch removed in the DC copy of
+attempt 1, 5.6 mV remains over 20 seeds at slow_lowr, -40 C, from the mirrors and the core
+through the MONP current, so the guard itself gives about 7.7 mV. The DC copies agree with the bench only when ngspice runs with
+the sign-off's settings (ngbehavior=hsa). A plain ngspice copy gives the same nominal trips but
+a sigma of 5.6 mV over the same 30 seeds.
+
+pb_ready's gate area rose from 508 um2 to 949 um2 and its res_high_po area fell from 1,030 um2
+to 944 um2, with 2,122 um2 of MIM unchanged. pb_ready is not drawn, so its 0.002 mm2 to
+0.003 mm2 budget is not checked here.
+
+### 14.4 Runs
+
+The figures of this section come from the commands below, each on the schematic, with the
+mirrors extracted.
+
+| Figures | Command |
+|---|---|
+| Trip tables of attempts 1 and 2 | `signoff sim benches/trips.toml supply --corner slow,slow_lowr,fast --at temp=-40,125 --at case=6 --samples 30 -j 2 --out build/trips` |
+| Wake-up and VCAS at slow, -40 C | `signoff sim signoff/pintail_bias.toml top --corner slow --at temp=-40 --samples 0 -j 2` |
+| ready_under_mismatch | `signoff sim signoff/pintail_bias.toml top --corner slow,slow_lowr --samples 30 -j 2` |
+| Supply events at tt | `signoff sim signoff/pintail_bias.toml supply --corner tt --samples 0 -j 2` |
+| Supply current at tt | `signoff sim signoff/pintail_bias.toml top --corner tt --at temp=27 --samples 0 -j 2` |
+| Unfinished change and PMOS trials | the same trips and top commands at zero samples on trial netlists under build/, not kept |
+
+The mean and sigma of each trip table were taken over the 30 samples that each run wrote in its
+post logs, by a short script run outside the project and not kept. The measurement tests give
+363 passed, 0 failed.
