@@ -137,12 +137,14 @@ option numdgt=9
 * within 0.03%, the need within 0.1 mV and every lag within 0.3%. The READY
 * rise after a dip needs 50 ns, because the outputs still move by several
 * percent per microsecond there and a 100 ns cap reads them about 0.06% low.
-* Cap the slow ramps at 2 us, since a 20 us step across the guard's release
-* left the post-dip latch at its midpoint at fast, 125 C and held READY low.
+* A step of microseconds across the guard's release can leave the post-dip
+* latch at its midpoint, which holds READY low for good. Cap the 1 ms ramps
+* at 0.2 us and the slower ramps at 2 us, where 2 us on the 1 ms ramps and
+* 20 us on the 10 ms ramp did so at fast and fast_highr, 125 C.
 *
 *  case              1      2      3      4      5      6      7      8      9      10     11     12     13     14     15     16
 compose stops values 1.1m   1.1m   1.1m   0.15m  1.2m   15.03m 0.15m  0.15m  0.32m  0.32m  0.32m  0.15m  4.23m  10.1m  50.1m  60u
-compose caps  values 2u     2u     2u     50n    2u     20u    50n    50n    50n    50n    50n    50n    2u     2u     2u     100n
+compose caps  values 0.2u   0.2u   0.2u   50n    0.2u   20u    50n    50n    50n    50n    50n    50n    2u     2u     2u     100n
 compose kinds values 0      0      0      0      1      2      0      0      0      0      0      0      0      0      0      0
 let stop = stops[$&event - 1]
 let cap  = caps[$&event - 1]
