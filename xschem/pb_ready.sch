@@ -547,7 +547,7 @@ C {devices/code_shown.sym} 6200 -640 0 0 {name=SIZES only_toplevel=false value="
 * is an NMOS mirror output unit at its current density on the lines of the
 * guard's input unit, which MONP feeds. The PMOS stack is a PMOS input unit
 * at its density and L of 2 um, so that R slews within the wake-up, and
-* RMARGIN at its source makes it about 0.25 V taller.
+* RMARGIN at its source makes it 0.22 V to 0.36 V taller.
 .param guard_pmos_wb    = 10
 .param guard_pmos_wc    = 20
 .param guard_pmos_lb    = 2
@@ -633,7 +633,7 @@ C {sky130_fd_pr/res_high_po.sym} 7600 -280 0 0 {name=RMARGIN W=0.35 L='guard_mar
 C {lab_pin.sym} 7600 -310 0 1 {name=p632 lab=VDD}
 C {lab_pin.sym} 7600 -250 0 1 {name=p633 lab=RTOP}
 C {lab_pin.sym} 7580 -280 0 0 {name=p634 lab=VSS}
-T {margin Vm at the source of MRB, about 0.3 V.
+T {margin Vm at the source of MRB, 0.22 V to 0.36 V at 1.6 V.
 As degeneration it also cuts the mismatch of MRB against MQB.} 7690 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 7600 -120 0 0 {name=RHYST W=0.35 L='guard_hyst_l' model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 7600 -150 0 1 {name=p635 lab=R}

@@ -255,8 +255,8 @@ two MONP diodes and of MGIN0, which copied the small MONN diode. Its lines MONP 
 replica's NMOS output unit (MXB 13.5/5.4 under MXC 20/1, a quarter of the master at the
 density of the PBIAS feed's units) and the short branch MYB and MYC. The replica's PMOS stack
 is a PMOS mirror input unit at its own density, MRB 10/2 under MRC 20/0.5, and RMARGIN and
-RMCOPY are 112 um long for about 0.25 V of margin. RHYST is 4 um and the floor share is 4.8 um
-wide, both scaled for the larger input current. GC and its clamp MKGC are gone, since MKMONP
+RMCOPY are 112 um long for a margin of 0.22 V cold to 0.36 V hot at 1.6 V. RHYST is 4 um and
+the floor share is 4.8 um wide, both scaled for the larger input current. GC and its clamp MKGC are gone, since MKMONP
 already clamps MONP in PD. MCASB of the timer's charge path copies GB at 1/1, which holds VCAS
 at 0.590 V at slow, -40 C against 0.579 V with the MONP diodes.
 
