@@ -14,11 +14,19 @@ state that the circuit leaves within nanoseconds. The same deck read under ngspi
 kit's compatibility mode (hsa) took a different step and READY rose at 1.490 V, which shows
 the result to be an artefact of the step and not of the circuit.
 
-The supply bench now caps the step at 2 us on the 10 ms and 50 ms ramps. With caps of 5 us and
+The supply bench then capped the step at 2 us on the 10 ms and 50 ms ramps. With caps of 5 us and
 2 us the same case raised READY at 1.4899 V and 1.4900 V, and the 50 ms ramp at a 1 us cap
 raised it at 1.4894 V, against 1.4894 V at the 2 us cap in the sign-off run. The triangle of
 case 6 keeps its 20 us cap, because its figures read Q and the need, not READY.
 
-The failing run was `signoff sim signoff/pintail_bias.toml supply --corner fast --samples 0
+Once the guard moved onto MONP and the rising-edge hold was added, the 1 ms ramp released at 30%
+and the plateau at fast_highr, 125 C failed the same way at their 2 us cap, with LAT 0.631 V and
+LATB 0.615 V after one step of 0.80 us across the guard's release. Keepers of L = 1 um cured
+those runs and failed the sag at tt, 125 C and the release at 50% at fast and fast_highr,
+125 C, so the keepers stay at 8 um and the 1 ms ramps are capped at 0.2 us, with which every
+row of the supply bench is met at every corner. The hazard stays in any run whose step spans
+the guard's release, and it always shows as a READY that never rises, never as an early one.
+
+The first failing run was `signoff sim signoff/pintail_bias.toml supply --corner fast --samples 0
 -j 8`, schematic with the mirrors extracted. The node readings and the cap comparisons came from
 copies of its run decks with more nodes saved, run by hand with ngspice and not kept.

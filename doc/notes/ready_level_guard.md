@@ -478,3 +478,41 @@ mirrors extracted.
 The mean and sigma of each trip table were taken over the 30 samples that each run wrote in its
 post logs, by a short script run outside the project and not kept. The measurement tests give
 363 passed, 0 failed.
+
+## 16 Guard, detector, latch and hold together
+
+The guard of section 15 and the rising-edge hold of section 14 were designed apart and then
+joined. The trips do not depend on the hold, which acts on CAP and not on Q. The next table
+gives the trips of the joined circuit over 30 mismatch samples, from `signoff sim
+benches/trips.toml supply --corner slow,slow_lowr,fast --at temp=-40,125 --at case=6 --samples
+30 -j 8 --out build/trips` (`make trips`), schematic with the mirrors extracted. The means and
+sigmas were taken from the post logs of the 180 runs by a short script run outside the project
+and not kept.
+
+| Corner | Need | Rising trip | Sigma | Rising + 3 sigma | Falling trip | Sigma | Falling less need, less 3 sigma | Hysteresis |
+|---|---|---|---|---|---|---|---|---|
+| slow, -40 C | 1.450 V | 1.514 V | 9.4 mV | 1.542 V | 1.506 V | 9.2 mV | +30.7 mV | 8.0 mV |
+| slow, 125 C | 1.409 V | 1.457 V | 9.4 mV | 1.485 V | 1.446 V | 9.2 mV | +11.1 mV | 11.2 mV |
+| slow_lowr, -40 C | 1.472 V | 1.561 V | 9.4 mV | 1.589 V | 1.553 V | 9.2 mV | +56.1 mV | 8.4 mV |
+| slow_lowr, 125 C | 1.469 V | 1.541 V | 9.6 mV | 1.570 V | 1.529 V | 9.3 mV | +36.1 mV | 12.0 mV |
+| fast, -40 C | 1.455 V | 1.551 V | 8.9 mV | 1.578 V | 1.542 V | 8.7 mV | +62.4 mV | 8.8 mV |
+| fast, 125 C | 1.447 V | 1.535 V | 9.4 mV | 1.563 V | 1.522 V | 9.1 mV | +50.9 mV | 13.0 mV |
+
+Rows guard_rise_3sigma (1.5894 V against 1.6 V), guard_fall_margin_3sigma (+11.07 mV against
+0 mV) and guard_hysteresis_mean (12.96 mV against 15 mV) are met. The corner spread of the mean
+falling trip less the need stays 50 mV, against the 30 mV goal, for the reason of section 15.3.
+
+The supply bench, `signoff sim signoff/pintail_bias.toml supply --corner CORNER --samples 0
+-j 8` at each of tt, slow, slow_lowr, fast and fast_highr, meets every row at every corner. The
+worst figures are 0.684% for supply_ready (slow, 125 C, 50 ms ramp), 0.678% for
+supply_ready_dip (slow, 125 C, sag), 0.906 us for supply_dip (slow, 125 C, dip to 1.4 V with
+PD low since power-up), 3.90 us for ready_lag (fast_highr, 125 C, dip to 1.0 V), 99.90% for
+supply_ripple (slow_lowr, 125 C) and a need of 1.390 V to 1.471 V. The top bench at slow gives
+a wake-up of 2.62 us at -40 C (`signoff sim signoff/pintail_bias.toml top --corner slow
+--samples 0 -j 8`).
+
+On the joined circuit the 1 ms ramps at fast and fast_highr, 125 C left the post-dip latch at
+its midpoint once more, at the bench's 2 us step cap, and READY never rose (note Post-dip latch
+held at its midpoint by a coarse step). Keepers of L = 1 um in place of 8 um cured those runs
+but moved the same failure to the sag at tt, 125 C and to the ramp released at 50% at fast and
+fast_highr, 125 C, so they were not kept. The bench now caps the 1 ms ramps at 0.2 us.
