@@ -460,3 +460,113 @@ partly to later work, the whole macro drawn and the programmable ratios, and say
      - The floor sense compares a copy of MONN with a VGS across a res_high_po. The probe and
        the budget text are later work.
      - Row supply_dip at -40 C. The probe stays while the core is a schematic.
+
+6 Review of the level guard and the core's headroom
+---------------------------------------------------
+
+The guard, the PBIAS feed and the repaired model were read before they landed, and the plan
+revised from that reading was worked once more by hand (R39 to R59). The findings on the core's
+headroom, READY and the mirror configurations are listed below with what covers them now.
+R45 to R48, R51, R52 and R57 concern the model, the datasheet's tables and the layout note, and
+R50 and R58 the wake-up boost of the programmable modes. They are later work and are not listed
+here. A row named here is judged in the whole sign-off run of the README, section 3, unless the
+entry names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - R39
+     - The need was 1.47 V to 1.56 V, 41 mV under 1.6 V at slow_lowr, -40 C, because the core's
+       pfet_01v8 8/4 units took a VSG near 1.2 V.
+     - serious
+     - Core PMOS as pfet_01v8_lvt units of 4/8, NMOS as nfet_01v8 8/4 and RS at the kit width
+       of 1.41 um, in the note Core headroom at the minimum supply, attempts 1 to 3.
+     - Row need, from the slow triangle of the supply bench at every corner and at -40 C, 27 C
+       and 125 C, 1.390 V to 1.471 V against 1.50 V, worst at slow_lowr, -40 C. The 1.45 V target is
+       missed at slow_lowr and at fast, -40 C (1.455 V)
+   * - R40
+     - A sag to 1.45 V and a dip to 1.43 V left READY high with the outputs 4.5% to 16% low.
+     - serious
+     - The lower need of R39, the guard's trips against it (R43) and the falling-edge detector
+       (R41).
+     - Row supply_dip, the longest time READY is high with an output out of its band, over the
+       sag, the dips to 1.4 V, 1.2 V and 1.0 V and every other case of the supply bench,
+       1.01 us or less against 2 us,
+       worst at slow, 125 C
+   * - R41
+     - READY fell 4.39 us after the outputs left their band in a dip to 1.2 V at tt, 125 C.
+     - serious
+     - A falling-supply edge detector on Q, with a MIM of its own into a node held at VSS by
+       a res_high_po (R56), in the note READY level guard, section 10.
+     - Row supply_dip, 1.01 us or less against 2 us
+   * - R42
+     - After a dip READY rose with the outputs 2.5% to 3.4% off at fast, -40 C.
+     - serious
+     - A latch set when the guard falls with READY high and cleared by PD adds MIM to the timer
+       after a dip. A PD pulse inside a dip clears that latch, so a rising-edge hold keeps the
+       timer in reset while the supply rises fast and for about 0.5 us after, in the note READY
+       level guard, sections 11 and 14.
+     - Row supply_ready_dip over the dips, the PD pulse in a dip to 1.3 V and the sag,
+       0.83% or less against
+       1%, worst in the sag at fast_highr, 125 C
+   * - R43
+     - The trip sigma of 18 mV to 27 mV left no margin that met both ends of the window.
+     - serious
+     - R43_FIX
+     - R43_SHOWN
+   * - R44
+     - startup_ready_slow judged READY on a slow ramp against the value at 1.98 V, which no trip
+       below 1.6 V can meet, since the outputs move 1.67% to 1.76% from 1.6 V to 1.98 V.
+     - serious
+     - Ramps of 10 ms and 50 ms that stop at 1.6 V are judged against the band, and
+       startup_ready_slow stays printed with its three attempts as out of reach.
+     - Row supply_ready on the 10 ms and 50 ms ramps, 0.85% or less against 1%. Row startup_ready_slow stands
+       in signoff/pending, 2.47% at fast_highr, -40 C
+   * - R49
+     - The mirror configurations integrated with the trapezoidal rule while the macro's used
+       gear.
+     - minor
+     - method=gear in both mirror configurations.
+     - Rows nmirror_kick and pmirror_kick, read again under gear and listed in
+       signoff/pending, in the note Output steps kick the other outputs
+   * - R53
+     - The whole CI on a clean clone took 18 min 22 s with other jobs running.
+     - minor
+     - Every supply case ends about 100 us after its last event and every startup run 100 us
+       after its ramp, since READY's lag is 5 us or less without the ramp sense. No case was
+       dropped.
+     - CI time in the README, section 5, R53_TIME
+   * - R54
+     - lvt 8/4 core units would have put master_line near 2.7%, and larger pfet_01v8 units
+       gained too little VSG.
+     - serious
+     - lvt units of 4/8, with NG's gate cut by the NMOS units of 8/4. The top bench at slow,
+       -40 C was run before the change was adopted.
+     - Rows master_line, R54_LINE, and wakeup, R54_WAKE
+   * - R55
+     - Six sigma of the trip, the hysteresis and the corner spread did not fit the window from
+       the need to 1.6 V.
+     - serious
+     - R55_FIX
+     - R55_SHOWN
+   * - R56
+     - The edge detector's threshold followed its node's history and missed dips from 1.6 V
+       and dips with PD low since power-up.
+     - serious
+     - The detector's own MIM of about 2 pF into DET, held at VSS by 500 kohm of res_high_po,
+       with the falling device gated from a bias diode.
+     - Row supply_dip over the dips from 1.6 V at slow and slow_lowr and the dips 200 us after
+       a power-up with PD low, 1.01 us or less against 2 us
+   * - R59
+     - READY rose 166 us to 212 us after the supply reached its final value, held by the ramp
+       sense.
+     - serious
+     - The ramp sense is removed, since the level guard holds READY low below the need.
+     - Row ready_lag over every case of the supply bench, 4.03 us or less
+       against 5 us, worst after the dip to 1.0 V at fast_highr, 125 C

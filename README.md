@@ -50,7 +50,7 @@ scripts in `layout/`, and every bench simulates them extracted from that layout.
 | `pb_nmirror` | NMOS self-biased wide-swing cascode mirror in the Rc form, four sinks, a monitor and two outputs that feed PBIAS, drawn |
 | `pb_pmirror` | PMOS self-biased wide-swing cascode mirror in the Rc form, two input units, four sources and a monitor, drawn |
 | `pb_clamp` | PD buffer and the clamps of NG, PG, NBIAS and PBIAS |
-| `pb_ready` | MIM timer with a trip level set by a resistor copy of the master, a level guard on a replica of the tallest branch, a supply edge detector and a post-dip latch |
+| `pb_ready` | MIM timer with a trip level set by a resistor copy of the master, a level guard fed by the MONP monitor unit, a falling-edge detector, a rising-edge hold of the timer and a post-dip latch |
 
 ## 3 Results
 
