@@ -518,8 +518,14 @@ entry names another run.
    * - R43
      - The trip sigma of 18 mV to 27 mV left no margin that met both ends of the window.
      - serious
-     - R43_FIX
-     - R43_SHOWN
+     - The guard's input is an NMOS mirror input unit of its own fed by MONP, the monitor
+       output unit of pb_pmirror, in place of the copy MGIN0 off the MONN diode, and the trip
+       share is 0.81, in the note READY level guard, section 15. The trip sigma fell from
+       18 mV to 21 mV to 8.7 mV to 9.6 mV.
+     - Rows guard_rise_3sigma (1.5894 V against 1.6 V), guard_fall_margin_3sigma (+11.07 mV
+       against 0 mV) and guard_hysteresis_mean (12.96 mV against 15 mV) of ``make trips``, 30
+       samples at slow, slow_lowr and fast, -40 C and 125 C, in the note READY level guard,
+       section 16
    * - R44
      - startup_ready_slow judged READY on a slow ramp against the value at 1.98 V, which no trip
        below 1.6 V can meet, since the outputs move 1.67% to 1.76% from 1.6 V to 1.98 V.
@@ -553,8 +559,12 @@ entry names another run.
      - Six sigma of the trip, the hysteresis and the corner spread did not fit the window from
        the need to 1.6 V.
      - serious
-     - R55_FIX
-     - R55_SHOWN
+     - Need held by row need at 1.50 V (R39), guard input on an output unit of its own and
+       trip sigma cut (R43), hysteresis 15 mV or less, and the sum of six sigma, hysteresis and
+       spread tabulated per corner in the note READY level guard, section 15.2.
+     - The sum fits the window at every corner of the trip table, by 12 mV at least
+       (slow_lowr, 125 C). The corner spread of the falling trip less the need is 50 mV,
+       against the 30 mV goal, which is not met
    * - R56
      - The edge detector's threshold followed its node's history and missed dips from 1.6 V
        and dips with PD low since power-up.
