@@ -807,95 +807,150 @@ schematic other cells.
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 READY is a bias-good flag. A level guard in pb_ready, armed from PD release and running at all
-times, compares a replica of the tallest branch at one eighth of the master, made taller by a
-res_high_po margin, with a short-branch copy of the same current. While the replica falls
-short the guard holds the timer in reset and pulls READY low, and a floor sense does the same
-while the master is starved. The hysteresis is set in volts by switching part of the margin.
-An edge detector, a MIM capacitor from VDD into a node held at VSS by a res_high_po, pulls the
-reset node low on a fast supply fall and holds it low for about a microsecond after a fast rise.
-A latch set when the guard falls with READY high, and cleared in PD, adds MIM to the timer, so
-READY waits longer after a dip only.
+times, compares a replica of the tallest branch at a quarter of the master, made taller by a
+res_high_po margin, with a short-branch copy of the same current at 0.81 of it. Both take their
+gates from a mirror input unit of their own fed by MONP, the monitor output of pb_pmirror. While
+the replica falls short the guard holds the timer in reset and pulls READY low, and a floor
+sense does the same while the master is starved. The hysteresis is set in volts by switching
+part of the margin. A falling-edge detector, a MIM capacitor from VDD into a node held at VSS by
+a res_high_po, pulls the guard's node low on a fast supply fall. A rising-edge hold, a MIM
+capacitor of its own into a node held at a diode's level, resets the timer while the supply
+rises fast and for about 0.5 us after. A latch set when the guard falls with READY high, and
+cleared in PD, adds MIM to the timer, so READY waits longer after a dip only.
 
-The table below gives the guard's trips against the need, the supply where the first output
-falls 1% below its value at 1.6 V, from a slow supply triangle of the supply bench
-(``signoff sim signoff/pintail_bias.toml supply --corner slow_lowr,slow,fast,tt --at
-temp=-40,125 --at case=6 --samples 0 -j 8``, extracted mirrors and schematic other cells).
+The need is the supply at which the first output falls 1% below its value at 1.6 V. The table
+below gives the guard's trips against it over 30 mismatch samples, mean and three sigma, from
+the slow triangle of the supply bench (``make trips``, that is ``signoff sim benches/trips.toml
+supply --corner slow,slow_lowr,fast --at temp=-40,125 --at case=6 --samples 30 -j 8``, schematic
+with the mirrors extracted).
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 19 19 19 19
+   :widths: 20 14 18 18 18 12
 
    * - Corner
      - Need
-     - Rising trip
-     - Falling trip
+     - Rising trip, mean + 3 sigma
+     - Falling trip, mean
+     - Falling trip less need, mean - 3 sigma
      - Hysteresis
-   * - tt, -40 C
-     - 1.529 V
-     - 1.477 V
-     - 1.454 V
-     - 23 mV
-   * - tt, 125 C
-     - 1.485 V
-     - 1.443 V
-     - 1.422 V
-     - 22 mV
    * - slow, -40 C
-     - 1.525 V
-     - 1.484 V
-     - 1.467 V
-     - 17 mV
+     - 1.450 V
+     - 1.542 V
+     - 1.506 V
+     - +30.7 mV
+     - 8.0 mV
    * - slow, 125 C
-     - 1.471 V
-     - 1.430 V
-     - 1.411 V
-     - 19 mV
+     - 1.409 V
+     - 1.485 V
+     - 1.446 V
+     - +11.1 mV
+     - 11.2 mV
    * - slow_lowr, -40 C
-     - 1.559 V
-     - 1.530 V
-     - 1.511 V
-     - 19 mV
+     - 1.472 V
+     - 1.589 V
+     - 1.553 V
+     - +56.1 mV
+     - 8.4 mV
    * - slow_lowr, 125 C
-     - 1.536 V
-     - 1.512 V
-     - 1.491 V
-     - 21 mV
+     - 1.469 V
+     - 1.570 V
+     - 1.529 V
+     - +36.1 mV
+     - 12.0 mV
    * - fast, -40 C
-     - 1.538 V
-     - 1.473 V
-     - 1.432 V
-     - 40 mV
+     - 1.455 V
+     - 1.578 V
+     - 1.542 V
+     - +62.4 mV
+     - 8.8 mV
    * - fast, 125 C
-     - 1.509 V
-     - 1.477 V
-     - 1.456 V
-     - 22 mV
+     - 1.447 V
+     - 1.563 V
+     - 1.522 V
+     - +50.9 mV
+     - 13.0 mV
 
-Every rising trip lies below 1.6 V, so READY rises at the lowest supply of every corner, also
-in every one of 30 mismatch samples at slow and slow_lowr. The falling trip lies 44 mV to
-106 mV below the need, so on a supply that falls slowly READY stays high while the outputs are
-up to a few percent low, down to the falling trip. The trips move with a sigma of 18 mV to
-27 mV under mismatch (note READY on a slow supply ramp, section 2, taken with the earlier
-margin).
+Every rising trip plus three sigma lies at 1.6 V or below, so READY rises at the lowest supply
+of every corner, and every falling trip less three sigma lies above the need. The trip sigma is
+8.7 mV to 9.6 mV. The need is 1.390 V to 1.471 V over all five corners at -40 C, 27 C and 125 C
+(row need, at most 1.50 V), above the 1.45 V design target at slow_lowr and at fast, -40 C.
 
-The supply bench releases PD at 30%, 50% and 80% of a 1 ms ramp, dips the supply to 1.2 V for
-20 us with READY high, and holds a 1.3 V plateau for 100 us during power-up. In the whole
-sign-off run of section 6.1, at every corner and at -40 C and 125 C, every READY rise after a
-late release or a plateau finds the outputs within 0.91% of their values settled at that
-supply, and READY stays low through the plateau. In the dip READY falls 0.32 us to 0.74 us
-after an output leaves its 1% band at -40 C, but only 3.9 us to 4.3 us after it at 125 C,
-against 2 us, and on the recovery at fast, -40 C READY rises with the outputs 3.67% from their
-settled value, against 1%. On 10 ms and 50 ms ramps READY rises during the ramp, near the
-rising trip, with every output within 0.04% of its value settled there (row startup_held),
-but up to 10.8% from its value at the end of the ramp (row startup_ready_slow), because the
-outputs follow the supply as section 4 gives. These three rows are not met (section 8).
+An output is in its band while it lies within 1% of its value settled at the supply present
+then and no more than 1% below its value settled at 1.6 V. READY high promises that every
+output is in its band, except for at most 2 us after an output leaves it in a supply event. On
+a slow fall READY falls at the guard's falling trip, which lies above the need at every corner,
+so the outputs are still in their band when READY falls.
 
-A system that needs the outputs within 1% of their final value on a slow supply ramp holds PD
-high until the supply has settled, and READY then follows the wake-up of section 6.1. The
-loop stays stable after a supply step: the master moves by at most 0.0010% peak-to-peak from
-2 us to 5 us after a step from 1.6 V to 1.98 V in 100 ns (row loop_stability), and the core's
-loop gain, broken at MP2's drains, is at most 0.365 over frequency at every corner and
-temperature (row loop_gain).
+The supply bench runs each event below as a case of its own at every corner, at -40 C and
+125 C, on the schematic with the mirrors extracted (``signoff sim signoff/pintail_bias.toml
+supply --corner CORNER --samples 0 -j 5`` at each of the five corners). The table gives the
+worst figure over those runs. The band figure is the worst output distance from its band when
+READY rises, the time out of band is the longest time READY stays high while an output is out
+of its band, and the lag runs from the later of PD release and the supply reaching its final
+value to READY high.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Event
+     - Band at READY rise
+     - High out of band
+     - Lag
+   * - PD released at 30%, 50% or 80% of a 1 ms ramp
+     - at most 0.63%
+     - 0 us
+     - 0 us
+   * - Plateau of 100 us at 1.3 V on a 1 ms ramp
+     - at most 0.63%
+     - 0 us
+     - 0 us
+   * - Ramps of 10 ms and 50 ms to 1.6 V, PD low
+     - at most 0.68%
+     - 0 us
+     - 0 us
+   * - Sag to 1.2 V over 2 ms, 100 us there, back over 2 ms
+     - at most 0.68%
+     - 0 us
+     - 0 us
+   * - Dips of 20 us to 1.4 V, 1.2 V and 1.0 V with READY high
+     - at most 0.45%
+     - at most 0.91 us
+     - at most 3.90 us
+   * - The same dips 200 us after a power-up with PD low
+     - at most 0.39%
+     - at most 0.91 us
+     - at most 3.90 us
+   * - Dip of 20 us to 1.3 V with PD high for 1 us in it
+     - at most 0.62%
+     - at most 0.65 us
+     - at most 2.13 us
+   * - Ripple of 50 mV at 1 MHz with 10 ns edges above the supply
+     - at most 0.48%
+     - at most 0.50 us
+     - READY stays high
+   * - Limit
+     - at most 1%
+     - at most 2 us
+     - at most 5 us
+
+On every ramp, the plateau and the sag READY rises during the supply's rise at the guard's
+rising trip, 1.45 V to 1.59 V, with the lag of 0 that this gives, and stays low through the
+plateau at 0.0014% of the supply or less. In a dip READY falls within about 1 us of an output
+leaving its band and rises 1.5 us to 3.9 us after the supply has returned, with the outputs
+within 0.45% of their band. Under the ripple READY holds 99.9% of the supply or more, while the
+outputs leave their band by up to about 2% for 0.3 us to 0.5 us after each edge. A supply step
+from 1.6 V to 1.98 V in 100 ns drops READY for 0.42 us at fast, -40 C, because the rising-edge
+hold resets the timer while the outputs move. That figure was read from a copy of the run deck
+of ``signoff sim signoff/pintail_bias.toml loop --corner fast --at temp=-40 --samples 0`` with
+READY saved, and no row judges it.
+
+A system that needs the outputs within 1% of their value at the end of a slow ramp to 1.98 V
+holds PD high until the supply has settled, and READY then follows the wake-up of section 6.1.
+On a 50 ms ramp READY rises at the guard's trip, and the outputs then move 1.67% to 1.76% up
+to 1.98 V, so row startup_ready_slow reads up to 2.19% (fast_highr, -40 C) against 1%, out of
+reach of any READY that rises below 1.6 V (section 8).
 
 7 Layout
 --------

@@ -407,7 +407,8 @@ through MGIN0 and not the branch that sets the need. The window from the need to
 128 mV at slow_lowr, -40 C, where the rising trip leaves 54 mV to 1.6 V. With the earlier trip
 sigma of 18 mV to 27 mV, three sigma does not fit that room, so the trips under mismatch, which
 were not run on this circuit, are expected to miss the goal at slow_lowr until the trip sigma is
-cut.
+cut. The guard's input then moved onto MONP, which cut the trip sigma to 8.7 mV to 9.6 mV, and
+the trips under mismatch meet their rows (note READY level guard, sections 15 and 16).
 
 ## 10 Runs
 
