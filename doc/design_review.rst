@@ -291,10 +291,10 @@ the other cells on their schematic netlists, unless the entry names another run.
        the master 86% low, and a dip to 1.1 V left it high with the outputs far low.
      - serious
      - The level guard of R16 runs at all times, with hysteresis switched in the margin.
-     - Rows supply_plateau (met), startup_held on 10 ms and 50 ms ramps (met), supply_dip and
-       supply_ready_dip (not met, 4.29 us and 3.67%, and 2.98 us and 2.81% with the earlier
-       margin), and startup_ready_slow (not met, 10.8%, out of reach of any READY that rises
-       before the ramp ends), all listed in signoff/pending.
+     - Rows supply_plateau, startup_held on 10 ms and 50 ms ramps, supply_dip and
+       supply_ready_dip, all met since the repairs of section 6, and startup_ready_slow (not
+       met, 2.19%, out of reach of any READY that rises before the ramp ends, listed in
+       signoff/pending).
    * - R18
      - ready_under_mismatch at slow_lowr, 125 C had a mean of 0.800% and a sigma of 0.081%, so
        mean plus three sigma was 1.04%.
@@ -427,10 +427,9 @@ partly to later work, the whole macro drawn and the programmable ratios, and say
      - A replica taller by a res_high_po margin, with a coarse threshold at 92% of the short
        branch and hysteresis in volts. The margin reached about 0.3 V, because the core, not
        the mirror stack, sets the need.
-     - Trip tables of the note READY on a slow supply ramp, sections 2 and 7. The rising trip is
-       1.53 V or less and every mismatch sample at slow and slow_lowr raises READY, but the
-       falling trip lies 44 mV to 106 mV below the need (listed in signoff/pending as
-       ready_guard_trips).
+     - Trip table of ``make trips`` in the note READY level guard, section 16, with the guard
+       of R43: the rising trip plus three sigma is 1.589 V or less and the falling trip less
+       three sigma lies 11.1 mV or more above the need.
    * - R34
      - Every route to a 1% systematic error breaks another row.
      - serious
