@@ -169,11 +169,14 @@ module pintail_bias(VDD, VSS, PD, READY, ISNK0, ISNK1, ISNK2, ISNK3,
     // ------------------------------------------------------------------------
     // Slewing first-order rate, (target - w) / tau below a slew of limit / tau
     // ------------------------------------------------------------------------
+    // Clamp w in the slew term to -0.5 .. 1.5, which a settled state never
+    // leaves, so that the rate stays linear far out and a DC solve that
+    // overshoots there still finds its way back.
     analog function real rate;
         input target, w, tau, limit;
         real  target, w, tau, limit;
         begin
-            rate = (target - w) / (tau * (1.0 + abs(target - w) / limit));
+            rate = (target - w) / (tau * (1.0 + abs(target - min(max(w, -0.5), 1.5)) / limit));
         end
     endfunction
 
