@@ -15,8 +15,9 @@ target.
 
 The model now clamps the state to -0.5 .. 1.5 inside the slew term only, which a settled or
 waking state never leaves, so the rate is linear far out and the transient is unchanged. The
-same run then read 1.11% at slow, and 1.02% to 1.12% at tt, fast, slow_lowr and fast_highr,
-with model_agreement and model_wake_agreement unchanged at every corner.
+same run then read 1.11% at slow, and 1.04% to 1.12% at tt, fast, slow_lowr and fast_highr,
+with model_agreement and model_wake_agreement unchanged at tt, slow and fast_highr, where runs
+before the change were at hand.
 
 The failing run was the whole `signoff run signoff/pintail_bias.toml` of a clean-clone CI,
 and the repaired figures come from `signoff sim signoff/pintail_bias.toml model --corner CORNER
