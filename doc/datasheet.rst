@@ -237,97 +237,97 @@ that worst lies, the sign-off's status and the source of the figure.
      - Source
    * - ISNK0 to master ratio mismatch, 1 sigma
      - at most 1.5 %
-     - 0.64534 %
+     - 0.635 %
      - tt, sigma of 30 samples
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - ISNK1 to master ratio mismatch, 1 sigma
      - at most 1.5 %
-     - 0.63665 %
+     - 0.61874 %
      - tt, sigma of 30 samples
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - ISNK2 to master ratio mismatch, 1 sigma
      - at most 1.5 %
-     - 0.7156 %
+     - 0.57569 %
      - tt, sigma of 30 samples
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - ISNK3 to master ratio mismatch, 1 sigma
      - at most 1.5 %
-     - 0.65642 %
+     - 0.5568 %
      - tt, sigma of 30 samples
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - ISRC0 to master ratio mismatch, 1 sigma
      - at most 1.5 %
-     - 0.8959 %
+     - 0.55939 %
      - tt, sigma of 30 samples
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - ISRC1 to master ratio mismatch, 1 sigma
      - at most 1.5 %
-     - 0.85128 %
+     - 0.60505 %
      - tt, sigma of 30 samples
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - ISRC2 to master ratio mismatch, 1 sigma
      - at most 1.5 %
-     - 0.86512 %
+     - 0.74774 %
      - tt, sigma of 30 samples
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - ISRC3 to master ratio mismatch, 1 sigma
      - at most 1.5 %
-     - 0.80613 %
+     - 0.76084 %
      - tt, sigma of 30 samples
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - Worst sink current change, output swept 0.4 V to 1.4 V
      - at most 1 %
-     - 0.22208 %
+     - 0.22266 %
      - slow
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - Master current, 1.6 V to 1.98 V, -40 C to 125 C
      - at least 4, at most 25 uA
-     - 6.9257 uA
+     - 6.9445 uA
      - fast_highr temp=-40
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - Master current change, supply 1.6 V to 1.98 V
      - at most 2 %
-     - 1.7984 %
-     - slow_lowr temp=-40
+     - 1.6984 %
+     - slow temp=-40
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - Worst output-to-master ratio error, at READY rise and settled, typical
      - at most 2 %
-     - 0.16283 %
+     - 0.3045 %
      - tt temp=27
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - Worst output-to-master ratio error, at READY rise and settled
      - at most 4 %
-     - 0.37005 %
-     - slow_lowr temp=27
+     - 0.69659 %
+     - fast temp=27
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - PD release to every output within 1% of final and READY high
      - at most 3 us
-     - 2.8507 us
+     - 2.6224 us
      - slow temp=-40
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - Worst output distance from its final value when READY rises
      - at most 1 %
-     - 0.38562 %
-     - slow_lowr temp=125
+     - 0.55384 %
+     - fast temp=27
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - Power-down supply current
      - at most 1 uA
-     - 0.10627 uA
+     - 0.10653 uA
      - fast temp=125
      - met on the schematic
      - extracted mirrors, schematic other cells
@@ -339,277 +339,295 @@ that worst lies, the sign-off's status and the source of the figure.
      - extracted mirrors, schematic other cells
    * - Supply current less delivered output currents
      - at most 90 uA
-     - 71.275 uA
+     - 73.658 uA
      - tt temp=27
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - Master current after slow and fast supply ramps
      - at least 4 uA
-     - 7.0312 uA
+     - 7.0552 uA
      - fast_highr temp=-40 tramp=1e-06
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - Start-up injector current after start, share of master
      - at most 0.2 %
-     - 0.00018892 %
+     - 0.00019753 %
      - fast_highr temp=125 tramp=1e-06
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - Master current peak-to-peak 2 us to 5 us after a supply step
      - at most 0.5 %
-     - 0.001022 %
-     - slow
+     - 0.01435 %
+     - fast_highr
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - Model against extracted transistors, output current over -40 C to 125 C
      - at most 2 %
-     - 1.0063 %
+     - 1.1169 %
      - fast_highr
      - met on the schematic
      - Verilog-A model fitted at the corner, against extracted mirrors, schematic other cells
    * - ISNK0 ratio mismatch, stretch
      - at most 0.7 %
-     - 0.64534 %
+     - 0.635 %
      - tt, sigma of 30 samples
      - met on the schematic (stretch)
      - extracted mirrors, schematic other cells
    * - ISNK1 ratio mismatch, stretch
      - at most 0.7 %
-     - 0.63665 %
+     - 0.61874 %
      - tt, sigma of 30 samples
      - met on the schematic (stretch)
      - extracted mirrors, schematic other cells
    * - ISNK2 ratio mismatch, stretch
      - at most 0.7 %
-     - 0.7156 %
+     - 0.57569 %
      - tt, sigma of 30 samples
-     - missed on the schematic (stretch)
+     - met on the schematic (stretch)
      - extracted mirrors, schematic other cells
    * - ISNK3 ratio mismatch, stretch
      - at most 0.7 %
-     - 0.65642 %
+     - 0.5568 %
      - tt, sigma of 30 samples
      - met on the schematic (stretch)
      - extracted mirrors, schematic other cells
    * - ISRC0 ratio mismatch, stretch
      - at most 0.7 %
-     - 0.8959 %
+     - 0.55939 %
      - tt, sigma of 30 samples
-     - missed on the schematic (stretch)
+     - met on the schematic (stretch)
      - extracted mirrors, schematic other cells
    * - ISRC1 ratio mismatch, stretch
      - at most 0.7 %
-     - 0.85128 %
+     - 0.60505 %
      - tt, sigma of 30 samples
-     - missed on the schematic (stretch)
+     - met on the schematic (stretch)
      - extracted mirrors, schematic other cells
    * - ISRC2 ratio mismatch, stretch
      - at most 0.7 %
-     - 0.86512 %
+     - 0.74774 %
      - tt, sigma of 30 samples
      - missed on the schematic (stretch)
      - extracted mirrors, schematic other cells
    * - ISRC3 ratio mismatch, stretch
      - at most 0.7 %
-     - 0.80613 %
+     - 0.76084 %
      - tt, sigma of 30 samples
      - missed on the schematic (stretch)
      - extracted mirrors, schematic other cells
    * - Reference device gm*R change from its 27 C value, -40 C to 125 C
      - at most 10 %
-     - 3.6706 %
+     - 3.7039 %
      - tt
      - met on the schematic (stretch)
      - schematic core, fitted into the Verilog-A model
    * - Lowest sink pin voltage with its next-stage load, settled
      - at least 0.4 V
-     - 0.73125 V
+     - 0.73231 V
      - slow_lowr temp=-40
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - Least source pin distance below VDD with its next-stage load, settled
      - at least 0.4 V
-     - 0.81363 V
+     - 0.81605 V
      - slow_lowr temp=125
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - Worst source current change, output swept VDD - 1.4 V to VDD - 0.4 V
      - at most 1 %
-     - 0.44542 %
+     - 0.44827 %
      - slow temp=-40
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - Worst sink current change, output swept 0.4 V to 1.4 V, every corner
      - at most 1 %
-     - 0.2491 %
+     - 0.25137 %
      - slow_lowr temp=125
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - Least VSD - VSDsat of MP2 in the core, supply 1.6 V to 1.98 V
      - at least 0.1 V
-     - 0.57268 V
+     - 0.29712 V
      - slow_lowr temp=125
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - Least VDS - VDSsat of the PBIAS feed cascode in pb_nmirror, supply 1.6 V to 1.98 V
      - at least 0.1 V
-     - 0.10931 V
+     - 0.11092 V
      - slow_lowr temp=-40
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - Worst settled output-to-master ratio error, no mismatch
      - at most 1 %
-     - 0.25491 %
-     - fast temp=125
+     - 0.31061 %
+     - slow_lowr temp=125
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - READY fall after PD rises
      - at most 100 ns
-     - 5.932 ns
+     - 5.9319 ns
      - slow_lowr temp=125
      - met on the schematic
      - extracted mirrors, schematic other cells
-   * - Worst output distance from its settled value when READY rises after a supply ramp
+   * - Worst output distance from its settled value when READY rises after a 1 us supply ramp
      - at most 1 %
-     - 0.082365 %
-     - fast temp=-40 tramp=0.001
+     - 0.39907 %
+     - slow_lowr temp=125 tramp=1e-06
      - met on the schematic
      - extracted mirrors, schematic other cells
-   * - Worst output distance from its settled value when READY rises after a 10 ms or 50 ms supply ramp
+   * - Worst output distance from its settled value when READY rises after a 1 ms, 10 ms or 50 ms supply ramp
      - at most 1 %
-     - 10.827 %
-     - fast temp=-40 tramp=0.05
+     - 2.1934 %
+     - fast_highr temp=-40 tramp=0.05
      - missed on the schematic
      - extracted mirrors, schematic other cells
    * - Worst output distance when READY rises after a supply ramp from its value settled at that supply
      - at most 1 %
-     - 0.082365 %
-     - fast temp=-40 tramp=0.001
+     - 0.39907 %
+     - slow_lowr temp=125 tramp=1e-06
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - Worst output distance from its final value when READY rises, every one of 30 mismatch samples
      - at most 1 %
-     - 0.55103 %
-     - slow_lowr sample 18
+     - 0.35896 %
+     - slow_lowr sample 25
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - Largest core loop gain over frequency, loop broken at MP2's drains
      - at most 0.9 
-     - 0.36456 
+     - 0.36219 
      - slow_lowr temp=125
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - Master current at typical, 1.8 V, 27 C, within 5% of 10 uA
      - at least 9.5, at most 10.5 uA
-     - 10.069 uA
+     - 10.005 uA
      - tt
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - Output distance from its final value when READY rises, mean plus three sigma of 30 mismatch samples
      - at most 1 %
-     - 0.62658 %
+     - 0.37382 %
      - slow_lowr, 3sigma of 30 samples
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - Output distance from its final value when READY rises, mean of 30 mismatch samples
      - at most 1 %
-     - 0.36127 %
+     - 0.31732 %
      - slow_lowr, mean of 30 samples
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - Output distance from its final value when READY rises, sigma of 30 mismatch samples
      - at most 1 %
-     - 0.088436 %
+     - 0.018834 %
      - slow_lowr, sigma of 30 samples
      - met on the schematic
      - extracted mirrors, schematic other cells
-   * - Worst output distance at any READY rise under supply events from its value settled at the supply then
+   * - Worst output distance from its band at any READY rise after a release, a plateau, a slow ramp or under ripple
      - at most 1 %
-     - 0.90816 %
-     - tt case=3 temp=125
+     - 0.68405 %
+     - slow case=15 temp=125
      - met on the schematic
      - extracted mirrors, schematic other cells
-   * - Worst output distance at the READY rise after a supply dip to 1.2 V from its value settled at full supply
+   * - Worst output distance from its band at any READY rise in supply dips, a PD pulse and a sag
      - at most 1 %
-     - 3.6654 %
-     - fast case=4 temp=-40
-     - missed on the schematic
+     - 0.67794 %
+     - slow case=13 temp=125
+     - met on the schematic
      - extracted mirrors, schematic other cells
-   * - Time READY stays high once an output leaves its 1% band in a supply dip to 1.2 V
+   * - Longest time READY stays high with an output out of its band, every supply event
      - at most 2 us
-     - 4.2945 us
-     - tt case=4 temp=125
-     - missed on the schematic
+     - 0.90623 us
+     - slow case=9 temp=125
+     - met on the schematic
      - extracted mirrors, schematic other cells
    * - Highest READY level during a 100 us plateau at 1.3 V on power-up, share of the supply
      - at most 10 %
-     - 0.0013788 %
+     - 0.0013792 %
      - fast case=5 temp=125
+     - met on the schematic
+     - extracted mirrors, schematic other cells
+   * - READY rise after the later of PD release and the supply reaching its final value
+     - at most 5 us
+     - 3.9044 us
+     - fast_highr case=8 temp=125
+     - met on the schematic
+     - extracted mirrors, schematic other cells
+   * - Lowest READY level under a 50 mV, 1 MHz supply ripple once READY is high, share of the supply
+     - at least 90 %
+     - 99.898 %
+     - slow_lowr case=16 temp=125
+     - met on the schematic
+     - extracted mirrors, schematic other cells
+   * - Supply where the first output falls 1% below its value at 1.6 V, falling at 0.04 V/ms
+     - at most 1.5 V
+     - 1.4714 V
+     - slow_lowr case=6 temp=-40
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - Reference device gm*RS change from its 27 C value, -40 C to 125 C, every corner
      - at most 10 %
-     - 4.4725 %
+     - 4.5446 %
      - fast
      - met on the schematic
      - schematic core, fitted into the Verilog-A model
    * - ISNK0 to master ratio mismatch, 1 sigma, slow -40 C
      - at most 1.5 %
-     - 0.84144 %
+     - 0.88219 %
      - slow, sigma of 30 samples
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - ISNK1 to master ratio mismatch, 1 sigma, slow -40 C
      - at most 1.5 %
-     - 0.82953 %
+     - 0.87065 %
      - slow, sigma of 30 samples
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - ISNK2 to master ratio mismatch, 1 sigma, slow -40 C
      - at most 1.5 %
-     - 0.92992 %
+     - 0.81295 %
      - slow, sigma of 30 samples
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - ISNK3 to master ratio mismatch, 1 sigma, slow -40 C
      - at most 1.5 %
-     - 0.85351 %
+     - 0.78147 %
      - slow, sigma of 30 samples
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - ISRC0 to master ratio mismatch, 1 sigma, slow -40 C
      - at most 1.5 %
-     - 1.1677 %
+     - 0.75488 %
      - slow, sigma of 30 samples
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - ISRC1 to master ratio mismatch, 1 sigma, slow -40 C
      - at most 1.5 %
-     - 1.1122 %
+     - 0.82508 %
      - slow, sigma of 30 samples
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - ISRC2 to master ratio mismatch, 1 sigma, slow -40 C
      - at most 1.5 %
-     - 1.131 %
+     - 1.014 %
      - slow, sigma of 30 samples
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - ISRC3 to master ratio mismatch, 1 sigma, slow -40 C
      - at most 1.5 %
-     - 1.0583 %
+     - 1.0312 %
      - slow, sigma of 30 samples
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - Model against transistors, output current over supply 1.6 V to 1.98 V at -40 C, 27 C and 125 C
      - at most 2 %
-     - 1.1382 %
-     - slow_lowr
+     - 1.1229 %
+     - fast_highr
      - met on the schematic
      - Verilog-A model fitted at the corner, against extracted mirrors, schematic other cells
    * - Model against transistors, worst output current error from PD release, share of final current
      - at most 10 %
-     - 10.995 %
+     - 89.973 %
      - fast_highr
      - missed on the schematic
      - Verilog-A model fitted at the corner, against extracted mirrors, schematic other cells

@@ -59,85 +59,88 @@ The table below, copied here by `make readme`, is the results table of the whole
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| ISNK0 to master ratio mismatch, 1 sigma | at most 1.5 | 0.64534 | % | tt, sigma of 30 samples | 0.64534 | 0.64534 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| ISNK1 to master ratio mismatch, 1 sigma | at most 1.5 | 0.63665 | % | tt, sigma of 30 samples | 0.63665 | 0.63665 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| ISNK2 to master ratio mismatch, 1 sigma | at most 1.5 | 0.7156 | % | tt, sigma of 30 samples | 0.7156 | 0.7156 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| ISNK3 to master ratio mismatch, 1 sigma | at most 1.5 | 0.65642 | % | tt, sigma of 30 samples | 0.65642 | 0.65642 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| ISRC0 to master ratio mismatch, 1 sigma | at most 1.5 | 0.8959 | % | tt, sigma of 30 samples | 0.8959 | 0.8959 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| ISRC1 to master ratio mismatch, 1 sigma | at most 1.5 | 0.85128 | % | tt, sigma of 30 samples | 0.85128 | 0.85128 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| ISRC2 to master ratio mismatch, 1 sigma | at most 1.5 | 0.86512 | % | tt, sigma of 30 samples | 0.86512 | 0.86512 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| ISRC3 to master ratio mismatch, 1 sigma | at most 1.5 | 0.80613 | % | tt, sigma of 30 samples | 0.80613 | 0.80613 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| Worst sink current change, output swept 0.4 V to 1.4 V | at most 1 | 0.22208 | % | slow | 0.22208 | 0.22208 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| Master current, 1.6 V to 1.98 V, -40 C to 125 C | at least 4, at most 25 | 6.9257 | uA | fast_highr temp=-40 | 6.9257 | 15.7 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| Master current change, supply 1.6 V to 1.98 V | at most 2 | 1.7984 | % | slow_lowr temp=-40 | 1.0647 | 1.7984 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| Worst output-to-master ratio error, at READY rise and settled, typical | at most 2 | 0.16283 | % | tt temp=27 | 0.16283 | 0.16283 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| Worst output-to-master ratio error, at READY rise and settled | at most 4 | 0.37005 | % | slow_lowr temp=27 | 0.11802 | 0.37005 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| PD release to every output within 1% of final and READY high | at most 3 | 2.8507 | us | slow temp=-40 | 1.7174 | 2.8507 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| Worst output distance from its final value when READY rises | at most 1 | 0.38562 | % | slow_lowr temp=125 | 0.011545 | 0.38562 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| Power-down supply current | at most 1 | 0.10627 | uA | fast temp=125 | 0.10627 | 0.10627 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| Worst bias line distance from its rail in power-down | at most 100 | 1.2849 | mV | fast_highr temp=125 | 0.022846 | 1.2849 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| Supply current less delivered output currents | at most 90 | 71.275 | uA | tt temp=27 | 71.275 | 71.275 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| Master current after slow and fast supply ramps | at least 4 | 7.0312 | uA | fast_highr temp=-40 tramp=1e-06 | 7.0312 | 15.497 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| Start-up injector current after start, share of master | at most 0.2 | 0.00018892 | % | fast_highr temp=125 tramp=1e-06 | 1.4839e-09 | 0.00018892 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| Master current peak-to-peak 2 us to 5 us after a supply step | at most 0.5 | 0.001022 | % | slow | 0.00023964 | 0.001022 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| Model against extracted transistors, output current over -40 C to 125 C | at most 2 | 1.0063 | % | fast_highr | 0.91203 | 1.0063 | met on the schematic | Verilog-A model fitted at the corner, against extracted mirrors, schematic core, start-up, clamp and READY |
-| ISNK0 ratio mismatch, stretch | at most 0.7 | 0.64534 | % | tt, sigma of 30 samples | 0.64534 | 0.64534 | met on the schematic (stretch) | extracted mirrors, schematic core, start-up, clamp and READY |
-| ISNK1 ratio mismatch, stretch | at most 0.7 | 0.63665 | % | tt, sigma of 30 samples | 0.63665 | 0.63665 | met on the schematic (stretch) | extracted mirrors, schematic core, start-up, clamp and READY |
-| ISNK2 ratio mismatch, stretch | at most 0.7 | 0.7156 | % | tt, sigma of 30 samples | 0.7156 | 0.7156 | missed on the schematic (stretch) | extracted mirrors, schematic core, start-up, clamp and READY |
-| ISNK3 ratio mismatch, stretch | at most 0.7 | 0.65642 | % | tt, sigma of 30 samples | 0.65642 | 0.65642 | met on the schematic (stretch) | extracted mirrors, schematic core, start-up, clamp and READY |
-| ISRC0 ratio mismatch, stretch | at most 0.7 | 0.8959 | % | tt, sigma of 30 samples | 0.8959 | 0.8959 | missed on the schematic (stretch) | extracted mirrors, schematic core, start-up, clamp and READY |
-| ISRC1 ratio mismatch, stretch | at most 0.7 | 0.85128 | % | tt, sigma of 30 samples | 0.85128 | 0.85128 | missed on the schematic (stretch) | extracted mirrors, schematic core, start-up, clamp and READY |
-| ISRC2 ratio mismatch, stretch | at most 0.7 | 0.86512 | % | tt, sigma of 30 samples | 0.86512 | 0.86512 | missed on the schematic (stretch) | extracted mirrors, schematic core, start-up, clamp and READY |
-| ISRC3 ratio mismatch, stretch | at most 0.7 | 0.80613 | % | tt, sigma of 30 samples | 0.80613 | 0.80613 | missed on the schematic (stretch) | extracted mirrors, schematic core, start-up, clamp and READY |
-| Reference device gm*R change from its 27 C value, -40 C to 125 C | at most 10 | 3.6706 | % | tt | 3.6706 | 3.6706 | met on the schematic (stretch) | schematic core, fitted into the Verilog-A model |
-| Lowest sink pin voltage with its next-stage load, settled | at least 0.4 | 0.73125 | V | slow_lowr temp=-40 | 0.73125 | 1.5074 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| Least source pin distance below VDD with its next-stage load, settled | at least 0.4 | 0.81363 | V | slow_lowr temp=125 | 0.81363 | 1.2824 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| Worst source current change, output swept VDD - 1.4 V to VDD - 0.4 V | at most 1 | 0.44542 | % | slow temp=-40 | 0.25914 | 0.44542 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| Worst sink current change, output swept 0.4 V to 1.4 V, every corner | at most 1 | 0.2491 | % | slow_lowr temp=125 | 0.17215 | 0.2491 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| Least VSD - VSDsat of MP2 in the core, supply 1.6 V to 1.98 V | at least 0.1 | 0.57268 | V | slow_lowr temp=125 | 0.57268 | 0.76316 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| Least VDS - VDSsat of the PBIAS feed cascode in pb_nmirror, supply 1.6 V to 1.98 V | at least 0.1 | 0.10931 | V | slow_lowr temp=-40 | 0.10931 | 0.28652 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| Worst settled output-to-master ratio error, no mismatch | at most 1 | 0.25491 | % | fast temp=125 | 0.11599 | 0.25491 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| READY fall after PD rises | at most 100 | 5.932 | ns | slow_lowr temp=125 | 2.3119 | 5.932 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| Worst output distance from its settled value when READY rises after a supply ramp | at most 1 | 0.082365 | % | fast temp=-40 tramp=0.001 | 0.00063138 | 0.082365 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| Worst output distance from its settled value when READY rises after a 10 ms or 50 ms supply ramp | at most 1 | 10.827 | % | fast temp=-40 tramp=0.05 | 1.2697e-05 | 10.827 | missed on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| Worst output distance when READY rises after a supply ramp from its value settled at that supply | at most 1 | 0.082365 | % | fast temp=-40 tramp=0.001 | 1.2603e-05 | 0.082365 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| Worst output distance from its final value when READY rises, every one of 30 mismatch samples | at most 1 | 0.55103 | % | slow_lowr sample 18 | 0.0051275 | 0.55103 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| Largest core loop gain over frequency, loop broken at MP2's drains | at most 0.9 | 0.36456 |  | slow_lowr temp=125 | 0.30324 | 0.36456 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| Master current at typical, 1.8 V, 27 C, within 5% of 10 uA | at least 9.5, at most 10.5 | 10.069 | uA | tt | 10.069 | 10.069 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| Output distance from its final value when READY rises, mean plus three sigma of 30 mismatch samples | at most 1 | 0.62658 | % | slow_lowr, 3sigma of 30 samples | -0.0083294 | 0.62658 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| Output distance from its final value when READY rises, mean of 30 mismatch samples | at most 1 | 0.36127 | % | slow_lowr, mean of 30 samples | 0.019923 | 0.36127 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| Output distance from its final value when READY rises, sigma of 30 mismatch samples | at most 1 | 0.088436 | % | slow_lowr, sigma of 30 samples | 0.0094175 | 0.088436 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| Worst output distance at any READY rise under supply events from its value settled at the supply then | at most 1 | 0.90816 | % | tt case=3 temp=125 | 0.00010598 | 0.90816 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| Worst output distance at the READY rise after a supply dip to 1.2 V from its value settled at full supply | at most 1 | 3.6654 | % | fast case=4 temp=-40 | 0.012457 | 3.6654 | missed on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| Time READY stays high once an output leaves its 1% band in a supply dip to 1.2 V | at most 2 | 4.2945 | us | tt case=4 temp=125 | 0.31797 | 4.2945 | missed on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| Highest READY level during a 100 us plateau at 1.3 V on power-up, share of the supply | at most 10 | 0.0013788 | % | fast case=5 temp=125 | 1.4284e-06 | 0.0013788 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| Reference device gm*RS change from its 27 C value, -40 C to 125 C, every corner | at most 10 | 4.4725 | % | fast | 2.9978 | 4.4725 | met on the schematic | schematic core, fitted into the Verilog-A model |
-| ISNK0 to master ratio mismatch, 1 sigma, slow -40 C | at most 1.5 | 0.84144 | % | slow, sigma of 30 samples | 0.84144 | 0.84144 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| ISNK1 to master ratio mismatch, 1 sigma, slow -40 C | at most 1.5 | 0.82953 | % | slow, sigma of 30 samples | 0.82953 | 0.82953 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| ISNK2 to master ratio mismatch, 1 sigma, slow -40 C | at most 1.5 | 0.92992 | % | slow, sigma of 30 samples | 0.92992 | 0.92992 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| ISNK3 to master ratio mismatch, 1 sigma, slow -40 C | at most 1.5 | 0.85351 | % | slow, sigma of 30 samples | 0.85351 | 0.85351 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| ISRC0 to master ratio mismatch, 1 sigma, slow -40 C | at most 1.5 | 1.1677 | % | slow, sigma of 30 samples | 1.1677 | 1.1677 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| ISRC1 to master ratio mismatch, 1 sigma, slow -40 C | at most 1.5 | 1.1122 | % | slow, sigma of 30 samples | 1.1122 | 1.1122 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| ISRC2 to master ratio mismatch, 1 sigma, slow -40 C | at most 1.5 | 1.131 | % | slow, sigma of 30 samples | 1.131 | 1.131 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| ISRC3 to master ratio mismatch, 1 sigma, slow -40 C | at most 1.5 | 1.0583 | % | slow, sigma of 30 samples | 1.0583 | 1.0583 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
-| Model against transistors, output current over supply 1.6 V to 1.98 V at -40 C, 27 C and 125 C | at most 2 | 1.1382 | % | slow_lowr | 0.91408 | 1.1382 | met on the schematic | Verilog-A model fitted at the corner, against extracted mirrors, schematic core, start-up, clamp and READY |
-| Model against transistors, worst output current error from PD release, share of final current | at most 10 | 10.995 | % | fast_highr | 7.5076 | 10.995 | missed on the schematic | Verilog-A model fitted at the corner, against extracted mirrors, schematic core, start-up, clamp and READY |
-| Model READY settled high level, share of VDD | at least 95 | 99.993 | % | slow_lowr | 99.993 | 99.998 | met on the schematic | Verilog-A model fitted at the corner from extracted mirrors, schematic core, start-up, clamp and READY |
+| ISNK0 to master ratio mismatch, 1 sigma | at most 1.5 | 0.635 | % | tt, sigma of 30 samples | 0.635 | 0.635 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| ISNK1 to master ratio mismatch, 1 sigma | at most 1.5 | 0.61874 | % | tt, sigma of 30 samples | 0.61874 | 0.61874 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| ISNK2 to master ratio mismatch, 1 sigma | at most 1.5 | 0.57569 | % | tt, sigma of 30 samples | 0.57569 | 0.57569 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| ISNK3 to master ratio mismatch, 1 sigma | at most 1.5 | 0.5568 | % | tt, sigma of 30 samples | 0.5568 | 0.5568 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| ISRC0 to master ratio mismatch, 1 sigma | at most 1.5 | 0.55939 | % | tt, sigma of 30 samples | 0.55939 | 0.55939 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| ISRC1 to master ratio mismatch, 1 sigma | at most 1.5 | 0.60505 | % | tt, sigma of 30 samples | 0.60505 | 0.60505 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| ISRC2 to master ratio mismatch, 1 sigma | at most 1.5 | 0.74774 | % | tt, sigma of 30 samples | 0.74774 | 0.74774 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| ISRC3 to master ratio mismatch, 1 sigma | at most 1.5 | 0.76084 | % | tt, sigma of 30 samples | 0.76084 | 0.76084 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Worst sink current change, output swept 0.4 V to 1.4 V | at most 1 | 0.22266 | % | slow | 0.22266 | 0.22266 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Master current, 1.6 V to 1.98 V, -40 C to 125 C | at least 4, at most 25 | 6.9445 | uA | fast_highr temp=-40 | 6.9445 | 15.462 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Master current change, supply 1.6 V to 1.98 V | at most 2 | 1.6984 | % | slow temp=-40 | 1.1598 | 1.6984 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Worst output-to-master ratio error, at READY rise and settled, typical | at most 2 | 0.3045 | % | tt temp=27 | 0.3045 | 0.3045 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Worst output-to-master ratio error, at READY rise and settled | at most 4 | 0.69659 | % | fast temp=27 | 0.13673 | 0.69659 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| PD release to every output within 1% of final and READY high | at most 3 | 2.6224 | us | slow temp=-40 | 1.4172 | 2.6224 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Worst output distance from its final value when READY rises | at most 1 | 0.55384 | % | fast temp=27 | 0.012889 | 0.55384 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Power-down supply current | at most 1 | 0.10653 | uA | fast temp=125 | 0.10653 | 0.10653 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Worst bias line distance from its rail in power-down | at most 100 | 1.2849 | mV | fast_highr temp=125 | 0.022784 | 1.2849 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Supply current less delivered output currents | at most 90 | 73.658 | uA | tt temp=27 | 73.658 | 73.658 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Master current after slow and fast supply ramps | at least 4 | 7.0552 | uA | fast_highr temp=-40 tramp=1e-06 | 7.0552 | 15.24 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Start-up injector current after start, share of master | at most 0.2 | 0.00019753 | % | fast_highr temp=125 tramp=1e-06 | 1.6575e-09 | 0.00019753 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Master current peak-to-peak 2 us to 5 us after a supply step | at most 0.5 | 0.01435 | % | fast_highr | 0.0053625 | 0.01435 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Model against extracted transistors, output current over -40 C to 125 C | at most 2 | 1.1169 | % | fast_highr | 1.0232 | 1.1169 | met on the schematic | Verilog-A model fitted at the corner, against extracted mirrors, schematic core, start-up, clamp and READY |
+| ISNK0 ratio mismatch, stretch | at most 0.7 | 0.635 | % | tt, sigma of 30 samples | 0.635 | 0.635 | met on the schematic (stretch) | extracted mirrors, schematic core, start-up, clamp and READY |
+| ISNK1 ratio mismatch, stretch | at most 0.7 | 0.61874 | % | tt, sigma of 30 samples | 0.61874 | 0.61874 | met on the schematic (stretch) | extracted mirrors, schematic core, start-up, clamp and READY |
+| ISNK2 ratio mismatch, stretch | at most 0.7 | 0.57569 | % | tt, sigma of 30 samples | 0.57569 | 0.57569 | met on the schematic (stretch) | extracted mirrors, schematic core, start-up, clamp and READY |
+| ISNK3 ratio mismatch, stretch | at most 0.7 | 0.5568 | % | tt, sigma of 30 samples | 0.5568 | 0.5568 | met on the schematic (stretch) | extracted mirrors, schematic core, start-up, clamp and READY |
+| ISRC0 ratio mismatch, stretch | at most 0.7 | 0.55939 | % | tt, sigma of 30 samples | 0.55939 | 0.55939 | met on the schematic (stretch) | extracted mirrors, schematic core, start-up, clamp and READY |
+| ISRC1 ratio mismatch, stretch | at most 0.7 | 0.60505 | % | tt, sigma of 30 samples | 0.60505 | 0.60505 | met on the schematic (stretch) | extracted mirrors, schematic core, start-up, clamp and READY |
+| ISRC2 ratio mismatch, stretch | at most 0.7 | 0.74774 | % | tt, sigma of 30 samples | 0.74774 | 0.74774 | missed on the schematic (stretch) | extracted mirrors, schematic core, start-up, clamp and READY |
+| ISRC3 ratio mismatch, stretch | at most 0.7 | 0.76084 | % | tt, sigma of 30 samples | 0.76084 | 0.76084 | missed on the schematic (stretch) | extracted mirrors, schematic core, start-up, clamp and READY |
+| Reference device gm*R change from its 27 C value, -40 C to 125 C | at most 10 | 3.7039 | % | tt | 3.7039 | 3.7039 | met on the schematic (stretch) | schematic core, fitted into the Verilog-A model |
+| Lowest sink pin voltage with its next-stage load, settled | at least 0.4 | 0.73231 | V | slow_lowr temp=-40 | 0.73231 | 1.5071 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Least source pin distance below VDD with its next-stage load, settled | at least 0.4 | 0.81605 | V | slow_lowr temp=125 | 0.81605 | 1.2821 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Worst source current change, output swept VDD - 1.4 V to VDD - 0.4 V | at most 1 | 0.44827 | % | slow temp=-40 | 0.25937 | 0.44827 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Worst sink current change, output swept 0.4 V to 1.4 V, every corner | at most 1 | 0.25137 | % | slow_lowr temp=125 | 0.17203 | 0.25137 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Least VSD - VSDsat of MP2 in the core, supply 1.6 V to 1.98 V | at least 0.1 | 0.29712 | V | slow_lowr temp=125 | 0.29712 | 0.60901 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Least VDS - VDSsat of the PBIAS feed cascode in pb_nmirror, supply 1.6 V to 1.98 V | at least 0.1 | 0.11092 | V | slow_lowr temp=-40 | 0.11092 | 0.28626 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Worst settled output-to-master ratio error, no mismatch | at most 1 | 0.31061 | % | slow_lowr temp=125 | 0.11302 | 0.31061 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| READY fall after PD rises | at most 100 | 5.9319 | ns | slow_lowr temp=125 | 2.3187 | 5.9319 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Worst output distance from its settled value when READY rises after a 1 us supply ramp | at most 1 | 0.39907 | % | slow_lowr temp=125 tramp=1e-06 | 0.00022231 | 0.39907 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Worst output distance from its settled value when READY rises after a 1 ms, 10 ms or 50 ms supply ramp | at most 1 | 2.1934 | % | fast_highr temp=-40 tramp=0.05 | 0.17415 | 2.1934 | missed on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Worst output distance when READY rises after a supply ramp from its value settled at that supply | at most 1 | 0.39907 | % | slow_lowr temp=125 tramp=1e-06 | 0.00022231 | 0.39907 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Worst output distance from its final value when READY rises, every one of 30 mismatch samples | at most 1 | 0.35896 | % | slow_lowr sample 25 | 0.0054988 | 0.35896 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Largest core loop gain over frequency, loop broken at MP2's drains | at most 0.9 | 0.36219 |  | slow_lowr temp=125 | 0.29895 | 0.36219 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Master current at typical, 1.8 V, 27 C, within 5% of 10 uA | at least 9.5, at most 10.5 | 10.005 | uA | tt | 10.005 | 10.005 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Output distance from its final value when READY rises, mean plus three sigma of 30 mismatch samples | at most 1 | 0.37382 | % | slow_lowr, 3sigma of 30 samples | -0.013716 | 0.37382 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Output distance from its final value when READY rises, mean of 30 mismatch samples | at most 1 | 0.31732 | % | slow_lowr, mean of 30 samples | 0.013342 | 0.31732 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Output distance from its final value when READY rises, sigma of 30 mismatch samples | at most 1 | 0.018834 | % | slow_lowr, sigma of 30 samples | 0.0090193 | 0.018834 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Worst output distance from its band at any READY rise after a release, a plateau, a slow ramp or under ripple | at most 1 | 0.68405 | % | slow case=15 temp=125 | 0.012638 | 0.68405 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Worst output distance from its band at any READY rise in supply dips, a PD pulse and a sag | at most 1 | 0.67794 | % | slow case=13 temp=125 | 0.0058592 | 0.67794 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Longest time READY stays high with an output out of its band, every supply event | at most 2 | 0.90623 | us | slow case=9 temp=125 | 0 | 0.90623 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Highest READY level during a 100 us plateau at 1.3 V on power-up, share of the supply | at most 10 | 0.0013792 | % | fast case=5 temp=125 | 1.4335e-06 | 0.0013792 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| READY rise after the later of PD release and the supply reaching its final value | at most 5 | 3.9044 | us | fast_highr case=8 temp=125 | 0 | 3.9044 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Lowest READY level under a 50 mV, 1 MHz supply ripple once READY is high, share of the supply | at least 90 | 99.898 | % | slow_lowr case=16 temp=125 | 99.898 | 99.965 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Supply where the first output falls 1% below its value at 1.6 V, falling at 0.04 V/ms | at most 1.5 | 1.4714 | V | slow_lowr case=6 temp=-40 | 1.39 | 1.4714 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Reference device gm*RS change from its 27 C value, -40 C to 125 C, every corner | at most 10 | 4.5446 | % | fast | 3.0066 | 4.5446 | met on the schematic | schematic core, fitted into the Verilog-A model |
+| ISNK0 to master ratio mismatch, 1 sigma, slow -40 C | at most 1.5 | 0.88219 | % | slow, sigma of 30 samples | 0.88219 | 0.88219 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| ISNK1 to master ratio mismatch, 1 sigma, slow -40 C | at most 1.5 | 0.87065 | % | slow, sigma of 30 samples | 0.87065 | 0.87065 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| ISNK2 to master ratio mismatch, 1 sigma, slow -40 C | at most 1.5 | 0.81295 | % | slow, sigma of 30 samples | 0.81295 | 0.81295 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| ISNK3 to master ratio mismatch, 1 sigma, slow -40 C | at most 1.5 | 0.78147 | % | slow, sigma of 30 samples | 0.78147 | 0.78147 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| ISRC0 to master ratio mismatch, 1 sigma, slow -40 C | at most 1.5 | 0.75488 | % | slow, sigma of 30 samples | 0.75488 | 0.75488 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| ISRC1 to master ratio mismatch, 1 sigma, slow -40 C | at most 1.5 | 0.82508 | % | slow, sigma of 30 samples | 0.82508 | 0.82508 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| ISRC2 to master ratio mismatch, 1 sigma, slow -40 C | at most 1.5 | 1.014 | % | slow, sigma of 30 samples | 1.014 | 1.014 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| ISRC3 to master ratio mismatch, 1 sigma, slow -40 C | at most 1.5 | 1.0312 | % | slow, sigma of 30 samples | 1.0312 | 1.0312 | met on the schematic | extracted mirrors, schematic core, start-up, clamp and READY |
+| Model against transistors, output current over supply 1.6 V to 1.98 V at -40 C, 27 C and 125 C | at most 2 | 1.1229 | % | fast_highr | 1.0396 | 1.1229 | met on the schematic | Verilog-A model fitted at the corner, against extracted mirrors, schematic core, start-up, clamp and READY |
+| Model against transistors, worst output current error from PD release, share of final current | at most 10 | 89.973 | % | fast_highr | 3.0274 | 89.973 | missed on the schematic | Verilog-A model fitted at the corner, against extracted mirrors, schematic core, start-up, clamp and READY |
+| Model READY settled high level, share of VDD | at least 95 | 99.993 | % | slow_lowr | 99.993 | 99.997 | met on the schematic | Verilog-A model fitted at the corner from extracted mirrors, schematic core, start-up, clamp and READY |
 
 The next table comes from the run of `signoff/pb_nmirror.toml` in the same `make test`, on the extracted layout of pb_nmirror alone.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| Worst sink and monitor current against the input, settled | at most 1 | 0.24566 | % | fast | 0.08946 | 0.24566 | met | extracted layout |
-| Worst transient error of the other outputs while one output steps 1 V in 10 ns | at most 1 | 3.6453 | % | slow | 2.9341 | 3.6453 | missed | extracted layout |
+| Worst sink and monitor current against the input, settled | at most 1 | 0.24549 | % | fast | 0.090162 | 0.24549 | met | extracted layout |
+| Worst transient error of the other outputs while one output steps 1 V in 10 ns | at most 1 | 4.1089 | % | slow | 3.3902 | 4.1089 | missed | extracted layout |
 | Largest difference of the source drops to the star point, 25 uA a half | at most 10 | 2.909 | uV | tt | 2.909 | 2.909 | met | drawn layout, its widths and the kit's sheet and cut resistances |
 
 The next table comes from the run of `signoff/pb_pmirror.toml` in the same `make test`, on the extracted layout of pb_pmirror alone.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| Worst source and monitor current against the input, settled | at most 1 | 0.082477 | % | slow | 0.0086001 | 0.082477 | met | extracted layout |
-| Worst transient error of the other outputs while one output steps 1 V in 10 ns | at most 1 | 1.2955 | % | slow | 0.90191 | 1.2955 | missed | extracted layout |
+| Worst source and monitor current against the input, settled | at most 1 | 0.08405 | % | slow | 0.0091872 | 0.08405 | met | extracted layout |
+| Worst transient error of the other outputs while one output steps 1 V in 10 ns | at most 1 | 1.1225 | % | slow | 0.99756 | 1.1225 | missed | extracted layout |
 | Largest difference of the source drops to the star point, 25 uA a half | at most 10 | 1.557 | uV | tt | 1.557 | 1.557 | met | drawn layout, its widths and the kit's sheet and cut resistances |
 <!-- results end -->
 
@@ -225,57 +228,58 @@ the datasheet. `make release` runs every configuration with `--release`.
 
 `.ci/run` installs the Debian packages it needs, fails with a message where a tool of the
 machine is missing, and runs `make test`. On a clean clone with an empty HOME on 8 cores its
-`make test` took 376 s and the whole `.ci/run` 6 min 16 s, in the run whose tables stand in
+`make test` took 585 s and the whole `.ci/run` 9 min 45 s, in the run whose tables stand in
 section 3. Every configuration ended in SIGNOFF OPEN, with exactly the items of
-`signoff/pending` open, and the measurement tests gave 313 passed, 0 failed.
+`signoff/pending` open, and the measurement tests gave 363 passed, 0 failed.
 
 <!-- release begin -->
-`make release` was not run on this revision. Its bars leave nothing open, and eight items
+`make release` was not run on this revision. Its bars leave nothing open, and six items
 stand in `signoff/pending`.
 <!-- release end -->
 
 ## 6 Status
 
 pb_nmirror and pb_pmirror are drawn and extracted, and the other four cells are schematics.
-In the run of section 3 every binding row of the specification is met. PBIAS is fed by two
-cascoded outputs of pb_nmirror in place of the core's MN3, so the settled systematic error of
-every output is at most 0.25% (row systematic, fast, 125 C), where the sources read up to
-2.39% low when cold before. Both mirrors return their sources through a strap to one stack at
-the row centre, with drops that differ by under 3 uV between units, two cuts on every
-current-path via and a shield between every two tracks. READY is held by a level guard on a
-replica of the tallest branch. The core's loop gain is at most 0.365 (row loop_gain), and the
-master is 10.07 uA at tt, 27 C (row master_nominal). The Verilog-A model agrees with the
-macro within 1.01% over temperature and 1.14% over supply at every corner, and its READY
-settles rail to rail.
+In the run of section 3 every binding row of the specification is met. The core's PMOS are
+pfet_01v8_lvt units of 4/8, so the need, the supply at which the first output falls 1% below
+its value at 1.6 V, is 1.390 V to 1.471 V (row need, 1.50 V). READY is held by a level guard
+fed by the MONP monitor unit, a falling-edge detector, a rising-edge hold of the timer and a
+post-dip latch. Every row of the sixteen supply events is met at every corner: READY rises with
+every output within 0.69% of its band, stays high at most 0.91 us with an output out of its
+band, rises within 3.90 us of the supply's end or PD release, and holds through a 1 MHz ripple.
+Over 30 mismatch samples the guard's rising trip plus three sigma is 1.589 V or less and its
+falling trip less three sigma lies 11.1 mV or more above the need (`make trips`, note READY
+level guard, section 16). The master is 10.005 uA at tt, 27 C (row master_nominal), and the
+core's loop gain is at most 0.362 (row loop_gain).
 
-Eight items stand in `signoff/pending`, each with its figure and the notes that hold the
-attempts, so each configuration ends in SIGNOFF OPEN. The guard misses three rows of the
-supply events: READY falls 4.29 us after an output leaves its band in a dip at tt, 125 C
-(supply_dip, 2 us), rises 3.67% off after the dip at fast, -40 C (supply_ready_dip, 1%), and
-its falling trip lies 44 mV to 106 mV below the need. On 10 ms and 50 ms ramps READY rises
-during the ramp with the outputs settled there, but up to 10.8% from their value at the end
-of the ramp (startup_ready_slow, 1%), which no READY that rises before the ramp ends can meet.
-A 1 V step in 10 ns on one output kicks the other outputs of its mirror by up to 3.65% in
-pb_nmirror and 1.30% in pb_pmirror (rows nmirror_kick and pmirror_kick, 1%). The model's
-wake-up misses the sinks' start-up spike at fast_highr by 10.99% against 10%.
+Six items stand in `signoff/pending`, each with its figure and the notes that hold its
+attempts, so each configuration ends in SIGNOFF OPEN. On 10 ms and 50 ms ramps to the corner's
+supply READY rises at the guard's trip with every output in its band there, but up to 2.19%
+from the value at the end of the ramp (startup_ready_slow, 1%), which no READY that rises below
+1.6 V can meet. The row stands out of reach with three recorded attempts (note
+startup_ready_slow out of reach). The model's wake-up misses the sinks' fast rise at fast_highr
+by 89.97% against 10%. A 1 V step in 10 ns on one output kicks the other outputs of its mirror
+by up to 4.11% in pb_nmirror and 1.12% in pb_pmirror (rows nmirror_kick and pmirror_kick, 1%).
+The planted fault reference_units_lvt is caught by row master_nominal but not by its own model
+row, and the programmable ratios with spare units are not built.
 
-The least margins of the met rows are the wake-up at slow, -40 C (2.85 us against 3 us), the
-PBIAS feed cascode's headroom at slow_lowr, -40 C (0.109 V against 0.1 V) and the supply
-events' READY error after a late PD release at tt, 125 C (0.91% against 1%). The core moves
-the master by at most 1.80% from 1.6 V to 1.98 V against 2%, short of the 1.5% design
-target, and the source stretch rows of mismatch miss 0.7% at tt with 0.81% to 0.90%.
+The least margins of the met rows are the wake-up at slow, -40 C (2.62 us against 3 us), the
+guard's rising trip plus three sigma at slow_lowr, -40 C (1.589 V against 1.6 V) and the PBIAS
+feed cascode's headroom at slow_lowr, -40 C (0.111 V against 0.1 V). The core moves the master
+by at most 1.70% from 1.6 V to 1.98 V against 2%, short of the 1.5% design target, and the need
+misses its 1.45 V design target at slow_lowr and at fast, -40 C. The source stretch rows of
+mismatch src2 and src3 miss 0.7% at tt with 0.75% and 0.76%.
 
 Every planted fault but one is caught in the run of section 3. The low-threshold reference
-units MN2 raise the master about 55% at slow, -40 C, where the level guard then holds READY
-low at 1.6 V, so the model bench cannot fit at slow and slow_lowr and the fault's rerun of row
-gmr_drift_all counts no catch, although gm RS drifts 10.56% to 11.49% at tt, fast and
-fast_highr in that rerun. The same slip is caught by row master_nominal, 16.1 uA in the rerun
-of the fault reference_units_lvt_nominal, and the fault stands in `signoff/pending`. A sign slip of the model's resistor coefficient fails model_agreement, PMOS
+units MN2 raise the master to 16.10 uA at tt, caught by row master_nominal in the fault
+reference_units_lvt_nominal. In the fault reference_units_lvt gm RS drifts 10.69% to 11.65% at
+tt, fast and fast_highr, but the slip holds READY low at slow and slow_lowr, where the model
+bench stops, so that rerun of gmr_drift_all counts no catch, and the fault stands in
+`signoff/pending`. A sign slip of the model's resistor coefficient fails model_agreement, PMOS
 cascodes 4 um wide fail source_compliance, a missing cascode gate via fails lvs, the order
 ABCDEF ABCDEF fails the column order check, and a missing via at the top of RC in pb_pmirror
-fails lvs.
-`doc/datasheet.rst` is the datasheet, and `doc/notes/` holds each design failure with its
-cause and fix.
+fails lvs. `doc/datasheet.rst` is the datasheet, and `doc/notes/` holds each design failure
+with its cause and fix.
 
 ## 7 Files
 
