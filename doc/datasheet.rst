@@ -793,19 +793,19 @@ schematic other cells.
      - Limit
      - Where worst
    * - PD release to every output within 1% of final and READY high
-     - 1.72 us to 2.85 us
+     - 1.42 us to 2.62 us
      - at most 3 us
      - slow, -40 C
    * - Worst output distance from its final value when READY rises
-     - at most 0.39%
-     - at most 1%
-     - slow_lowr, 125 C
-   * - The same, every one of 30 mismatch samples at slow and slow_lowr
      - at most 0.55%
      - at most 1%
-     - slow_lowr, sample 18
+     - fast, 27 C
+   * - The same, every one of 30 mismatch samples at slow and slow_lowr
+     - at most 0.36%
+     - at most 1%
+     - slow_lowr, sample 25
    * - The same, mean plus three sigma of 30 samples
-     - at most 0.63%
+     - at most 0.37%
      - at most 1%
      - slow_lowr
    * - READY fall after PD rises
@@ -1030,7 +1030,7 @@ this fast sees the other outputs of the mirror move together for that time.
 
 In the whole sign-off run of section 4 every binding row of the specification is met. The
 project rows below are not met, and each stands in signoff/pending with its figure, so the
-configurations end in SIGNOFF OPEN. The stretch rows and the design target below are not met
+configurations end in SIGNOFF OPEN. The stretch rows and the design targets below are not met
 either, each with its figure from that run. Stretch rows gate nothing.
 
 .. list-table::
@@ -1043,56 +1043,47 @@ either, each with its figure from that run. Stretch rows gate nothing.
      - Status
    * - startup_ready_slow
      - at most 1%
-     - 10.8%, fast, -40 C, 50 ms ramp
-     - missed, pending
-   * - supply_ready_dip
-     - at most 1%
-     - 3.67%, fast, -40 C
-     - missed, pending
-   * - supply_dip
-     - at most 2 us
-     - 4.29 us, tt, 125 C
-     - missed, pending
+     - 2.19%, fast_highr, -40 C, 50 ms ramp
+     - missed, out of reach, pending
    * - model_wake_agreement
      - at most 10%
-     - 10.99%, fast_highr
+     - 89.97%, fast_highr
      - missed, pending
    * - nmirror_kick, pb_nmirror alone
      - at most 1%
-     - 3.65%, slow
+     - 4.11%, slow
      - missed, pending
    * - pmirror_kick, pb_pmirror alone
      - at most 1%
-     - 1.30%, slow
+     - 1.12%, slow
      - missed, pending
-   * - Guard falling trip at or above the need
-     - 0 mV
-     - 44 mV to 106 mV below
-     - missed, pending as ready_guard_trips
-   * - ratio_sigma_snk2_stretch
+   * - ratio_sigma_src2_stretch and ratio_sigma_src3_stretch
      - at most 0.7%
-     - 0.716%, tt
-     - missed, stretch
-   * - ratio_sigma_src0_stretch to ratio_sigma_src3_stretch
-     - at most 0.7%
-     - 0.806% to 0.896%, tt
+     - 0.748% and 0.761%, tt
      - missed, stretch
    * - Master current change from 1.6 V to 1.98 V, design target
      - 1.5%
-     - 1.80%, slow_lowr, -40 C
+     - 1.70%, slow, -40 C
      - row master_line met at 2%, target not reached
+   * - Need, design target
+     - 1.45 V
+     - 1.471 V, slow_lowr, -40 C
+     - row need met at 1.50 V, target not reached
 
-The other three sink stretch rows are met at 0.64% to 0.66%, and the stretch row gmr_drift at
-3.67% at tt. The mismatch figures come from the extracted mirrors with the other cells
-schematic, and gm RS from the schematic core as fitted into the model. The notes READY on a
-slow supply ramp, READY level guard, Output steps kick the other outputs and Model wake-up give
-the cause of each miss and the attempts made.
+The other six ratio stretch rows are met at 0.56% to 0.64%, and the stretch row gmr_drift at
+3.70% at tt. The mismatch figures come from the extracted mirrors with the other cells
+schematic, and gm RS from the schematic core as fitted into the model. The notes
+startup_ready_slow out of reach, Output steps kick the other outputs and Model wake-up give
+the cause of each miss and the attempts made. The corner spread of the guard's falling trip
+less the need is 50 mV against a 30 mV goal, which no row judges (note READY level guard,
+section 15.3).
 
 One planted fault is not counted as caught. Low-threshold reference units MN2 hold READY low at
-1.6 V at slow and slow_lowr, so the model bench cannot fit there and the fault's rerun of row
-gmr_drift_all reads no value at those corners, although gm RS drifts by 10.56% to 11.49% at
-the other three, in that fault's rerun within the run of section 4. The same slip is caught by row master_nominal, and the fault stands in
-signoff/pending.
+1.6 V at slow and slow_lowr, so the model bench stops there and the fault's rerun of row
+gmr_drift_all reads no value at those corners, although gm RS drifts by 10.69% to 11.65% at
+the other three, in that fault's rerun within the run of section 4. The same slip is caught by
+row master_nominal, and the fault stands in signoff/pending. The metal-programmable ratios and
+spare units are not built, and stand in signoff/pending too.
 
 9 Behavioural model
 -------------------
@@ -1252,42 +1243,45 @@ figures in the same run, with the macro's extracted mirrors and schematic other 
      - slow_lowr
      - fast_highr
    * - Output error, -40 C to 125 C, model_agreement, 2%
-     - 0.91%
-     - 0.94%
-     - 0.91%
-     - 0.93%
-     - 1.01%
-   * - Output error, 1.6 V to 1.98 V, model_supply_agreement, 2%
-     - 0.91%
-     - 1.05%
-     - 0.98%
-     - 1.14%
      - 1.04%
+     - 1.07%
+     - 1.05%
+     - 1.02%
+     - 1.12%
+   * - Output error, 1.6 V to 1.98 V, model_supply_agreement, 2%
+     - 1.04%
+     - 1.11%
+     - 1.05%
+     - 1.08%
+     - 1.12%
    * - Output error over the wake-up, model_wake_agreement, 10%
-     - 8.79%
-     - 4.32%
-     - 5.73%
-     - 5.35%
-     - 93.1%
+     - 10.84%
+     - 3.03%
+     - 8.59%
+     - 6.46%
+     - 89.97%
    * - READY settled level, model_ready_high, 95% or more
-     - 99.997%
-     - 99.998%
      - 99.996%
+     - 99.997%
      - 99.995%
-     - 99.998%
+     - 99.993%
+     - 99.997%
    * - READY after PD release, macro and model
-     - 2.044 us, 2.045 us
-     - 2.709 us, 2.709 us
-     - 1.550 us, 1.550 us
-     - 1.900 us, 1.899 us
-     - 2.297 us, 2.300 us
+     - 1.874 us, 1.875 us
+     - 2.611 us, 2.615 us
+     - 1.442 us, 1.441 us
+     - 1.874 us, 1.873 us
+     - 1.996 us, 1.997 us
 
 The temperature and supply errors are largest at ISNK0, -40 C, where the effective beta of MN1
-leaves the single power law. The wake-up error is largest where the sinks jump as the core
-starts and its master overshoots, 0.2 us to 0.3 us after release. At fast_highr the sinks overshoot to
-1.44 times their final current for about 50 ns, which the model does not follow, and row
-model_wake_agreement is missed there (note Model wake-up). The model's READY rises in about
-8 ns, set by the simulator's time step, against 0.9 ns to 3.5 ns for the macro's.
+leaves the single power law. The wake-up error is largest 0.2 us to 1.0 us after release,
+where the outputs rise faster than the model's wake states. At fast_highr the sinks rise from
+10% to 90% of their final current between 0.23 us and 0.28 us and reach 99% only at 1.49 us,
+which the model's single wake state does not follow, so row model_wake_agreement is missed
+there and at tt (note Model wake-up). The model's READY rises in about 8 ns, set by the
+simulator's time step, against 0.8 ns to 3.3 ns for the macro's. The cards of section 9.2 were
+fitted on an earlier core and are not refitted here, while the model bench fits its own card at
+each corner in every run.
 
 A deck loads the model before its netlist is parsed and takes the card of its corner, for
 example::

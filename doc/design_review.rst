@@ -546,14 +546,16 @@ entry names another run.
      - Every supply case ends about 100 us after its last event and every startup run 100 us
        after its ramp, since READY's lag is 5 us or less without the ramp sense. No case was
        dropped.
-     - CI time in the README, section 5, R53_TIME
+     - CI time in the README, section 5, 9 min 45 s for the whole ``.ci/run`` on a
+       clean clone, 585 s of it in ``make test``
    * - R54
      - lvt 8/4 core units would have put master_line near 2.7%, and larger pfet_01v8 units
        gained too little VSG.
      - serious
      - lvt units of 4/8, with NG's gate cut by the NMOS units of 8/4. The top bench at slow,
        -40 C was run before the change was adopted.
-     - Rows master_line, R54_LINE, and wakeup, R54_WAKE
+     - Rows master_line, 1.70% at slow, -40 C against 2%, and wakeup, 2.62 us at
+       slow, -40 C against 3 us
    * - R55
      - Six sigma of the trip, the hysteresis and the corner spread did not fit the window from
        the need to 1.6 V.
