@@ -309,7 +309,8 @@ are listed below.
 
 The next table gives the figures at tt on the circuit with the falling-edge detector, the
 post-dip latch and the rising-edge hold and without the ramp sense (note READY level guard,
-sections 9 to 14), from `signoff sim signoff/pintail_bias.toml supply --corner tt --samples 0
+sections 9 to 14), before the guard's input moved onto MONP (section 15 there, with the
+figures of the final circuit in section 16), from `signoff sim signoff/pintail_bias.toml supply --corner tt --samples 0
 -j 5 --out build/sim/supply_tt` (schematic, mirrors extracted).
 
 | Case | Event | Temp | supply_ready_pct | Supply at READY rise | ready_out_us | ready_lag_us |
