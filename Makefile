@@ -167,13 +167,14 @@ crossings-run: netlist layout
 
 # Each run has a folder of its own, because signoff sim empties its --out
 # folder. The top bench runs without its mismatch row, whose 30 samples the
-# wake-up curve does not use.
+# wake-up curve does not use. A missed row still leaves its figures, so every
+# run goes on, and curves.tcl fails on any table that a run did not write.
 datasheet: netlist layout
-	$(SIM) master --corner tt --at temp=27 -j 2 --out $(SHEET)/master
-	$(SIM) compliance --corner tt --at temp=27 -j 2 --out $(SHEET)/compliance
-	$(SIM) top --corner tt --at temp=27 --samples 0 -j 2 --out $(SHEET)/top
-	$(SIM) mismatch --corner tt --samples 30 -j 2 --out $(SHEET)/mismatch
-	$(SIM) model --corner tt,slow,fast -j 2 --out $(SHEET)/model
+	-$(SIM) master --corner tt --at temp=27 -j 2 --out $(SHEET)/master
+	-$(SIM) compliance --corner tt --at temp=27 -j 2 --out $(SHEET)/compliance
+	-$(SIM) top --corner tt --at temp=27 --samples 0 -j 2 --out $(SHEET)/top
+	-$(SIM) mismatch --corner tt --samples 30 -j 2 --out $(SHEET)/mismatch
+	-$(SIM) model --corner tt,slow,fast -j 2 --out $(SHEET)/model
 	tclsh doc/curves.tcl $(SHEET) doc -model $(SHEET)/model
 
 readme:

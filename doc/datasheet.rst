@@ -704,7 +704,7 @@ its run and this source under the plot.
    master --corner tt --at temp=27``, extracted mirrors and schematic other cells.
 
 The master bench holds the supply at 1.6 V, ramps it to 1.98 V over 50 us and holds it there.
-The master settles at 9.99 uA at 1.6 V and at 10.13 uA at 1.98 V, a change of 1.33%. On the
+The master settles at 9.93 uA at 1.6 V and at 10.07 uA at 1.98 V, a change of 1.38%. On the
 ramp it reads a little above its settled value at the same supply, so the settled ends are
 drawn as points.
 
@@ -721,7 +721,7 @@ The compliance bench sweeps the four sinks from 0.35 V to 1.45 V, then the four 
 0.35 V to 1.45 V below VDD, over 20 us each. Only these rising sweeps are drawn, and only they
 count in the compliance rows, because the fast slews to the sweep start and back drive the pin
 capacitance (note Pin capacitance in the compliance figures). From 0.4 V to
-1.4 V ISNK0 rises from 10.08 uA to 10.10 uA and ISRC0 from 10.07 uA to 10.08 uA. The other
+1.4 V ISNK0 rises from 10.02 uA to 10.04 uA and ISRC0 from 10.01 uA to 10.02 uA. The other
 outputs differ from these by less than 0.01% in this run, which has no mismatch.
 
 5.3 Wake-up
@@ -733,9 +733,9 @@ outputs differ from these by less than 0.01% in this run, which has no mismatch.
    27 C, from ``signoff sim signoff/pintail_bias.toml top --corner tt --at temp=27 --samples
    0``, extracted mirrors and schematic other cells.
 
-The injector starts the master about 0.2 us after the release, the sinks follow at once and
-the sources about 0.6 us later, once PBIAS has risen. READY rises 2.18 us after the release,
-with every output within 0.02% of its final value.
+The injector starts the master about 0.21 us after the release, the sinks reach 10% of their
+final current 0.19 us later and the sources 0.44 us after the sinks, once PBIAS has risen.
+READY rises 1.88 us after the release, with every output within 0.14% of its final value.
 
 5.4 Ratio error under mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -747,10 +747,9 @@ with every output within 0.02% of its final value.
    mirrors and schematic other cells.
 
 Each column holds the 30 samples of one output, and the bar beside it their mean and one
-sample sigma. The sigma is 0.64% to 0.72% for the sinks and 0.81% to 0.90% for the sources,
-the figures of rows ratio_sigma_snk0 to ratio_sigma_src3. The sinks read 0.23% to 0.40% above
-the master on average and the sources 0.22% to 0.38% above it, where they read 0.39% to 0.51%
-below it while MN3 of the core fed PBIAS.
+sample sigma. The sigma is 0.56% to 0.64% for the sinks and 0.56% to 0.76% for the sources,
+the figures of rows ratio_sigma_snk0 to ratio_sigma_src3. On average the sinks read 0.07%
+below to 0.05% above the master and the sources 0.14% below to 0.02% above it.
 
 5.5 Master current against temperature
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -762,10 +761,10 @@ below it while MN3 of the core fed PBIAS.
    extracted mirrors and schematic other cells, and the points the Verilog-A model fitted at
    each corner.
 
-The master rises with temperature at every corner, from 8.35 uA at -40 C to 12.39 uA at
+The master rises with temperature at every corner, from 8.31 uA at -40 C to 12.30 uA at
 125 C at tt. The model bench sweeps the macro and the model from -40 C to 125 C in 5 C steps
 at the corner supply, with every sink held at 0.9 V and every source at 0.9 V below VDD. The
-model's worst output error in this run is 0.91% at tt, 0.94% at slow and 0.91% at fast, each
+model's worst output error in this run is 1.04% at tt, 1.07% at slow and 1.05% at fast, each
 at ISNK0, -40 C.
 
 6 Power-down and READY
