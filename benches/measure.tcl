@@ -172,16 +172,6 @@ proc measure::bracket {xs x} {
     return [list $lower [expr {($x - $x0) / double($x1 - $x0)}]]
 }
 
-proc measure::interpolate {xs ys x} {
-    if {[llength $ys] != [llength $xs]} {
-        error "[llength $xs] abscissae against [llength $ys] values"
-    }
-    lassign [bracket $xs $x] index share
-    set y0 [lindex $ys $index]
-    set y1 [lindex $ys [expr {$index + 1}]]
-    return [expr {$y0 + $share * ($y1 - $y0)}]
-}
-
 # ----------------------------------------------------------------------------
 # Crossings
 # ----------------------------------------------------------------------------

@@ -37,22 +37,21 @@ proc supply_text {event {settled supply_settled.dat}} {
 }
 
 # ----------------------------------------------------------------------------
-# Interpolation and overlap
+# Bracketing and overlap
 # ----------------------------------------------------------------------------
 
 set xs {0.9 1.5 1.6 2.1}
-set ys {4.0 9.95 10.0 10.25}
-near  interpolate.inside   {measure::interpolate $xs $ys 1.2} 6.975 1e-9
-near  interpolate.knot     {measure::interpolate $xs $ys 1.6} 10.0 1e-12
-near  interpolate.top      {measure::interpolate $xs $ys 2.1} 10.25 1e-12
+same  bracket.first        {lindex [measure::bracket $xs 1.2] 0} 0
+near  bracket.inside       {lindex [measure::bracket $xs 1.2] 1} 0.5 1e-9
 same  bracket.index        {lindex [measure::bracket $xs 1.55] 0} 1
 near  bracket.share        {lindex [measure::bracket $xs 1.55] 1} 0.5 1e-9
-fails interpolate.below    {measure::interpolate $xs $ys 0.8} "outside the table"
-fails interpolate.above    {measure::interpolate $xs $ys 2.2} "outside the table"
-fails interpolate.falling  {measure::interpolate {2.1 1.6 0.9} {1 2 3} 1.0} "outside the table"
-fails interpolate.repeated {measure::interpolate {1.0 1.0} {2.0 3.0} 1.0} "do not ascend"
-fails interpolate.lengths  {measure::interpolate $xs {4.0 9.95} 1.2} "abscissae against"
-fails interpolate.one      {measure::interpolate {1.0} {2.0} 1.0} "fewer than two"
+same  bracket.knot         {measure::bracket $xs 1.6} {2 0.0}
+same  bracket.top          {measure::bracket $xs 2.1} {2 1.0}
+fails bracket.below        {measure::bracket $xs 0.8} "outside the table"
+fails bracket.above        {measure::bracket $xs 2.2} "outside the table"
+fails bracket.falling      {measure::bracket {2.1 1.6 0.9} 1.0} "outside the table"
+fails bracket.repeated     {measure::bracket {1.0 1.0} 1.0} "do not ascend"
+fails bracket.one          {measure::bracket {1.0} 1.0} "fewer than two"
 
 # First signal above zero from 1.5 to 6.5, second from 2.5 to 4.5 and from
 # 5.5 to 9.5, so the overlaps last 2.0 and 1.0. The late signal, above zero
