@@ -890,8 +890,9 @@ with the mirrors extracted).
 
 Every rising trip plus three sigma lies at 1.6 V or below, so READY rises at the lowest supply
 of every corner, and every falling trip less three sigma lies above the need. The trip sigma is
-8.7 mV to 9.6 mV. The need is 1.390 V to 1.471 V over all five corners at -40 C, 27 C and 125 C
-(row need, at most 1.50 V), above the 1.45 V design target at slow_lowr and at fast, -40 C.
+8.7 mV to 9.6 mV. In the whole sign-off run of section 4 the need is 1.390 V to 1.471 V over
+all five corners at -40 C, 27 C and 125 C (row need, at most 1.50 V, schematic with the mirrors
+extracted), above the 1.45 V design target at slow_lowr and at fast, -40 C.
 
 An output is in its band while it lies within 1% of its value settled at the supply present
 then and no more than 1% below its value settled at 1.6 V. READY high promises that every
