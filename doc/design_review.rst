@@ -546,8 +546,8 @@ entry names another run.
      - Every supply case ends about 100 us after its last event and every startup run 100 us
        after its ramp, since READY's lag is 5 us or less without the ramp sense. No case was
        dropped.
-     - CI time in the README, section 5, 9 min 45 s for the whole ``.ci/run`` on a
-       clean clone, 585 s of it in ``make test``
+     - CI time in the README, section 5, 8 min 27 s for the whole ``.ci/run`` on a
+       clean clone, 507 s of it in ``make test``
    * - R54
      - lvt 8/4 core units would have put master_line near 2.7%, and larger pfet_01v8 units
        gained too little VSG.

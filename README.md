@@ -228,7 +228,7 @@ the datasheet. `make release` runs every configuration with `--release`.
 
 `.ci/run` installs the Debian packages it needs, fails with a message where a tool of the
 machine is missing, and runs `make test`. On a clean clone with an empty HOME on 8 cores its
-`make test` took 585 s and the whole `.ci/run` 9 min 45 s, in the run whose tables stand in
+`make test` took 507 s and the whole `.ci/run` 8 min 27 s, in the run whose tables stand in
 section 3. Every configuration ended in SIGNOFF OPEN, with exactly the items of
 `signoff/pending` open, and the measurement tests gave 363 passed, 0 failed.
 
