@@ -16,6 +16,8 @@ namespace eval figures {
     variable margin        50e-9
     variable ring_start    2e-6
     variable ring_stop     5e-6
+    variable final_window  2e-6
+    variable fall_window   100e-9
 
     # Held supply against the supply at READY
     variable held_supply   5e-3
@@ -184,6 +186,79 @@ proc figures::top {table pd_nets} {
     say ready_fall_ns  [expr {1e9 * ($fall - $reassert)}]
     say sink_pin_v     [measure::smallest $sink_pins]
     say source_room_v  [measure::smallest $source_room]
+}
+
+# ----------------------------------------------------------------------------
+# pulse: wake-up and READY after a PD pulse with READY high
+# ----------------------------------------------------------------------------
+
+# The pulse is the last PD assertion and its release the last fall. Each
+# output's final value is its mean over the last final_window of the run.
+# A READY that does not fall by fall_window after the release, or never
+# rises after it, reads the figures of a READY that never rises.
+proc figures::pulse {table} {
+    variable band
+    variable final_window
+    variable fall_window
+    variable never_pct
+    variable never_us
+    variable sinks
+    variable sources
+
+    set time  [measure::column $table time]
+    set vdd   [measure::column $table v(vdd)]
+    set pd    [measure::column $table v(pd)]
+    set ready [measure::column $table v(ready)]
+    set half  [expr {[lindex $vdd end] / 2.0}]
+    set end   [lindex $time end]
+    set currents {}
+    foreach name [concat $sinks $sources] {
+        lappend currents $name [output_current $table $name]
+    }
+
+    set asserts  [measure::crossings $time $pd $half rise]
+    set releases [measure::crossings $time $pd $half fall]
+    if {[llength $asserts] != 2 || [llength $releases] != 2} {
+        error "expected two PD rises and two falls, found [llength $asserts] and [llength $releases]"
+    }
+    set assert  [lindex $asserts end]
+    set release [lindex $releases end]
+    if {!($assert > [lindex $releases 0] && $release > $assert)} {
+        error "PD edges out of order"
+    }
+    if {[measure::value_at $time $ready $assert] < $half} {
+        error "READY is low when the pulse starts"
+    }
+    set window_start [expr {$end - $final_window}]
+    if {$window_start <= $release} {
+        error "no final window after the release"
+    }
+
+    set ready_time {}
+    if {![catch {measure::first_crossing_after $time $ready $half fall $assert} fall]
+        && $fall <= $release + $fall_window} {
+        catch {measure::first_crossing_after $time $ready $half rise $fall} ready_time
+    }
+    if {![string is double -strict $ready_time]} {
+        say t_wake_us     $never_us
+        say ready_err_pct $never_pct
+        return
+    }
+
+    set latest [expr {max($ready_time, $release)}]
+    set errors {}
+    foreach {name current} $currents {
+        set final [measure::average $time $current $window_start $end]
+        set at_ready [measure::value_at $time $current $ready_time]
+        lappend errors [expr {100.0 * ($at_ready / $final - 1.0)}]
+        if {[catch {measure::last_exit $time $current $release $end $final $band} exit]} {
+            error "$name after the release at $release: $exit"
+        }
+        set latest [expr {max($latest, $exit)}]
+    }
+
+    say t_wake_us     [expr {1e6 * ($latest - $release)}]
+    say ready_err_pct [measure::worst_abs $errors]
 }
 
 # ----------------------------------------------------------------------------
@@ -833,7 +908,7 @@ proc figures::main {arguments} {
     } else {
         error "no run folder given and SIGNOFF_DIR is not set"
     }
-    if {$bench ni {top master loop compliance mismatch startup supply mirror return}} {
+    if {$bench ni {top pulse master loop compliance mismatch startup supply mirror return}} {
         error "no figures for bench $bench"
     }
     if {$bench eq "return"} {

@@ -69,3 +69,27 @@ vmsrc1  ISRC1  SOURCE_PIN  0
 vmsrc2  ISRC2  SOURCE_PIN  0
 vmsrc3  ISRC3  SOURCE_PIN  0
 .ends bench_swept_outputs
+
+* ----------------------------------------------------------------------------
+* PD driver, two inverters of sky130_fd_sc_hd__inv_2 sizes
+* ----------------------------------------------------------------------------
+* Each inverter is the cell's two fingers of nfet_01v8 0.65/0.15 and
+* pfet_01v8_hvt 1/0.15.
+.subckt bench_pd_driver IN OUT VLOAD VSS
+xn1a    mid   IN   VSS    VSS    sky130_fd_pr__nfet_01v8     W=0.65 L=0.15 nf=1
++ ad=0.19 as=0.19 pd=1.88 ps=1.88
+xn1b    mid   IN   VSS    VSS    sky130_fd_pr__nfet_01v8     W=0.65 L=0.15 nf=1
++ ad=0.19 as=0.19 pd=1.88 ps=1.88
+xp1a    mid   IN   VLOAD  VLOAD  sky130_fd_pr__pfet_01v8_hvt W=1    L=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp1b    mid   IN   VLOAD  VLOAD  sky130_fd_pr__pfet_01v8_hvt W=1    L=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2a    OUT   mid  VSS    VSS    sky130_fd_pr__nfet_01v8     W=0.65 L=0.15 nf=1
++ ad=0.19 as=0.19 pd=1.88 ps=1.88
+xn2b    OUT   mid  VSS    VSS    sky130_fd_pr__nfet_01v8     W=0.65 L=0.15 nf=1
++ ad=0.19 as=0.19 pd=1.88 ps=1.88
+xp2a    OUT   mid  VLOAD  VLOAD  sky130_fd_pr__pfet_01v8_hvt W=1    L=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp2b    OUT   mid  VLOAD  VLOAD  sky130_fd_pr__pfet_01v8_hvt W=1    L=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends bench_pd_driver
