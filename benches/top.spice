@@ -34,7 +34,7 @@ save i(v.xloads.vmsrc0) i(v.xloads.vmsrc1) i(v.xloads.vmsrc2) i(v.xloads.vmsrc3)
 save v(isnk0) v(isnk1) v(isnk2) v(isnk3) v(isrc0) v(isrc1) v(isrc2) v(isrc3)
 * power-down gate nets, as listed in pd_nets.txt
 save
-+ v(xdut.pdi) v(xdut.pdb) v(xdut.ng)
++ v(xdut.pdi) v(xdut.pdb) v(xdut.xclamp.dlyb) v(xdut.xclamp.st) v(xdut.xclamp.stb) v(xdut.ng)
 + v(xdut.pg) v(xdut.xstart.kick) v(xdut.nbias)
 + v(xdut.pbias) v(xdut.xnmirror.bottom_gate) v(xdut.xpmirror.bottom_gate) v(xdut.monn) v(xdut.monp) v(xdut.xready.r)
 + v(xdut.xready.vcas) v(xdut.xready.cap) v(xdut.xready.trip) v(xdut.xready.ld) v(xdut.xready.nb)
@@ -55,7 +55,7 @@ wrdata top.dat v(vdd) v(pd) v(ready) idd imaster
 + i(v.xloads.vmsnk0) i(v.xloads.vmsnk1) i(v.xloads.vmsnk2) i(v.xloads.vmsnk3)
 + i(v.xloads.vmsrc0) i(v.xloads.vmsrc1) i(v.xloads.vmsrc2) i(v.xloads.vmsrc3)
 + v(isnk0) v(isnk1) v(isnk2) v(isnk3) v(isrc0) v(isrc1) v(isrc2) v(isrc3)
-+ v(xdut.pdi) v(xdut.pdb) v(xdut.ng)
++ v(xdut.pdi) v(xdut.pdb) v(xdut.xclamp.dlyb) v(xdut.xclamp.st) v(xdut.xclamp.stb) v(xdut.ng)
 + v(xdut.pg) v(xdut.xstart.kick) v(xdut.nbias)
 + v(xdut.pbias) v(xdut.xnmirror.bottom_gate) v(xdut.xpmirror.bottom_gate) v(xdut.monn) v(xdut.monp) v(xdut.xready.r)
 + v(xdut.xready.vcas) v(xdut.xready.cap) v(xdut.xready.trip) v(xdut.xready.ld) v(xdut.xready.nb)

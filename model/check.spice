@@ -266,6 +266,53 @@ else
 end
 
 * ----------------------------------------------------------------------------
+* 5  PD pulse of 10 ns with READY high
+* ----------------------------------------------------------------------------
+echo
+echo "5 transient, PD released at 5 us and pulsed for 10 ns at 15 us, 27 C"
+alter @vpd[pwl] = [ 0 1.8  5u 1.8  5.001u 0  15u 0  15.001u 1.8  15.01u 1.8  15.011u 0 ]
+tran 1n 20u 0 5n
+let isnk0_ua  = i(vmsnk0) * 1e6
+let isrc0_ua  = i(vmsrc0) * 1e6
+
+let isnk0_held_ua       = 1e30
+let isnk0_pulse_ua      = -1e30
+let ready_pulse_low     = 1e30
+let pulse_ready_us      = -1e30
+let isnk0_pulse_rdy_ua  = -1e30
+let isrc0_pulse_rdy_ua  = -1e30
+let isrc0_pulse_end_ua  = -1e30
+
+meas tran isnk0_held_ua       find isnk0_ua  at=15.15u
+meas tran isnk0_pulse_ua      find isnk0_ua  at=14.9u
+meas tran isrc0_pulse_end_ua  find isrc0_ua  at=19.9u
+meas tran ready_pulse_low     find v(ready)  at=15.1u
+meas tran pulse_ready         trig v(pd) val=0.9 fall=2  targ v(ready) val=0.9 rise=2
+meas tran isnk0_pulse_rdy_ua  find isnk0_ua  when v(ready)=0.9 rise=2
+meas tran isrc0_pulse_rdy_ua  find isrc0_ua  when v(ready)=0.9 rise=2
+let pulse_ready_us = pulse_ready * 1e6
+
+* The hold keeps the macro down for t_hold from the PD rise, so the sink is
+* still off 140 ns after the release.
+let sink_held = isnk0_held_ua / isnk0_pulse_ua
+let ready_pulse_low_pct = ready_pulse_low / 1.8 * 100
+if (sink_held > 0.01) | (ready_pulse_low_pct > 5)
+  echo "check hold after a 10 ns pulse: sink $&sink_held of settled, READY $&ready_pulse_low_pct % of VDD, 0.01 and 5 at most expected, FAILED"
+  let failures = failures + 1
+else
+  echo "check hold after a 10 ns pulse: sink $&sink_held of settled, READY $&ready_pulse_low_pct % of VDD, ok"
+end
+
+let sink_pulse_pct   = abs(isnk0_pulse_rdy_ua / isnk0_pulse_ua - 1) * 100
+let source_pulse_pct = abs(isrc0_pulse_rdy_ua / isrc0_pulse_end_ua - 1) * 100
+if (pulse_ready_us < 1.5) | (pulse_ready_us > 3) | (sink_pulse_pct > 1) | (source_pulse_pct > 1)
+  echo "check READY after a 10 ns pulse: $&pulse_ready_us us, sink $&sink_pulse_pct %, source $&source_pulse_pct % from final, 1.5 to 3 and 1 at most expected, FAILED"
+  let failures = failures + 1
+else
+  echo "check READY after a 10 ns pulse: $&pulse_ready_us us, sink $&sink_pulse_pct %, source $&source_pulse_pct % from final, ok"
+end
+
+* ----------------------------------------------------------------------------
 * Verdict
 * ----------------------------------------------------------------------------
 echo

@@ -16,6 +16,9 @@ module pintail_bias(VDD, VSS, PD, READY, ISNK0, ISNK1, ISNK2, ISNK3,
     // wake states of the sinks, the sources and READY, 0 to 1
     electrical wake_snk, wake_src, ready_state;
 
+    // PD copy lagging the pin, and the power-down hold state, 0 to 1
+    electrical pd_lag, hold;
+
     // The parameter defaults are the tt card, model/card_tt.spice, written
     // into this file by `make cards`.
 
@@ -89,6 +92,12 @@ module pintail_bias(VDD, VSS, PD, READY, ISNK0, ISNK1, ISNK2, ISNK3,
     parameter real tau_off      = 20e-9             from (0:inf);
 
     // ------------------------------------------------------------------------
+    // Power-down hold, from the PD rise to the earliest release
+    // ------------------------------------------------------------------------
+    // Not in the cards: the hold of the schematic at tt, 1.8 V, 27 C.
+    parameter real t_hold       = 2.07e-7           from (0:inf);
+
+    // ------------------------------------------------------------------------
     // Supply current and READY
     // ------------------------------------------------------------------------
     parameter real idd_ratio    = 7.07838633        from [0:inf);
@@ -111,6 +120,12 @@ module pintail_bias(VDD, VSS, PD, READY, ISNK0, ISNK1, ISNK2, ISNK3,
 
     // Rounding of the turn-on corners, in shares of each stage
     localparam real onset_round  = 1e-3;
+
+    // PD rise detection and the hold's trip, reached t_hold after a rise
+    localparam real tau_edge     = 5e-9;
+    localparam real tau_clear    = 1e-10;
+    localparam real hold_trip    = 0.632120559;
+    localparam real hold_width   = 0.01;
 
     // ------------------------------------------------------------------------
     // Logistic step, written with tanh so that it saturates without overflow
@@ -205,7 +220,7 @@ module pintail_bias(VDD, VSS, PD, READY, ISNK0, ISNK1, ISNK2, ISNK3,
     real temperature, fit_temperature, temperature_offset, supply;
     real supply_offset, supply_knee, knee_voltage, knee_width;
     real sink_drift, source_drift, sink_supply, source_supply;
-    real sink_tau, source_tau, ready_tau;
+    real sink_tau, source_tau, ready_tau, pd_high;
 
     analog begin
 
@@ -233,9 +248,22 @@ module pintail_bias(VDD, VSS, PD, READY, ISNK0, ISNK1, ISNK2, ISNK3,
                 * supply_knee;
 
         // --------------------------------------------------------------------
+        // Power-down hold
+        // --------------------------------------------------------------------
+        // The hold empties while PD has risen and its lagging copy has not,
+        // and fills toward 1 with t_hold otherwise, so that a PD pulse of any
+        // width holds the macro down for t_hold from its rise.
+        pd_high = logistic((V(PD, VSS) - 0.5 * supply) / pd_width);
+
+        I(pd_lag) <+ ddt(V(pd_lag)) - (pd_high - V(pd_lag)) / tau_edge;
+        I(hold)   <+ ddt(V(hold)) - (1.0 - V(hold)) / t_hold
+                     + pd_high * (1.0 - V(pd_lag)) * V(hold) / tau_clear;
+
+        // --------------------------------------------------------------------
         // Enable and wake states
         // --------------------------------------------------------------------
-        en = logistic((0.5 * supply - V(PD, VSS)) / pd_width)
+        en = (1.0 - pd_high)
+           * logistic((V(hold) - hold_trip) / hold_width)
            * knee_share((supply - knee_voltage) / knee_width + supply_lead);
 
         sink_tau   = tau_off + (tau_snk   - tau_off) * en;
