@@ -16,7 +16,7 @@ SHEET    := build/datasheet
 empty    :=
 space    := $(empty) $(empty)
 comma    := ,
-BENCHES  := top master compliance startup loop loop_gain supply
+BENCHES  := top pulse master compliance startup loop loop_gain supply
 CORNERS  := tt slow fast slow_lowr fast_highr
 TRIANGLE := 6
 

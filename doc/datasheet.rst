@@ -52,7 +52,8 @@ The cells are listed below with their function.
      - PMOS self-biased wide-swing cascode mirror in the Rc form, two input units, four sources
        and a monitor, drawn
    * - pb_clamp
-     - PD buffer and the clamps of NG, PG, NBIAS and PBIAS
+     - PD gate with a power-down hold from every PD rise, and the clamps of NG, PG, NBIAS and
+       PBIAS
    * - pb_ready
      - MIM timer with a trip level set by a resistor copy of the master, a level guard on a
        replica of the tallest branch, a supply edge detector and a post-dip latch
@@ -85,7 +86,7 @@ The macro pins are listed below.
    * - PD
      - input
      - CMOS, VDD
-     - high powers down
+     - high powers down, for 0.15 us or more from each rise
    * - READY
      - output
      - CMOS, VDD
@@ -779,6 +780,15 @@ follow, and the timer of pb_ready runs against a trip level set by a resistor co
 master. READY rises when the timer trips, once the level guard of section 6.2 has released,
 and falls within a few nanoseconds when PD rises again.
 
+Every PD rise powers the macro down for at least the hold of pb_clamp, 146 ns to 297 ns over
+the corners and 207 ns at tt, 1.8 V, 27 C. A hold node is emptied on the rise and refilled
+through res_high_po, and PDB stays low until it has refilled. A PD pulse shorter than the hold
+therefore powers the macro down as fully as a longer one, and a PD held past the hold releases
+at its own fall. The pulse bench pulses PD for 10, 20, 30, 40, 60, 80, 100 and 300 ns and 1 us
+with READY high, at every corner, at 1.6 V and 1.98 V and at -40 C and 125 C, through two
+inverters of sky130_fd_sc_hd__inv_2 sizes. Its wake-up runs from the release of the pulse at
+the pin, so it includes what remains of the hold.
+
 The figures below come from the whole ``signoff run signoff/pintail_bias.toml`` of
 ``make test`` whose results stand in the README, section 3, with extracted mirrors and
 schematic other cells.
@@ -832,8 +842,9 @@ sense does the same while the master is starved. The hysteresis is set in volts 
 part of the margin. A falling-edge detector, a MIM capacitor from VDD into a node held at VSS by
 a res_high_po, pulls the guard's node low on a fast supply fall. A rising-edge hold, a MIM
 capacitor of its own into a node held at a diode's level, resets the timer while the supply
-rises fast and for about 0.5 us after. A latch set when the guard falls with READY high, and
-cleared in PD, adds MIM to the timer, so READY waits longer after a dip only.
+rises fast and for about 0.5 us after. A latch set when the guard falls with READY high adds MIM to the timer, so READY waits
+longer after a dip only. PD clears the latch and empties RH, the node that remembers READY
+high and arms the latch, through an nfet on PDI, so no PD pulse leaves the latch set.
 
 The need is the supply at which the first output falls 1% below its value at 1.6 V. The table
 below gives the guard's trips against it over 30 mismatch samples, mean and three sigma, from
@@ -1118,7 +1129,12 @@ in two stages: the share step rises in proportion as w passes from start to onse
 rest as ((w - onset) / (1 - onset)) to the power p above onset. A state with an onset near 1
 holds its outputs off until it has nearly settled, which gives the sources their delay after
 the sinks. READY drives VDD times a logistic of a third state, a first-order timer with the
-trip at half way, so it settles at VDD and falls within 20 ns of PD. The model has no event,
+trip at half way, so it settles at VDD and falls within 20 ns of PD.
+
+PD acts through a hold state h as pb_clamp does. h empties while PD has risen and a copy of PD
+that lags it by 5 ns has not, and otherwise fills as t_hold dh/dt = 1 - h. The enable u is zero
+while PD is high or h lies below 1 - 1/e, so a PD pulse of any width holds the model down for
+t_hold from its rise. The model has no event,
 timer function or delay, because OpenVAF is continuous in time.
 
 9.2 Fit
@@ -1132,7 +1148,9 @@ slopes, the output slopes and the knees. A supply sweep of the macro from 0.9 V 
 master. A PD release of the macro yields, for each side, the last rise through 10% to 90% of
 its final current in 10% steps and its 1% settling time, which fix tau, s, the two stages and
 the power. It also yields the READY time and rise time, which fix the timer, and the supply
-currents.
+currents. The hold t_hold is not fitted and stays out of the cards. Its default of 207 ns is
+the hold of the schematic at tt, 1.8 V, 27 C, against 146 ns to 297 ns over the corners
+(section 6.1).
 
 Each run writes its fit as a card. ``make cards`` runs the bench at every corner, copies the
 cards into ``model/card_CORNER.spice``, where they are committed, and writes the tt card into

@@ -468,8 +468,8 @@ revised from that reading was worked once more by hand (R39 to R59). The finding
 headroom, READY and the mirror configurations are listed below with what covers them now.
 R45 to R48, R51, R52 and R57 concern the model, the datasheet's tables and the layout note, and
 R50 and R58 the wake-up boost of the programmable modes. They are later work and are not listed
-here. A row named here is judged in the whole sign-off run of the README, section 3, unless the
-entry names another run.
+here. R60 was found later, by a bench of PD pulses. A row named here is judged in the whole
+sign-off run of the README, section 3, unless the entry names another run.
 
 .. list-table::
    :header-rows: 1
@@ -581,3 +581,8 @@ entry names another run.
      - The ramp sense is removed, since the level guard holds READY low below the need.
      - Row ready_lag over every case of the supply bench, 4.03 us or less
        against 5 us, worst after the dip to 1.0 V at fast_highr, 125 C
+   * - R60
+     - Pulses of 10 ns to 80 ns on PD gave a 3.65 us wake-up and READY 3.23% from final.
+     - serious
+     - A power-down hold of 0.15 us to 0.30 us, and RH cleared by PDI.
+     - Rows pulse_wake, 2.73 us, and pulse_ready, 0.68%

@@ -16,7 +16,7 @@ The macro pins are listed below.
 | Pin | Direction | Range | Function |
 |---|---|---|---|
 | VDD, VSS | supply | 1.6 V to 1.98 V | one supply domain |
-| PD | input | CMOS, VDD | high powers down |
+| PD | input | CMOS, VDD | high powers down, for 0.15 us or more from each rise |
 | READY | output | CMOS, VDD | high once every output is within 1% of its settled value, low in PD |
 | ISNK0 to ISNK3 | output | current judged from 0.4 V to 1.4 V, conducting to VDD | sink 10 uA at 27 C |
 | ISRC0 to ISRC3 | output | current judged from VDD - 1.4 V to VDD - 0.4 V, conducting to 0 V | source 10 uA at 27 C |
@@ -49,7 +49,7 @@ scripts in `layout/`, and every bench simulates them extracted from that layout.
 | `pb_startup` | Injector that sinks current from PG until the core conducts |
 | `pb_nmirror` | NMOS self-biased wide-swing cascode mirror in the Rc form, four sinks, a monitor and two outputs that feed PBIAS, drawn |
 | `pb_pmirror` | PMOS self-biased wide-swing cascode mirror in the Rc form, two input units, four sources and a monitor, drawn |
-| `pb_clamp` | PD buffer and the clamps of NG, PG, NBIAS and PBIAS |
+| `pb_clamp` | PD gate with a power-down hold from every PD rise, and the clamps of NG, PG, NBIAS and PBIAS |
 | `pb_ready` | MIM timer with a trip level set by a resistor copy of the master, a level guard fed by the MONP monitor unit, a falling-edge detector, a rising-edge hold of the timer and a post-dip latch |
 
 ## 3 Results
@@ -158,7 +158,10 @@ state with a slew limit whose output turns on in two stages: a first share rises
 crosses a band, and the rest follows a power of the state above it. This holds the sources
 off for about 0.7 us after the sinks start. READY drives VDD times a logistic of a third
 state, a first-order timer that passes its trip at the READY time, so it settles rail to
-rail. The model is continuous in time and uses no event, timer function or delay.
+rail. A hold state, emptied by each PD rise and refilled over t_hold, keeps the enable low for
+t_hold from the rise as pb_clamp does. t_hold is not fitted, and its default is the schematic's
+hold at tt, 1.8 V, 27 C. The model is continuous in time and uses no event, timer function or
+delay.
 
 The model bench (`model` in `signoff/pintail_bias.toml`, script `model/bench.tcl`, decks in
 `benches/model/`) fits the model at each corner from runs made there. The core alone, with
@@ -207,7 +210,8 @@ is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is lis
 `signoff/pending`, which is the one list of what is not met.
 
 `make test` runs three configurations. `signoff/pintail_bias.toml` holds the macro's rows, from
-the benches top, master, compliance, mismatch, startup, loop (a supply step), loop_gain (the
+the benches top, pulse (a PD pulse of 10 ns to 1 us with READY high, at both supply ends),
+master, compliance, mismatch, startup, loop (a supply step), loop_gain (the
 core's loop broken at MP2's drains, `benches/loop_gain.tcl`), supply (sixteen supply events,
 one a run, judged against each output's band, and the slow triangle that gives the need) and
 model, and
