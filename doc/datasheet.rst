@@ -222,7 +222,7 @@ each judged at every corner and temperature that it names.
 .. electrical characteristics begin
 
 The table below is copied by ``make readme`` from the results table of the whole
-``signoff run signoff/pintail_bias.toml`` of 2026-12-25, made by ``make test``. Each row gives
+``signoff run signoff/pintail_bias.toml`` of 2026-12-26, made by ``make test``. Each row gives
 its limit, its worst figure over the corners and temperatures that it is judged at, where
 that worst lies, the sign-off's status and the source of the figure.
 
@@ -238,49 +238,49 @@ that worst lies, the sign-off's status and the source of the figure.
      - Source
    * - ISNK0 to master ratio mismatch, 1 sigma
      - at most 1.5 %
-     - 0.635 %
+     - 0.59624 %
      - tt, sigma of 30 samples
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - ISNK1 to master ratio mismatch, 1 sigma
      - at most 1.5 %
-     - 0.61874 %
+     - 0.60365 %
      - tt, sigma of 30 samples
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - ISNK2 to master ratio mismatch, 1 sigma
      - at most 1.5 %
-     - 0.57569 %
+     - 0.6698 %
      - tt, sigma of 30 samples
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - ISNK3 to master ratio mismatch, 1 sigma
      - at most 1.5 %
-     - 0.5568 %
+     - 0.61922 %
      - tt, sigma of 30 samples
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - ISRC0 to master ratio mismatch, 1 sigma
      - at most 1.5 %
-     - 0.55939 %
+     - 0.68844 %
      - tt, sigma of 30 samples
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - ISRC1 to master ratio mismatch, 1 sigma
      - at most 1.5 %
-     - 0.60505 %
+     - 0.77725 %
      - tt, sigma of 30 samples
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - ISRC2 to master ratio mismatch, 1 sigma
      - at most 1.5 %
-     - 0.74774 %
+     - 0.64156 %
      - tt, sigma of 30 samples
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - ISRC3 to master ratio mismatch, 1 sigma
      - at most 1.5 %
-     - 0.76084 %
+     - 0.70145 %
      - tt, sigma of 30 samples
      - met on the schematic
      - extracted mirrors, schematic other cells
@@ -304,31 +304,31 @@ that worst lies, the sign-off's status and the source of the figure.
      - extracted mirrors, schematic other cells
    * - Worst output-to-master ratio error, at READY rise and settled, typical
      - at most 2 %
-     - 0.3045 %
+     - 0.30851 %
      - tt temp=27
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - Worst output-to-master ratio error, at READY rise and settled
      - at most 4 %
-     - 0.69659 %
+     - 0.72582 %
      - fast temp=27
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - PD release to every output within 1% of final and READY high
      - at most 3 us
-     - 2.6224 us
+     - 2.6125 us
      - slow temp=-40
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - Worst output distance from its final value when READY rises
      - at most 1 %
-     - 0.55384 %
+     - 0.56953 %
      - fast temp=27
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - Power-down supply current
      - at most 1 uA
-     - 0.10653 uA
+     - 0.12349 uA
      - fast temp=125
      - met on the schematic
      - extracted mirrors, schematic other cells
@@ -370,55 +370,55 @@ that worst lies, the sign-off's status and the source of the figure.
      - Verilog-A model fitted at the corner, against extracted mirrors, schematic other cells
    * - ISNK0 ratio mismatch, stretch
      - at most 0.7 %
-     - 0.635 %
+     - 0.59624 %
      - tt, sigma of 30 samples
      - met on the schematic (stretch)
      - extracted mirrors, schematic other cells
    * - ISNK1 ratio mismatch, stretch
      - at most 0.7 %
-     - 0.61874 %
+     - 0.60365 %
      - tt, sigma of 30 samples
      - met on the schematic (stretch)
      - extracted mirrors, schematic other cells
    * - ISNK2 ratio mismatch, stretch
      - at most 0.7 %
-     - 0.57569 %
+     - 0.6698 %
      - tt, sigma of 30 samples
      - met on the schematic (stretch)
      - extracted mirrors, schematic other cells
    * - ISNK3 ratio mismatch, stretch
      - at most 0.7 %
-     - 0.5568 %
+     - 0.61922 %
      - tt, sigma of 30 samples
      - met on the schematic (stretch)
      - extracted mirrors, schematic other cells
    * - ISRC0 ratio mismatch, stretch
      - at most 0.7 %
-     - 0.55939 %
+     - 0.68844 %
      - tt, sigma of 30 samples
      - met on the schematic (stretch)
      - extracted mirrors, schematic other cells
    * - ISRC1 ratio mismatch, stretch
      - at most 0.7 %
-     - 0.60505 %
-     - tt, sigma of 30 samples
-     - met on the schematic (stretch)
-     - extracted mirrors, schematic other cells
-   * - ISRC2 ratio mismatch, stretch
-     - at most 0.7 %
-     - 0.74774 %
+     - 0.77725 %
      - tt, sigma of 30 samples
      - missed on the schematic (stretch)
      - extracted mirrors, schematic other cells
+   * - ISRC2 ratio mismatch, stretch
+     - at most 0.7 %
+     - 0.64156 %
+     - tt, sigma of 30 samples
+     - met on the schematic (stretch)
+     - extracted mirrors, schematic other cells
    * - ISRC3 ratio mismatch, stretch
      - at most 0.7 %
-     - 0.76084 %
+     - 0.70145 %
      - tt, sigma of 30 samples
      - missed on the schematic (stretch)
      - extracted mirrors, schematic other cells
    * - Reference device gm*R change from its 27 C value, -40 C to 125 C
      - at most 10 %
-     - 3.7039 %
+     - 3.7038 %
      - tt
      - met on the schematic (stretch)
      - schematic core, fitted into the Verilog-A model
@@ -466,32 +466,32 @@ that worst lies, the sign-off's status and the source of the figure.
      - extracted mirrors, schematic other cells
    * - READY fall after PD rises
      - at most 100 ns
-     - 5.9319 ns
-     - slow_lowr temp=125
+     - 5.6284 ns
+     - slow temp=125
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - Worst output distance from its settled value when READY rises after a 1 us supply ramp
      - at most 1 %
-     - 0.39907 %
+     - 0.40847 %
      - slow_lowr temp=125 tramp=1e-06
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - Worst output distance from its settled value when READY rises after a 1 ms, 10 ms or 50 ms supply ramp
      - at most 1 %
-     - 2.1934 %
+     - 2.1987 %
      - fast_highr temp=-40 tramp=0.05
      - missed on the schematic
      - extracted mirrors, schematic other cells
    * - Worst output distance when READY rises after a supply ramp from its value settled at that supply
      - at most 1 %
-     - 0.39907 %
+     - 0.40847 %
      - slow_lowr temp=125 tramp=1e-06
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - Worst output distance from its final value when READY rises, every one of 30 mismatch samples
      - at most 1 %
-     - 0.35896 %
-     - slow_lowr sample 25
+     - 0.37503 %
+     - slow_lowr sample 9
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - Largest core loop gain over frequency, loop broken at MP2's drains
@@ -508,38 +508,38 @@ that worst lies, the sign-off's status and the source of the figure.
      - extracted mirrors, schematic other cells
    * - Output distance from its final value when READY rises, mean plus three sigma of 30 mismatch samples
      - at most 1 %
-     - 0.37382 %
+     - 0.39544 %
      - slow_lowr, 3sigma of 30 samples
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - Output distance from its final value when READY rises, mean of 30 mismatch samples
      - at most 1 %
-     - 0.31732 %
+     - 0.3239 %
      - slow_lowr, mean of 30 samples
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - Output distance from its final value when READY rises, sigma of 30 mismatch samples
      - at most 1 %
-     - 0.018834 %
+     - 0.023846 %
      - slow_lowr, sigma of 30 samples
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - Worst output distance from its band at any READY rise after a release, a plateau, a slow ramp or under ripple
      - at most 1 %
-     - 0.68405 %
+     - 0.68453 %
      - slow case=15 temp=125
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - Worst output distance from its band at any READY rise in supply dips, a PD pulse and a sag
      - at most 1 %
-     - 0.67794 %
+     - 0.67673 %
      - slow case=13 temp=125
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - Longest time READY stays high with an output out of its band, every supply event
      - at most 2 us
-     - 0.90623 us
-     - slow case=9 temp=125
+     - 0.906 us
+     - slow case=7 temp=125
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - Highest READY level during a 100 us plateau at 1.3 V on power-up, share of the supply
@@ -550,7 +550,7 @@ that worst lies, the sign-off's status and the source of the figure.
      - extracted mirrors, schematic other cells
    * - READY rise after the later of PD release and the supply reaching its final value
      - at most 5 us
-     - 3.9044 us
+     - 3.904 us
      - fast_highr case=8 temp=125
      - met on the schematic
      - extracted mirrors, schematic other cells
@@ -574,49 +574,49 @@ that worst lies, the sign-off's status and the source of the figure.
      - schematic core, fitted into the Verilog-A model
    * - ISNK0 to master ratio mismatch, 1 sigma, slow -40 C
      - at most 1.5 %
-     - 0.88219 %
+     - 0.83649 %
      - slow, sigma of 30 samples
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - ISNK1 to master ratio mismatch, 1 sigma, slow -40 C
      - at most 1.5 %
-     - 0.87065 %
+     - 0.82931 %
      - slow, sigma of 30 samples
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - ISNK2 to master ratio mismatch, 1 sigma, slow -40 C
      - at most 1.5 %
-     - 0.81295 %
+     - 0.92762 %
      - slow, sigma of 30 samples
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - ISNK3 to master ratio mismatch, 1 sigma, slow -40 C
      - at most 1.5 %
-     - 0.78147 %
+     - 0.85954 %
      - slow, sigma of 30 samples
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - ISRC0 to master ratio mismatch, 1 sigma, slow -40 C
      - at most 1.5 %
-     - 0.75488 %
+     - 0.93493 %
      - slow, sigma of 30 samples
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - ISRC1 to master ratio mismatch, 1 sigma, slow -40 C
      - at most 1.5 %
-     - 0.82508 %
+     - 1.0472 %
      - slow, sigma of 30 samples
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - ISRC2 to master ratio mismatch, 1 sigma, slow -40 C
      - at most 1.5 %
-     - 1.014 %
+     - 0.86791 %
      - slow, sigma of 30 samples
      - met on the schematic
      - extracted mirrors, schematic other cells
    * - ISRC3 to master ratio mismatch, 1 sigma, slow -40 C
      - at most 1.5 %
-     - 1.0312 %
+     - 0.94706 %
      - slow, sigma of 30 samples
      - met on the schematic
      - extracted mirrors, schematic other cells
@@ -628,7 +628,7 @@ that worst lies, the sign-off's status and the source of the figure.
      - Verilog-A model fitted at the corner, against extracted mirrors, schematic other cells
    * - Model against transistors, worst output current error from PD release, share of final current
      - at most 10 %
-     - 89.973 %
+     - 88.88 %
      - fast_highr
      - missed on the schematic
      - Verilog-A model fitted at the corner, against extracted mirrors, schematic other cells
@@ -638,6 +638,18 @@ that worst lies, the sign-off's status and the source of the figure.
      - slow_lowr
      - met on the schematic
      - Verilog-A model fitted at the corner from extracted mirrors, schematic other cells
+   * - PD release to every output within 1% of final and READY high, after a PD pulse of 10 ns to 1 us
+     - at most 3 us
+     - 2.7346 us
+     - slow temp=-40 vdd=1.6 width=2e-08
+     - met on the schematic
+     - extracted mirrors, schematic other cells
+   * - Worst output distance from its final value when READY rises after a PD pulse of 10 ns to 1 us
+     - at most 1 %
+     - 0.68351 %
+     - fast temp=-40 vdd=1.98 width=1e-08
+     - met on the schematic
+     - extracted mirrors, schematic other cells
 
 .. electrical characteristics end
 
@@ -735,8 +747,8 @@ outputs differ from these by less than 0.01% in this run, which has no mismatch.
    0``, extracted mirrors and schematic other cells.
 
 The injector starts the master about 0.21 us after the release, the sinks reach 10% of their
-final current 0.19 us later and the sources 0.44 us after the sinks, once PBIAS has risen.
-READY rises 1.88 us after the release, with every output within 0.14% of its final value.
+final current 0.18 us later and the sources 0.44 us after the sinks, once PBIAS has risen.
+READY rises 1.87 us after the release, with every output within 0.14% of its final value.
 
 5.4 Ratio error under mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -748,9 +760,9 @@ READY rises 1.88 us after the release, with every output within 0.14% of its fin
    mirrors and schematic other cells.
 
 Each column holds the 30 samples of one output, and the bar beside it their mean and one
-sample sigma. The sigma is 0.56% to 0.64% for the sinks and 0.56% to 0.76% for the sources,
-the figures of rows ratio_sigma_snk0 to ratio_sigma_src3. On average the sinks read 0.07%
-below to 0.05% above the master and the sources 0.14% below to 0.02% above it.
+sample sigma. The sigma is 0.60% to 0.67% for the sinks and 0.64% to 0.78% for the sources,
+the figures of rows ratio_sigma_snk0 to ratio_sigma_src3. On average the sinks read 0.06% to
+0.19% above the master and the sources 0.002% to 0.13% below it.
 
 5.5 Master current against temperature
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -802,27 +814,36 @@ schematic other cells.
      - Limit
      - Where worst
    * - PD release to every output within 1% of final and READY high
-     - 1.42 us to 2.62 us
+     - 1.42 us to 2.61 us
      - at most 3 us
      - slow, -40 C
    * - Worst output distance from its final value when READY rises
-     - at most 0.55%
+     - at most 0.57%
      - at most 1%
      - fast, 27 C
    * - The same, every one of 30 mismatch samples at slow and slow_lowr
-     - at most 0.36%
+     - at most 0.38%
      - at most 1%
-     - slow_lowr, sample 25
+     - slow_lowr, sample 9
    * - The same, mean plus three sigma of 30 samples
-     - at most 0.37%
+     - at most 0.40%
      - at most 1%
      - slow_lowr
+   * - Release of a PD pulse of 10 ns to 1 us to every output within 1% of final and READY
+       high, 1.6 V and 1.98 V
+     - 1.38 us to 2.73 us
+     - at most 3 us
+     - slow, 1.6 V, -40 C, 20 ns
+   * - Worst output distance from its final value when READY rises after that pulse
+     - at most 0.68%
+     - at most 1%
+     - fast, 1.98 V, -40 C, 10 ns
    * - READY fall after PD rises
-     - 2.3 ns to 5.9 ns
+     - 2.3 ns to 5.6 ns
      - at most 100 ns
-     - slow_lowr, 125 C
+     - slow, 125 C
    * - Power-down supply current
-     - 0.11 uA
+     - 0.12 uA
      - at most 1 uA
      - fast, 125 C
    * - Worst bias line distance from its rail in power-down
@@ -912,9 +933,8 @@ a slow fall READY falls at the guard's falling trip, which lies above the need a
 so the outputs are still in their band when READY falls.
 
 The supply bench runs each event below as a case of its own at every corner, at -40 C and
-125 C, on the schematic with the mirrors extracted (``signoff sim signoff/pintail_bias.toml
-supply --corner CORNER --samples 0 -j 5`` at each of the five corners). The table gives the
-worst figure over those runs. The band figure is the worst output distance from its band when
+125 C, on the schematic with the mirrors extracted, in the whole sign-off run of section 4.
+The table gives the worst figure over those runs. The band figure is the worst output distance from its band when
 READY rises, the time out of band is the longest time READY stays high while an output is out
 of its band, and the lag runs from the later of PD release and the supply reaching its final
 value to READY high.
@@ -944,19 +964,19 @@ value to READY high.
      - 0 us
      - 0 us
    * - Dips of 20 us to 1.4 V, 1.2 V and 1.0 V with READY high
-     - at most 0.45%
+     - at most 0.47%
      - at most 0.91 us
      - at most 3.90 us
    * - The same dips 200 us after a power-up with PD low
-     - at most 0.39%
+     - at most 0.40%
      - at most 0.91 us
      - at most 3.90 us
    * - Dip of 20 us to 1.3 V with PD high for 1 us in it
      - at most 0.62%
      - at most 0.65 us
-     - at most 2.13 us
+     - at most 2.12 us
    * - Ripple of 50 mV at 1 MHz with 10 ns edges above the supply
-     - at most 0.48%
+     - at most 0.44%
      - at most 0.50 us
      - READY stays high
    * - Limit
@@ -968,9 +988,9 @@ On every ramp, the plateau and the sag READY rises during the supply's rise at t
 rising trip, 1.45 V to 1.59 V, with the lag of 0 that this gives, and stays low through the
 plateau at 0.0014% of the supply or less. In a dip READY falls within about 1 us of an output
 leaving its band and rises 1.5 us to 3.9 us after the supply has returned, with the outputs
-within 0.45% of their band. Under the ripple READY holds 99.9% of the supply or more, while the
+within 0.47% of their band. Under the ripple READY holds 99.9% of the supply or more, while the
 outputs leave their band by up to about 2% for 0.3 us to 0.5 us after each edge. A supply step
-from 1.6 V to 1.98 V in 100 ns drops READY for 0.42 us at fast, -40 C, because the rising-edge
+from 1.6 V to 1.98 V in 100 ns drops READY for 0.31 us at fast, -40 C, because the rising-edge
 hold resets the timer while the outputs move. That figure was read from a copy of the run deck
 of ``signoff sim signoff/pintail_bias.toml loop --corner fast --at temp=-40 --samples 0`` with
 READY saved, and no row judges it.
@@ -978,7 +998,7 @@ READY saved, and no row judges it.
 A system that needs the outputs within 1% of their value at the end of a slow ramp to 1.98 V
 holds PD high until the supply has settled, and READY then follows the wake-up of section 6.1.
 On a 50 ms ramp READY rises at the guard's trip, and the outputs then move 1.67% to 1.76% up
-to 1.98 V, so row startup_ready_slow reads up to 2.19% (fast_highr, -40 C) against 1%, out of
+to 1.98 V, so row startup_ready_slow reads up to 2.20% (fast_highr, -40 C) against 1%, out of
 reach of any READY that rises below 1.6 V (section 8).
 
 7 Layout
@@ -1054,11 +1074,11 @@ either, each with its figure from that run. Stretch rows gate nothing.
      - Status
    * - startup_ready_slow
      - at most 1%
-     - 2.19%, fast_highr, -40 C, 50 ms ramp
+     - 2.20%, fast_highr, -40 C, 50 ms ramp
      - missed, out of reach, pending
    * - model_wake_agreement
      - at most 10%
-     - 89.97%, fast_highr
+     - 88.88%, fast_highr
      - missed, pending
    * - nmirror_kick, pb_nmirror alone
      - at most 1%
@@ -1068,9 +1088,9 @@ either, each with its figure from that run. Stretch rows gate nothing.
      - at most 1%
      - 1.12%, slow
      - missed, pending
-   * - ratio_sigma_src2_stretch and ratio_sigma_src3_stretch
+   * - ratio_sigma_src1_stretch and ratio_sigma_src3_stretch
      - at most 0.7%
-     - 0.748% and 0.761%, tt
+     - 0.777% and 0.701%, tt
      - missed, stretch
    * - Master current change from 1.6 V to 1.98 V, design target
      - 1.5%
@@ -1081,7 +1101,7 @@ either, each with its figure from that run. Stretch rows gate nothing.
      - 1.471 V, slow_lowr, -40 C
      - row need met at 1.50 V, target not reached
 
-The other six ratio stretch rows are met at 0.56% to 0.64%, and the stretch row gmr_drift at
+The other six ratio stretch rows are met at 0.596% to 0.688%, and the stretch row gmr_drift at
 3.70% at tt. The mismatch figures come from the extracted mirrors with the other cells
 schematic, and gm RS from the schematic core as fitted into the model. The notes
 startup_ready_slow out of reach, Output steps kick the other outputs and Model wake-up give
@@ -1273,11 +1293,11 @@ figures in the same run, with the macro's extracted mirrors and schematic other 
      - 1.08%
      - 1.12%
    * - Output error over the wake-up, model_wake_agreement, 10%
-     - 10.84%
-     - 3.03%
-     - 8.59%
-     - 6.46%
-     - 89.97%
+     - 12.48%
+     - 3.11%
+     - 10.91%
+     - 6.72%
+     - 88.88%
    * - READY settled level, model_ready_high, 95% or more
      - 99.996%
      - 99.997%
@@ -1285,19 +1305,19 @@ figures in the same run, with the macro's extracted mirrors and schematic other 
      - 99.993%
      - 99.997%
    * - READY after PD release, macro and model
-     - 1.874 us, 1.875 us
-     - 2.611 us, 2.615 us
-     - 1.442 us, 1.441 us
-     - 1.874 us, 1.873 us
-     - 1.996 us, 1.997 us
+     - 1.863 us, 1.866 us
+     - 2.598 us, 2.600 us
+     - 1.431 us, 1.434 us
+     - 1.875 us, 1.875 us
+     - 1.995 us, 1.993 us
 
 The temperature and supply errors are largest at ISNK0, -40 C, where the effective beta of MN1
 leaves the single power law. The wake-up error is largest 0.2 us to 1.0 us after release,
 where the outputs rise faster than the model's wake states. At fast_highr the sinks rise from
 10% to 90% of their final current between 0.23 us and 0.28 us and reach 99% only at 1.49 us,
 which the model's single wake state does not follow, so row model_wake_agreement is missed
-there and at tt (note Model wake-up). The model's READY rises in about 8 ns, set by the
-simulator's time step, against 0.8 ns to 3.3 ns for the macro's. The cards of section 9.2 were
+there, at tt and at fast (note Model wake-up). The model's READY rises in 8 ns to 16 ns, set by
+the simulator's time step, against 2.4 ns to 3.5 ns for the macro's. The cards of section 9.2 were
 fitted on an earlier core and are not refitted here, while the model bench fits its own card at
 each corner in every run.
 

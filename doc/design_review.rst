@@ -293,7 +293,7 @@ the other cells on their schematic netlists, unless the entry names another run.
      - The level guard of R16 runs at all times, with hysteresis switched in the margin.
      - Rows supply_plateau, startup_held on 10 ms and 50 ms ramps, supply_dip and
        supply_ready_dip, all met since the repairs of section 6, and startup_ready_slow (not
-       met, 2.19%, out of reach of any READY that rises before the ramp ends, listed in
+       met, 2.20%, out of reach of any READY that rises before the ramp ends, listed in
        signoff/pending).
    * - R18
      - ready_under_mismatch at slow_lowr, 125 C had a mean of 0.800% and a sigma of 0.081%, so
@@ -546,15 +546,15 @@ sign-off run of the README, section 3, unless the entry names another run.
      - Every supply case ends about 100 us after its last event and every startup run 100 us
        after its ramp, since READY's lag is 5 us or less without the ramp sense. No case was
        dropped.
-     - CI time in the README, section 5, 8 min 27 s for the whole ``.ci/run`` on a
-       clean clone, 507 s of it in ``make test``
+     - CI time in the README, section 5, 15 min 29 s for the whole ``.ci/run`` on a
+       clean clone, 917 s of it in ``make test``, with the pulse bench
    * - R54
      - lvt 8/4 core units would have put master_line near 2.7%, and larger pfet_01v8 units
        gained too little VSG.
      - serious
      - lvt units of 4/8, with NG's gate cut by the NMOS units of 8/4. The top bench at slow,
        -40 C was run before the change was adopted.
-     - Rows master_line, 1.70% at slow, -40 C against 2%, and wakeup, 2.62 us at
+     - Rows master_line, 1.70% at slow, -40 C against 2%, and wakeup, 2.61 us at
        slow, -40 C against 3 us
    * - R55
      - Six sigma of the trip, the hysteresis and the corner spread did not fit the window from
