@@ -47,6 +47,10 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 
+* The step cap is 10 ns. Against a 5 ns cap the wake-up read 0.3% lower at
+* slow, 1.6 V, -40 C (20 ns pulse) and 1% higher at fast, 1.98 V, -40 C
+* (10 ns pulse), where READY rises while the outputs still move and its
+* figure read 0.54% against 0.68%.
 save v(vdd) v(pd) v(ready)
 save i(v.xloads.vmsnk0) i(v.xloads.vmsnk1) i(v.xloads.vmsnk2) i(v.xloads.vmsnk3)
 save i(v.xloads.vmsrc0) i(v.xloads.vmsrc1) i(v.xloads.vmsrc2) i(v.xloads.vmsrc3)

@@ -884,45 +884,45 @@ with the mirrors extracted).
      - Falling trip less need, mean - 3 sigma
      - Hysteresis
    * - slow, -40 C
-     - 1.450 V
-     - 1.542 V
-     - 1.506 V
-     - +30.7 mV
+     - 1.449 V
+     - 1.532 V
+     - 1.505 V
+     - +37.5 mV
      - 8.0 mV
    * - slow, 125 C
      - 1.409 V
-     - 1.485 V
-     - 1.446 V
-     - +11.1 mV
+     - 1.475 V
+     - 1.444 V
+     - +17.1 mV
      - 11.2 mV
    * - slow_lowr, -40 C
-     - 1.472 V
-     - 1.589 V
-     - 1.553 V
-     - +56.1 mV
+     - 1.471 V
+     - 1.579 V
+     - 1.551 V
+     - +62.9 mV
      - 8.4 mV
    * - slow_lowr, 125 C
      - 1.469 V
-     - 1.570 V
-     - 1.529 V
-     - +36.1 mV
-     - 12.0 mV
+     - 1.559 V
+     - 1.528 V
+     - +41.1 mV
+     - 11.9 mV
    * - fast, -40 C
      - 1.455 V
-     - 1.578 V
-     - 1.542 V
-     - +62.4 mV
-     - 8.8 mV
+     - 1.568 V
+     - 1.541 V
+     - +68.8 mV
+     - 8.9 mV
    * - fast, 125 C
-     - 1.447 V
-     - 1.563 V
-     - 1.522 V
-     - +50.9 mV
-     - 13.0 mV
+     - 1.446 V
+     - 1.552 V
+     - 1.520 V
+     - +56.1 mV
+     - 13.1 mV
 
 Every rising trip plus three sigma lies at 1.6 V or below, so READY rises at the lowest supply
 of every corner, and every falling trip less three sigma lies above the need. The trip sigma is
-8.7 mV to 9.6 mV. In the whole sign-off run of section 4 the need is 1.390 V to 1.471 V over
+6.0 mV to 6.5 mV. In the whole sign-off run of section 4 the need is 1.390 V to 1.471 V over
 all five corners at -40 C, 27 C and 125 C (row need, at most 1.50 V, schematic with the mirrors
 extracted), above the 1.45 V design target at slow_lowr and at fast, -40 C.
 

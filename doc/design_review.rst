@@ -427,9 +427,9 @@ partly to later work, the whole macro drawn and the programmable ratios, and say
      - A replica taller by a res_high_po margin, with a coarse threshold at 92% of the short
        branch and hysteresis in volts. The margin reached about 0.3 V, because the core, not
        the mirror stack, sets the need.
-     - Trip table of ``make trips`` in the note READY level guard, section 16, with the guard
-       of R43: the rising trip plus three sigma is 1.589 V or less and the falling trip less
-       three sigma lies 11.1 mV or more above the need.
+     - Trip table of ``make trips`` in the datasheet, section 6.2, with the guard of R43: the
+       rising trip plus three sigma is 1.579 V or less and the falling trip less three sigma
+       lies 17.1 mV or more above the need.
    * - R34
      - Every route to a 1% systematic error breaks another row.
      - serious
@@ -520,11 +520,11 @@ sign-off run of the README, section 3, unless the entry names another run.
      - The guard's input is an NMOS mirror input unit of its own fed by MONP, the monitor
        output unit of pb_pmirror, in place of the copy MGIN0 off the MONN diode, and the trip
        share is 0.81, in the note READY level guard, section 15. The trip sigma fell from
-       18 mV to 21 mV to 8.7 mV to 9.6 mV.
-     - Rows guard_rise_3sigma (1.5894 V against 1.6 V), guard_fall_margin_3sigma (+11.07 mV
-       against 0 mV) and guard_hysteresis_mean (12.96 mV against 15 mV) of ``make trips``, 30
-       samples at slow, slow_lowr and fast, -40 C and 125 C, in the note READY level guard,
-       section 16
+       18 mV to 21 mV to 8.7 mV to 9.6 mV there, and reads 6.0 mV to 6.5 mV in the trip table
+       of the datasheet, section 6.2.
+     - Rows guard_rise_3sigma (1.5788 V against 1.6 V), guard_fall_margin_3sigma (+17.14 mV
+       against 0 mV) and guard_hysteresis_mean (13.08 mV against 15 mV) of ``make trips``, 30
+       samples at slow, slow_lowr and fast, -40 C and 125 C, in the datasheet, section 6.2
    * - R44
      - startup_ready_slow judged READY on a slow ramp against the value at 1.98 V, which no trip
        below 1.6 V can meet, since the outputs move 1.67% to 1.76% from 1.6 V to 1.98 V.

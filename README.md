@@ -257,9 +257,9 @@ at 1.6 V and 1.98 V and at -40 C and 125 C (rows pulse_wake and pulse_ready). Ev
 sixteen supply events is met at every corner: READY rises with every output within 0.69% of its
 band, stays high at most 0.91 us with an output out of its band, rises within 3.90 us of the
 supply's end or PD release, and holds through a 1 MHz ripple.
-Over 30 mismatch samples the guard's rising trip plus three sigma is 1.589 V or less and its
-falling trip less three sigma lies 11.1 mV or more above the need (`make trips`, note READY
-level guard, section 16). The master is 10.005 uA at tt, 27 C (row master_nominal), and the
+Over 30 mismatch samples the guard's rising trip plus three sigma is 1.579 V or less and its
+falling trip less three sigma lies 17.1 mV or more above the need (`make trips`, datasheet
+section 6.2). The master is 10.005 uA at tt, 27 C (row master_nominal), and the
 core's loop gain is at most 0.362 (row loop_gain).
 
 Six items stand in `signoff/pending`, each with its figure and the notes that hold its
@@ -275,7 +275,7 @@ row, and the programmable ratios with spare units are not built.
 
 The least margins of the met rows are the wake-up after a 20 ns PD pulse at slow, 1.6 V, -40 C
 (2.73 us against 3 us), the
-guard's rising trip plus three sigma at slow_lowr, -40 C (1.589 V against 1.6 V) and the PBIAS
+guard's rising trip plus three sigma at slow_lowr, -40 C (1.579 V against 1.6 V) and the PBIAS
 feed cascode's headroom at slow_lowr, -40 C (0.111 V against 0.1 V). The core moves the master
 by at most 1.70% from 1.6 V to 1.98 V against 2%, short of the 1.5% design target, and the need
 misses its 1.45 V design target at slow_lowr and at fast, -40 C. The source stretch rows of
