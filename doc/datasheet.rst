@@ -792,10 +792,11 @@ follow, and the timer of pb_ready runs against a trip level set by a resistor co
 master. READY rises when the timer trips, once the level guard of section 6.2 has released,
 and falls within a few nanoseconds when PD rises again.
 
-Every PD rise powers the macro down for at least the hold of pb_clamp, 146 ns to 297 ns over
-the corners and 207 ns at tt, 1.8 V, 27 C. A hold node is emptied on the rise and refilled
-through res_high_po, and PDB stays low until it has refilled. A PD pulse shorter than the hold
-therefore powers the macro down as fully as a longer one, and a PD held past the hold releases
+Every PD rise powers the macro down for at least the hold of pb_clamp. A hold node is emptied
+on the rise and refilled through res_high_po, and PDB stays low until it has refilled. The hold
+reads 146 ns to 297 ns over the corners and 207 ns at tt, 1.8 V, 27 C, from PD's rise to PDB's
+in 10 ns pulses of the pulse bench (note READY after a short PD pulse). A PD pulse shorter than
+the hold therefore lets the clamps act for the whole hold, and a PD held past the hold releases
 at its own fall. The pulse bench pulses PD for 10, 20, 30, 40, 60, 80, 100 and 300 ns and 1 us
 with READY high, at every corner, at 1.6 V and 1.98 V and at -40 C and 125 C, through two
 inverters of sky130_fd_sc_hd__inv_2 sizes. Its wake-up runs from the release of the pulse at
