@@ -80,5 +80,6 @@ extracted. The node readings (RH, PBIAS, ST and PDB) and the hold times came fro
 run decks with more nodes saved, run by hand with ngspice and not kept. The run with RH cleared
 and the old PD buffer was the same command at fast, 1.98 V, -40 C and 10 ns to 30 ns, and the
 hold at tt, 1.8 V, 27 C came from `--corner tt --at vdd=1.8 --at temp=27 --at width=10e-9`.
-The whole sign-off run of the README, section 3, read the same worst figures as attempt 3. The model bench's
-failure came from `signoff sim signoff/pintail_bias.toml model --corner tt --samples 0`.
+The whole sign-off run of the README, section 3, read the same worst figures as attempt 3. The
+model bench's failure came from `signoff sim signoff/pintail_bias.toml model --corner tt
+--samples 0`.
