@@ -994,7 +994,7 @@ outputs leave their band by up to about 2% for 0.3 us to 0.5 us after each edge.
 from 1.6 V to 1.98 V in 100 ns drops READY for 0.31 us at fast, -40 C, because the rising-edge
 hold resets the timer while the outputs move. That figure was read from a copy of the run deck
 of ``signoff sim signoff/pintail_bias.toml loop --corner fast --at temp=-40 --samples 0`` with
-READY saved, and no row judges it.
+READY saved, on the schematic with the mirrors extracted, and no row judges it.
 
 A system that needs the outputs within 1% of their value at the end of a slow ramp to 1.98 V
 holds PD high until the supply has settled, and READY then follows the wake-up of section 6.1.

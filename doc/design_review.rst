@@ -582,7 +582,8 @@ sign-off run of the README, section 3, unless the entry names another run.
      - Row ready_lag over every case of the supply bench, 4.03 us or less
        against 5 us, worst after the dip to 1.0 V at fast_highr, 125 C
    * - R60
-     - Pulses of 10 ns to 80 ns on PD gave a 3.65 us wake-up and READY 3.23% from final.
+     - PD pulses of 10 ns to 80 ns gave 3.65 us wake-ups and READY 3.23% off (note READY
+       after a short PD pulse).
      - serious
-     - A power-down hold of 0.15 us to 0.30 us, and RH cleared by PDI.
-     - Rows pulse_wake, 2.73 us, and pulse_ready, 0.68%
+     - A 0.15 us to 0.30 us power-down hold, RH cleared by PDI.
+     - pulse_wake 2.73 us, pulse_ready 0.68%
