@@ -161,9 +161,9 @@ crosses a band, and the rest follows a power of the state above it. This holds t
 off for about 0.7 us after the sinks start. READY drives VDD times a logistic of a third
 state, a first-order timer that passes its trip at the READY time, so it settles rail to
 rail. A hold state, emptied by each PD rise and refilled over t_hold, keeps the enable low for
-t_hold from the rise as pb_clamp does. t_hold is not fitted, and its default is the hold that the
-pulse bench reads on the schematic at tt, 1.8 V, 27 C (note READY after a short PD pulse). The model is continuous in time and uses no event, timer function or
-delay.
+t_hold from the rise as pb_clamp does. t_hold is not fitted, and its default is the hold that
+the pulse bench reads on the schematic at tt, 1.8 V, 27 C (note READY after a short PD pulse).
+The model is continuous in time and uses no event, timer function or delay.
 
 The model bench (`model` in `signoff/pintail_bias.toml`, script `model/bench.tcl`, decks in
 `benches/model/`) fits the model at each corner from runs made there. The core alone, with
