@@ -1175,11 +1175,11 @@ the hold of the schematic at tt, 1.8 V, 27 C, against 146 ns to 297 ns over the 
 
 Each run writes its fit as a card. ``make cards`` runs the bench at every corner, copies the
 cards into ``model/card_CORNER.spice``, where they are committed, and writes the tt card into
-the module's defaults. The
-table below gives the main values of those cards, from ``signoff sim signoff/pintail_bias.toml
-model --corner tt,slow,fast,slow_lowr,fast_highr --samples 0 -j 2``, fitted on the extracted
-mirrors and the schematic core, start-up, clamp and READY. The four outputs of a side share
-one ratio there, because that run has no mismatch.
+the module's defaults. The table below gives the main values of the committed cards. They were
+fitted by ``signoff sim signoff/pintail_bias.toml model --corner CORNER --samples 0 -j 2``, run
+at each corner in turn on the extracted mirrors and the schematic core, start-up, clamp and
+READY, and they equal the cards that the whole sign-off run of section 4 fits. The four outputs
+of a side share one ratio there, because that run has no mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -1192,77 +1192,77 @@ one ratio there, because that run has no mismatch.
      - slow_lowr
      - fast_highr
    * - RS at 27 C, rs0
-     - 86.37 kOhm
-     - 97.26 kOhm
-     - 74.44 kOhm
-     - 72.82 kOhm
-     - 99.42 kOhm
+     - 87.02 kOhm
+     - 98.30 kOhm
+     - 74.75 kOhm
+     - 73.60 kOhm
+     - 99.84 kOhm
    * - gm RS at 27 C, gmr0
-     - 8.455
-     - 8.723
-     - 8.093
-     - 7.910
-     - 8.912
+     - 8.563
+     - 8.836
+     - 8.192
+     - 8.000
+     - 9.045
    * - Mobility exponent, beta_exp
-     - 1.311
+     - 1.315
+     - 1.264
+     - 1.387
+     - 1.395
      - 1.260
-     - 1.382
-     - 1.394
-     - 1.253
    * - Master supply slope at 27 C, line
-     - 3.52 %/V
-     - 3.55 %/V
-     - 3.55 %/V
-     - 3.88 %/V
-     - 3.37 %/V
+     - 3.74 %/V
+     - 3.86 %/V
+     - 3.70 %/V
+     - 4.00 %/V
+     - 3.59 %/V
    * - Source slope against the master at 27 C, line_src
-     - 3.64 %/V
-     - 3.78 %/V
-     - 3.50 %/V
-     - 3.63 %/V
-     - 3.71 %/V
+     - 0.20 %/V
+     - 0.24 %/V
+     - 0.14 %/V
+     - 0.19 %/V
+     - 0.19 %/V
    * - Supply knee at 27 C, vdd_min and vdd_width
-     - 1.317 V, 117 mV
-     - 1.311 V, 113 mV
-     - 1.329 V, 123 mV
-     - 1.357 V, 123 mV
-     - 1.285 V, 113 mV
+     - 0.995 V, 168 mV
+     - 1.025 V, 161 mV
+     - 0.986 V, 183 mV
+     - 1.099 V, 181 mV
+     - 0.907 V, 173 mV
    * - Sink ratio, ratio_snk0 to ratio_snk3
-     - 1.0012
-     - 1.0013
-     - 1.0011
      - 1.0014
-     - 1.0011
-   * - Source ratio, ratio_src0 to ratio_src3
-     - 0.9963
-     - 0.9882
      - 1.0017
-     - 0.9860
-     - 1.0044
+     - 1.0013
+     - 1.0019
+     - 1.0013
+   * - Source ratio, ratio_src0 to ratio_src3
+     - 1.0004
+     - 0.9999
+     - 1.0008
+     - 0.9999
+     - 1.0009
    * - Sink state, tau_snk and first stage step_snk
-     - 177 ns, 0.36
-     - 222 ns, 0.28
-     - 167 ns, 0.38
-     - 247 ns, 0.23
-     - 120 ns, 0.59
+     - 336 ns, 0.79
+     - 51 ns, 0.20
+     - 281 ns, 0.79
+     - 227 ns, 0.79
+     - 541 ns, 0.79
    * - Source state, tau_src and onset_src
-     - 106 ns, 0.955
-     - 100 ns, 0.995
-     - 146 ns, 0.938
-     - 244 ns, 0.994
-     - 101 ns, 0.995
+     - 198 ns, 0.988
+     - 42 ns, 0.967
+     - 208 ns, 0.960
+     - 205 ns, 0.995
+     - 352 ns, 0.865
    * - READY timer, tau_ready
-     - 2.95 us
-     - 3.91 us
-     - 2.24 us
-     - 2.74 us
-     - 3.31 us
+     - 2.69 us
+     - 3.75 us
+     - 2.06 us
+     - 2.70 us
+     - 2.88 us
    * - Supply current over master, idd_ratio
-     - 5.67
-     - 5.64
-     - 5.68
-     - 5.60
-     - 5.81
+     - 7.36
+     - 7.45
+     - 7.31
+     - 7.23
+     - 7.53
 
 9.3 Agreement
 ~~~~~~~~~~~~~

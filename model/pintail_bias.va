@@ -31,64 +31,64 @@ module pintail_bias(VDD, VSS, PD, READY, ISNK0, ISNK1, ISNK2, ISNK3,
     // ------------------------------------------------------------------------
     // Master
     // ------------------------------------------------------------------------
-    parameter real rs0          = 86374.2886        from (0:inf);
-    parameter real rs_tc1       = 0.000504182168;
-    parameter real rs_tc2       = 1.10764192e-06;
-    parameter real gmr0         = 8.45471262        from (0:inf);
-    parameter real gmr_tc1      = -0.000441131856;
-    parameter real gmr_tc2      = 1.5927506e-06;
-    parameter real beta0        = 0.000473900951    from (0:inf);
-    parameter real beta_exp     = 1.31116483;
+    parameter real rs0          = 87021.0997        from (0:inf);
+    parameter real rs_tc1       = 0.000505080675;
+    parameter real rs_tc2       = 1.13367747e-06;
+    parameter real gmr0         = 8.56349431        from (0:inf);
+    parameter real gmr_tc1      = -0.000450553595;
+    parameter real gmr_tc2      = 1.52624729e-06;
+    parameter real beta0        = 0.000481728419    from (0:inf);
+    parameter real beta_exp     = 1.31547609;
 
     // ------------------------------------------------------------------------
     // Supply
     // ------------------------------------------------------------------------
-    parameter real line         = 0.0352248755;
-    parameter real line_tc      = -6.83058667e-05;
-    parameter real line_snk     = -0.000469392474;
-    parameter real line_snk_tc  = -2.18251502e-06;
-    parameter real line_src     = 0.00230303226;
-    parameter real line_src_tc  = -3.68948807e-06;
-    parameter real vdd_min      = 1.31689979        from (0:inf);
-    parameter real vdd_min_tc   = -0.00079397203;
-    parameter real vdd_width    = 0.117460619       from (0:inf);
-    parameter real vdd_width_tc = 0.000376555301;
+    parameter real line         = 0.0374057454;
+    parameter real line_tc      = -5.9547116e-05;
+    parameter real line_snk     = -0.000823245045;
+    parameter real line_snk_tc  = -8.08352779e-06;
+    parameter real line_src     = 0.00195366663;
+    parameter real line_src_tc  = -9.57225618e-06;
+    parameter real vdd_min      = 0.994659652       from (0:inf);
+    parameter real vdd_min_tc   = 2.77303276e-05;
+    parameter real vdd_width    = 0.168262292       from (0:inf);
+    parameter real vdd_width_tc = 0.000452579621;
 
     // ------------------------------------------------------------------------
     // Outputs
     // ------------------------------------------------------------------------
-    parameter real ratio_snk0   = 1.00119601;
-    parameter real ratio_snk1   = 1.00119601;
-    parameter real ratio_snk2   = 1.00119601;
-    parameter real ratio_snk3   = 1.00119601;
-    parameter real ratio_src0   = 1.00017594;
-    parameter real ratio_src1   = 1.00017594;
-    parameter real ratio_src2   = 1.00017594;
-    parameter real ratio_src3   = 1.00017594;
-    parameter real ratio_snk_tc = 2.94440624e-06;
-    parameter real ratio_src_tc = 8.33690852e-06;
+    parameter real ratio_snk0   = 1.00144859;
+    parameter real ratio_snk1   = 1.00144859;
+    parameter real ratio_snk2   = 1.00144859;
+    parameter real ratio_snk3   = 1.00144859;
+    parameter real ratio_src0   = 1.00042874;
+    parameter real ratio_src1   = 1.00042874;
+    parameter real ratio_src2   = 1.00042874;
+    parameter real ratio_src3   = 1.00042874;
+    parameter real ratio_snk_tc = 2.69531606e-06;
+    parameter real ratio_src_tc = 8.10187759e-06;
     parameter real vref_snk     = 0.9;
     parameter real vref_src     = 0.9;
-    parameter real lambda_snk   = 0.00221156064;
-    parameter real lambda_src   = 0.00129194563;
-    parameter real knee_snk     = 0.0621465196      from (0:inf);
-    parameter real knee_src     = 0.0755779324      from (0:inf);
+    parameter real lambda_snk   = 0.00221693897;
+    parameter real lambda_src   = 0.00129314123;
+    parameter real knee_snk     = 0.0620278309      from (0:inf);
+    parameter real knee_src     = 0.075418118       from (0:inf);
 
     // ------------------------------------------------------------------------
     // Wake-up, each side a slewing state with a two-stage turn-on
     // ------------------------------------------------------------------------
-    parameter real tau_snk      = 1.6246079e-07     from (0:inf);
-    parameter real slew_snk     = 0.451277529       from (0:inf);
-    parameter real start_snk    = 0.669907943       from [0:1);
-    parameter real onset_snk    = 0.813988686       from [0:1);
-    parameter real step_snk     = 0.19              from [0:1);
-    parameter real power_snk    = 1.6               from (0:inf);
-    parameter real tau_src      = 1.11359363e-07    from (0:inf);
+    parameter real tau_snk      = 3.35962134e-07    from (0:inf);
+    parameter real slew_snk     = 1000              from (0:inf);
+    parameter real start_snk    = 0.683083781       from [0:1);
+    parameter real onset_snk    = 0.775487288       from [0:1);
+    parameter real step_snk     = 0.79              from [0:1);
+    parameter real power_snk    = 0.5               from (0:inf);
+    parameter real tau_src      = 1.98250765e-07    from (0:inf);
     parameter real slew_src     = 1000              from (0:inf);
-    parameter real start_src    = 0.999939151       from [0:1);
-    parameter real onset_src    = 0.9999782         from [0:1);
+    parameter real start_src    = 0.983433547       from [0:1);
+    parameter real onset_src    = 0.988244244       from [0:1);
     parameter real step_src     = 0.79              from [0:1);
-    parameter real power_src    = 0.6               from (0:inf);
+    parameter real power_src    = 0.5               from (0:inf);
     parameter real tau_off      = 20e-9             from (0:inf);
 
     // ------------------------------------------------------------------------
@@ -100,11 +100,11 @@ module pintail_bias(VDD, VSS, PD, READY, ISNK0, ISNK1, ISNK2, ISNK3,
     // ------------------------------------------------------------------------
     // Supply current and READY
     // ------------------------------------------------------------------------
-    parameter real idd_ratio    = 7.07838633        from [0:inf);
-    parameter real idd_pd       = 3.58607222e-09    from [0:inf);
-    parameter real tau_ready    = 3.13811148e-06    from (0:inf);
+    parameter real idd_ratio    = 7.36217505        from [0:inf);
+    parameter real idd_pd       = 3.36314537e-09    from [0:inf);
+    parameter real tau_ready    = 2.68806176e-06    from (0:inf);
     parameter real ready_trip   = 0.5               from (0:1);
-    parameter real ready_width  = 8.23568062e-05    from (0:inf);
+    parameter real ready_width  = 0.000146981693    from (0:inf);
     parameter real r_ready      = 1e3               from (0:inf);
 
     // ------------------------------------------------------------------------

@@ -158,7 +158,7 @@ supply slope of its side, a slope against the output voltage and a tanh knee at 
 compliance limit. The sinks and the sources wake on states of their own, each a first-order
 state with a slew limit whose output turns on in two stages: a first share rises as the state
 crosses a band, and the rest follows a power of the state above it. This holds the sources
-off for about 0.7 us after the sinks start. READY drives VDD times a logistic of a third
+off for about 0.4 us after the sinks start at tt. READY drives VDD times a logistic of a third
 state, a first-order timer that passes its trip at the READY time, so it settles rail to
 rail. A hold state, emptied by each PD rise and refilled over t_hold, keeps the enable low for
 t_hold from the rise as pb_clamp does. t_hold is not fitted, and its default is the hold that

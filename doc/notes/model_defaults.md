@@ -10,13 +10,14 @@ The bench now names the corner and itself in the card that it writes. `make card
 every corner, copies the cards into `model/card_CORNER.spice` and writes the tt card into the
 module's parameter defaults with `model/defaults.tcl`, so one command refits every card after a
 circuit change. A test holds every default equal to the tt card, and `model/check.spice`, run
-by `make model-check` and by `make test`, asserts fifteen figures of the module at those
+by `make model-check` and by `make test`, asserts seventeen figures of the module at those
 defaults and exits with 1 when one is off. At the defaults of the current cards the master at
-27 C is 10.11 uA against the macro's 10.07 uA. The check fails as it should with RS set to
-75 kohm (master 13.41 uA) or with the sources' onset removed (a source at 81% of its final
-current 0.8 us after release).
+1.8 V, 27 C is 10.05 uA against the macro's 10.01 uA in the model bench's tt run. The check
+fails as it should with RS set to 75 kohm (master 13.53 uA) or with the sources' start and
+onset set to zero (a source at 99.8% of its final current 0.8 us after release).
 
-The cards come from `make cards`, which runs `signoff sim signoff/pintail_bias.toml model
---corner tt,slow,fast,slow_lowr,fast_highr --samples 0 -j 2 --out build/cards` with extracted
-mirrors and schematic other cells. The check figures come from `make model-check` on the
-module at those defaults.
+The cards come from `signoff sim signoff/pintail_bias.toml model --corner CORNER --samples 0
+-j 2 --out build/cards`, run at each corner in turn with extracted mirrors and schematic other
+cells, the run that `make cards` makes at every corner at once. The check figures come from
+`make model-check` on the module at those defaults, and the two failing cases from copies of
+`model/check.spice` whose model line sets rs0 = 75e3, or start_src = 0 and onset_src = 0.
