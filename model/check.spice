@@ -147,7 +147,8 @@ else
   echo "check change 1.6 V to 1.98 V: sink $&sink_supply_pct %, source $&source_supply_pct %, 0 to 3, ok"
 end
 
-* The macro's master at 1.0 V is 0.63 of its value at 1.8 V at tt, 27 C.
+* The macro's master at 1.0 V is 0.63 of its value at 1.8 V in the model
+* bench's tt run, schematic core and extracted mirrors, at 27 C.
 * Check both sides, so that a missing knee and a knee moved up both fail.
 let master_low_supply = @n1[imaster][5] / @n1[imaster][45]
 if (master_low_supply < 0.5) | (master_low_supply > 0.75)

@@ -150,20 +150,20 @@ The next table comes from the run of `signoff/pb_pmirror.toml` in the same `make
 
 `model/pintail_bias.va` is a Verilog-A model of the whole macro for OpenVAF, with the pins of
 section 1. It writes the master as the beta-multiplier law, gm RS of the reference device MN1
-squared over twice its beta and RS squared, with RS and gm RS quadratic in temperature and
-beta following a mobility exponent. The master follows the supply on a line whose slope moves
-with temperature, and falls below a knee near vdd_min as 1 - exp(-exp((VDD - vdd_min) /
-vdd_width)). Each output copies the master at its own ratio, with a temperature slope, a
-supply slope of its side, a slope against the output voltage and a tanh knee at the
-compliance limit. The sinks and the sources wake on states of their own, each a first-order
-state with a slew limit whose output turns on in two stages: a first share rises as the state
-crosses a band, and the rest follows a power of the state above it. This holds the sources
-off for about 0.4 us after the sinks start at tt. READY drives VDD times a logistic of a third
-state, a first-order timer that passes its trip at the READY time, so it settles rail to
-rail. A hold state, emptied by each PD rise and refilled over t_hold, keeps the enable low for
-t_hold from the rise as pb_clamp does. t_hold is not fitted, and its default is the hold that
-the pulse bench reads on the schematic at tt, 1.8 V, 27 C (note READY after a short PD pulse).
-The model is continuous in time and uses no event, timer function or delay.
+squared over twice its beta and RS squared, with RS and gm RS quadratic in temperature and beta
+following a mobility exponent. The master follows the supply on a line whose slope moves with
+temperature, and falls below a knee near vdd_min as 1 - exp(-exp((VDD - vdd_min) / vdd_width)).
+Each output copies the master at its own ratio, with a temperature slope, a supply slope of its
+side, a slope against the output voltage and a tanh knee at the compliance limit. The sinks and
+the sources wake on states of their own, each a first-order state with a slew limit whose
+output turns on in two stages: a first share rises as the state crosses a band, and the rest
+follows a power of the state above it. This holds the sources off for about 0.4 us after the
+sinks start (`make model-check`, tt defaults). READY drives VDD times a logistic of a third
+state, a first-order timer that passes its trip at the READY time, so it settles rail to rail.
+A hold state, emptied by each PD rise and refilled over t_hold, keeps the enable low for t_hold
+from the rise as pb_clamp does. t_hold is not fitted, and its default is the hold that the
+pulse bench reads on the schematic at tt, 1.8 V, 27 C (note READY after a short PD pulse). The
+model is continuous in time and uses no event, timer function or delay.
 
 The model bench (`model` in `signoff/pintail_bias.toml`, script `model/bench.tcl`, decks in
 `benches/model/`) fits the model at each corner from runs made there. The core alone, with
